@@ -1,0 +1,29 @@
+PYTHON ?= python3
+VENV := .venv
+PY := $(VENV)/bin/python
+CONFIG ?= config/sg13g2_lowvdd.toml
+SIGNOFF := signoff/sg13g2_csm.toml
+
+.PHONY: library verify test signoff check clean
+
+$(VENV)/installed: pyproject.toml
+	$(PYTHON) -m venv $(VENV)
+	$(VENV)/bin/pip install --quiet -e '.[test]'
+	touch $@
+
+library: $(VENV)/installed
+	$(PY) -m togglecurrent --config $(CONFIG) library
+
+verify: $(VENV)/installed
+	$(PY) -m togglecurrent --config $(CONFIG) verify
+
+test: $(VENV)/installed
+	$(PY) -m pytest -q tests
+
+signoff:
+	signoff run $(SIGNOFF)
+
+check: test library verify signoff
+
+clean:
+	rm -rf build

@@ -1,0 +1,12 @@
+togglecurrent logic ${cell} ${corner}
+.lib cornerMOSlv.lib ${section}
+.include ${netlist}
+.temp ${temp}
+vdd vdd 0 ${vdd}
+vss vss 0 0
+${body}
+.control
+op
+write result.raw ${vectors}
+.endc
+.end

@@ -1,0 +1,159 @@
+import os
+from dataclasses import dataclass
+from functools import cached_property
+from pathlib import Path
+
+
+class KitError(Exception):
+    pass
+
+
+SUPPORTED = {"ihp-sg13g2"}
+
+
+@dataclass
+class Device:
+    name: str
+    drain: str
+    gate: str
+    source: str
+    bulk: str
+    model: str
+    line: str
+
+    @property
+    def polarity(self):
+        if "nmos" in self.model:
+            return "n"
+        if "pmos" in self.model:
+            return "p"
+        raise KitError(f"device {self.name} has model {self.model}, which is neither nmos nor pmos")
+
+
+@dataclass
+class Subckt:
+    name: str
+    ports: list
+    devices: list
+    lines: list
+
+    power = "VDD"
+    ground = "VSS"
+
+    @property
+    def rails(self):
+        return {self.power, self.ground}
+
+    @property
+    def inputs(self):
+        channel = {n for d in self.devices for n in (d.drain, d.source)}
+        return [p for p in self.ports if p not in self.rails and p not in channel]
+
+    @property
+    def outputs(self):
+        channel = {n for d in self.devices for n in (d.drain, d.source)}
+        return [p for p in self.ports if p not in self.rails and p in channel]
+
+
+def parse_subckt(text, cell):
+    lines = []
+    inside = False
+    for raw in text.splitlines():
+        words = raw.split()
+        if not inside and len(words) > 1 and words[0].lower() == ".subckt" and words[1] == cell:
+            inside = True
+        if inside:
+            lines.append(raw)
+            if words and words[0].lower() == ".ends":
+                break
+    if not lines:
+        raise KitError(f"subcircuit {cell} is not in the kit's netlist")
+    if lines[-1].split()[0].lower() != ".ends":
+        raise KitError(f"subcircuit {cell} has no .ends")
+    ports = lines[0].split()[2:]
+    devices = []
+    for line in lines[1:-1]:
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        if words[0][0].upper() != "X" or len(words) < 6:
+            raise KitError(f"subcircuit {cell}: cannot read device line '{line}'")
+        devices.append(Device(words[0], words[1], words[2], words[3], words[4], words[5], line))
+    return Subckt(cell, ports, devices, lines)
+
+
+class Kit:
+    def __init__(self, name, library="sg13g2_stdcell", root=None):
+        root = root or os.environ.get("PDK_ROOT")
+        if not root:
+            raise KitError("PDK_ROOT is not set, so the kit cannot be found")
+        if name not in SUPPORTED:
+            raise KitError(f"kit {name} is not supported (supported: {', '.join(sorted(SUPPORTED))})")
+        self.name = name
+        self.root = Path(root)
+        self.path = self.root / name
+        if not self.path.is_dir():
+            raise KitError(f"kit {name} is not installed under PDK_ROOT ({self.root})")
+        self.library = library
+        self.reference = self.path / "libs.ref" / library
+
+    def file(self, *parts):
+        path = self.path.joinpath(*parts)
+        if not path.is_file():
+            raise KitError(f"kit file {path} is missing")
+        return path
+
+    @property
+    def netlist(self):
+        return self.file("libs.ref", self.library, "spice", f"{self.library}.spice")
+
+    @property
+    def lef(self):
+        return self.file("libs.ref", self.library, "lef", f"{self.library}.lef")
+
+    def liberty(self, name):
+        return self.file("libs.ref", self.library, "lib", f"{name}.lib")
+
+    @cached_property
+    def spiceinit(self):
+        return self.file("libs.tech", "ngspice", ".spiceinit").read_text()
+
+    def environment(self):
+        env = dict(os.environ)
+        env["PDK"] = self.name
+        env["PDK_ROOT"] = str(self.root)
+        env["OMP_NUM_THREADS"] = "1"
+        return env
+
+    @cached_property
+    def _netlist_text(self):
+        return self.netlist.read_text()
+
+    def subckt(self, cell):
+        return parse_subckt(self._netlist_text, cell)
+
+    @cached_property
+    def _lef_sizes(self):
+        sizes = {}
+        macro = None
+        for line in self.lef.read_text().splitlines():
+            words = line.split()
+            if len(words) >= 2 and words[0] == "MACRO":
+                macro = words[1]
+            elif macro and len(words) >= 4 and words[0] == "SIZE" and words[2] == "BY":
+                sizes[macro] = (float(words[1]), float(words[3].rstrip(";")))
+        return sizes
+
+    def area(self, cell):
+        if cell not in self._lef_sizes:
+            raise KitError(f"cell {cell} has no SIZE in {self.lef}")
+        width, height = self._lef_sizes[cell]
+        return round(width * height, 6)
+
+
+def spiceinit_text(kit):
+    text = kit.spiceinit
+    if not text.endswith("\n"):
+        text += "\n"
+    return text + "set num_threads=1\n"
+

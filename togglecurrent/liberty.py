@@ -1,0 +1,237 @@
+import hashlib
+import json
+from dataclasses import asdict
+from pathlib import Path
+
+from liberty.types import Attribute, EscapedString, Group
+
+from .evaluate import Thresholds
+
+
+class LibertyError(Exception):
+    pass
+
+
+HEADER_UNITS = ("time_unit", "voltage_unit", "current_unit", "pulling_resistance_unit", "leakage_power_unit")
+
+
+def _number(value):
+    return float(str(value).strip('"'))
+
+
+def read_shipped(path, cells):
+    from liberty.parser import parse_liberty
+
+    try:
+        library = parse_liberty(Path(path).read_text())
+    except Exception as error:
+        raise LibertyError(f"shipped Liberty {path} cannot be read: {error}") from None
+
+    def get(name):
+        value = library.get(name)
+        if value is None:
+            raise LibertyError(f"shipped Liberty {path} has no {name}")
+        return value
+
+    thresholds = Thresholds(
+        input_rise=_number(get("input_threshold_pct_rise")) / 100,
+        input_fall=_number(get("input_threshold_pct_fall")) / 100,
+        output_rise=_number(get("output_threshold_pct_rise")) / 100,
+        output_fall=_number(get("output_threshold_pct_fall")) / 100,
+        slew_lower_rise=_number(get("slew_lower_threshold_pct_rise")) / 100,
+        slew_upper_rise=_number(get("slew_upper_threshold_pct_rise")) / 100,
+        slew_lower_fall=_number(get("slew_lower_threshold_pct_fall")) / 100,
+        slew_upper_fall=_number(get("slew_upper_threshold_pct_fall")) / 100,
+        derate=_number(get("slew_derate_from_library")),
+    )
+    units = {name: str(get(name)).strip('"') for name in HEADER_UNITS}
+    load_unit = get("capacitive_load_unit")
+    units["capacitive_load_unit"] = [_number(load_unit[0]), str(load_unit[1])]
+    if units["time_unit"] != "1ns" or units["capacitive_load_unit"] != [1.0, "pf"]:
+        raise LibertyError(f"shipped Liberty {path} uses {units['time_unit']} and "
+                           f"{units['capacitive_load_unit']}, where ns and pF are expected")
+
+    indices = {}
+    for cell in cells:
+        groups = [g for g in library.get_groups("cell") if g.args and str(g.args[0]).strip('"') == cell]
+        if not groups:
+            raise LibertyError(f"shipped Liberty {path} has no cell {cell}")
+        found = None
+        for pin in groups[0].get_groups("pin"):
+            for timing in pin.get_groups("timing"):
+                tables = timing.get_groups("cell_rise") or timing.get_groups("cell_fall")
+                if tables:
+                    found = (list(tables[0].get_array("index_1")[0]), list(tables[0].get_array("index_2")[0]))
+                    break
+            if found:
+                break
+        if not found:
+            raise LibertyError(f"shipped Liberty {path} has no delay table for {cell}")
+        indices[cell] = found
+    return {"thresholds": asdict(thresholds), "units": units, "indices": indices}
+
+
+def _string(value):
+    return EscapedString(value)
+
+
+def _row(values):
+    return EscapedString(", ".join(f"{v:.6g}" for v in values))
+
+
+def _table(name, template, index_1, index_2, values):
+    group = Group(name, [template])
+    group.attributes.append(Attribute("index_1", [_row(index_1)]))
+    group.attributes.append(Attribute("index_2", [_row(index_2)]))
+    group.attributes.append(Attribute("values", [_row(r) for r in values]))
+    return group
+
+
+def _template(index_1, index_2):
+    # one template for each index pair, named by its size and a short digest of its values
+    digest = hashlib.sha1(repr((list(index_1), list(index_2))).encode()).hexdigest()[:6]
+    return f"delay_template_{len(index_1)}x{len(index_2)}_{digest}"
+
+
+def _when(side):
+    return "&".join(p if v else f"!{p}" for p, v in sorted(side.items()))
+
+
+def _sdf_cond(side):
+    return " && ".join(f"{p} == 1'b{v}" for p, v in sorted(side.items()))
+
+
+def _timing_group(pin, sense, arc, side=None):
+    group = Group("timing", [])
+    group.attributes.append(Attribute("related_pin", _string(pin)))
+    group.attributes.append(Attribute("timing_sense", sense))
+    group.attributes.append(Attribute("timing_type", "combinational"))
+    if side:
+        group.attributes.append(Attribute("when", _string(_when(side))))
+        group.attributes.append(Attribute("sdf_cond", _string(_sdf_cond(side))))
+    template = _template(arc["index_1"], arc["index_2"])
+    for name in ("cell_rise", "rise_transition", "cell_fall", "fall_transition"):
+        group.groups.append(_table(name, template, arc["index_1"], arc["index_2"], arc[name]))
+    return group
+
+
+def slowest(arcs):
+    # entry by entry the slowest state, on a common index
+    index_1 = sorted({s for a in arcs for s in a["index_1"]})
+    index_2 = sorted({l for a in arcs for l in a["index_2"]})
+    if any(a["index_1"] != index_1 or a["index_2"] != index_2 for a in arcs):
+        raise LibertyError(f"states of {arcs[0]['cell']} pin {arcs[0]['pin']} have different indices")
+    merged = {"index_1": index_1, "index_2": index_2}
+    for name in ("cell_rise", "rise_transition", "cell_fall", "fall_transition"):
+        merged[name] = [[max(a[name][i][j] for a in arcs) for j in range(len(index_2))]
+                        for i in range(len(index_1))]
+    return merged
+
+
+def cell_group(cell, logic, area, arcs, max_capacitance):
+    group = Group("cell", [cell])
+    group.attributes.append(Attribute("area", area))
+    for name, kind in (("VDD", "primary_power"), ("VSS", "primary_ground")):
+        pg = Group("pg_pin", [name])
+        pg.attributes.append(Attribute("voltage_name", name))
+        pg.attributes.append(Attribute("pg_type", kind))
+        group.groups.append(pg)
+
+    by_pin = {}
+    for arc in arcs:
+        by_pin.setdefault(arc["pin"], []).append(arc)
+    missing = [p for p in logic["inputs"] if p not in by_pin]
+    if missing:
+        raise LibertyError(f"{cell} has no arc from {', '.join(missing)}, so it cannot be written")
+
+    for pin in logic["inputs"]:
+        rise = max(a["rise_capacitance"] for a in by_pin[pin])
+        fall = max(a["fall_capacitance"] for a in by_pin[pin])
+        pin_group = Group("pin", [pin])
+        for name, value in (("direction", "input"), ("related_power_pin", "VDD"), ("related_ground_pin", "VSS"),
+                            ("capacitance", round(max(rise, fall), 6)), ("rise_capacitance", round(rise, 6)),
+                            ("fall_capacitance", round(fall, 6))):
+            pin_group.attributes.append(Attribute(name, value))
+        group.groups.append(pin_group)
+
+    output = Group("pin", [logic["output"]])
+    output.attributes.append(Attribute("direction", "output"))
+    output.attributes.append(Attribute("related_power_pin", "VDD"))
+    output.attributes.append(Attribute("related_ground_pin", "VSS"))
+    output.attributes.append(Attribute("function", _string(logic["function"])))
+    output.attributes.append(Attribute("max_capacitance", max_capacitance))
+    for pin in logic["inputs"]:
+        states = by_pin[pin]
+        senses = {a["sense"] for a in states}
+        sense = senses.pop() if len(senses) == 1 else "non_unate"
+        if len(states) == 1:
+            output.groups.append(_timing_group(pin, sense, states[0]))
+            continue
+        for arc in states:
+            output.groups.append(_timing_group(pin, arc["sense"], arc, arc["side"]))
+        output.groups.append(_timing_group(pin, sense, slowest(states)))
+    group.groups.append(output)
+    return group
+
+
+def library_group(name, corner, shipped, cells):
+    library = Group("library", [name])
+    units = shipped["units"]
+    thresholds = shipped["thresholds"]
+    attributes = [
+        ("delay_model", "table_lookup"),
+        ("time_unit", _string(units["time_unit"])),
+        ("voltage_unit", _string(units["voltage_unit"])),
+        ("current_unit", _string(units["current_unit"])),
+        ("pulling_resistance_unit", _string(units["pulling_resistance_unit"])),
+        ("leakage_power_unit", _string(units["leakage_power_unit"])),
+        ("capacitive_load_unit", [int(units["capacitive_load_unit"][0]), units["capacitive_load_unit"][1]]),
+        ("input_threshold_pct_rise", 100 * thresholds["input_rise"]),
+        ("input_threshold_pct_fall", 100 * thresholds["input_fall"]),
+        ("output_threshold_pct_rise", 100 * thresholds["output_rise"]),
+        ("output_threshold_pct_fall", 100 * thresholds["output_fall"]),
+        ("slew_lower_threshold_pct_rise", 100 * thresholds["slew_lower_rise"]),
+        ("slew_upper_threshold_pct_rise", 100 * thresholds["slew_upper_rise"]),
+        ("slew_lower_threshold_pct_fall", 100 * thresholds["slew_lower_fall"]),
+        ("slew_upper_threshold_pct_fall", 100 * thresholds["slew_upper_fall"]),
+        ("slew_derate_from_library", thresholds["derate"]),
+        ("nom_process", 1),
+        ("nom_temperature", corner.temp),
+        ("nom_voltage", corner.vdd),
+    ]
+    for name_, value in attributes:
+        library.attributes.append(Attribute(name_, value))
+    library.attributes.append(Attribute("voltage_map", ["VDD", corner.vdd]))
+    library.attributes.append(Attribute("voltage_map", ["VSS", 0]))
+    conditions = Group("operating_conditions", [corner.name])
+    conditions.attributes.append(Attribute("process", 1))
+    conditions.attributes.append(Attribute("temperature", corner.temp))
+    conditions.attributes.append(Attribute("voltage", corner.vdd))
+    library.groups.append(conditions)
+    library.attributes.append(Attribute("default_operating_conditions", corner.name))
+
+    templates = {}
+    for cell in cells:
+        for pin in cell.get_groups("pin"):
+            for timing in pin.get_groups("timing"):
+                table = timing.get_groups("cell_rise")[0]
+                templates[table.args[0]] = table
+    for template_name in sorted(templates):
+        template = Group("lu_table_template", [template_name])
+        template.attributes.append(Attribute("variable_1", "input_net_transition"))
+        template.attributes.append(Attribute("variable_2", "total_output_net_capacitance"))
+        template.attributes.append(Attribute("index_1", templates[template_name].get("index_1")))
+        template.attributes.append(Attribute("index_2", templates[template_name].get("index_2")))
+        library.groups.append(template)
+    library.groups.extend(cells)
+    return library
+
+
+def write(path, library):
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(str(library) + "\n")
+
+
+def load_logic(path):
+    return json.loads(Path(path).read_text())

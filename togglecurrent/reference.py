@@ -1,0 +1,64 @@
+from dataclasses import dataclass
+
+import numpy as np
+
+from .evaluate import last_crossing
+from .runner import Job, RunError, fill
+
+
+@dataclass
+class Stimulus:
+    waveform: object
+    load: float
+    input_rising: bool
+    output_rising: bool
+
+
+def transient_job(config, kit, corner, subckt, arc, pin, side, stimuli, stop, folder):
+    body = []
+    vectors = ["time"]
+    for copy, stimulus in enumerate(stimuli):
+        points = " ".join(f"{t:.6g} {v:.6g}" for t, v in zip(stimulus.waveform.times, stimulus.waveform.volts))
+        body.append(f"vin{copy} in{copy} 0 pwl({points})")
+        nets = []
+        for port in subckt.ports:
+            if port == subckt.power:
+                nets.append("vdd")
+            elif port == subckt.ground:
+                nets.append("vss")
+            elif port == pin:
+                nets.append(f"in{copy}")
+            elif port in side:
+                nets.append("vdd" if side[port] else "vss")
+            else:
+                nets.append(f"out{copy}")
+        body.append(f"x{copy} {' '.join(nets)} {subckt.name}")
+        body.append(f"cl{copy} out{copy} 0 {stimulus.load:.6g}")
+        vectors += [f"v(in{copy})", f"v(out{copy})"]
+    step = max(float(config.verification["step_ps"]) * 1e-12, stop / 10000)
+    text = fill("arc_transient.sp", cell=subckt.name, arc=arc, corner=corner.name,
+                section=config.model_section, netlist=kit.netlist, temp=corner.temp, vdd=corner.vdd,
+                options=config.verification["transient_options"], body="\n".join(body),
+                step=f"{step:.6g}", stop=f"{stop:.6g}", maximum=f"{step:.6g}", vectors=" ".join(vectors))
+    return Job(subckt.name, arc, corner.name, "arc_transient.sp", text, vectors, folder)
+
+
+def measure_transient(arrays, copy, stimulus, vdd, thresholds, job):
+    time = arrays["time"]
+    vin = arrays[f"v(in{copy})"]
+    vout = arrays[f"v(out{copy})"]
+    final = vdd if stimulus.output_rising else 0.0
+    if abs(vout[-1] - final) > 0.02 * vdd:
+        raise RunError(f"output of copy {copy} ends at {vout[-1]:.4f} V, not settled at {final:.3f} V "
+                       f"({job.where()})")
+    t = thresholds
+    level_in = (t.input_rise if stimulus.input_rising else t.input_fall) * vdd
+    if stimulus.output_rising:
+        level, lower, upper = t.output_rise * vdd, t.slew_lower_rise * vdd, t.slew_upper_rise * vdd
+    else:
+        level, lower, upper = t.output_fall * vdd, t.slew_lower_fall * vdd, t.slew_upper_fall * vdd
+    t_in = last_crossing(time, vin, level_in, stimulus.input_rising)
+    t_out = last_crossing(time, vout, level, stimulus.output_rising)
+    transition = abs(last_crossing(time, vout, upper, stimulus.output_rising)
+                     - last_crossing(time, vout, lower, stimulus.output_rising)) / t.derate
+    return t_out - t_in, transition

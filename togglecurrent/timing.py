@@ -1,0 +1,155 @@
+import hashlib
+import json
+from dataclasses import asdict
+from pathlib import Path
+
+import numpy as np
+
+from .evaluate import Evaluator, Thresholds, measure, ramp
+from .model import ArcModel
+
+SOURCES = ("evaluate.py", "interpolate.py", "model.py", "timing.py")
+
+
+class RefinementError(RuntimeError):
+    pass
+
+
+def edges(sense):
+    # (input rising, output rising) for each edge of the arc
+    if sense == "positive_unate":
+        return [(True, True), (False, False)]
+    return [(True, False), (False, True)]
+
+
+def initial_guess(model, input_rising, output_rising):
+    start_high = not output_rising
+    guess = [model.vdd if start_high else 0.0] + [model.vdd / 2] * (len(model.states) - 1)
+    return np.array(guess)
+
+
+class ArcTables:
+    def __init__(self, model, thresholds, settings):
+        self.model = model
+        self.thresholds = thresholds
+        self.evaluator = Evaluator(model, settings)
+        self.cache = {}
+        self.rows = 0
+
+    def ensure(self, slews, loads):
+        for input_rising, output_rising in edges(self.model.sense):
+            for slew in slews:
+                missing = [l for l in loads if (input_rising, slew, l) not in self.cache]
+                if not missing:
+                    continue
+                waveform = ramp(self.model.vdd, slew, input_rising, self.thresholds)
+                guess = initial_guess(self.model, input_rising, output_rising)
+                result = self.evaluator.run(waveform, np.array(missing), guess)
+                self.rows += 1
+                for i, load in enumerate(missing):
+                    self.cache[(input_rising, slew, load)] = measure(
+                        result, waveform, self.model.vdd, self.thresholds, input_rising, output_rising, i)
+
+    def value(self, input_rising, slew, load, quantity):
+        return getattr(self.cache[(input_rising, slew, load)], quantity)
+
+    def misses(self, slews, loads, limit):
+        # midpoints where linear interpolation between neighbours misses the model
+        add_slews, add_loads = set(), set()
+        mid_slews = [(a, b, 0.5 * (a + b)) for a, b in zip(slews[:-1], slews[1:])]
+        mid_loads = [(a, b, 0.5 * (a + b)) for a, b in zip(loads[:-1], loads[1:])]
+        self.ensure([m for _, _, m in mid_slews], loads)
+        self.ensure(slews, [m for _, _, m in mid_loads])
+        worst = 0.0
+        for input_rising, _ in edges(self.model.sense):
+            for quantity in ("delay", "transition"):
+                for a, b, m in mid_slews:
+                    for load in loads:
+                        error = self._error(input_rising, quantity, (a, load), (b, load), (m, load))
+                        worst = max(worst, error)
+                        if error > limit:
+                            add_slews.add(m)
+                for a, b, m in mid_loads:
+                    for slew in slews:
+                        error = self._error(input_rising, quantity, (slew, a), (slew, b), (slew, m))
+                        worst = max(worst, error)
+                        if error > limit:
+                            add_loads.add(m)
+        return add_slews, add_loads, worst
+
+    def _error(self, input_rising, quantity, first, second, middle):
+        linear = 0.5 * (self.value(input_rising, *first, quantity) + self.value(input_rising, *second, quantity))
+        exact = self.value(input_rising, *middle, quantity)
+        return abs(linear - exact) / abs(exact)
+
+    def refine(self, slews, loads, limit_pct, max_points):
+        slews, loads = sorted(slews), sorted(loads)
+        self.ensure(slews, loads)
+        while True:
+            add_slews, add_loads, worst = self.misses(slews, loads, limit_pct / 100)
+            if not add_slews and not add_loads:
+                return slews, loads, worst
+            slews = sorted(set(slews) | add_slews)
+            loads = sorted(set(loads) | add_loads)
+            if len(slews) > max_points or len(loads) > max_points:
+                raise RefinementError(
+                    f"{self.model.cell} {self.model.arc} at {self.model.corner}: the index needs more than "
+                    f"{max_points} points to keep linear interpolation within {limit_pct} %")
+            self.ensure(slews, loads)
+
+    def table(self, slews, loads, input_rising, quantity):
+        return [[self.value(input_rising, s, l, quantity) for l in loads] for s in slews]
+
+
+def cache_key(model_file, index_1, index_2, thresholds, settings):
+    digest = hashlib.sha256()
+    digest.update(Path(model_file).read_bytes())
+    digest.update(json.dumps([list(index_1), list(index_2), asdict(thresholds), settings],
+                             sort_keys=True).encode())
+    here = Path(__file__).resolve().parent
+    for name in SOURCES:
+        digest.update((here / name).read_bytes())
+    return digest.hexdigest()
+
+
+def arc_timing(task):
+    model_file, output_file, index_1, index_2, thresholds, settings = task
+    thresholds = Thresholds(**thresholds)
+    key = cache_key(model_file, index_1, index_2, thresholds, settings)
+    output_file = Path(output_file)
+    if output_file.is_file():
+        try:
+            stored = json.loads(output_file.read_text())
+            if stored.get("key") == key:
+                return stored
+        except json.JSONDecodeError:
+            pass
+
+    model = ArcModel.load(model_file)
+    tables = ArcTables(model, thresholds, settings["evaluation"])
+    liberty = settings["liberty"]
+    slews, loads, worst = tables.refine([s * 1e-9 for s in index_1], [l * 1e-12 for l in index_2],
+                                        float(liberty["refine_pct"]), int(liberty["max_index_points"]))
+
+    # input capacitance as charge over swing
+    slew_c = index_1[int(liberty["capacitance_slew_index"])] * 1e-9
+    load_c = index_2[int(liberty["capacitance_load_index"])] * 1e-12
+    tables.ensure([slew_c], [load_c])
+    capacitance = {}
+    result = {"key": key, "cell": model.cell, "arc": model.arc, "pin": model.pin, "side": model.side,
+              "sense": model.sense, "corner": model.corner, "vdd": model.vdd,
+              "index_1": [s * 1e9 for s in slews], "index_2": [l * 1e12 for l in loads],
+              "midpoint_error_pct": 100 * worst, "rows": tables.rows}
+    for input_rising, output_rising in edges(model.sense):
+        edge = "rise" if output_rising else "fall"
+        result[f"cell_{edge}"] = [[v * 1e9 for v in row] for row in tables.table(slews, loads, input_rising, "delay")]
+        result[f"{edge}_transition"] = [[v * 1e9 for v in row]
+                                        for row in tables.table(slews, loads, input_rising, "transition")]
+        charge = tables.value(input_rising, slew_c, load_c, "charge")
+        swing = model.vdd if input_rising else -model.vdd
+        capacitance["rise" if input_rising else "fall"] = charge / swing * 1e12
+    result["rise_capacitance"] = capacitance["rise"]
+    result["fall_capacitance"] = capacitance["fall"]
+    output_file.parent.mkdir(parents=True, exist_ok=True)
+    output_file.write_text(json.dumps(result, indent=1))
+    return result
