@@ -88,12 +88,30 @@ def arc_nodes(subckt, pin, side):
                 reached.add(other)
                 frontier.append(other)
 
-    internal = {n for d in subckt.devices for n in (d.drain, d.source)} - rails
-    cut_off = sorted(internal - reached - set(fixed))
     outputs = [o for o in subckt.outputs if o in reached]
     if len(outputs) != 1:
         raise StageError(f"{subckt.name}: pin {pin} with {side} reaches outputs {outputs}")
-    states = outputs + sorted(reached - set(outputs))
+
+    # a reached node that neither joins the output through devices not held off, nor gates a device
+    # touching such a node, is cut off too (the dead end of a stack whose stage output is fixed)
+    kept = set(outputs)
+    changed = True
+    while changed:
+        changed = False
+        for device in subckt.devices:
+            channel = (device.drain, device.source)
+            if _conducts(device, levels.get(device.gate)) is not False:
+                for a, b in (channel, channel[::-1]):
+                    if a in kept and b in reached and b not in kept:
+                        kept.add(b)
+                        changed = True
+            if device.gate in reached and device.gate not in kept and any(n in kept for n in channel):
+                kept.add(device.gate)
+                changed = True
+
+    internal = {n for d in subckt.devices for n in (d.drain, d.source)} - rails
+    cut_off = sorted(internal - kept - set(fixed))
+    states = outputs + sorted(kept - set(outputs))
 
     axes = {}
     for node in states:
