@@ -1,4 +1,5 @@
 import json
+import os
 import time
 from pathlib import Path
 
@@ -7,6 +8,7 @@ import numpy as np
 from . import tables
 from .logic import logic_job, truth_table
 from .model import ArcModel, CurrentGroup
+from .report import provenance
 from .runner import run_all
 from .stages import arc_nodes
 from .tables import ArcPlan, arc_name
@@ -76,6 +78,7 @@ def model_from_tables(config, plan, path):
 
 
 def characterise(config, kit, corners, cells, workers=None, log=print):
+    workers = workers or len(os.sched_getaffinity(0))
     started = time.monotonic()
     pairs = [(corner, cell) for corner in corners for cell in cells]
     logic = run_logic(config, kit, pairs, workers)
@@ -125,7 +128,7 @@ def characterise(config, kit, corners, cells, workers=None, log=print):
     supplies = [{"corner": c.name, "vdd": c.vdd, "temp": c.temp, "extrapolated": not low <= c.temp <= high}
                 for c in corners]
     summary = {"supplies": supplies, "arcs": report, "ngspice_runs": runs + len(pairs), "seconds": elapsed,
-               "workers": workers}
+               "workers": workers, "commit": provenance(config.root)}
     out = config.build / "report" / "characterise.json"
     out.parent.mkdir(parents=True, exist_ok=True)
     out.write_text(json.dumps(summary, indent=1))

@@ -5,6 +5,9 @@ from . import config as configuration
 from .characterise import characterise
 from .flow import FlowError, build_library, verify
 from .kit import Kit
+from .liberty import write
+from .pending import accuracy_rows, read
+from .report import ReportError, liberty_sample, run_report
 
 DEFAULT_CONFIG = "config/sg13g2_lowvdd.toml"
 
@@ -17,21 +20,56 @@ def main(argv=None):
     commands.add_parser("characterise", help="tables and arc models")
     commands.add_parser("library", help="tables, models and Liberty")
     commands.add_parser("verify", help="arc models against direct transistor runs")
+    commands.add_parser("pending", help="print the pending list and refuse accuracy gates on it")
+    commands.add_parser("report", help="write the run report and the Liberty sample into samples/")
     arguments = parser.parse_args(argv)
 
     config = configuration.load(arguments.config)
     try:
+        if arguments.command == "pending":
+            return show_pending(config)
         if arguments.command == "characterise":
             kit = Kit(config.kit, config.library)
             characterise(config, kit, config.corners, config.cells, arguments.workers)
         elif arguments.command == "library":
             build_library(config, arguments.workers)
+        elif arguments.command == "report":
+            write_samples(config)
         elif arguments.command == "verify":
             summary = verify(config, arguments.workers)
             if summary["failed"]:
                 print(f"verify: {summary['failed']} arcs miss the bound", file=sys.stderr)
                 return 1
-    except FlowError as error:
+    except (FlowError, ReportError) as error:
         print(f"togglecurrent: {error}", file=sys.stderr)
         return 1
     return 0
+
+
+def show_pending(config):
+    rows = read(config.pending_path)
+    print(f"{config.pending_path.relative_to(config.root)}: {len(rows)} rows")
+    for row in rows:
+        print(f"  {row.key}  {row.reason}")
+    gates = accuracy_rows(rows)
+    for row in gates:
+        print(f"pending: {row.key} names an accuracy gate, which may never wait on the list", file=sys.stderr)
+    return 1 if gates else 0
+
+
+SAMPLE_CORNER = "typ_0p80V_25C"
+SAMPLE_CELL = "sg13g2_nand2_2"
+
+
+def write_samples(config):
+    samples = config.root / "samples"
+    samples.mkdir(exist_ok=True)
+    report, commit = run_report(config)
+    (samples / "run_report.md").write_text(report)
+    library = liberty_sample(config, SAMPLE_CORNER, SAMPLE_CELL)
+    path = samples / f"{SAMPLE_CELL}_{SAMPLE_CORNER}.lib"
+    write(path, library)
+    text = path.read_text()
+    path.write_text(f"/* Written by togglecurrent report from build/lib/sg13g2_csm_{SAMPLE_CORNER}.lib, made by "
+                    f"make check at commit {commit}. */\n" + text)
+    print(f"report: wrote {samples / 'run_report.md'} and {path}")

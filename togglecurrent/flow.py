@@ -13,6 +13,7 @@ from .characterise import characterise, logic_path, model_path
 from .evaluate import Evaluator, Thresholds, measure, ramp
 from .kit import Kit
 from .model import ArcModel
+from .report import provenance
 from .reference import Stimulus, measure_transient, transient_job
 from .runner import run_all
 from .timing import arc_timing, edges, initial_guess
@@ -101,6 +102,7 @@ def build_library(config, workers=None, log=print):
             library_path(config, corner.name).unlink()
 
     summary = {"seconds": time.monotonic() - started, "workers": workers, "written": written,
+               "commit": provenance(config.root),
                "arcs": [{k: r[k] for k in ("corner", "cell", "arc", "index_1", "index_2", "midpoint_error_pct",
                                            "rows", "rise_capacitance", "fall_capacitance")} for r in results]}
     out = config.build / "report" / "library.json"
@@ -213,6 +215,7 @@ def verify(config, workers=None, log=print):
     worst = worst_records(records)
     failed = [r for r in worst.values() if not r["pass"] and not r["listed"]]
     summary = {"seconds": time.monotonic() - started, "cases": len(cases), "records": records,
+               "workers": workers, "runs": len(jobs), "commit": provenance(config.root),
                "worst": list(worst.values()), "failed": len(failed)}
     out = config.build / "report" / "verify.json"
     out.parent.mkdir(parents=True, exist_ok=True)
