@@ -71,7 +71,8 @@ def model_from_tables(config, plan, path):
                                        [str(m) for m in data[f"current_{number}_members"]]))
             number += 1
         capacitance = np.array(data["capacitance"])
-        info = {"capacitance_check_error": float(data["capacitance_check_error"])}
+        info = {"capacitance_check_error": float(data["capacitance_check_error"]),
+                "ngspice_seconds": float(data["ngspice_seconds"])}
     return ArcModel(plan.cell, plan.arc, plan.nodes.pin, plan.nodes.side, plan.sense,
                     plan.corner.name, plan.corner.vdd, plan.corner.temp, nodes,
                     tuple(config.grid["span"]), groups, capacitance, info)
@@ -108,7 +109,9 @@ def characterise(config, kit, corners, cells, workers=None, log=print):
         position += len(jobs)
         currents, caps, check = tables.assemble(config, plan, jobs, chunk)
         worst = tables.check_capacitance(config, plan, caps, check)
-        tables.save(path, plan, key, currents, caps, check, worst, float(config.grid["max_table_megabytes"]))
+        seconds = sum(job.seconds for job, _ in jobs)
+        tables.save(path, plan, key, currents, caps, check, worst, float(config.grid["max_table_megabytes"]),
+                    seconds)
 
     report = []
     for plan in plans:
@@ -122,6 +125,7 @@ def characterise(config, kit, corners, cells, workers=None, log=print):
             "current_steps": {n: config.current_steps(len(a)) for n, a in plan.nodes.axes.items()},
             "capacitance_steps": int(config.grid["capacitance_steps"]),
             "capacitance_check_error_pct": 100 * model.info["capacitance_check_error"],
+            "ngspice_seconds": model.info["ngspice_seconds"], "ngspice_runs": len(tables.arc_jobs(config, plan)),
         })
     elapsed = time.monotonic() - started
     low, high = config.temperature_range

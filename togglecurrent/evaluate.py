@@ -138,45 +138,59 @@ class Evaluator:
         raise EvaluationError(f"{model.cell} {model.arc} at {model.corner}: no DC solution of the model "
                               f"at input {u:.4f} V")
 
-    def run(self, waveform, loads, guess):
+    def run(self, waveforms, loads, guess):
+        # one entry for each load; a single waveform drives them all, or a list gives one for each
         model = self.model
         loads = np.atleast_1d(np.asarray(loads, dtype=float))
         count = len(loads)
+        if isinstance(waveforms, Waveform):
+            waveforms = [waveforms] * count
+        if len(waveforms) != count:
+            raise EvaluationError("each load needs its own waveform, or one waveform serves them all")
         states = len(model.states)
         low, high = model.span[0] * model.vdd, model.span[1] * model.vdd
         input_axis = model.axis(model.pin, 2)
-        if np.any(~input_axis.contains(waveform.volts)):
-            bad = np.argwhere(~input_axis.contains(waveform.volts))[0][0]
-            raise TableRangeError(model.pin, float(waveform.volts[bad]), low, high,
-                                  f" at {waveform.times[bad] * 1e12:.3f} ps")
+        for waveform in waveforms:
+            inside = input_axis.contains(waveform.volts)
+            if not np.all(inside):
+                bad = np.argwhere(~inside)[0][0]
+                raise TableRangeError(model.pin, float(waveform.volts[bad]), low, high,
+                                      f" at {waveform.times[bad] * 1e12:.3f} ps")
 
-        start = self.dc_state(waveform.volts[0], guess)
-        final = self.dc_state(waveform.volts[-1], _rail_guess(model, guess))
-        y0 = np.tile(np.concatenate((start, [0.0])), count)
+        solved = {}
 
-        def rhs(t, y, slope):
+        def dc(u, start_guess):
+            if u not in solved:
+                solved[u] = self.dc_state(u, start_guess)
+            return solved[u]
+
+        start = np.array([dc(w.volts[0], guess) for w in waveforms])
+        target = np.array([dc(w.volts[-1], _rail_guess(model, guess))[0] for w in waveforms])
+        y0 = np.column_stack((start, np.zeros(count))).ravel()
+
+        def rhs(t, y, base, origin, slope):
             x = np.clip(y.reshape(count, states + 1)[:, :states], low, high)
-            u = waveform.value(t)
-            points = np.column_stack((np.full(count, u), x))
+            u = origin + slope * (t - base)
+            points = np.column_stack((u, x))
             current, dcurrent = model.currents(points)
             c = model.capacitances(points)
             mass = c[:, 1:, 1:].copy()
             mass[:, 0, 0] += loads
-            drive = current - c[:, 1:, 0] * slope
+            drive = current - c[:, 1:, 0] * slope[:, None]
             dx = np.linalg.solve(mass, drive[:, :, None])[:, :, 0]
             # charge is carried in femtocoulombs so that the volt tolerance suits it
             dq = (c[:, 0, 0] * slope + np.einsum("lj,lj->l", c[:, 0, 1:], dx)) * 1e15
             return np.column_stack((dx, dq)).ravel(), mass, dcurrent, c
 
-        def jacobian(t, y, slope):
-            _, mass, dcurrent, c = rhs(t, y, slope)
+        def jacobian(t, y, base, origin, slope):
+            _, mass, dcurrent, c = rhs(t, y, base, origin, slope)
             block = np.linalg.solve(mass, dcurrent[:, :, 1:])
             size = count * (states + 1)
             matrix = np.zeros((size, size))
-            for load in range(count):
-                base = load * (states + 1)
-                matrix[base:base + states, base:base + states] = block[load]
-                matrix[base + states, base:base + states] = (c[load, 0, 1:] @ block[load]) * 1e15
+            for entry in range(count):
+                first = entry * (states + 1)
+                matrix[first:first + states, first:first + states] = block[entry]
+                matrix[first + states, first:first + states] = (c[entry, 0, 1:] @ block[entry]) * 1e15
             return matrix
 
         check = _RangeCheck(model, count)
@@ -187,9 +201,11 @@ class Evaluator:
         y = y0
 
         def integrate(t0, t1, y):
-            slope = float(waveform.slope(0.5 * (t0 + t1)))
-            solution = solve_ivp(lambda t, v: rhs(t, v, slope)[0], (t0, t1), y, method=solver,
-                                 jac=lambda t, v: jacobian(t, v, slope), rtol=self.rtol,
+            middle = 0.5 * (t0 + t1)
+            origin = np.array([w.value(t0) for w in waveforms])
+            slope = np.array([w.slope(middle) for w in waveforms])
+            solution = solve_ivp(lambda t, v: rhs(t, v, t0, origin, slope)[0], (t0, t1), y, method=solver,
+                                 jac=lambda t, v: jacobian(t, v, t0, origin, slope), rtol=self.rtol,
                                  atol=self.atol, dense_output=True,
                                  first_step=min(1e-13, (t1 - t0) / 4))
             if solution.status != 0:
@@ -199,13 +215,13 @@ class Evaluator:
             values.append(solution.y[:, 1:].T)
             return solution.y[:, -1]
 
-        for t0, t1 in zip(waveform.times[:-1], waveform.times[1:]):
+        breakpoints = np.unique(np.concatenate([w.times for w in waveforms]))
+        for t0, t1 in zip(breakpoints[:-1], breakpoints[1:]):
             y = integrate(t0, t1, y)
 
         # settle after the last breakpoint
-        span = max(waveform.times[-1] - waveform.times[0], 20e-12)
-        t = waveform.times[-1]
-        target = final[0]
+        span = max(breakpoints[-1] - breakpoints[0], 20e-12)
+        t = breakpoints[-1]
         while True:
             output = y.reshape(count, states + 1)[:, 0]
             if np.all(np.abs(output - target) <= self.settle * model.vdd):

@@ -104,7 +104,8 @@ def build_library(config, workers=None, log=print):
     summary = {"seconds": time.monotonic() - started, "workers": workers, "written": written,
                "commit": provenance(config.root),
                "arcs": [{k: r[k] for k in ("corner", "cell", "arc", "index_1", "index_2", "midpoint_error_pct",
-                                           "rows", "rise_capacitance", "fall_capacitance")} for r in results]}
+                                           "runs", "seconds", "rise_capacitance", "fall_capacitance")}
+                        for r in results]}
     out = config.build / "report" / "library.json"
     out.parent.mkdir(parents=True, exist_ok=True)
     out.write_text(json.dumps(summary, indent=1))
@@ -148,15 +149,14 @@ def verify_task(task):
     evaluator = Evaluator(model, settings)
     out = []
     for input_rising, output_rising in edges(model.sense):
-        for slew in sorted({s for s, _ in cases}):
-            loads = [l for s, l in cases if s == slew]
-            waveform = ramp(model.vdd, slew, input_rising, thresholds, start=lead)
-            result = evaluator.run(waveform, np.array(loads), initial_guess(model, input_rising, output_rising))
-            for i, load in enumerate(loads):
-                m = measure(result, waveform, model.vdd, thresholds, input_rising, output_rising, i)
-                out.append({"input_rising": input_rising, "output_rising": output_rising, "slew": slew,
-                            "load": load, "delay": m.delay, "transition": m.transition,
-                            "settled": float(result.times[-1])})
+        waveforms = [ramp(model.vdd, s, input_rising, thresholds, start=lead) for s, _ in cases]
+        result = evaluator.run(waveforms, np.array([l for _, l in cases]),
+                               initial_guess(model, input_rising, output_rising))
+        for i, (slew, load) in enumerate(cases):
+            m = measure(result, waveforms[i], model.vdd, thresholds, input_rising, output_rising, i)
+            out.append({"input_rising": input_rising, "output_rising": output_rising, "slew": slew,
+                        "load": load, "delay": m.delay, "transition": m.transition,
+                        "settled": float(result.times[-1])})
     return out
 
 

@@ -65,11 +65,11 @@ def run_report(config):
                      f"{fixed} | {', '.join(a['cut_off']) or 'none'} | {axes} | {a['capacitance_check_error_pct']:.2f} |")
 
     lines += ["", "## Liberty tables", "",
-              "| Corner | Cell | Arc | Index points | Worst midpoint error (%) | Rows evaluated | Rise cap (fF) | Fall cap (fF) |",
+              "| Corner | Cell | Arc | Index points | Worst midpoint error (%) | Solver runs | Rise cap (fF) | Fall cap (fF) |",
               "|---|---|---|---|---|---|---|---|"]
     for a in library["arcs"]:
         lines.append(f"| {a['corner']} | {a['cell']} | {a['arc']} | {len(a['index_1'])} x {len(a['index_2'])} | "
-                     f"{a['midpoint_error_pct']:.2f} | {a['rows']} | {a['rise_capacitance'] * 1e3:.3f} | "
+                     f"{a['midpoint_error_pct']:.2f} | {a['runs']} | {a['rise_capacitance'] * 1e3:.3f} | "
                      f"{a['fall_capacitance'] * 1e3:.3f} |")
 
     lines += ["", "## Arc verification against direct transistor runs", "",
@@ -94,6 +94,20 @@ def run_report(config):
     if median is not None:
         value = median["value"] if isinstance(median, dict) else median
         lines += ["", f"The median error of the 1.20 V tables against the kit's typical tables is {value:.2f} %."]
+
+    cost = {}
+    for a in characterised["arcs"]:
+        entry = cost.setdefault((a["corner"], a["cell"]), [0, 0.0, 0.0])
+        entry[0] += a["ngspice_runs"]
+        entry[1] += a["ngspice_seconds"]
+    for a in library["arcs"]:
+        cost.setdefault((a["corner"], a["cell"]), [0, 0.0, 0.0])[2] += a["seconds"]
+    lines += ["", "## Cost of each cell and supply", "",
+              "Core-seconds of the runs that made the tables and the Liberty evaluations, whichever run made "
+              "them first (cached results keep their cost).", "",
+              "| Corner | Cell | ngspice runs | ngspice (core-s) | Evaluation (core-s) |", "|---|---|---|---|---|"]
+    for (corner, cell), (runs, spice, evaluation) in cost.items():
+        lines.append(f"| {corner} | {cell} | {runs} | {spice:.1f} | {evaluation:.1f} |")
 
     lines += ["", "## Run times", "",
               "| Step | Wall time (s) | Workers | ngspice runs |", "|---|---|---|---|",

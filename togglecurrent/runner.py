@@ -3,6 +3,7 @@ import re
 import shutil
 import string
 import subprocess
+import time
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -35,6 +36,7 @@ class Job:
     vectors: list
     folder: Path
     files: dict = field(default_factory=dict)
+    seconds: float = 0.0
 
     def where(self):
         return (f"cell {self.cell}, arc {self.arc}, supply {self.corner}, "
@@ -84,6 +86,7 @@ def run(job, kit):
     for name, text in job.files.items():
         (folder / name).write_text(text)
 
+    started = time.monotonic()
     try:
         process = subprocess.run(
             ["ngspice", "-b", "deck.sp", "-o", "ngspice.log"],
@@ -92,6 +95,7 @@ def run(job, kit):
         )
     except FileNotFoundError:
         raise RunError(f"ngspice is not installed ({job.where()})") from None
+    job.seconds = time.monotonic() - started
     log_path = folder / "ngspice.log"
     log = log_path.read_text(errors="replace") if log_path.exists() else ""
     if process.returncode != 0:

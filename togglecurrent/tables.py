@@ -176,8 +176,11 @@ def arc_jobs(config, plan):
     return current_jobs(config, plan) + capacitance_jobs(config, plan) + [check_job(config, plan)]
 
 
+TABLE_FORMAT = "tables-2"
+
+
 def cache_key(jobs):
-    digest = hashlib.sha256()
+    digest = hashlib.sha256(TABLE_FORMAT.encode())
     for job, _ in jobs:
         digest.update(job.deck.encode())
         digest.update(job.text.encode())
@@ -272,7 +275,7 @@ def check_capacitance(config, plan, caps, check):
     return worst
 
 
-def save(path, plan, key, currents, caps, check, worst, limit):
+def save(path, plan, key, currents, caps, check, worst, limit, seconds):
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
     arrays = {
@@ -281,6 +284,7 @@ def save(path, plan, key, currents, caps, check, worst, limit):
         "capacitance": caps,
         "capacitance_check": check,
         "capacitance_check_error": np.array(worst),
+        "ngspice_seconds": np.array(seconds),
     }
     for number, (axes, members, table) in currents.items():
         arrays[f"current_{number}"] = table

@@ -1,5 +1,6 @@
 import hashlib
 import json
+import time
 from dataclasses import asdict
 from pathlib import Path
 
@@ -33,22 +34,24 @@ class ArcTables:
         self.model = model
         self.thresholds = thresholds
         self.evaluator = Evaluator(model, settings)
+        self.settings = settings
         self.cache = {}
-        self.rows = 0
+        self.runs = 0
 
     def ensure(self, slews, loads):
+        # every missing entry of an edge goes into one vectorised system, in batches
+        batch = int(self.settings.get("entries_per_run", 64))
         for input_rising, output_rising in edges(self.model.sense):
-            for slew in slews:
-                missing = [l for l in loads if (input_rising, slew, l) not in self.cache]
-                if not missing:
-                    continue
-                waveform = ramp(self.model.vdd, slew, input_rising, self.thresholds)
+            missing = [(s, l) for s in slews for l in loads if (input_rising, s, l) not in self.cache]
+            for first in range(0, len(missing), batch):
+                chunk = missing[first:first + batch]
+                waveforms = [ramp(self.model.vdd, s, input_rising, self.thresholds) for s, _ in chunk]
                 guess = initial_guess(self.model, input_rising, output_rising)
-                result = self.evaluator.run(waveform, np.array(missing), guess)
-                self.rows += 1
-                for i, load in enumerate(missing):
+                result = self.evaluator.run(waveforms, np.array([l for _, l in chunk]), guess)
+                self.runs += 1
+                for i, (slew, load) in enumerate(chunk):
                     self.cache[(input_rising, slew, load)] = measure(
-                        result, waveform, self.model.vdd, self.thresholds, input_rising, output_rising, i)
+                        result, waveforms[i], self.model.vdd, self.thresholds, input_rising, output_rising, i)
 
     def value(self, input_rising, slew, load, quantity):
         return getattr(self.cache[(input_rising, slew, load)], quantity)
@@ -125,6 +128,7 @@ def arc_timing(task):
         except json.JSONDecodeError:
             pass
 
+    started = time.process_time()
     model = ArcModel.load(model_file)
     tables = ArcTables(model, thresholds, settings["evaluation"])
     liberty = settings["liberty"]
@@ -139,7 +143,7 @@ def arc_timing(task):
     result = {"key": key, "cell": model.cell, "arc": model.arc, "pin": model.pin, "side": model.side,
               "sense": model.sense, "corner": model.corner, "vdd": model.vdd,
               "index_1": [s * 1e9 for s in slews], "index_2": [l * 1e12 for l in loads],
-              "midpoint_error_pct": 100 * worst, "rows": tables.rows}
+              "midpoint_error_pct": 100 * worst, "runs": tables.runs}
     for input_rising, output_rising in edges(model.sense):
         edge = "rise" if output_rising else "fall"
         result[f"cell_{edge}"] = [[v * 1e9 for v in row] for row in tables.table(slews, loads, input_rising, "delay")]
@@ -148,6 +152,7 @@ def arc_timing(task):
         charge = tables.value(input_rising, slew_c, load_c, "charge")
         swing = model.vdd if input_rising else -model.vdd
         capacitance["rise" if input_rising else "fall"] = charge / swing * 1e12
+    result["seconds"] = time.process_time() - started
     result["rise_capacitance"] = capacitance["rise"]
     result["fall_capacitance"] = capacitance["fall"]
     output_file.parent.mkdir(parents=True, exist_ok=True)
