@@ -4,7 +4,7 @@ PY := $(VENV)/bin/python
 CONFIG ?= config/sg13g2_lowvdd.toml
 SIGNOFF := signoff/sg13g2_csm.toml
 
-.PHONY: library verify test signoff check clean
+.PHONY: library verify benchmark test signoff check clean
 
 $(VENV)/installed: pyproject.toml
 	$(PYTHON) -m venv $(VENV)
@@ -17,13 +17,16 @@ library: $(VENV)/installed
 verify: $(VENV)/installed
 	$(PY) -m togglecurrent --config $(CONFIG) verify
 
+benchmark: $(VENV)/installed
+	$(PY) -m togglecurrent --config $(CONFIG) benchmark
+
 test: $(VENV)/installed
 	$(PY) -m pytest -q tests
 
 signoff:
 	signoff run $(SIGNOFF)
 
-check: test library verify signoff
+check: test library verify benchmark signoff
 
 clean:
 	rm -rf build

@@ -3,7 +3,7 @@ import sys
 
 from . import config as configuration
 from .characterise import characterise
-from .flow import FlowError, build_library, verify
+from .flow import FlowError, benchmark, build_library, verify
 from .kit import Kit
 from .liberty import write
 from .pending import accuracy_rows, read
@@ -21,6 +21,8 @@ def main(argv=None):
     commands.add_parser("library", help="tables, models and Liberty")
     commands.add_parser("verify", help="arc models against direct transistor runs")
     commands.add_parser("pending", help="print the pending list and refuse accuracy gates on it")
+    bench = commands.add_parser("benchmark", help="evaluator against ngspice, one table row of every arc")
+    bench.add_argument("--corner", default="typ_0p80V_25C")
     commands.add_parser("report", help="write the run report and the Liberty sample into samples/")
     arguments = parser.parse_args(argv)
 
@@ -33,6 +35,8 @@ def main(argv=None):
             characterise(config, kit, config.corners, config.cells, arguments.workers)
         elif arguments.command == "library":
             build_library(config, arguments.workers)
+        elif arguments.command == "benchmark":
+            benchmark(config, arguments.corner)
         elif arguments.command == "report":
             write_samples(config)
         elif arguments.command == "verify":

@@ -67,17 +67,21 @@ def read_limits(path):
         raise ConfigError(f"limits file {path} is missing") from None
     except tomllib.TOMLDecodeError as error:
         raise ConfigError(f"limits file {path} cannot be read: {error}") from None
-    corners = {}
-    for corner in _require(data, "corner", path, list):
-        corners[corner["name"]] = (float(corner["vdd"]), float(corner["temp"]))
-    limits = _require(data, "limits", path, dict)
-    return {
-        "kit": _require(data, "kit", path, str),
-        "corners": corners,
-        "arc_error_pct": float(_require(limits, "arc_error_pct", path)),
-        "arc_error_ps": float(_require(limits, "arc_error_ps", path)),
-        "reference_plain_pct": float(_require(limits, "reference_plain_pct", path)),
-    }
+    try:
+        corners = {}
+        for corner in _require(data, "corner", path, list):
+            corners[corner["name"]] = (float(corner["vdd"]), float(corner["temp"]))
+        limits = _require(data, "limits", path, dict)
+        return {
+            "kit": _require(data, "kit", path, str),
+            "corners": corners,
+            "arc_error_pct": float(_require(limits, "arc_error_pct", path)),
+            "arc_error_ps": float(_require(limits, "arc_error_ps", path)),
+            "reference_plain_pct": float(_require(limits, "reference_plain_pct", path)),
+        }
+    except (KeyError, TypeError, ValueError) as error:
+        raise ConfigError(f"limits file {path}: a corner or limit is missing or not a number "
+                          f"({type(error).__name__}: {error})") from None
 
 
 def load(path, root=None):
@@ -91,8 +95,12 @@ def load(path, root=None):
         raise ConfigError(f"configuration {path} cannot be read: {error}") from None
 
     corners = []
-    for entry in _require(data, "corner", path, list):
-        corners.append(Corner(str(entry["name"]), float(entry["vdd"]), float(entry["temp"])))
+    try:
+        for entry in _require(data, "corner", path, list):
+            corners.append(Corner(str(entry["name"]), float(entry["vdd"]), float(entry["temp"])))
+    except (KeyError, TypeError, ValueError) as error:
+        raise ConfigError(f"{path}: a corner lacks name, vdd or temp, or holds no number "
+                          f"({type(error).__name__}: {error})") from None
     if not corners:
         raise ConfigError(f"{path}: no corners")
 

@@ -101,7 +101,7 @@ class _RangeCheck:
         states = len(self.model.states)
         x = y.reshape(self.loads, states + 1)[:, :states]
         slack = 1e-9 * (self.high - self.low)
-        outside = (x < self.low - slack) | (x > self.high + slack)
+        outside = ~((x >= self.low - slack) & (x <= self.high + slack))
         if np.any(outside):
             load, k = np.argwhere(outside)[0]
             node = self.model.states[k]

@@ -124,7 +124,11 @@ def read_cases(path):
     cases = data.get("case")
     if not cases:
         raise FlowError(f"verification cases {path} hold no [[case]]")
-    return [(float(c["slew_ns"]) * 1e-9, float(c["load_pf"]) * 1e-12) for c in cases]
+    try:
+        return [(float(c["slew_ns"]) * 1e-9, float(c["load_pf"]) * 1e-12) for c in cases]
+    except (KeyError, TypeError, ValueError) as error:
+        raise FlowError(f"verification cases {path}: a case lacks slew_ns or load_pf, or holds no number "
+                        f"({type(error).__name__}: {error})") from None
 
 
 def arc_error(model_delay, spice_delay, limits):
@@ -226,3 +230,55 @@ def verify(config, workers=None, log=print):
             f"({r['error_pct']:.2f} %) at {r['slew_ps']:.1f} ps, {r['load_ff']:.1f} fF, {r['edge']}: {state}")
     log(f"verify: done in {summary['seconds']:.1f} s")
     return summary
+
+
+def benchmark(config, corner_name, log=print):
+    # model and ngspice timed side by side, each on one core, on one table row of every arc
+    kit = Kit(config.kit, config.library)
+    shipped = shipped_data(config, kit)
+    thresholds = Thresholds(**shipped["thresholds"])
+    corner = config.corner(corner_name)
+    lead = float(config.verification["lead_ps"]) * 1e-12
+    rows = []
+    for cell in config.cells:
+        index_1, index_2 = shipped["indices"][cell]
+        for model_file in sorted((config.build / "models" / corner.name / cell).glob("*.npz")):
+            model = ArcModel.load(model_file)
+            evaluator = Evaluator(model, config.evaluation)
+            input_rising, output_rising = edges(model.sense)[0]
+            guess = initial_guess(model, input_rising, output_rising)
+            slews = [s * 1e-9 for s in index_1]
+            loads = [l * 1e-12 for l in index_2]
+            waveforms = [ramp(model.vdd, s, input_rising, thresholds, start=lead) for s in slews for _ in loads]
+            entries = [l for _ in slews for l in loads]
+
+            started = time.process_time()
+            result = evaluator.run(waveforms, np.array(entries), guess)
+            table_seconds = time.process_time() - started
+            started = time.process_time()
+            single = evaluator.run(waveforms[0], np.array(entries[:1]), guess)
+            single_seconds = time.process_time() - started
+
+            subckt = kit.subckt(cell)
+            spice_seconds = []
+            for k in range(len(loads)):
+                stimulus = Stimulus(waveforms[k], entries[k], input_rising, output_rising)
+                stop = 2 * float(result.times[-1])
+                folder = config.build / "runs" / corner.name / cell / model.arc / f"benchmark_{k}"
+                # the plain run takes a thousand steps, where verification uses its finer reference step
+                job = transient_job(config, kit, corner, subckt, model.arc, model.pin, model.side,
+                                    [stimulus], stop, folder, step=stop / 1000)
+                run_all([job], kit, 1)
+                spice_seconds.append(job.seconds)
+            spice = float(np.mean(spice_seconds))
+            rows.append({"corner": corner.name, "cell": cell, "arc": model.arc, "entries": len(entries),
+                         "model_table_s": table_seconds, "model_single_s": single_seconds,
+                         "ngspice_run_s": spice, "entry_ratio": table_seconds / len(entries) / spice,
+                         "single_ratio": single_seconds / spice_seconds[0], "steps": result.steps + single.steps})
+            log(f"benchmark: {cell} {model.arc}: {table_seconds / len(entries) * 1e3:.1f} ms a table entry, "
+                f"ngspice {spice * 1e3:.0f} ms a run, ratio {rows[-1]['entry_ratio']:.3f}; one waveform alone "
+                f"{single_seconds * 1e3:.0f} ms, ratio {rows[-1]['single_ratio']:.2f}")
+    out = config.build / "report" / "benchmark.json"
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text(json.dumps({"commit": provenance(config.root), "rows": rows}, indent=1))
+    return rows

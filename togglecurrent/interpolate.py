@@ -31,7 +31,7 @@ class UniformAxis:
     def check(self, values):
         values = np.asarray(values)
         slack = 1e-9 * (self.high - self.low)
-        if values.min() < self.low - slack or values.max() > self.high + slack:
+        if not (values.min() >= self.low - slack and values.max() <= self.high + slack):
             bad = values[~self.contains(values)].flat[0]
             raise TableRangeError(self.name, float(bad), self.low, self.high)
 

@@ -59,6 +59,7 @@ def accuracy_rows(rows):
         parts = row.key.split(":")
         if parts[0] == "verify":
             found.append(row)
-        elif len(parts) >= 2 and parts[0] != "todo" and parts[1] in ACCURACY_CHECKS:
+        elif parts[0] != "todo" and any(fnmatch.fnmatchcase(f"{SIGNOFF_NAME}:{check}:item", row.key)
+                                        or (len(parts) >= 2 and parts[1] == check) for check in ACCURACY_CHECKS):
             found.append(row)
     return found

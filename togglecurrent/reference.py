@@ -14,7 +14,7 @@ class Stimulus:
     output_rising: bool
 
 
-def transient_job(config, kit, corner, subckt, arc, pin, side, stimuli, stop, folder):
+def transient_job(config, kit, corner, subckt, arc, pin, side, stimuli, stop, folder, step=None):
     body = []
     vectors = ["time"]
     for copy, stimulus in enumerate(stimuli):
@@ -35,7 +35,7 @@ def transient_job(config, kit, corner, subckt, arc, pin, side, stimuli, stop, fo
         body.append(f"x{copy} {' '.join(nets)} {subckt.name}")
         body.append(f"cl{copy} out{copy} 0 {stimulus.load:.6g}")
         vectors += [f"v(in{copy})", f"v(out{copy})"]
-    step = max(float(config.verification["step_ps"]) * 1e-12, stop / 10000)
+    step = step or max(float(config.verification["step_ps"]) * 1e-12, stop / 10000)
     text = fill("arc_transient.sp", cell=subckt.name, arc=arc, corner=corner.name,
                 section=config.model_section, netlist=kit.netlist, temp=corner.temp, vdd=corner.vdd,
                 options=config.verification["transient_options"], body="\n".join(body),

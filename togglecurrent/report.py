@@ -36,6 +36,7 @@ def run_report(config):
     library = _load(build / "report" / "library.json")
     verified = _load(build / "report" / "verify.json")
     signoff = _load(build / "signoff" / "sg13g2_csm" / "report.json")
+    bench = _load(build / "report" / "benchmark.json")
     checks = signoff.get("checks", {})
     for name in ("liberty", "arcs", "reference", "faults"):
         if name not in checks:
@@ -81,6 +82,18 @@ def run_report(config):
         state = "pass" if r["pass"] else ("listed miss" if r["listed"] else "fail")
         lines.append(f"| {r['corner']} | {r['cell']} | {r['arc']} | {r['error_ps']:.2f} | {r['error_pct']:.2f} | "
                      f"{r['slew_ps']:.1f} | {r['load_ff']:.1f} | {r['edge']} | {state} |")
+
+    lines += ["", "## Evaluator against ngspice", "",
+              "One table row of shipped slews and loads for the first edge of every arc, the model integrating "
+              "all entries as one system, against plain ngspice runs of one entry each (a thousand time steps), "
+              "both on one core in the same benchmark run. The target for a table entry is a tenth of an "
+              "ngspice run.", "",
+              "| Corner | Cell | Arc | Entries | Model per entry (ms) | ngspice per run (ms) | Ratio per entry | "
+              "Ratio of one waveform alone |", "|---|---|---|---|---|---|---|---|"]
+    for b in bench["rows"]:
+        lines.append(f"| {b['corner']} | {b['cell']} | {b['arc']} | {b['entries']} | "
+                     f"{b['model_table_s'] / b['entries'] * 1e3:.1f} | {b['ngspice_run_s'] * 1e3:.0f} | "
+                     f"{b['entry_ratio']:.3f} | {b['single_ratio']:.2f} |")
 
     figures = signoff.get("figures", {})
     median = figures.get("kit_median_error_typ_1p20V_25C_plain_pct")

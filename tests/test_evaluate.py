@@ -1,0 +1,200 @@
+import math
+import re
+from dataclasses import replace
+
+import numpy as np
+import pytest
+
+from togglecurrent.evaluate import (EvaluationError, Evaluator, Thresholds, Waveform, last_crossing, measure,
+                                    ramp)
+from togglecurrent.interpolate import TableRangeError
+from togglecurrent.model import ArcModel, CurrentGroup
+
+VDD = 1.2
+SPAN = (-0.35, 1.35)
+CONDUCTANCE = 1e-4
+OUTPUT_CAPACITANCE = 1e-15
+INPUT_CAPACITANCE = 2e-15
+LOAD = 4e-15
+TAU = (OUTPUT_CAPACITANCE + LOAD) / CONDUCTANCE
+
+# the thresholds differ between edges so that a swapped edge moves the result
+THRESHOLDS = Thresholds(input_rise=0.45, input_fall=0.55, output_rise=0.4, output_fall=0.6,
+                        slew_lower_rise=0.2, slew_upper_rise=0.8, slew_lower_fall=0.3, slew_upper_fall=0.7)
+
+
+def inverter_model(miller=0.0, steps=5):
+    # I(u, y) = g (VDD - u - y) is bilinear, so the tables hold it exactly
+    grid = np.linspace(SPAN[0] * VDD, SPAN[1] * VDD, steps)
+    u, y = np.meshgrid(grid, grid, indexing="ij")
+    current = (CONDUCTANCE * (VDD - u - y))[..., None]
+    capacitance = np.zeros((2, 2, 2, 2))
+    capacitance[..., 0, 0] = INPUT_CAPACITANCE + miller
+    capacitance[..., 1, 1] = OUTPUT_CAPACITANCE + miller
+    capacitance[..., 0, 1] = -miller
+    capacitance[..., 1, 0] = -miller
+    return ArcModel("sg13g2_inv_1", "A", "A", {}, "negative_unate", "typ_1p20V_25C", VDD, 25.0, ["A", "Y"],
+                    SPAN, [CurrentGroup(["A", "Y"], current, ["Y"])], capacitance)
+
+
+def crossing_after_ramp(ramp_time, level):
+    # the output follows VDD - u with time constant TAU, and every level used here is crossed after the ramp
+    at_ramp_end = VDD * TAU / ramp_time * (1 - math.exp(-ramp_time / TAU))
+    assert at_ramp_end > level
+    return ramp_time + TAU * math.log(at_ramp_end / level)
+
+
+@pytest.mark.parametrize("derate", [1.0, 0.5])
+@pytest.mark.parametrize("input_rising", [True, False])
+def test_delay_and_transition_of_rc_inverter(input_rising, derate):
+    slew = 6e-12
+    lead = 20e-12
+    thresholds = replace(THRESHOLDS, derate=derate)
+    waveform = ramp(VDD, slew, input_rising, thresholds, start=lead)
+    evaluator = Evaluator(inverter_model(), {"rtol": 1e-6, "atol_volts": 1e-7})
+    guess = np.array([VDD if input_rising else 0.0])
+    result = evaluator.run(waveform, [LOAD], guess)
+    measured = measure(result, waveform, VDD, thresholds, input_rising, not input_rising, 0)
+
+    # a rising output is the mirror VDD - y of a falling one
+    if input_rising:
+        ramp_time = slew * derate / (THRESHOLDS.slew_upper_rise - THRESHOLDS.slew_lower_rise)
+        input_time = THRESHOLDS.input_rise * ramp_time
+        delay_level = THRESHOLDS.output_fall * VDD
+        near, far = THRESHOLDS.slew_upper_fall * VDD, THRESHOLDS.slew_lower_fall * VDD
+    else:
+        ramp_time = slew * derate / (THRESHOLDS.slew_upper_fall - THRESHOLDS.slew_lower_fall)
+        input_time = (1 - THRESHOLDS.input_fall) * ramp_time
+        delay_level = (1 - THRESHOLDS.output_rise) * VDD
+        near, far = (1 - THRESHOLDS.slew_lower_rise) * VDD, (1 - THRESHOLDS.slew_upper_rise) * VDD
+    delay = crossing_after_ramp(ramp_time, delay_level) - input_time
+    transition = (crossing_after_ramp(ramp_time, far) - crossing_after_ramp(ramp_time, near)) / derate
+    charge = INPUT_CAPACITANCE * (VDD if input_rising else -VDD)
+
+    assert measured.delay == pytest.approx(delay, rel=2e-3)
+    assert measured.transition == pytest.approx(transition, rel=2e-3)
+    assert measured.charge == pytest.approx(charge, rel=2e-3)
+
+
+@pytest.mark.parametrize("shared", [True, False], ids=["one-waveform", "own-waveforms"])
+def test_entries_of_one_run_match_single_runs(shared):
+    evaluator = Evaluator(inverter_model())
+    loads = [1e-15, 4e-15, 9e-15]
+    slews = [6e-12] * 3 if shared else [6e-12, 30e-12, 90e-12]
+    waveforms = [ramp(VDD, s, True, THRESHOLDS, start=20e-12) for s in slews]
+    together = evaluator.run(waveforms[0] if shared else waveforms, loads, np.array([VDD]))
+    for i, load in enumerate(loads):
+        alone = evaluator.run(waveforms[i], [load], np.array([VDD]))
+        first = measure(together, waveforms[i], VDD, THRESHOLDS, True, False, i)
+        second = measure(alone, waveforms[i], VDD, THRESHOLDS, True, False, 0)
+        assert first.delay == pytest.approx(second.delay, rel=2e-3)
+        assert first.transition == pytest.approx(second.transition, rel=2e-3)
+
+
+def test_waveform_count_must_match_loads():
+    waveforms = [ramp(VDD, s, True, THRESHOLDS) for s in (6e-12, 30e-12)]
+    with pytest.raises(EvaluationError):
+        Evaluator(inverter_model()).run(waveforms, [1e-15, 4e-15, 9e-15], np.array([VDD]))
+
+
+def edge_waveform(volts):
+    return Waveform([0.0, 10e-12, 20e-12, 120e-12], volts)
+
+
+@pytest.mark.parametrize("peak, start, end", [(SPAN[1] * VDD + 1e-4, 0.0, VDD), (SPAN[0] * VDD - 1e-4, VDD, 0.0)],
+                         ids=["upper", "lower"])
+def test_input_just_past_table_edge(peak, start, end):
+    evaluator = Evaluator(inverter_model())
+    with pytest.raises(TableRangeError) as caught:
+        evaluator.run(edge_waveform([start, peak, end, end]), [LOAD], np.array([VDD - start]))
+    assert caught.value.axis == "A"
+    assert caught.value.value == pytest.approx(peak)
+    assert "at 10.000 ps" in str(caught.value)
+    assert f"{peak:.6g} V" in str(caught.value)
+
+
+@pytest.mark.parametrize("peak, start, end", [(SPAN[1] * VDD - 1e-4, 0.0, VDD), (SPAN[0] * VDD + 1e-4, VDD, 0.0)],
+                         ids=["upper", "lower"])
+def test_input_just_inside_table_edge(peak, start, end):
+    evaluator = Evaluator(inverter_model())
+    result = evaluator.run(edge_waveform([start, peak, end, end]), [LOAD], np.array([VDD - start]))
+    assert result.output[-1, 0] == pytest.approx(VDD - end, abs=0.02 * VDD)
+
+
+def test_state_leaving_table_names_node_voltage_and_time():
+    # a Miller capacitance equal to the rest of the output node kicks the output by half the input swing
+    evaluator = Evaluator(inverter_model(miller=OUTPUT_CAPACITANCE + LOAD))
+    waveform = ramp(VDD, 3e-12, True, THRESHOLDS)
+    with pytest.raises(TableRangeError) as caught:
+        evaluator.run(waveform, [LOAD], np.array([VDD]))
+    assert caught.value.axis == "Y"
+    assert caught.value.value > SPAN[1] * VDD
+    found = re.search(r"at ([0-9.]+) ps", str(caught.value))
+    assert found is not None
+    assert 0.0 < float(found.group(1)) <= 5.0
+
+
+def test_smaller_miller_kick_stays_in_table():
+    evaluator = Evaluator(inverter_model(miller=0.25 * (OUTPUT_CAPACITANCE + LOAD)))
+    waveform = ramp(VDD, 3e-12, True, THRESHOLDS)
+    result = evaluator.run(waveform, [LOAD], np.array([VDD]))
+    assert VDD < result.output.max() < SPAN[1] * VDD
+
+
+def test_step_limit():
+    evaluator = Evaluator(inverter_model(), {"max_steps": 3})
+    with pytest.raises(EvaluationError, match="step limit of 3 solver steps"):
+        evaluator.run(ramp(VDD, 6e-12, True, THRESHOLDS), [LOAD], np.array([VDD]))
+
+
+def test_step_limit_just_met_and_just_missed():
+    waveform = ramp(VDD, 6e-12, True, THRESHOLDS)
+    steps = Evaluator(inverter_model()).run(waveform, [LOAD], np.array([VDD])).steps
+    assert Evaluator(inverter_model(), {"max_steps": steps}).run(waveform, [LOAD], np.array([VDD])).steps == steps
+    with pytest.raises(EvaluationError, match=f"step limit of {steps - 1} solver steps"):
+        Evaluator(inverter_model(), {"max_steps": steps - 1}).run(waveform, [LOAD], np.array([VDD]))
+
+
+def test_last_crossing_of_non_monotonic_waveform():
+    times = np.array([0.0, 1.0, 2.0, 3.0, 4.0, 5.0])
+    volts = np.array([0.0, 1.0, 0.2, 0.9, 0.1, 1.0])
+    assert last_crossing(times, volts, 0.5, True) == pytest.approx(4.0 + 0.4 / 0.9)
+    assert last_crossing(times, volts, 0.5, False) == pytest.approx(3.5)
+
+
+def test_last_crossing_refined_on_dense_waveform():
+    times = np.array([0.0, 1.0, 2.0])
+    volts = np.array([1.0, 0.0, 1.0])
+    assert last_crossing(times, volts, 0.25, True, refine=lambda t: (t - 1.0) ** 2) == pytest.approx(1.5)
+
+
+@pytest.mark.parametrize("volts, rising", [([0.0, 0.2, 0.4, 0.3], True), ([0.0, 0.4, 0.8, 1.0], False),
+                                           ([0.0, 0.5, 0.5, 0.4], True)])
+def test_last_crossing_without_crossing(volts, rising):
+    with pytest.raises(EvaluationError):
+        last_crossing(np.arange(4.0), np.array(volts), 0.5, rising)
+
+
+@pytest.mark.parametrize("derate", [1.0, 0.5])
+@pytest.mark.parametrize("rising", [True, False])
+def test_ramp_transition_is_slew_times_derate(rising, derate):
+    thresholds = Thresholds(slew_lower_fall=0.3, slew_upper_fall=0.7, derate=derate)
+    slew = 40e-12
+    waveform = ramp(VDD, slew, rising, thresholds, start=20e-12)
+    if rising:
+        lower, upper = thresholds.slew_lower_rise * VDD, thresholds.slew_upper_rise * VDD
+    else:
+        lower, upper = thresholds.slew_lower_fall * VDD, thresholds.slew_upper_fall * VDD
+    t_lower = last_crossing(waveform.times, waveform.volts, lower, rising)
+    t_upper = last_crossing(waveform.times, waveform.volts, upper, rising)
+    assert abs(t_upper - t_lower) == pytest.approx(slew * derate, rel=1e-12)
+    assert waveform.volts[0] == (0.0 if rising else VDD)
+    assert waveform.volts[-1] == (VDD if rising else 0.0)
+    assert waveform.times[1] == 20e-12
+
+
+@pytest.mark.parametrize("times, volts", [([0.0, 1.0, 1.0], [0.0, 0.5, 1.0]), ([0.0], [0.0]),
+                                          ([0.0, 1.0], [0.0, 0.5, 1.0])])
+def test_garbled_waveform_is_refused(times, volts):
+    with pytest.raises(EvaluationError):
+        Waveform(times, volts)

@@ -1,0 +1,273 @@
+import itertools
+import re
+from types import SimpleNamespace
+
+import numpy as np
+import pytest
+from liberty.parser import parse_liberty
+
+from togglecurrent import liberty
+from togglecurrent.config import Corner
+from togglecurrent.evaluate import Measurement, Thresholds
+from togglecurrent.liberty import LibertyError, cell_group, library_group, slowest
+from togglecurrent.logic import CellLogic
+from togglecurrent.timing import ArcTables, RefinementError, edges
+
+INDEX_1 = [0.0186, 0.174, 1.263]
+INDEX_2 = [0.001, 0.039, 0.3]
+TABLES = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
+
+CELLS = {
+    "sg13g2_inv_1": (["A"], "Y", "!A", lambda a: not a),
+    "sg13g2_nand2_2": (["A", "B"], "Y", "!A | !B", lambda a, b: not (a and b)),
+    "sg13g2_a21oi_1": (["A1", "A2", "B1"], "Y", "(!A1&!B1) | (!A2&!B1)",
+                       lambda a1, a2, b1: not ((a1 and a2) or b1)),
+    "sg13g2_xor2_1": (["A", "B"], "X", "(A&!B) | (B&!A)", lambda a, b: a != b),
+}
+
+SHIPPED = {
+    "units": {"time_unit": "1ns", "voltage_unit": "1V", "current_unit": "1uA", "pulling_resistance_unit": "1kohm",
+              "leakage_power_unit": "1pW", "capacitive_load_unit": [1.0, "pf"]},
+    "thresholds": {"input_rise": 0.5, "input_fall": 0.5, "output_rise": 0.5, "output_fall": 0.5,
+                   "slew_lower_rise": 0.2, "slew_upper_rise": 0.8, "slew_lower_fall": 0.2,
+                   "slew_upper_fall": 0.8, "derate": 1.0},
+}
+
+CORNER = Corner("typ_0p80V_25C", 0.80, 25.0)
+
+
+def text(value):
+    return str(value).strip('"')
+
+
+def cell_logic(cell):
+    inputs, output, _, function = CELLS[cell]
+    table = {v: int(function(*v)) for v in itertools.product((0, 1), repeat=len(inputs))}
+    return CellLogic(cell, inputs, output, table)
+
+
+def arc(cell, pin, side, sense, scale, rise=0.002, fall=0.002):
+    values = [[scale * (1 + i) * (2 + j) * 0.01 for j in range(len(INDEX_2))] for i in range(len(INDEX_1))]
+    result = {"cell": cell, "pin": pin, "side": side, "sense": sense, "index_1": list(INDEX_1),
+              "index_2": list(INDEX_2), "rise_capacitance": rise, "fall_capacitance": fall}
+    for k, name in enumerate(TABLES):
+        result[name] = [[v * (1 + 0.1 * k) for v in row] for row in values]
+    return result
+
+
+def cell_arcs(cell):
+    logic = cell_logic(cell)
+    arcs = []
+    for pin in logic.inputs:
+        for number, side in enumerate(logic.side_states(pin)):
+            arcs.append(arc(cell, pin, side, logic.sense(pin, side), 1.0 + 0.3 * number))
+    return arcs
+
+
+def logic_dict(cell):
+    inputs, output, function, _ = CELLS[cell]
+    return {"inputs": inputs, "output": output, "function": function}
+
+
+def written_library():
+    cells = [cell_group(c, logic_dict(c), 7.2576, cell_arcs(c), 0.3) for c in CELLS]
+    group = library_group("sg13g2_csm_typ_0p80V_25C", CORNER, SHIPPED, cells)
+    return parse_liberty(str(group) + "\n")
+
+
+def depends_on(function, inputs):
+    assert re.fullmatch(r"[A-Za-z0-9_!&|() ]+", function)
+    code = function.replace("!", " not ").replace("&", " and ").replace("|", " or ")
+
+    def value(vector):
+        return bool(eval(code, {"__builtins__": {}}, dict(zip(inputs, vector))))
+
+    found = set()
+    for vector in itertools.product((0, 1), repeat=len(inputs)):
+        for k, pin in enumerate(inputs):
+            flipped = list(vector)
+            flipped[k] = 1 - flipped[k]
+            if value(vector) != value(flipped):
+                found.add(pin)
+    return found
+
+
+def output_pin(cell):
+    return [p for p in cell.get_groups("pin") if text(p.get("direction")) == "output"][0]
+
+
+def test_every_input_of_the_function_has_a_timing_group():
+    library = written_library()
+    written = library.get_groups("cell")
+    assert sorted(text(c.args[0]) for c in written) == sorted(CELLS)
+    for cell in written:
+        inputs = [text(p.args[0]) for p in cell.get_groups("pin") if text(p.get("direction")) == "input"]
+        pin = output_pin(cell)
+        related = {text(t.get("related_pin")) for t in pin.get_groups("timing")}
+        needed = depends_on(text(pin.get("function")), inputs)
+        assert needed == set(CELLS[text(cell.args[0])][0])
+        assert needed <= related
+
+
+def test_read_back_header_and_tables():
+    library = written_library()
+    assert float(library.get("nom_voltage")) == CORNER.vdd
+    assert text(library.get("time_unit")) == "1ns"
+    cell = [c for c in library.get_groups("cell") if text(c.args[0]) == "sg13g2_inv_1"][0]
+    timing = output_pin(cell).get_groups("timing")[0]
+    table = timing.get_groups("cell_fall")[0]
+    assert list(table.get_array("index_1")[0]) == pytest.approx(INDEX_1)
+    assert list(table.get_array("index_2")[0]) == pytest.approx(INDEX_2)
+    expected = arc("sg13g2_inv_1", "A", {}, "negative_unate", 1.0)["cell_fall"]
+    assert table.get_array("values") == pytest.approx(np.array(expected), rel=1e-5)
+
+
+def test_cell_with_an_input_without_arc_is_refused():
+    arcs = [a for a in cell_arcs("sg13g2_nand2_2") if a["pin"] == "A"]
+    with pytest.raises(LibertyError, match="B"):
+        cell_group("sg13g2_nand2_2", logic_dict("sg13g2_nand2_2"), 7.2576, arcs, 0.3)
+
+
+def test_states_are_conditional_groups_with_slowest_unconditional():
+    library = written_library()
+    cell = [c for c in library.get_groups("cell") if text(c.args[0]) == "sg13g2_a21oi_1"][0]
+    groups = [t for t in output_pin(cell).get_groups("timing") if text(t.get("related_pin")) == "B1"]
+    conditional = [t for t in groups if t.get("when") is not None]
+    plain = [t for t in groups if t.get("when") is None]
+    assert sorted(text(t.get("when")) for t in conditional) == ["!A1&!A2", "!A1&A2", "A1&!A2"]
+    assert len(plain) == 1
+    states = [a for a in cell_arcs("sg13g2_a21oi_1") if a["pin"] == "B1"]
+    expected = slowest(states)["cell_rise"]
+    assert plain[0].get_groups("cell_rise")[0].get_array("values") == pytest.approx(np.array(expected), rel=1e-5)
+
+
+def test_xor2_unconditional_group_is_non_unate():
+    library = written_library()
+    cell = [c for c in library.get_groups("cell") if text(c.args[0]) == "sg13g2_xor2_1"][0]
+    groups = [t for t in output_pin(cell).get_groups("timing") if text(t.get("related_pin")) == "A"]
+    senses = {text(t.get("when")) if t.get("when") is not None else "": text(t.get("timing_sense")) for t in groups}
+    assert senses == {"!B": "positive_unate", "B": "negative_unate", "": "non_unate"}
+    conditions = {text(t.get("sdf_cond")) for t in groups if t.get("sdf_cond") is not None}
+    assert conditions == {"B == 1'b0", "B == 1'b1"}
+
+
+def test_slowest_takes_larger_entry_in_either_order():
+    first = arc("sg13g2_a21oi_1", "B1", {"A1": 0, "A2": 0}, "negative_unate", 1.0)
+    second = arc("sg13g2_a21oi_1", "B1", {"A1": 1, "A2": 0}, "negative_unate", 1.0)
+    for name in TABLES:
+        first[name] = [[1.0, 4.0, 2.0], [5.0, 2.0, 7.0], [3.0, 3.5, 1.0]]
+        second[name] = [[3.0, 2.0, 2.5], [1.0, 6.0, 6.9], [3.1, 3.4, 9.0]]
+    larger = [[3.0, 4.0, 2.5], [5.0, 6.0, 7.0], [3.1, 3.5, 9.0]]
+    for states in ([first, second], [second, first]):
+        merged = slowest(states)
+        for name in TABLES:
+            assert merged[name] == larger
+
+
+def test_slowest_refuses_different_indices():
+    first = arc("sg13g2_a21oi_1", "B1", {"A1": 0, "A2": 0}, "negative_unate", 1.0)
+    second = arc("sg13g2_a21oi_1", "B1", {"A1": 1, "A2": 0}, "negative_unate", 1.0)
+    second["index_2"] = [0.001, 0.04, 0.3]
+    with pytest.raises(LibertyError):
+        slowest([first, second])
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_pin_capacitance_is_largest_state(order):
+    states = [arc("sg13g2_xor2_1", "A", {"B": 0}, "positive_unate", 1.0, rise=0.0031, fall=0.0020),
+              arc("sg13g2_xor2_1", "A", {"B": 1}, "negative_unate", 1.0, rise=0.0024, fall=0.0027)]
+    others = [arc("sg13g2_xor2_1", "B", {"A": 0}, "positive_unate", 1.0, rise=0.0011, fall=0.0015),
+              arc("sg13g2_xor2_1", "B", {"A": 1}, "negative_unate", 1.0, rise=0.0013, fall=0.0012)]
+    if order:
+        states.reverse()
+        others.reverse()
+    group = cell_group("sg13g2_xor2_1", logic_dict("sg13g2_xor2_1"), 9.072, states + others, 0.3)
+    pins = {text(p.args[0]): p for p in group.get_groups("pin")}
+    assert pins["A"].get("rise_capacitance") == pytest.approx(0.0031)
+    assert pins["A"].get("fall_capacitance") == pytest.approx(0.0027)
+    assert pins["A"].get("capacitance") == pytest.approx(0.0031)
+    assert pins["B"].get("rise_capacitance") == pytest.approx(0.0013)
+    assert pins["B"].get("fall_capacitance") == pytest.approx(0.0015)
+    assert pins["B"].get("capacitance") == pytest.approx(0.0015)
+
+
+SLEWS = [20e-12, 180e-12]
+LOADS = [1e-15, 41e-15]
+
+
+class KnownTables(ArcTables):
+    # evaluations come from a known function instead of the evaluator
+    def __init__(self, delay, transition):
+        model = SimpleNamespace(cell="sg13g2_inv_1", arc="A", corner="typ_0p80V_25C", sense="negative_unate",
+                                vdd=0.80)
+        super().__init__(model, Thresholds(), {})
+        self.delay = delay
+        self.transition = transition
+
+    def ensure(self, slews, loads):
+        for input_rising, _ in edges(self.model.sense):
+            for slew in slews:
+                for load in loads:
+                    key = (input_rising, slew, load)
+                    if key not in self.cache:
+                        self.cache[key] = Measurement(self.delay(input_rising, slew, load),
+                                                      self.transition(input_rising, slew, load), 0.0)
+
+
+def bowed(miss, axis, edge):
+    # linear interpolation across the whole axis misses the midpoint by the fraction miss
+    offset = 1 / miss - 1
+    low, high = (SLEWS if axis == "slew" else LOADS)
+
+    def function(input_rising, slew, load):
+        if input_rising != edge:
+            return 1.0
+        x = ((slew if axis == "slew" else load) - low) / (high - low)
+        return offset + 4 * x * x
+
+    return function
+
+
+def flat(input_rising, slew, load):
+    return 1.0
+
+
+@pytest.mark.parametrize("edge", [True, False])
+@pytest.mark.parametrize("axis, quantity", [("slew", "delay"), ("load", "transition")])
+def test_midpoint_added_just_past_limit(axis, quantity, edge):
+    function = bowed(0.02 * 1.001, axis, edge)
+    tables = KnownTables(function, flat) if quantity == "delay" else KnownTables(flat, function)
+    slews, loads, worst = tables.refine(SLEWS, LOADS, 2.0, 24)
+    middle = 0.5 * (SLEWS[0] + SLEWS[1]) if axis == "slew" else 0.5 * (LOADS[0] + LOADS[1])
+    added = slews if axis == "slew" else loads
+    kept = loads if axis == "slew" else slews
+    assert added == [added[0], middle, added[-1]]
+    assert len(kept) == 2
+    assert worst < 0.02
+
+
+@pytest.mark.parametrize("edge", [True, False])
+@pytest.mark.parametrize("axis, quantity", [("slew", "delay"), ("load", "transition")])
+def test_no_midpoint_just_inside_limit(axis, quantity, edge):
+    function = bowed(0.02 * 0.999, axis, edge)
+    tables = KnownTables(function, flat) if quantity == "delay" else KnownTables(flat, function)
+    slews, loads, worst = tables.refine(SLEWS, LOADS, 2.0, 24)
+    assert slews == SLEWS
+    assert loads == LOADS
+    assert worst == pytest.approx(0.02 * 0.999)
+
+
+def test_refinement_stops_past_max_index_points():
+    tables = KnownTables(bowed(0.02 * 1.001, "slew", True), flat)
+    assert len(tables.refine(SLEWS, LOADS, 2.0, 3)[0]) == 3
+    with pytest.raises(RefinementError, match="more than 2 points"):
+        KnownTables(bowed(0.02 * 1.001, "slew", True), flat).refine(SLEWS, LOADS, 2.0, 2)
+
+
+def test_written_text_survives_write_and_read(tmp_path):
+    cells = [cell_group(c, logic_dict(c), 7.2576, cell_arcs(c), 0.3) for c in CELLS]
+    path = tmp_path / "lib" / "sg13g2_csm_typ_0p80V_25C.lib"
+    liberty.write(path, library_group("sg13g2_csm_typ_0p80V_25C", CORNER, SHIPPED, cells))
+    library = parse_liberty(path.read_text())
+    assert len(library.get_groups("cell")) == len(CELLS)
+    assert len(library.get_groups("lu_table_template")) == 1

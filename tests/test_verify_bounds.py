@@ -1,0 +1,94 @@
+from pathlib import Path
+
+import pytest
+
+from togglecurrent.config import read_limits
+from togglecurrent.flow import FlowError, arc_error, read_cases, worst_records
+
+ROOT = Path(__file__).resolve().parent.parent
+LIMITS = read_limits(ROOT / "signoff" / "sg13g2_csm.limits.toml")
+PERCENT = LIMITS["arc_error_pct"] / 100
+FLOOR = LIMITS["arc_error_ps"] * 1e-12
+
+
+def passes(model, spice):
+    error, bound = arc_error(model, spice, LIMITS)
+    return error <= bound
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_percentage_bound(sign):
+    spice = 200e-12
+    assert PERCENT * spice > FLOOR
+    assert passes(spice + sign * 0.999 * PERCENT * spice, spice)
+    assert not passes(spice + sign * 1.001 * PERCENT * spice, spice)
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_floor_bound(sign):
+    spice = 20e-12
+    assert PERCENT * spice < FLOOR
+    assert passes(spice + sign * 0.999 * FLOOR, spice)
+    assert not passes(spice + sign * 1.001 * FLOOR, spice)
+
+
+def test_bound_values():
+    assert arc_error(210e-12, 200e-12, LIMITS)[1] == pytest.approx(PERCENT * 200e-12)
+    assert arc_error(21e-12, 20e-12, LIMITS)[1] == pytest.approx(FLOOR)
+    assert arc_error(190e-12, 200e-12, LIMITS)[0] == pytest.approx(10e-12)
+
+
+def record(arc, error, bound, corner="typ_1p20V_25C", cell="sg13g2_nand2_2"):
+    return {"corner": corner, "cell": cell, "arc": arc, "error_ps": error, "bound_ps": bound}
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_worst_record_wins_in_either_order(order):
+    near = record("A", 3.0, 4.0)
+    far = record("A", 3.5, 4.0)
+    records = [near, far] if order == 0 else [far, near]
+    assert worst_records(records)[("typ_1p20V_25C", "sg13g2_nand2_2", "A")] is far
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_worst_record_is_judged_against_its_bound(order):
+    large = record("A", 9.0, 12.0)
+    close = record("A", 2.1, 2.0)
+    records = [large, close] if order == 0 else [close, large]
+    assert worst_records(records)[("typ_1p20V_25C", "sg13g2_nand2_2", "A")] is close
+
+
+def test_arcs_and_corners_kept_apart():
+    records = [record("A", 1.0, 2.0), record("B", 0.5, 2.0), record("A", 0.2, 2.0, corner="typ_0p80V_25C"),
+               record("A", 0.1, 2.0, cell="sg13g2_inv_1")]
+    worst = worst_records(records)
+    assert len(worst) == 4
+    assert worst[("typ_1p20V_25C", "sg13g2_nand2_2", "A")]["error_ps"] == 1.0
+    assert worst[("typ_1p20V_25C", "sg13g2_nand2_2", "B")]["error_ps"] == 0.5
+    assert worst[("typ_0p80V_25C", "sg13g2_nand2_2", "A")]["error_ps"] == 0.2
+    assert worst[("typ_1p20V_25C", "sg13g2_inv_1", "A")]["error_ps"] == 0.1
+
+
+def test_committed_cases_read():
+    cases = read_cases(ROOT / "tests" / "cases" / "arc_points.toml")
+    assert len(cases) >= 2
+    assert cases[0] == pytest.approx((0.0412e-9, 0.0031e-12))
+
+
+def test_missing_cases_file(tmp_path):
+    with pytest.raises(FlowError, match="missing"):
+        read_cases(tmp_path / "arc_points.toml")
+
+
+@pytest.mark.parametrize("text", [
+    "[[case]\nslew_ns = 0.04\n",
+    "[[case]]\nslew_ns = 0.04\nload_pf = \n",
+    "title = \"no cases\"\n",
+    "[[case]]\nslew_ns = 0.04\n",
+    "[[case]]\nslew_ns = \"fast\"\nload_pf = 0.003\n",
+], ids=["broken-table", "empty-value", "no-case", "case-without-load", "text-slew"])
+def test_garbled_cases_file(tmp_path, text):
+    path = tmp_path / "arc_points.toml"
+    path.write_text(text)
+    with pytest.raises(FlowError):
+        read_cases(path)
