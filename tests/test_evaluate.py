@@ -16,6 +16,7 @@ CONDUCTANCE = 1e-4
 OUTPUT_CAPACITANCE = 1e-15
 INPUT_CAPACITANCE = 2e-15
 LOAD = 4e-15
+SETTINGS = {"max_steps": 20000, "rtol": 1e-4, "atol_volts": 1e-5, "settle_fraction": 0.01}
 TAU = (OUTPUT_CAPACITANCE + LOAD) / CONDUCTANCE
 
 # the thresholds differ between edges so that a swapped edge moves the result
@@ -51,7 +52,7 @@ def test_delay_and_transition_of_rc_inverter(input_rising, derate):
     lead = 20e-12
     thresholds = replace(THRESHOLDS, derate=derate)
     waveform = ramp(VDD, slew, input_rising, thresholds, start=lead)
-    evaluator = Evaluator(inverter_model(), {"rtol": 1e-6, "atol_volts": 1e-7})
+    evaluator = Evaluator(inverter_model(), {**SETTINGS, "rtol": 1e-6, "atol_volts": 1e-7})
     guess = np.array([VDD if input_rising else 0.0])
     result = evaluator.run(waveform, [LOAD], guess)
     measured = measure(result, waveform, VDD, thresholds, input_rising, not input_rising, 0)
@@ -78,7 +79,7 @@ def test_delay_and_transition_of_rc_inverter(input_rising, derate):
 
 @pytest.mark.parametrize("shared", [True, False], ids=["one-waveform", "own-waveforms"])
 def test_entries_of_one_run_match_single_runs(shared):
-    evaluator = Evaluator(inverter_model())
+    evaluator = Evaluator(inverter_model(), SETTINGS)
     loads = [1e-15, 4e-15, 9e-15]
     slews = [6e-12] * 3 if shared else [6e-12, 30e-12, 90e-12]
     waveforms = [ramp(VDD, s, True, THRESHOLDS, start=20e-12) for s in slews]
@@ -94,7 +95,7 @@ def test_entries_of_one_run_match_single_runs(shared):
 def test_waveform_count_must_match_loads():
     waveforms = [ramp(VDD, s, True, THRESHOLDS) for s in (6e-12, 30e-12)]
     with pytest.raises(EvaluationError):
-        Evaluator(inverter_model()).run(waveforms, [1e-15, 4e-15, 9e-15], np.array([VDD]))
+        Evaluator(inverter_model(), SETTINGS).run(waveforms, [1e-15, 4e-15, 9e-15], np.array([VDD]))
 
 
 def edge_waveform(volts):
@@ -104,7 +105,7 @@ def edge_waveform(volts):
 @pytest.mark.parametrize("peak, start, end", [(SPAN[1] * VDD + 1e-4, 0.0, VDD), (SPAN[0] * VDD - 1e-4, VDD, 0.0)],
                          ids=["upper", "lower"])
 def test_input_just_past_table_edge(peak, start, end):
-    evaluator = Evaluator(inverter_model())
+    evaluator = Evaluator(inverter_model(), SETTINGS)
     with pytest.raises(TableRangeError) as caught:
         evaluator.run(edge_waveform([start, peak, end, end]), [LOAD], np.array([VDD - start]))
     assert caught.value.axis == "A"
@@ -116,14 +117,14 @@ def test_input_just_past_table_edge(peak, start, end):
 @pytest.mark.parametrize("peak, start, end", [(SPAN[1] * VDD - 1e-4, 0.0, VDD), (SPAN[0] * VDD + 1e-4, VDD, 0.0)],
                          ids=["upper", "lower"])
 def test_input_just_inside_table_edge(peak, start, end):
-    evaluator = Evaluator(inverter_model())
+    evaluator = Evaluator(inverter_model(), SETTINGS)
     result = evaluator.run(edge_waveform([start, peak, end, end]), [LOAD], np.array([VDD - start]))
     assert result.output[-1, 0] == pytest.approx(VDD - end, abs=0.02 * VDD)
 
 
 def test_state_leaving_table_names_node_voltage_and_time():
     # a Miller capacitance equal to the rest of the output node kicks the output by half the input swing
-    evaluator = Evaluator(inverter_model(miller=OUTPUT_CAPACITANCE + LOAD))
+    evaluator = Evaluator(inverter_model(miller=OUTPUT_CAPACITANCE + LOAD), SETTINGS)
     waveform = ramp(VDD, 3e-12, True, THRESHOLDS)
     with pytest.raises(TableRangeError) as caught:
         evaluator.run(waveform, [LOAD], np.array([VDD]))
@@ -135,24 +136,24 @@ def test_state_leaving_table_names_node_voltage_and_time():
 
 
 def test_smaller_miller_kick_stays_in_table():
-    evaluator = Evaluator(inverter_model(miller=0.25 * (OUTPUT_CAPACITANCE + LOAD)))
+    evaluator = Evaluator(inverter_model(miller=0.25 * (OUTPUT_CAPACITANCE + LOAD)), SETTINGS)
     waveform = ramp(VDD, 3e-12, True, THRESHOLDS)
     result = evaluator.run(waveform, [LOAD], np.array([VDD]))
     assert VDD < result.output.max() < SPAN[1] * VDD
 
 
 def test_step_limit():
-    evaluator = Evaluator(inverter_model(), {"max_steps": 3})
+    evaluator = Evaluator(inverter_model(), {**SETTINGS, "max_steps": 3})
     with pytest.raises(EvaluationError, match="step limit of 3 solver steps"):
         evaluator.run(ramp(VDD, 6e-12, True, THRESHOLDS), [LOAD], np.array([VDD]))
 
 
 def test_step_limit_just_met_and_just_missed():
     waveform = ramp(VDD, 6e-12, True, THRESHOLDS)
-    steps = Evaluator(inverter_model()).run(waveform, [LOAD], np.array([VDD])).steps
-    assert Evaluator(inverter_model(), {"max_steps": steps}).run(waveform, [LOAD], np.array([VDD])).steps == steps
+    steps = Evaluator(inverter_model(), SETTINGS).run(waveform, [LOAD], np.array([VDD])).steps
+    assert Evaluator(inverter_model(), {**SETTINGS, "max_steps": steps}).run(waveform, [LOAD], np.array([VDD])).steps == steps
     with pytest.raises(EvaluationError, match=f"step limit of {steps - 1} solver steps"):
-        Evaluator(inverter_model(), {"max_steps": steps - 1}).run(waveform, [LOAD], np.array([VDD]))
+        Evaluator(inverter_model(), {**SETTINGS, "max_steps": steps - 1}).run(waveform, [LOAD], np.array([VDD]))
 
 
 def test_last_crossing_of_non_monotonic_waveform():
@@ -198,3 +199,10 @@ def test_ramp_transition_is_slew_times_derate(rising, derate):
 def test_garbled_waveform_is_refused(times, volts):
     with pytest.raises(EvaluationError):
         Waveform(times, volts)
+
+
+def test_missing_setting_is_refused():
+    settings = dict(SETTINGS)
+    del settings["rtol"]
+    with pytest.raises(EvaluationError, match="rtol"):
+        Evaluator(inverter_model(), settings)

@@ -200,7 +200,8 @@ class KnownTables(ArcTables):
     def __init__(self, delay, transition):
         model = SimpleNamespace(cell="sg13g2_inv_1", arc="A", corner="typ_0p80V_25C", sense="negative_unate",
                                 vdd=0.80)
-        super().__init__(model, Thresholds(), {})
+        super().__init__(model, Thresholds(), {"max_steps": 1, "rtol": 1e-4, "atol_volts": 1e-5,
+                                               "settle_fraction": 0.01})
         self.delay = delay
         self.transition = transition
 

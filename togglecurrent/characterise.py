@@ -92,9 +92,12 @@ def characterise(config, kit, corners, cells, workers=None, log=print):
     runs = 0
     for plan in plans:
         jobs = tables.arc_jobs(config, plan)
-        key = tables.cache_key(jobs)
+        key = tables.cache_key(jobs, kit.device_models)
         path = tables_path(config, plan.corner.name, plan.cell, plan.arc)
         if tables.cached(path, key):
+            # stored tables pass the cross-check again, in case its tolerance was tightened
+            with np.load(path) as data:
+                tables.check_capacitance(config, plan, data["capacitance"], data["capacitance_check"])
             continue
         pending_jobs.append((plan, jobs, key, path))
         runs += len(jobs)

@@ -3,13 +3,23 @@ import sys
 
 from . import config as configuration
 from .characterise import characterise
+from .config import ConfigError
+from .evaluate import EvaluationError
 from .flow import FlowError, benchmark, build_library, verify
-from .kit import Kit
-from .liberty import write
-from .pending import accuracy_rows, read
+from .interpolate import TableRangeError
+from .kit import Kit, KitError
+from .liberty import LibertyError, write
+from .logic import LogicError
+from .pending import PendingError, accuracy_rows, read
 from .report import ReportError, liberty_sample, run_report
+from .runner import RunError
+from .stages import StageError
+from .tables import TableError
+from .timing import RefinementError
 
 DEFAULT_CONFIG = "config/sg13g2_lowvdd.toml"
+PROJECT_ERRORS = (FlowError, ReportError, RunError, KitError, TableError, TableRangeError, EvaluationError,
+                  LibertyError, ConfigError, PendingError, LogicError, StageError, RefinementError)
 
 
 def main(argv=None):
@@ -26,8 +36,8 @@ def main(argv=None):
     commands.add_parser("report", help="write the run report and the Liberty sample into samples/")
     arguments = parser.parse_args(argv)
 
-    config = configuration.load(arguments.config)
     try:
+        config = configuration.load(arguments.config)
         if arguments.command == "pending":
             return show_pending(config)
         if arguments.command == "characterise":
@@ -44,8 +54,8 @@ def main(argv=None):
             if summary["failed"]:
                 print(f"verify: {summary['failed']} arcs miss the bound", file=sys.stderr)
                 return 1
-    except (FlowError, ReportError) as error:
-        print(f"togglecurrent: {error}", file=sys.stderr)
+    except PROJECT_ERRORS as error:
+        print(f"togglecurrent: {type(error).__name__}: {error}", file=sys.stderr)
         return 1
     return 0
 

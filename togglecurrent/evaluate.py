@@ -109,13 +109,15 @@ class _RangeCheck:
 
 
 class Evaluator:
-    def __init__(self, model, settings=None):
-        settings = settings or {}
+    def __init__(self, model, settings):
         self.model = model
-        self.max_steps = int(settings.get("max_steps", 20000))
-        self.rtol = float(settings.get("rtol", 1e-5))
-        self.atol = float(settings.get("atol_volts", 1e-6))
-        self.settle = float(settings.get("settle_fraction", 0.01))
+        try:
+            self.max_steps = int(settings["max_steps"])
+            self.rtol = float(settings["rtol"])
+            self.atol = float(settings["atol_volts"])
+            self.settle = float(settings["settle_fraction"])
+        except (KeyError, TypeError, ValueError) as error:
+            raise EvaluationError(f"evaluation settings lack a number for {error}") from None
 
     def dc_state(self, u, guess):
         model = self.model

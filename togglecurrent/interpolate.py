@@ -7,7 +7,12 @@ class TableRangeError(ValueError):
     def __init__(self, axis, value, low, high, where=""):
         self.axis = axis
         self.value = value
+        self.arguments = (axis, value, low, high, where)
         super().__init__(f"{axis} at {value:.6g} V{where} is outside its table ({low:.6g} V to {high:.6g} V)")
+
+    def __reduce__(self):
+        # worker processes send errors back pickled
+        return (type(self), self.arguments)
 
 
 class UniformAxis:

@@ -115,6 +115,16 @@ class Kit:
         return self.file("libs.ref", self.library, "lib", f"{name}.lib")
 
     @cached_property
+    def device_models(self):
+        # the model files that the decks load, so that a changed kit invalidates stored tables
+        folder = self.path / "libs.tech" / "ngspice"
+        files = sorted(folder.glob("models/cornerMOSlv.lib")) + sorted(folder.glob("models/sg13g2_moslv_*.lib"))
+        files += sorted(folder.glob("osdi/psp103*.osdi"))
+        if len(files) < 3:
+            raise KitError(f"kit {self.name} lacks its MOS device models under {folder}")
+        return b"".join(f.name.encode() + f.read_bytes() for f in files) + self.spiceinit.encode()
+
+    @cached_property
     def spiceinit(self):
         return self.file("libs.tech", "ngspice", ".spiceinit").read_text()
 

@@ -121,6 +121,9 @@ def run_report(config):
               "| Corner | Cell | ngspice runs | ngspice (core-s) | Evaluation (core-s) |", "|---|---|---|---|---|"]
     for (corner, cell), (runs, spice, evaluation) in cost.items():
         lines.append(f"| {corner} | {cell} | {runs} | {spice:.1f} | {evaluation:.1f} |")
+    total = sum(spice + evaluation for _, spice, evaluation in cost.values()) / 60
+    lines += ["", f"Characterisation of these cells at these supplies took {total:.1f} core-minutes in all, "
+              "against the 120 core-minutes that the budget gives the seven cells at four supplies."]
 
     lines += ["", "## Run times", "",
               "| Step | Wall time (s) | Workers | ngspice runs |", "|---|---|---|---|",

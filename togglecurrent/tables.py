@@ -85,6 +85,12 @@ def current_jobs(config, plan):
             vectors = [f"v(sw_{n.lower()})" for n in swept]
             for copy, combo in enumerate(chunk):
                 forced = {}
+                # arc nodes that are no axis of this table touch none of its devices; they are tied
+                # to ground so that no gate floats
+                for n in plan.nodes.nodes:
+                    if n not in axes:
+                        body.append(f"vt_{n.lower()}_{copy} {n.lower()}_{copy} 0 0")
+                        forced[n] = f"{n.lower()}_{copy}"
                 for n in swept:
                     body.append(f"vs_{n.lower()}_{copy} {n.lower()}_{copy} sw_{n.lower()} 0")
                     forced[n] = f"{n.lower()}_{copy}"
@@ -179,8 +185,9 @@ def arc_jobs(config, plan):
 TABLE_FORMAT = "tables-2"
 
 
-def cache_key(jobs):
+def cache_key(jobs, models=b""):
     digest = hashlib.sha256(TABLE_FORMAT.encode())
+    digest.update(models)
     for job, _ in jobs:
         digest.update(job.deck.encode())
         digest.update(job.text.encode())
@@ -259,6 +266,7 @@ def assemble(config, plan, jobs, results):
 
 def check_capacitance(config, plan, caps, check):
     centre = check_index(config)
+    bias = grid(config, plan.corner.vdd, int(config.grid["capacitance_steps"]))[centre]
     swept = caps[(centre,) * len(plan.nodes.nodes)]
     tolerance = float(config.grid["check_tolerance_pct"]) / 100
     nodes = plan.nodes.nodes
@@ -266,12 +274,12 @@ def check_capacitance(config, plan, caps, check):
     for k in range(len(nodes)):
         for j in range(len(nodes)):
             error = abs(swept[k, j] - check[k, j]) / abs(check[k, j]) if check[k, j] != 0 else math.inf
-            worst = max(worst, error)
-            if error > tolerance:
+            if not error <= tolerance:
                 raise TableError(
                     f"{plan.cell} {plan.arc} at {plan.corner.name}: swept C({nodes[k]},{nodes[j]}) "
                     f"{swept[k, j] * 1e15:.4f} fF differs from the AC value {check[k, j] * 1e15:.4f} fF "
-                    f"by {error * 100:.2f} % at {plan.corner.vdd / 2:.3f} V")
+                    f"by {error * 100:.2f} % with every node at {bias:.3f} V")
+            worst = max(worst, error)
     return worst
 
 

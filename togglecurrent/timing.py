@@ -40,7 +40,7 @@ class ArcTables:
 
     def ensure(self, slews, loads):
         # every missing entry of an edge goes into one vectorised system, in batches
-        batch = int(self.settings.get("entries_per_run", 64))
+        batch = int(self.settings["entries_per_run"])
         for input_rising, output_rising in edges(self.model.sense):
             missing = [(s, l) for s in slews for l in loads if (input_rising, s, l) not in self.cache]
             for first in range(0, len(missing), batch):

@@ -1,0 +1,362 @@
+togglecurrent
+=============
+
+togglecurrent characterises a current-source model of combinational cells of the ihp-sg13g2 standard-cell library (sg13g2_stdcell) from ngspice batch runs of the kit's transistor netlists, at every supply that the configuration names, and writes one Liberty library for each supply from that model. Every table value in a written library is an evaluation of the model. No table value is taken from a shipped Liberty file, and a run that fails stops the flow with an error, never with a default value in its place.
+
+Design
+------
+
+The arc model
+~~~~~~~~~~~~~
+
+An arc is one input pin of a cell with the other inputs held at one sensitising state. Each arc has its own model at each supply, so a pin with several sensitising states has one model for each state.
+
+The model is a small nonlinear circuit. Its unknowns are the voltages ``x`` of the state nodes, the first of which is the cell output ``y``. For every state node ``k`` the model holds the static current ``I_k`` that the cell injects into that node, as a function of the input voltage ``u`` and of ``x``. It also holds the capacitance matrix ``C_kj``, which is the derivative of the charge that the cell draws at node ``k`` with respect to the voltage at node ``j``, the input included. With a load capacitance ``C_L`` on the output the state equation is
+
+.. math::
+
+   C_{xx}(u, x)\,\frac{dx}{dt} = I(u, x) - C_{xu}(u, x)\,\frac{du}{dt} - C_L\,\frac{dy}{dt}
+
+and the current drawn from the driver is
+
+.. math::
+
+   i_u = C_{uu}\,\frac{du}{dt} + C_{ux}\,\frac{dx}{dt}.
+
+The capacitances are not reciprocal, so the whole matrix is kept. The single-stage model with an output current ``I(u, y)`` and input, Miller and output capacitances is the case of one state node.
+
+State nodes
+~~~~~~~~~~~
+
+The devices of a cell are grouped into channel-connected stages. For each arc, ``stages.arc_nodes`` first marks as fixed every node that a device with its gate held on ties to a rail or to another fixed node, stage outputs included. It then follows the switching input through the gates that it drives and through every channel that is not held off. A reached node is a state node when it joins the output through devices that are not held off, or when it gates a device that touches such a node. Every other internal node is cut off. Fixed and cut-off nodes are not brought out, so ngspice solves them at each operating point.
+
+The axes of ``I_k`` are the input and the state nodes among the terminals of the devices whose channel touches node ``k``. Rails, held inputs, fixed and cut-off nodes are never axes. State nodes whose currents have the same axes share one table. The arcs of the cells built so far have these nodes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 20 40
+
+   * - Cell
+     - Arc
+     - State nodes
+     - Current tables
+   * - sg13g2_inv_1
+     - A
+     - Y
+     - ``I_Y(A, Y)``
+   * - sg13g2_nand2_2
+     - A, with B at 1
+     - Y (net1 is fixed at VSS)
+     - ``I_Y(A, Y)``
+   * - sg13g2_nand2_2
+     - B, with A at 1
+     - Y, net1
+     - ``I_Y`` and ``I_net1`` over ``(B, Y, net1)``
+
+Probe netlists
+~~~~~~~~~~~~~~
+
+A deck cannot place a source on a node inside a subcircuit, so ``stages.probe_netlist`` writes a probe copy of the kit's ``.subckt`` in which the state nodes that are not ports are appended to the port list. Every device line stays as the kit has it, in the same order. The table decks include the probe copy from their run folder as ``probe.sp``. The logic and verification decks include the kit's netlist unchanged.
+
+Grids
+~~~~~
+
+Every voltage axis, for the input and the state nodes alike, is a uniform grid from -0.35 VDD to 1.35 VDD. At the fastest slew and lightest load the Miller kick takes outputs well above the supply and below ground, so a narrower span would be left during the edge (*Design review of the architecture*, finding DR-3). A current table has 121 points an axis when it has two axes and 49 when it has three. The capacitance table of an arc has 13 points on every node. The configuration has no step count for four axes, so a table of four axes is refused. Tables are interpolated multilinearly. A point outside a table raises an error that names the node, the voltage and, in an evaluation, the time, and nothing is extrapolated. The tables of one arc at one supply must stay within 64 MB.
+
+Evaluation
+~~~~~~~~~~
+
+``Evaluator.run`` integrates the state equation with ``scipy.integrate.solve_ivp`` and a BDF method whose Jacobian comes from the table gradients. Many table entries, each with its own piecewise-linear input and load, are integrated together as one system. The integration runs between the breakpoints of the inputs and then, in doubling spans, until every output lies within ``settle_fraction`` of the supply of the model's DC solution at the final input. The initial state is the model's DC solution at the first input voltage. An evaluation is limited by a count of solver steps, never by seconds. Solver trial points are clamped to the table, while every accepted step is checked against it.
+
+The thresholds, the slew derate and the units are read from the header of the shipped typical 1.20 V Liberty (``sg13g2_stdcell_typ_1p20V_25C``) and used unchanged at every supply. The delay runs from the last input crossing to the last output crossing, so a non-monotonic edge is measured in its final direction. The transition is the time between the last crossings of the lower and upper slew thresholds, divided by the slew derate. The charge drawn from the driver is integrated with the states.
+
+Normal operation
+----------------
+
+Two commands serve normal use. ``make library`` runs the main job on ``config/sg13g2_lowvdd.toml`` and writes one library for each supply. ``make check`` runs the unit tests, ``make library``, ``make verify``, ``make benchmark`` and ``make signoff`` in that order and stops at the first that fails. Both create ``.venv`` in the checkout and install the package into it on first use. ``.ci/run`` installs the system packages it lacks, stops when ngspice, ``sta``, Yosys, Icarus, ``signoff`` or the kit under ``PDK_ROOT`` is missing, prints the pending list and calls ``make check``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Command
+     - Action
+   * - ``togglecurrent library``
+     - characterisation at every corner that the pending list does not leave out, evaluation of the Liberty tables and the libraries (``make library``)
+   * - ``togglecurrent verify``
+     - arc models against direct transistor runs, exit status 1 when an arc that is not listed misses (``make verify``)
+   * - ``togglecurrent characterise``
+     - logic, tables and arc models of every configured cell at every configured corner
+   * - ``togglecurrent pending``
+     - prints ``signoff/pending``, exit status 1 when a row names an accuracy check
+   * - ``togglecurrent benchmark``
+     - times the evaluator against plain ngspice runs on one table row of every arc, both on one core (``make benchmark``, part of ``make check``)
+   * - ``togglecurrent report``
+     - writes ``samples/run_report.md`` and ``samples/sg13g2_nand2_2_typ_0p80V_25C.lib`` from the build of ``make check``
+
+Every command takes ``--config`` (default ``config/sg13g2_lowvdd.toml``) and ``--workers`` (default the number of cores that the process may use). ngspice runs go to a pool of that size, one single-threaded ngspice process for each job, each in its own run folder.
+
+Steps and results
+~~~~~~~~~~~~~~~~~
+
+In the paths below ``ARC`` is the pin name when the pin has one sensitising state, and otherwise the pin name followed by each held input and its level (``B1_A10_A21``).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 38 40
+
+   * - Step
+     - Action
+     - Written under ``build/``
+   * - Logic
+     - ``.op`` at every input vector, output counted as 1 above 0.9 VDD and 0 below 0.1 VDD, function as a sum of products, sensitising side states and timing sense
+     - ``runs/CORNER/CELL/logic/``, ``logic/CORNER/CELL.json``
+   * - Stages and tables
+     - state nodes of every arc, current tables by nested ``.dc``, capacitance tables by triangular-ramp ``.tran``, capacitance cross-check by ``.ac``
+     - ``runs/CORNER/CELL/ARC/``, ``tables/CORNER/CELL/ARC.npz``
+   * - Arc models
+     - models assembled from the stored tables on every run
+     - ``models/CORNER/CELL/ARC.npz``, ``report/characterise.json``
+   * - Shipped header
+     - thresholds, derate, units and each cell's index values from the shipped typical 1.20 V Liberty
+     - ``liberty/shipped.json``
+   * - Evaluation
+     - delay, transition and input charge at every index point, with index refinement
+     - ``timing/CORNER/CELL/ARC.json``
+   * - Liberty
+     - one library for each supply, and removal of the library of a corner that is left out
+     - ``lib/sg13g2_csm_CORNER.lib``, ``report/library.json``
+   * - Arc verification
+     - ``togglecurrent verify``
+     - ``runs/CORNER/CELL/ARC/verify_rise/``, ``verify_fall/``, ``report/verify.json``
+   * - Sign-off
+     - ``signoff run signoff/sg13g2_csm.toml``
+     - ``signoff/sg13g2_csm/report.json``
+
+A run folder holds the ``.spiceinit``, the deck, the probe netlist where the deck uses one, and the ngspice log. The raw file is deleted once its arrays are read.
+
+``samples/run_report.md``, written by ``togglecurrent report``, gives the measured figures of the run that it names by commit and core count. It lists the state nodes, fixed and cut-off nodes and table axes of every arc, the capacitance cross-check errors, the index points and midpoint errors, the worst arc errors, signoff's verdict and kit median, the ngspice runs and core-seconds of each cell and supply, and the wall time of each step.
+
+Configuration
+~~~~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Key of ``config/sg13g2_lowvdd.toml``
+     - Meaning
+   * - ``kit``, ``library``, ``model_section``
+     - the kit (``ihp-sg13g2``), its cell library (``sg13g2_stdcell``) and the section of ``cornerMOSlv.lib`` (``mos_tt``)
+   * - ``reference_liberty``
+     - the shipped Liberty that gives the header and index values
+   * - ``limits``, ``pending``
+     - the locked limits file and the pending list
+   * - ``temperature_range``
+     - the specification's temperature range, outside which the run report marks a corner as extrapolated
+   * - ``cells``, ``prerequisites``
+     - the cells to characterise, and the cells without which a supply is not written (see Pending list)
+   * - ``[[corner]]`` ``name``, ``vdd``, ``temp``
+     - one entry for each supply, compared with the corners of the limits file by ``tests/test_config.py``
+   * - ``grid.span``, ``grid.current_steps``, ``grid.capacitance_steps``
+     - axis span as fractions of VDD, points an axis of a current table by its axis count, and points an axis of the capacitance table (see Grids)
+   * - ``grid.copies_per_deck``, ``grid.current_copies_per_deck``
+     - cell copies in one capacitance deck (729) and in one current deck (7)
+   * - ``grid.ramp_interval_ps``, ``grid.ramp_substeps``
+     - time of the triangular ramp between two grid points (10 ps) and time steps in that interval (8)
+   * - ``grid.capacitance_options``
+     - ``.options`` of the capacitance decks
+   * - ``grid.check_frequency_hz``, ``grid.check_tolerance_pct``
+     - frequency of the ``.ac`` cross-check (1 MHz) and its bound (see Verification)
+   * - ``grid.max_table_megabytes``
+     - size limit of the tables of one arc at one supply
+   * - ``evaluation.max_steps``, ``rtol``, ``atol_volts``
+     - solver step limit of one evaluation (20000) and the solver's tolerances (1e-4 relative, 10 µV)
+   * - ``evaluation.settle_fraction``
+     - share of the supply within which every output must settle before an evaluation ends (0.01)
+   * - ``evaluation.entries_per_run``
+     - table entries integrated together as one system (64)
+   * - ``liberty.refine_pct``, ``liberty.max_index_points``
+     - index refinement limit (see Liberty contents) and the most points an index may reach (24)
+   * - ``liberty.capacitance_slew_index``, ``capacitance_load_index``
+     - positions in the shipped index of the slew (1) and load (0) at which input capacitance is evaluated
+   * - ``verification.cases``
+     - the fixed list of slews and loads of arc verification (``tests/cases/arc_points.toml``)
+   * - ``verification.lead_ps``, ``step_ps``, ``transient_options``
+     - time before each input edge (20 ps), the time step of the transient (0.5 ps, or a ten-thousandth of its length where that is longer) and its ``.options``
+
+Deck templates
+--------------
+
+Decks are SPICE templates under ``decks/``, filled by ``string.Template``. Every deck starts with a title line naming the cell and corner, loads the kit's models with ``.lib cornerMOSlv.lib`` and the model section, sets ``.temp``, and writes only the vectors that the step needs to ``result.raw`` with ``write``. Raw files are read with spicelib. No figure is read from ``.measure`` or ``print`` text.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 44 13 25
+
+   * - Template
+     - Circuit
+     - Analysis
+     - Result
+   * - ``logic.sp``
+     - one copy of the kit subcircuit for every input vector
+     - ``.op``
+     - output voltage of every vector
+   * - ``dc_surface.sp``
+     - probe copies whose first two table axes are driven from two shared sweep sources through 0 V sources, with the third axis as a fixed source on each copy
+     - nested ``.dc``
+     - ``I_k`` of every node of the table
+   * - ``cap_sweep.sp``
+     - probe copies with one node on a triangular ramp and the other nodes at one combination of grid values on each copy
+     - ``.tran``
+     - ``C_kj`` for the ramped node ``j``
+   * - ``cap_check.sp``
+     - one probe copy for each node, every node at the middle grid point, with the AC source on that node
+     - ``.ac``
+     - ``C_kj`` from the imaginary part of the currents
+   * - ``arc_transient.sp``
+     - one copy of the kit subcircuit for each verification point, with a PWL input, the side inputs at their rails and a load capacitor
+     - ``.tran``
+     - input and output waveform of every copy
+
+The triangular ramp starts one grid step below the first grid point, ends one step above the last, and goes up and down at the same rate. At each grid voltage the difference of the rising and falling currents is ``2 C |dv/dt|``, so the DC current cancels and no interpolation is needed.
+
+Failure handling
+----------------
+
+Every error stops the command. ``togglecurrent`` prints the error of the table below on one line, with its class, and exits with status 1. Any other error ends it with its traceback and a non-zero status. ``runner.run_all`` runs every job of a batch and then raises one ``RunError`` that lists each failure, so no table of that batch is stored and no library is written. A later run of a job starts in a fresh folder. No failed run is replaced by a default value.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 65 35
+
+   * - Condition
+     - Error
+   * - a configuration or limits file missing or unreadable, a missing key or a value of the wrong type, a kit other than the limits file's, or a table with no step count for its number of axes
+     - ``ConfigError``
+   * - ``PDK_ROOT`` unset, a kit other than ihp-sg13g2, a missing kit folder or file, a cell that is not in the kit's netlist or has no ``SIZE`` in its LEF, an unreadable device line
+     - ``KitError``
+   * - a template value missing, ngspice missing, a non-zero exit, a log line that reports a convergence failure, an error or a missing file, a raw file that is missing, unreadable or lacks a vector, or a verification output that does not settle within 2 % of its rail
+     - ``RunError``, which names the cell, arc, supply, deck and run folder of a failed run
+   * - an output that is neither a 1 nor a 0 at some input vector, or a cell without exactly one output
+     - ``LogicError``
+   * - a switching input that reaches other than one output
+     - ``StageError``
+   * - ``.dc`` rows or sweep values that differ from the grid, a gap in a table, a swept capacitance off its AC value by more than the bound, or tables over the size limit
+     - ``TableError``
+   * - an input or state outside its table
+     - ``TableRangeError``, naming node, voltage and time
+   * - no DC solution of the model, the solver step limit reached, a solver failure, or a waveform that never crosses a threshold
+     - ``EvaluationError``
+   * - an index that needs more points than ``max_index_points``
+     - ``RefinementError``
+   * - a shipped Liberty that is unreadable, lacks a header attribute, uses units other than ns and pF, or lacks the cell or its delay table, a cell without an arc from every input, or states of one pin with different indices
+     - ``LibertyError``
+   * - a prerequisite cell left out at a corner that is not left out, a missing, unreadable or empty list of verification cases, or no arc models to verify
+     - ``FlowError``
+   * - a missing pending list or a row without a reason
+     - ``PendingError``
+
+Caching
+-------
+
+Tables and evaluations are reused when their inputs are unchanged. The key of an arc's tables (``tables.cache_key``) is a hash of a format tag and of the template name, filled deck text and probe netlist of every job of the arc. The deck text holds the supply, temperature, model section, grid values, options and copy counts, so a change to any of these or to the cell's netlist gives a new key. The key also covers the kit's MOS model files, the PSP OSDI files and the kit's ``.spiceinit``. A table file under ``build/tables`` whose stored key matches is used without running ngspice, and its stored capacitances pass the cross-check again against the configured bound.
+
+Arc models are assembled from the stored tables on every run. The key of an arc's evaluations (``timing.cache_key``) is a hash of the model file, the index values, the thresholds, the evaluation and Liberty settings, and the source of ``evaluate.py``, ``interpolate.py``, ``model.py`` and ``timing.py``. A file under ``build/timing`` whose key matches is used as it stands. The logic runs, arc verification and signoff are never cached.
+
+signoff plants each fault in a copy of the project and its build. A fault copy therefore finds the main build's tables and evaluations, repeats only the logic runs of ngspice, and evaluates again only the arcs whose models the patch changes.
+
+Liberty contents
+----------------
+
+One library is written for each supply that is not left out, ``build/lib/sg13g2_csm_CORNER.lib``, through the Group model of the ``liberty-parser`` package. It holds every configured cell that ``signoff/pending`` does not name at that supply, whether or not its arcs pass verification.
+
+The header takes the time, voltage, current, resistance, leakage power and load units, the delay and slew thresholds and ``slew_derate_from_library`` from the shipped typical 1.20 V Liberty. It adds ``delay_model : table_lookup`` and the library's own ``nom_process``, ``nom_temperature``, ``nom_voltage``, ``voltage_map`` for VDD and VSS, an ``operating_conditions`` group named after the corner and ``default_operating_conditions``. One ``lu_table_template`` is written for each pair of indices in use.
+
+Each cell has ``area`` from the ``SIZE`` of its macro in the kit's LEF, ``pg_pin`` groups for VDD (``primary_power``) and VSS (``primary_ground``), and input pins with ``capacitance``, ``rise_capacitance`` and ``fall_capacitance``. Input capacitance is the charge that the model draws from the driver over the input swing, divided by the swing, for a rising and for a falling input at the configured slew and load index. A pin with several states takes the largest value, and ``capacitance`` is the larger of rise and fall. The output pin has ``function``, ``max_capacitance`` (the last load of the shipped index) and the timing groups. A cell without an arc from every input is refused with an error, so no cell is written with an arc missing.
+
+An arc with one sensitising state is an unconditional timing group. A pin with several states has one group with ``when`` and ``sdf_cond`` for each state and one unconditional group whose tables are, entry by entry, those of the slowest state. Each group has ``related_pin``, ``timing_sense``, ``timing_type : combinational`` and ``cell_rise``, ``rise_transition``, ``cell_fall`` and ``fall_transition`` tables. Each entry is a model evaluation with a straight input ramp whose time between the slew thresholds is the index value times the slew derate.
+
+The index values start from those that the shipped Liberty uses for the same cell. Between every two neighbouring points of either index the model is evaluated at the midpoint, and the midpoint is added where linear interpolation of delay or transition differs from that evaluation by more than 2 %. This repeats until no midpoint is added.
+
+Verification
+------------
+
+The specification's bounds are read from ``signoff/sg13g2_csm.limits.toml``. signoff simulates the kit's subcircuits again and judges the written libraries. ``togglecurrent verify`` and the capacitance cross-check are the project's own checks.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 50 30
+
+   * - Check
+     - Compares
+     - Bound
+   * - signoff ``liberty``
+     - OpenSTA and Yosys read every library, voltage, temperature, pins and area agree with the other views, senses fit the function, and every input has a capacitance
+     - as signoff states
+   * - signoff ``logic``
+     - outputs at every input vector settle as the function says
+     - as signoff states
+   * - signoff ``arcs``
+     - each delay and slew table at a grid point, between points and at any sharp bend against ngspice, and pin capacitance as charge over swing
+     - 5 % or 2 ps, whichever is larger (``arc_error_pct``, ``arc_error_ps``), and signoff's own factor of 1.35 for capacitance
+   * - signoff ``reference``
+     - median error of the 1.20 V delays and slews against the kit's typical tables, plain netlists
+     - at most 25 % (``reference_plain_pct``)
+   * - signoff ``faults``
+     - each ``[[fault]]`` entry fails as it states (see Planted faults)
+     - every fault caught
+   * - ``togglecurrent verify``
+     - worst delay error of each arc on both edges against ``arc_transient.sp`` runs of the kit subcircuit, at the straight ramps of ``tests/cases/arc_points.toml``
+     - the bound of signoff's ``arcs`` check, read from the limits file
+   * - capacitance cross-check
+     - every swept ``C_kj`` of an arc against ``.ac`` at one bias point, all nodes at the middle grid point (0.5 VDD)
+     - 2 % (``check_tolerance_pct``)
+
+``togglecurrent verify`` evaluates every model of the corners and cells in use and runs one transient for each arc and input edge with one copy for each point. The arc's worst point is the one nearest its bound or furthest past it. A miss of an arc whose cell is listed in ``signoff/pending`` is reported as a listed miss and does not fail. The cross-check runs when an arc's tables are made and stops the build when it fails.
+
+Planted faults
+--------------
+
+Each fault is a patch under ``tests/faults/`` whose first line says that it is a deliberate test bug. Each ``[[fault]]`` entry of ``signoff/sg13g2_csm.toml`` names its patch, the command that builds the copy (``make library``), and the signoff item that must fail or the message that the command must print. Every patch edits the assembly of arc models in ``characterise.model_from_tables``, so the stored tables stay valid.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 43 35
+
+   * - Patch
+     - Change
+     - Must fail
+   * - ``transposed.patch``
+     - the two axes of every current table of sg13g2_inv_1 are swapped at every supply, so ``I(u, y)`` is read as ``I(y, u)``
+     - ``make library``, which must stop and print "no DC solution of the model"
+   * - ``miller.patch``
+     - the capacitances between input and output (``C_yu`` and ``C_uy``) of every sg13g2_nand2_2 model at 1.20 V are set to zero
+     - signoff item ``arcs:sg13g2_nand2_2/typ_1p20V_25C/delay/A-Y/rise/between``
+   * - ``mirror.patch``
+     - every sg13g2_nand2_2 model at 1.20 V is replaced by its mirror ``I'(u, x) = -I(VDD - u, VDD - x)``, with the capacitances mirrored alike
+     - signoff item ``arcs:sg13g2_nand2_2/typ_1p20V_25C/delay/A-Y/fall``
+
+A plain sign change of the current would make every equilibrium unstable, so the model would leave its table and the build would stop, which is no catch. The mirror exchanges the pull-up and pull-down currents instead, and it is applied to sg13g2_nand2_2, whose rise and fall delays differ clearly (*Design review of the architecture*, finding DR-8). The grid is symmetric about VDD/2, so the mirror flips every voltage axis of the tables and negates the currents.
+
+Pending list
+------------
+
+``signoff/pending`` holds every figure not yet met and every part of the specification not built yet, one row each, as a key and its reason. It holds rows of these sorts.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 35 65
+
+   * - Key
+     - Meaning
+   * - ``sg13g2_csm:liberty:CELL/CORNER/present``, ``sg13g2_csm:liberty:CORNER/present``
+     - signoff's own keys for a cell or corner that is left out of the written library, with its measured error or the reason it is not built. ``*`` matches any text.
+   * - a reason that starts with ``tool:``
+     - an item where signoff cannot serve, with the own check that stands in
+   * - ``todo:PART``
+     - a part of the specification that is not built yet (cells, waveforms, views, checks and faults)
+   * - ``speed:PART``
+     - a measured figure of the project's own that misses its target and gates no accuracy, with the measured value
+
+The build reads the list and never writes it. A cell or corner is left out only when a row of the list names it, and a corner must be listed when one of its prerequisite cells is. ``togglecurrent pending`` prints the list and exits with status 1 when a row names an accuracy check (a signoff key of the ``arcs`` or ``reference`` check or a pattern that matches one, or a key that starts with ``verify:``), and ``.ci/run`` runs it before ``make check``. The list is empty only when every part is built, and no release is cut while it holds a row.

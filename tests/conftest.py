@@ -1,0 +1,35 @@
+import dataclasses
+from pathlib import Path
+
+import pytest
+
+from togglecurrent import config as configuration
+from togglecurrent.characterise import characterise
+from togglecurrent.kit import Kit
+
+ROOT = Path(__file__).resolve().parent.parent
+CORNER = "typ_0p80V_25C"
+CELL = "sg13g2_inv_1"
+
+
+@pytest.fixture(scope="session")
+def config(tmp_path_factory):
+    loaded = configuration.load(ROOT / "config" / "sg13g2_lowvdd.toml", ROOT)
+    # build follows root, so a temporary root keeps the project's own build/ untouched
+    return dataclasses.replace(loaded, root=tmp_path_factory.mktemp("project"))
+
+
+@pytest.fixture(scope="session")
+def kit(config):
+    return Kit(config.kit, config.library)
+
+
+@pytest.fixture(scope="session")
+def corner(config):
+    return config.corner(CORNER)
+
+
+@pytest.fixture(scope="session")
+def inverter(config, kit, corner):
+    plans, _ = characterise(config, kit, [corner], [CELL])
+    return plans
