@@ -211,7 +211,7 @@ Decks are SPICE templates under ``decks/``, filled by ``string.Template``. Every
      - ``.tran``
      - ``C_kj`` for the ramped node ``j``
    * - ``cap_check.sp``
-     - one probe copy for each node, every node at the middle grid point, with the AC source on that node
+     - one probe copy for each node, every node at its own grid point two steps from the next around the middle of the grid, with the AC source on that node
      - ``.ac``
      - ``C_kj`` from the imaginary part of the currents
    * - ``arc_transient.sp``
@@ -310,7 +310,7 @@ The specification's bounds are read from ``signoff/sg13g2_csm.limits.toml``. sig
      - worst delay error of each arc on both edges against ``arc_transient.sp`` runs of the kit subcircuit, at the straight ramps of ``tests/cases/arc_points.toml``
      - the bound of signoff's ``arcs`` check, read from the limits file
    * - capacitance cross-check
-     - every swept ``C_kj`` of an arc against ``.ac`` at one bias point, all nodes at the middle grid point (0.5 VDD)
+     - every swept ``C_kj`` of an arc against ``.ac`` at one bias point where every node sits at a different grid point, so that a swapped bias axis shows as well as a swapped or lost entry
      - 2 % (``check_tolerance_pct``)
 
 ``togglecurrent verify`` evaluates every model of the corners and cells in use and runs one transient for each arc and input edge with one copy for each point. The arc's worst point is the one nearest its bound or furthest past it. A miss of an arc whose cell is listed in ``signoff/pending`` is reported as a listed miss and does not fail. The cross-check runs when an arc's tables are made and stops the build when it fails.
@@ -338,6 +338,36 @@ Each fault is a patch under ``tests/faults/`` whose first line says that it is a
      - signoff item ``arcs:sg13g2_nand2_2/typ_1p20V_25C/delay/A-Y/fall``
 
 A plain sign change of the current would make every equilibrium unstable, so the model would leave its table and the build would stop, which is no catch. The mirror exchanges the pull-up and pull-down currents instead, and it is applied to sg13g2_nand2_2, whose rise and fall delays differ clearly (*Design review of the architecture*, finding DR-8). The grid is symmetric about VDD/2, so the mirror flips every voltage axis of the tables and negates the currents.
+
+Budgets
+-------
+
+The budgets of the design are restated here from ``make check`` at commit cabf5b8 on a 2-core run of ``.ci/run`` with an empty HOME, whose run report is ``samples/run_report.md``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 25 35
+
+   * - Item
+     - Budget
+     - Measured
+   * - CI wall time on 2 cores
+     - 60 minutes
+     - 12 min 52 s for ``make check``, of which the signoff faults took 108 s
+   * - characterisation, seven cells at four supplies, 8 cores
+     - 15 minutes (120 core-minutes)
+     - 14.8 core-minutes for sg13g2_inv_1 and sg13g2_nand2_2 at four supplies, of which 3.3 are ngspice runs and 11.5 are Liberty evaluations
+   * - characterisation of one cell at one supply
+     - none given
+     - sg13g2_inv_1 between 26 and 28 core-seconds, sg13g2_nand2_2 between 173 and 240 core-seconds
+   * - memory of one worker
+     - 2 GB
+     - not measured
+   * - disk under build/ for one full run
+     - 2 GB
+     - 22 MB
+
+The five cells not built yet have more arcs and, for sg13g2_mux2_1 and sg13g2_xor2_1, more state nodes, so the figures above are no estimate of the first release. Each arc is costed again when its cell is built.
 
 Pending list
 ------------

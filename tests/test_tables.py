@@ -6,7 +6,7 @@ import pytest
 
 from togglecurrent.characterise import tables_path
 from togglecurrent.runner import Job, run
-from togglecurrent.tables import TableError, check_capacitance, check_index, grid
+from togglecurrent.tables import TableError, check_capacitance, check_indices, grid
 
 ENTRIES = list(itertools.product(range(2), range(2)))
 
@@ -25,7 +25,7 @@ def stored(config, arc):
 
 
 def centre(config, caps):
-    return caps[(check_index(config),) * 2]
+    return caps[tuple(check_indices(config, 2))]
 
 
 def operating_point_job(config, kit, corner, points, folder):
@@ -87,7 +87,7 @@ def test_not_a_number_fails(config, arc, stored, garbled):
     if garbled == "ac":
         check[1, 0] = np.nan
     else:
-        caps[(check_index(config),) * 2 + (1, 0)] = np.nan
+        caps[tuple(check_indices(config, 2)) + (1, 0)] = np.nan
     with pytest.raises(TableError):
         check_capacitance(config, arc, caps, check)
 
@@ -113,3 +113,16 @@ def test_current_entry_against_operating_point(config, kit, corner, arc, stored,
     assert table[pull_down + (0,)] == pytest.approx(spice[0], rel=0.01)
     assert table[pull_up + (0,)] == pytest.approx(spice[1], rel=0.01)
 
+
+
+def test_swapped_bias_axes_fail(config, arc, stored):
+    swapped = stored["capacitance"].swapaxes(0, 1).copy()
+    with pytest.raises(TableError):
+        check_capacitance(config, arc, swapped, stored["capacitance_check"])
+
+
+def test_check_point_has_distinct_nodes(config):
+    assert check_indices(config, 2) == [5, 7]
+    assert check_indices(config, 3) == [4, 6, 8]
+    with pytest.raises(TableError, match="too few"):
+        check_indices(config, 8)

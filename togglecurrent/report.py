@@ -128,7 +128,7 @@ def run_report(config):
     lines += ["", "## Run times", "",
               "| Step | Wall time (s) | Workers | ngspice runs |", "|---|---|---|---|",
               f"| characterise | {characterised['seconds']:.1f} | {characterised['workers']} | {characterised['ngspice_runs']} |",
-              f"| library (tables, models found cached are not counted again) | {library['seconds']:.1f} | {library['workers']} | |",
+              f"| library, characterisation included | {library['seconds']:.1f} | {library['workers']} | |",
               f"| verify | {verified['seconds']:.1f} | {verified['workers']} | {verified['runs']} |"]
     for name in ("liberty", "logic", "arcs", "reference", "faults"):
         if name in checks:

@@ -152,22 +152,28 @@ def capacitance_jobs(config, plan):
     return jobs
 
 
-def check_index(config):
-    return (int(config.grid["capacitance_steps"]) - 1) // 2
+def check_indices(config, count):
+    # every node sits at its own grid point around the middle, so a swapped bias axis shows too
+    steps = int(config.grid["capacitance_steps"])
+    centre = (steps - 1) // 2
+    indices = [centre + 2 * k - (count - 1) for k in range(count)]
+    if indices[0] < 0 or indices[-1] > steps - 1:
+        raise TableError(f"{steps} capacitance steps are too few for a check point of {count} distinct nodes")
+    return indices
 
 
 def check_job(config, plan):
     probe, ports = plan.probe
     nodes = plan.nodes.nodes
     values = grid(config, plan.corner.vdd, int(config.grid["capacitance_steps"]))
-    bias = values[check_index(config)]
+    bias = dict(zip(nodes, values[check_indices(config, len(nodes))]))
     body = []
     vectors = []
     for copy, excited in enumerate(nodes):
         forced = {}
         for n in nodes:
             ac = " ac 1" if n == excited else ""
-            body.append(f"vb_{n.lower()}_{copy} {n.lower()}_{copy} 0 dc {bias:.9g}{ac}")
+            body.append(f"vb_{n.lower()}_{copy} {n.lower()}_{copy} 0 dc {bias[n]:.9g}{ac}")
             vectors.append(f"i(vb_{n.lower()}_{copy})")
             forced[n] = f"{n.lower()}_{copy}"
         body.append(_connect(plan, ports, copy, forced))
@@ -182,7 +188,7 @@ def arc_jobs(config, plan):
     return current_jobs(config, plan) + capacitance_jobs(config, plan) + [check_job(config, plan)]
 
 
-TABLE_FORMAT = "tables-2"
+TABLE_FORMAT = "tables-3"
 
 
 def cache_key(jobs, models=b""):
@@ -265,11 +271,12 @@ def assemble(config, plan, jobs, results):
 
 
 def check_capacitance(config, plan, caps, check):
-    centre = check_index(config)
-    bias = grid(config, plan.corner.vdd, int(config.grid["capacitance_steps"]))[centre]
-    swept = caps[(centre,) * len(plan.nodes.nodes)]
-    tolerance = float(config.grid["check_tolerance_pct"]) / 100
     nodes = plan.nodes.nodes
+    indices = check_indices(config, len(nodes))
+    values = grid(config, plan.corner.vdd, int(config.grid["capacitance_steps"]))[indices]
+    where = ", ".join(f"{n} at {v:.3f} V" for n, v in zip(nodes, values))
+    swept = caps[tuple(indices)]
+    tolerance = float(config.grid["check_tolerance_pct"]) / 100
     worst = 0.0
     for k in range(len(nodes)):
         for j in range(len(nodes)):
@@ -278,7 +285,7 @@ def check_capacitance(config, plan, caps, check):
                 raise TableError(
                     f"{plan.cell} {plan.arc} at {plan.corner.name}: swept C({nodes[k]},{nodes[j]}) "
                     f"{swept[k, j] * 1e15:.4f} fF differs from the AC value {check[k, j] * 1e15:.4f} fF "
-                    f"by {error * 100:.2f} % with every node at {bias:.3f} V")
+                    f"by {error * 100:.2f} % with {where}")
             worst = max(worst, error)
     return worst
 
