@@ -342,7 +342,7 @@ A plain sign change of the current would make every equilibrium unstable, so the
 Budgets
 -------
 
-The budgets of the design are restated here from ``make check`` at commit cabf5b8 on a 2-core run of ``.ci/run`` with an empty HOME, whose run report is ``samples/run_report.md``.
+The budgets of the design are restated here from ``make check`` at commit b0dd1b3 on a 2-core run of ``.ci/run`` with an empty HOME, whose run report is ``samples/run_report.md``.
 
 .. list-table::
    :header-rows: 1
@@ -353,13 +353,13 @@ The budgets of the design are restated here from ``make check`` at commit cabf5b
      - Measured
    * - CI wall time on 2 cores
      - 60 minutes
-     - 12 min 52 s for ``make check``, of which the signoff faults took 108 s
+     - 13 min 50 s for the whole of ``.ci/run``, of which the signoff faults took 122 s
    * - characterisation, seven cells at four supplies, 8 cores
      - 15 minutes (120 core-minutes)
-     - 14.8 core-minutes for sg13g2_inv_1 and sg13g2_nand2_2 at four supplies, of which 3.3 are ngspice runs and 11.5 are Liberty evaluations
+     - 15.5 core-minutes for sg13g2_inv_1 and sg13g2_nand2_2 at four supplies, of which 3.1 are ngspice runs and 12.4 are Liberty evaluations
    * - characterisation of one cell at one supply
      - none given
-     - sg13g2_inv_1 between 26 and 28 core-seconds, sg13g2_nand2_2 between 173 and 240 core-seconds
+     - sg13g2_inv_1 between 27 and 34 core-seconds, sg13g2_nand2_2 between 175 and 249 core-seconds
    * - memory of one worker
      - 2 GB
      - not measured

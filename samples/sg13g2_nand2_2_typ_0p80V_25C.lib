@@ -1,4 +1,4 @@
-/* Written by togglecurrent report from build/lib/sg13g2_csm_typ_0p80V_25C.lib, made by make check at commit cabf5b8faf64. */
+/* Written by togglecurrent report from build/lib/sg13g2_csm_typ_0p80V_25C.lib, made by make check at commit b0dd1b3621d0. */
 library (sg13g2_csm_typ_0p80V_25C) {
   delay_model : table_lookup;
   time_unit : "1ns";

@@ -1,7 +1,5 @@
 from dataclasses import dataclass
 
-import numpy as np
-
 from .evaluate import last_crossing
 from .runner import Job, RunError, fill
 

@@ -6,7 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
-from .runner import Job, RunError, fill
+from .runner import Job, fill
 from .stages import probe_netlist
 
 

@@ -1,6 +1,6 @@
 # Run report
 
-Written by `togglecurrent report` from the build of `make check` at commit cabf5b8faf64 on 2 cores. The figures below are that run's.
+Written by `togglecurrent report` from the build of `make check` at commit b0dd1b3621d0 on 2 cores. The figures below are that run's.
 
 ## Supplies
 
@@ -15,18 +15,18 @@ Written by `togglecurrent report` from the build of `make check` at commit cabf5
 
 | Corner | Cell | Arc | Sense | State nodes | Fixed | Cut off | Current axes | C check (%) |
 |---|---|---|---|---|---|---|---|---|
-| typ_1p20V_25C | sg13g2_inv_1 | A | negative_unate | Y | none | none | I_Y(A, Y) 121 | 0.05 |
-| typ_1p20V_25C | sg13g2_nand2_2 | A | negative_unate | Y | net1=0 | none | I_Y(A, Y) 121 | 0.06 |
-| typ_1p20V_25C | sg13g2_nand2_2 | B | negative_unate | Y, net1 | none | none | I_Y(B, Y, net1) 49; I_net1(B, Y, net1) 49 | 0.45 |
-| typ_1p00V_25C | sg13g2_inv_1 | A | negative_unate | Y | none | none | I_Y(A, Y) 121 | 0.06 |
+| typ_1p20V_25C | sg13g2_inv_1 | A | negative_unate | Y | none | none | I_Y(A, Y) 121 | 0.06 |
+| typ_1p20V_25C | sg13g2_nand2_2 | A | negative_unate | Y | net1=0 | none | I_Y(A, Y) 121 | 0.09 |
+| typ_1p20V_25C | sg13g2_nand2_2 | B | negative_unate | Y, net1 | none | none | I_Y(B, Y, net1) 49; I_net1(B, Y, net1) 49 | 0.63 |
+| typ_1p00V_25C | sg13g2_inv_1 | A | negative_unate | Y | none | none | I_Y(A, Y) 121 | 0.05 |
 | typ_1p00V_25C | sg13g2_nand2_2 | A | negative_unate | Y | net1=0 | none | I_Y(A, Y) 121 | 0.08 |
-| typ_1p00V_25C | sg13g2_nand2_2 | B | negative_unate | Y, net1 | none | none | I_Y(B, Y, net1) 49; I_net1(B, Y, net1) 49 | 0.14 |
-| typ_0p90V_25C | sg13g2_inv_1 | A | negative_unate | Y | none | none | I_Y(A, Y) 121 | 0.06 |
+| typ_1p00V_25C | sg13g2_nand2_2 | B | negative_unate | Y, net1 | none | none | I_Y(B, Y, net1) 49; I_net1(B, Y, net1) 49 | 1.21 |
+| typ_0p90V_25C | sg13g2_inv_1 | A | negative_unate | Y | none | none | I_Y(A, Y) 121 | 0.05 |
 | typ_0p90V_25C | sg13g2_nand2_2 | A | negative_unate | Y | net1=0 | none | I_Y(A, Y) 121 | 0.07 |
-| typ_0p90V_25C | sg13g2_nand2_2 | B | negative_unate | Y, net1 | none | none | I_Y(B, Y, net1) 49; I_net1(B, Y, net1) 49 | 0.57 |
-| typ_0p80V_25C | sg13g2_inv_1 | A | negative_unate | Y | none | none | I_Y(A, Y) 121 | 0.07 |
-| typ_0p80V_25C | sg13g2_nand2_2 | A | negative_unate | Y | net1=0 | none | I_Y(A, Y) 121 | 0.08 |
-| typ_0p80V_25C | sg13g2_nand2_2 | B | negative_unate | Y, net1 | none | none | I_Y(B, Y, net1) 49; I_net1(B, Y, net1) 49 | 0.69 |
+| typ_0p90V_25C | sg13g2_nand2_2 | B | negative_unate | Y, net1 | none | none | I_Y(B, Y, net1) 49; I_net1(B, Y, net1) 49 | 1.45 |
+| typ_0p80V_25C | sg13g2_inv_1 | A | negative_unate | Y | none | none | I_Y(A, Y) 121 | 0.05 |
+| typ_0p80V_25C | sg13g2_nand2_2 | A | negative_unate | Y | net1=0 | none | I_Y(A, Y) 121 | 0.07 |
+| typ_0p80V_25C | sg13g2_nand2_2 | B | negative_unate | Y, net1 | none | none | I_Y(B, Y, net1) 49; I_net1(B, Y, net1) 49 | 1.64 |
 
 ## Liberty tables
 
@@ -70,9 +70,9 @@ One table row of shipped slews and loads for the first edge of every arc, the mo
 
 | Corner | Cell | Arc | Entries | Model per entry (ms) | ngspice per run (ms) | Ratio per entry | Ratio of one waveform alone |
 |---|---|---|---|---|---|---|---|
-| typ_0p80V_25C | sg13g2_inv_1 | A | 49 | 26.5 | 299 | 0.089 | 0.65 |
-| typ_0p80V_25C | sg13g2_nand2_2 | A | 49 | 23.8 | 384 | 0.062 | 0.64 |
-| typ_0p80V_25C | sg13g2_nand2_2 | B | 49 | 131.4 | 356 | 0.369 | 2.16 |
+| typ_0p80V_25C | sg13g2_inv_1 | A | 49 | 30.2 | 316 | 0.096 | 0.55 |
+| typ_0p80V_25C | sg13g2_nand2_2 | A | 49 | 27.3 | 352 | 0.078 | 0.49 |
+| typ_0p80V_25C | sg13g2_nand2_2 | B | 49 | 125.4 | 356 | 0.353 | 1.26 |
 
 ## Sign-off
 
@@ -98,26 +98,26 @@ Core-seconds of the runs that made the tables and the Liberty evaluations, which
 
 | Corner | Cell | ngspice runs | ngspice (core-s) | Evaluation (core-s) |
 |---|---|---|---|---|
-| typ_1p20V_25C | sg13g2_inv_1 | 4 | 1.9 | 24.4 |
-| typ_1p20V_25C | sg13g2_nand2_2 | 15 | 46.3 | 141.4 |
-| typ_1p00V_25C | sg13g2_inv_1 | 4 | 2.7 | 23.0 |
-| typ_1p00V_25C | sg13g2_nand2_2 | 15 | 42.7 | 130.6 |
-| typ_0p90V_25C | sg13g2_inv_1 | 4 | 2.4 | 25.5 |
-| typ_0p90V_25C | sg13g2_nand2_2 | 15 | 47.0 | 193.0 |
-| typ_0p80V_25C | sg13g2_inv_1 | 4 | 2.7 | 23.8 |
-| typ_0p80V_25C | sg13g2_nand2_2 | 15 | 51.3 | 129.8 |
+| typ_1p20V_25C | sg13g2_inv_1 | 4 | 2.7 | 26.2 |
+| typ_1p20V_25C | sg13g2_nand2_2 | 15 | 45.4 | 153.9 |
+| typ_1p00V_25C | sg13g2_inv_1 | 4 | 2.6 | 24.0 |
+| typ_1p00V_25C | sg13g2_nand2_2 | 15 | 40.4 | 146.7 |
+| typ_0p90V_25C | sg13g2_inv_1 | 4 | 1.8 | 31.7 |
+| typ_0p90V_25C | sg13g2_nand2_2 | 15 | 44.3 | 204.6 |
+| typ_0p80V_25C | sg13g2_inv_1 | 4 | 2.8 | 30.0 |
+| typ_0p80V_25C | sg13g2_nand2_2 | 15 | 45.3 | 129.4 |
 
-Characterisation of these cells at these supplies took 14.8 core-minutes in all, against the 120 core-minutes that the budget gives the seven cells at four supplies.
+Characterisation of these cells at these supplies took 15.5 core-minutes in all, against the 120 core-minutes that the budget gives the seven cells at four supplies.
 
 ## Run times
 
 | Step | Wall time (s) | Workers | ngspice runs |
 |---|---|---|---|
-| characterise | 106.5 | 2 | 84 |
-| library, characterisation included | 464.7 | 2 | |
-| verify | 85.3 | 2 | 24 |
-| signoff liberty | 1.0 | | |
-| signoff logic | 5.0 | | |
-| signoff arcs | 5.3 | | |
-| signoff reference | 0.8 | | |
-| signoff faults | 107.7 | | |
+| characterise | 100.4 | 2 | 84 |
+| library, characterisation included | 483.0 | 2 | |
+| verify | 100.6 | 2 | 24 |
+| signoff liberty | 1.4 | | |
+| signoff logic | 5.7 | | |
+| signoff arcs | 5.2 | | |
+| signoff reference | 0.9 | | |
+| signoff faults | 122.4 | | |
