@@ -94,18 +94,16 @@ class _RangeCheck:
         self.model = model
         self.loads = loads
         self.steps = 0
-        self.low = model.span[0] * model.vdd
-        self.high = model.span[1] * model.vdd
+        self.axis = model.axis("state", 2)
 
     def __call__(self, t, y):
         states = len(self.model.states)
         x = y.reshape(self.loads, states + 1)[:, :states]
-        slack = 1e-9 * (self.high - self.low)
-        outside = ~((x >= self.low - slack) & (x <= self.high + slack))
+        outside = ~self.axis.contains(x)
         if np.any(outside):
             load, k = np.argwhere(outside)[0]
             node = self.model.states[k]
-            raise TableRangeError(node, float(x[load, k]), self.low, self.high, f" at {t * 1e12:.3f} ps")
+            raise TableRangeError(node, float(x[load, k]), self.axis.low, self.axis.high, f" at {t * 1e12:.3f} ps")
 
 
 class Evaluator:
