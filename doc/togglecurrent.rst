@@ -37,7 +37,7 @@ State nodes
 
 The devices of a cell are grouped into channel-connected stages. For each arc, ``stages.arc_nodes`` first marks as fixed every node that a device with its gate held on ties to a rail or to another fixed node, stage outputs included. It then follows the switching input through the gates that it drives and through every channel that is not held off. A reached node is a state node when it joins the output through devices that are not held off, or when it gates a device that touches such a node. Every other internal node is cut off. Fixed and cut-off nodes are not brought out, so ngspice solves them at each operating point.
 
-The arcs of the cells built so far have these nodes and groups. ``togglecurrent groups`` prints the state nodes, fixed and cut-off nodes and groups of every arc and side state of all seven cells of the specification, with their DC points and ramps.
+Some arcs of the built cells have these nodes and groups, and the run report lists every arc. ``togglecurrent groups`` prints the state nodes, fixed and cut-off nodes and groups of every arc and side state of all seven cells of the specification, with their DC points and ramps.
 
 .. list-table::
    :header-rows: 1
@@ -59,6 +59,14 @@ The arcs of the cells built so far have these nodes and groups. ``togglecurrent 
      - B, with A at 1
      - Y, net1
      - (B, Y) of XP1 and XP0, (B, net1) of XN1, (Y, net1) of XN0
+   * - sg13g2_a21oi_1
+     - A2, with A1 at 1 and B1 at 0
+     - Y, net1, net2
+     - (A2, net1) of XN2, (A2, net2) of XP1 and XP0, (Y, net1) of XN0 and XN1, (Y, net2) of XP2
+   * - sg13g2_a21oi_1
+     - B1, with A1 and A2 at 0
+     - Y (net2 is fixed at VDD, net1 is cut off)
+     - (B1, Y) of all six devices
 
 Probe netlists
 ~~~~~~~~~~~~~~
@@ -174,7 +182,7 @@ Configuration
    * - ``grid.copies_per_deck``, ``grid.current_copies_per_deck``
      - group copies in one capacitance deck (729) and in one current deck (7)
    * - ``grid.ramp_interval_ps``, ``grid.ramp_substeps``
-     - time of the triangular ramp between two grid points (10 ps) and time steps in that interval (8)
+     - time of the triangular ramp between two grid points (40 ps) and time steps in that interval (4)
    * - ``grid.capacitance_options``, ``grid.dc_options``
      - ``.options`` of the capacitance ramps, and of the DC and ``.ac`` decks (``abstol`` and ``gmin``, stated so that the current floor of the tables is known)
    * - ``grid.check_frequency_hz``, ``grid.check_tolerance_pct``
@@ -238,7 +246,7 @@ Decks are SPICE templates under ``decks/``, filled by ``string.Template``. Every
      - ``.tran``
      - input and output waveform of every copy
 
-The triangular ramp starts one grid step below the first grid point, ends one step above the last, and goes up and down at the same rate. At each grid voltage the difference of the rising and falling currents is ``2 C |dv/dt|``, so the DC current cancels and no interpolation is needed.
+The triangular ramp starts one grid step below the first grid point, ends one step above the last, and goes up and down at the same rate. At each grid voltage the difference of the rising and falling currents is ``2 C |dv/dt|``, so the DC current cancels and no interpolation is needed. The ramp takes 40 ps from one grid point to the next, because a node that a group ties to a rail through a device in its linear region lags a faster ramp at 0.80 V (*Design review*, section Capacitance ramps of sg13g2_a21oi_1). A cut-off node inside a group keeps the charge that the start of the ramp leaves on it, so its group's swept capacitance can differ from the ``.ac`` value at the operating point. The largest such error of the built cells is that of sg13g2_a21oi_1 pin B1 with A1 and A2 at 0, at 1.20 V, which the run report lists with the other cross-check errors.
 
 Failure handling
 ----------------

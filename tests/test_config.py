@@ -12,7 +12,7 @@ CONFIG = ROOT / "config" / "sg13g2_lowvdd.toml"
 LIMITS = ROOT / "signoff" / "sg13g2_csm.limits.toml"
 CASES = ROOT / "tests" / "cases" / "arc_points.toml"
 SIGNOFF = ROOT / "signoff" / "sg13g2_csm.toml"
-CELLS = 'cells = ["sg13g2_inv_1", "sg13g2_nand2_2", "sg13g2_o21ai_1"]'
+CELLS = 'cells = ["sg13g2_inv_1", "sg13g2_nand2_2", "sg13g2_o21ai_1", "sg13g2_a21oi_1"]'
 SPECIFICATION = ('specification_cells = ["sg13g2_inv_1", "sg13g2_nand2_2", "sg13g2_o21ai_1", "sg13g2_a21oi_1",\n'
                  '                       "sg13g2_mux2_1", "sg13g2_xor2_1", "sg13g2_buf_8"]')
 
@@ -123,8 +123,8 @@ REFUSED = {
     "copies-zero": ("copies_per_deck = 729", "copies_per_deck = 0", "grid.copies_per_deck"),
     "current-copies-zero": ("current_copies_per_deck = 7", "current_copies_per_deck = 0",
                             "grid.current_copies_per_deck"),
-    "ramp-zero": ("ramp_interval_ps = 10.0", "ramp_interval_ps = 0.0", "grid.ramp_interval_ps"),
-    "substeps-zero": ("ramp_substeps = 8", "ramp_substeps = 0", "grid.ramp_substeps"),
+    "ramp-zero": ("ramp_interval_ps = 40.0", "ramp_interval_ps = 0.0", "grid.ramp_interval_ps"),
+    "substeps-zero": ("ramp_substeps = 4", "ramp_substeps = 0", "grid.ramp_substeps"),
     "frequency-zero": ("check_frequency_hz = 1.0e6", "check_frequency_hz = 0.0", "grid.check_frequency_hz"),
     "tolerance-zero": ("check_tolerance_pct = 2.0", "check_tolerance_pct = 0", "grid.check_tolerance_pct"),
     "megabytes-zero": ("max_table_megabytes = 64", "max_table_megabytes = 0", "grid.max_table_megabytes"),
@@ -133,7 +133,7 @@ REFUSED = {
                       "budget.corner"),
     "budget-ratio-zero": ("entry_ratio = 0.02", "entry_ratio = 0", "budget.entry_ratio"),
     "budget-missing": ("waveform_ratio = 0.2\n", "", "budget.waveform_ratio"),
-    "grid-missing": ("ramp_substeps = 8\n", "", "grid.ramp_substeps"),
+    "grid-missing": ("ramp_substeps = 4\n", "", "grid.ramp_substeps"),
     "option-rtoll": ('capacitance_options = "reltol=1e-4"', 'capacitance_options = "rtoll=1e-4"',
                      "grid.capacitance_options"),
     "option-reltoll": ('capacitance_options = "reltol=1e-4"', 'capacitance_options = "reltoll=1e-4"',
@@ -215,7 +215,7 @@ ACCEPTED = {
                                   'cells = ["sg13g2_buf_8", "sg13g2_xor2_1", "sg13g2_mux2_1", "sg13g2_a21oi_1", '
                                   '"sg13g2_o21ai_1", "sg13g2_nand2_2", "sg13g2_inv_1"]'),
     "specification-equals-cells": (SPECIFICATION,
-                                   'specification_cells = ["sg13g2_o21ai_1", "sg13g2_nand2_2", "sg13g2_inv_1"]'),
+                                   'specification_cells = ["sg13g2_a21oi_1", "sg13g2_o21ai_1", "sg13g2_nand2_2", "sg13g2_inv_1"]'),
     "no-prerequisites": ('prerequisites = ["sg13g2_inv_1", "sg13g2_nand2_2"]', "prerequisites = []"),
     "options-many": ('capacitance_options = "reltol=1e-4"',
                      'capacitance_options = "RELTOL=1u abstol=1p gmin=1e-12 itl1=200 method=gear noopiter klu"'),
