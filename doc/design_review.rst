@@ -96,7 +96,7 @@ Findings of the review of device groups
    * - DR-14
      - With groups at 13 points an axis the seven cells would not fit the 60 core-minutes of characterisation, more than half of it in the three-terminal groups of sg13g2_xor2_1 and sg13g2_mux2_1.
      - high
-     - Three-terminal capacitance tables were tried at 9 points an axis on sg13g2_xor2_1 at 0.80 V, whose five three-terminal groups took 244.8 ngspice core-seconds at 9 points and 391.8 at 13. The capacitance cross-check of that cell fails at both counts alike, for a cause that the count does not change, so 9 points could not be shown to hold and ``grid.capacitance_steps`` keeps 13 for three terminals. The check failure stands in ``signoff/pending`` as ``todo:xor2-capacitance-check``. The run report gives the cost of every arc, and the manual's budget section projects the seven cells from the measured unit costs.
+     - Three-terminal capacitance tables were tried at 9 points an axis on sg13g2_xor2_1 at 0.80 V, whose five three-terminal groups took 244.8 ngspice core-seconds at 9 points and 391.8 at 13. The capacitance cross-check of that cell fails at both counts alike, for a cause that the count does not change, so 9 points could not be shown to hold and ``grid.capacitance_steps`` keeps 13 for three terminals. The check failure stands in ``signoff/pending`` as ``todo:xor2-capacitance-check``. The trial used ramps of 10 ps a grid step in 8 time steps, which were changed later (section Capacitance ramps of sg13g2_a21oi_1). The run report gives the cost of every arc, and the manual's budget section projects the seven cells from the measured unit costs.
      - The trial, run outside CI on a copy of the build with sg13g2_xor2_1 as its only cell, at 9 and at 13 points. The cost table of the run report.
    * - DR-15
      - ``max_capacitance`` as the load where the transition reaches the slew limit has no solution at 1.20 V, where no transition of the two cells reaches the limit within the load index.
