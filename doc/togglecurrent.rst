@@ -387,7 +387,7 @@ A plain sign change of the current would make every equilibrium unstable, so the
 Budgets
 -------
 
-The budgets are those of *togglecurrent architecture*, section Budgets. The measured figures come from one run, ``.ci/run`` on a clean clone at commit 9b024ef, pinned to 2 cores with an empty HOME, whose run report is the one in ``samples/``.
+The budgets are those of *togglecurrent architecture*, section Budgets. The measured figures come from one run, ``.ci/run`` on a clean clone at commit 0f07c9e, pinned to 2 cores with an empty HOME, whose run report is the one in ``samples/``.
 
 .. list-table::
    :header-rows: 1
@@ -398,23 +398,23 @@ The budgets are those of *togglecurrent architecture*, section Budgets. The meas
      - Measured
    * - CI wall time on 2 cores
      - 60 minutes
-     - 1175 s for the whole of ``.ci/run``, of which the signoff faults took 604 s, most of it the ``make verify`` of the fastest-state fault
+     - 2543 s (42 min 23 s) for the whole of ``.ci/run``, of which the signoff faults took 1149 s and ``make verify`` 557 s, and about 94 minutes projected for the seven cells by scaling with the arcs, which misses the budget (``speed:ci-projection``)
    * - characterisation, seven cells at four supplies
      - 60 core-minutes
-     - 5.6 core-minutes for sg13g2_inv_1, sg13g2_nand2_2 and sg13g2_o21ai_1 at four supplies, and 54.6 projected for the seven cells (below)
+     - 14.7 core-minutes for sg13g2_inv_1, sg13g2_nand2_2, sg13g2_o21ai_1 and sg13g2_a21oi_1 at four supplies, and 62.3 projected for the seven cells (below), which misses the budget
    * - evaluator against ngspice, per table entry and per waveform alone
      - 0.02 and 0.2 (``budget.entry_ratio``, ``budget.waveform_ratio``)
-     - 0.012 to 0.039 per entry and 0.110 to 0.339 per waveform at 0.80 V over the eight arcs, listed arc by arc in ``signoff/pending`` where they miss
+     - 0.015 to 0.048 per entry and 0.096 to 0.385 per waveform at 0.80 V over the thirteen arcs, listed arc by arc in ``signoff/pending`` where they miss
    * - memory of one worker
      - 2 GB
-     - 172 MB, the largest resident size of an ngspice run or evaluation worker of ``togglecurrent library``
+     - 190 MB, the largest resident size of an ngspice run or evaluation worker of ``togglecurrent library``
    * - disk under build/ for one full run
      - 2 GB
-     - 37 MB, as ``.ci/run`` prints at its end
+     - 60 MB, as ``.ci/run`` prints at its end
 
-Each arc costs between 6.9 and 16.0 core-seconds a supply, ngspice and evaluation together, against 29 for a one-state arc and 108 for sg13g2_nand2_2 pin B in the first release. sg13g2_nand2_2 pin B takes 3.6 to 3.8 ngspice core-seconds a supply for its three groups and its capacitance check, where its single table over all nodes took most of its 108. The CPU seconds of one arc vary by up to about half from run to run on the same machine, so these figures are of one run.
+sg13g2_o21ai_1 and sg13g2_a21oi_1 cost 5.7 and 5.8 core-minutes at four supplies, ngspice and evaluation together, of which 2.0 is ngspice for each. An arc costs between 11.2 and 25.3 core-seconds a supply. The machine ran slower in this run than in the run at commit 9b024ef. sg13g2_inv_1 pin A, with the same index points and solver runs and unchanged evaluation code, took 11.5 evaluation core-seconds at 1.20 V against 6.4 there. The CPU seconds of one arc also vary by up to about half from run to run, so these figures are of one run.
 
-The projection for the seven cells takes the unit costs that were measured and multiplies them over the groups and arcs that ``togglecurrent groups`` finds. At one supply the seven cells have 24 arcs with 50 distinct two-terminal groups and 7 three-terminal groups. A two-terminal group took 1.70 ngspice core-seconds on average over the 64 groups of the run above, and the capacitance check of an arc 0.196. A three-terminal group took 78.4 core-seconds at 13 points an axis, the mean of the five three-terminal groups of sg13g2_xor2_1 at 0.80 V in a trial outside CI, whose capacitance tables took 49.0 core-seconds a group at 9 points. The Liberty evaluation of an arc took 5.98 core-seconds with one state node, 7.56 with two and 8.23 with three. Arcs with four and five state nodes are taken to add 0.66 core-seconds for each node past three, which is an extrapolation, because no built arc has more than three. The 24 arcs have 6 arcs of one state node, 7 of two, 9 of three, 1 of four and 1 of five.
+The projection for the seven cells takes the unit costs that were measured and multiplies them over the groups and arcs that ``togglecurrent groups`` finds. At one supply the seven cells have 24 arcs with 50 distinct two-terminal groups and 7 three-terminal groups. A two-terminal group took 2.54 ngspice core-seconds on average over the 104 groups of the run above, and the capacitance check of an arc 0.35. A three-terminal group took 70.3 core-seconds at 13 points an axis, 32.5 of them in DC sweeps, the mean of the five three-terminal groups of sg13g2_xor2_1 and the two of sg13g2_mux2_1 at 0.80 V in a trial outside CI on the same day. The Liberty evaluation of an arc took 10.12 core-seconds with one state node, 11.99 with two and 14.15 with three. Arcs with four and five state nodes are taken to add 2.15 core-seconds for each node past three, which is an extrapolation, because no built arc has more than three. The 24 arcs have 6 arcs of one state node, 7 of two, 9 of three, 1 of four and 1 of five.
 
 .. list-table::
    :header-rows: 1
@@ -424,22 +424,22 @@ The projection for the seven cells takes the unit costs that were measured and m
      - One supply (core-s)
      - Four supplies (core-min)
    * - 50 two-terminal groups
-     - 85.0
-     - 5.7
+     - 127.1
+     - 8.5
    * - 7 three-terminal groups at 13 points
-     - 548.5
-     - 36.6
+     - 492.2
+     - 32.8
    * - 24 capacitance checks
-     - 4.7
-     - 0.3
+     - 8.3
+     - 0.6
    * - evaluation of 24 arcs
-     - 181.3
-     - 12.1
+     - 306.8
+     - 20.5
    * - total
-     - 819.5
-     - 54.6
+     - 934.4
+     - 62.3
 
-The projection lies within the budget of 60 core-minutes, with the three-terminal groups at 13 points as two thirds of it. At 9 points the total would be 40.9, but 9 points could not be shown to hold, because the capacitance cross-check of sg13g2_xor2_1 fails at 9 and at 13 points alike (``todo:xor2-capacitance-check``). The run at commit 601824f, with the same groups, measured 9.38 and 12.66 evaluation core-seconds for one and two state nodes and projected 64.2 core-minutes, so the margin is within the spread between runs.
+The projection misses the budget of 60 core-minutes by 2.3, and ``signoff/pending`` lists it as ``speed:characterisation-projection``. The three-terminal groups at 13 points are half of it and the evaluation a third. Nine points for three terminals could not be shown to hold, because the capacitance cross-check of sg13g2_xor2_1 fails for a cause that the count does not change (``todo:xor2-capacitance-check``). The evaluation share falls with the evaluator targets, which eight of the thirteen arcs miss. The run at commit 9b024ef projected 54.6 core-minutes from the same groups on a faster day, so the miss lies within the spread between runs, but it is the figure that this run gives.
 
 Pending list
 ------------

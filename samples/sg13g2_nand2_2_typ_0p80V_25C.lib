@@ -1,4 +1,4 @@
-/* Written by togglecurrent report from build/lib/sg13g2_csm_typ_0p80V_25C.lib, made by make check at commit 9b024ef045ea. */
+/* Written by togglecurrent report from build/lib/sg13g2_csm_typ_0p80V_25C.lib, made by make check at commit 0f07c9e80821. */
 library (sg13g2_csm_typ_0p80V_25C) {
   delay_model : table_lookup;
   time_unit : "1ns";
@@ -63,7 +63,7 @@ library (sg13g2_csm_typ_0p80V_25C) {
       related_power_pin : VDD;
       related_ground_pin : VSS;
       capacitance : 0.006268;
-      rise_capacitance : 0.006263;
+      rise_capacitance : 0.006266;
       fall_capacitance : 0.006268;
     }
     pin (B) {
@@ -79,7 +79,7 @@ library (sg13g2_csm_typ_0p80V_25C) {
       related_power_pin : VDD;
       related_ground_pin : VSS;
       function : "!A | !B";
-      max_capacitance : 0.267191;
+      max_capacitance : 0.267195;
       timing () {
         related_pin : "A";
         timing_sense : negative_unate;
@@ -92,19 +92,19 @@ library (sg13g2_csm_typ_0p80V_25C) {
             "0.001, 0.0038625, 0.006725, 0.01245, 0.0239, 0.0468, 0.078, 0.1296, 0.216, 0.36, 0.6" \
           );
           values ( \
-            "0.0383422, 0.0499208, 0.0608905, 0.0822911, 0.124566, 0.208567, 0.322823, 0.511676, 0.827829, 1.35471, 2.23282", \
-            "0.0581112, 0.0696852, 0.0808378, 0.102519, 0.145118, 0.229356, 0.343728, 0.532656, 0.848856, 1.37577, 2.2539", \
-            "0.068418, 0.0798974, 0.0910428, 0.112817, 0.15544, 0.239774, 0.354194, 0.543156, 0.859379, 1.3863, 2.26444", \
-            "0.0786172, 0.0902037, 0.101307, 0.12307, 0.16573, 0.250205, 0.36467, 0.553664, 0.869907, 1.39685, 2.27499", \
-            "0.096183, 0.110689, 0.121886, 0.143626, 0.186401, 0.270908, 0.385453, 0.574499, 0.890782, 1.41775, 2.29591", \
-            "0.11174, 0.129108, 0.142483, 0.164298, 0.207102, 0.291641, 0.406243, 0.595343, 0.911659, 1.43865, 2.31682", \
-            "0.139174, 0.161802, 0.179175, 0.205868, 0.248761, 0.333362, 0.448035, 0.637205, 0.953582, 1.48062, 2.35882", \
-            "0.162986, 0.190517, 0.211585, 0.243981, 0.290633, 0.37519, 0.489892, 0.679103, 0.995533, 1.5226, 2.40082", \
-            "0.203777, 0.240425, 0.268268, 0.310981, 0.371794, 0.459238, 0.573901, 0.763141, 1.07962, 1.60674, 2.48501", \
-            "0.238447, 0.283415, 0.317544, 0.369699, 0.443877, 0.543596, 0.658115, 0.847308, 1.16378, 1.69092, 2.56921", \
-            "0.343111, 0.417689, 0.473925, 0.559438, 0.679812, 0.840626, 0.991813, 1.1844, 1.50059, 2.02759, 2.90585", \
-            "0.418148, 0.51823, 0.593753, 0.708444, 0.869804, 1.08367, 1.28396, 1.52058, 1.83807, 2.36473, 3.24275", \
-            "0.477152, 0.599914, 0.692938, 0.834198, 1.03301, 1.29569, 1.54083, 1.82927, 2.17635, 2.70242, 3.58001" \
+            "0.0382864, 0.0498931, 0.0608662, 0.0822769, 0.124546, 0.208536, 0.322794, 0.511647, 0.8278, 1.35468, 2.23279", \
+            "0.05809, 0.0696641, 0.0808169, 0.1025, 0.145094, 0.229339, 0.343711, 0.53264, 0.84884, 1.37575, 2.25388", \
+            "0.0683958, 0.079877, 0.091023, 0.112784, 0.15542, 0.239753, 0.354174, 0.543137, 0.859359, 1.38628, 2.26442", \
+            "0.0786019, 0.0901843, 0.101287, 0.123051, 0.165708, 0.250187, 0.364652, 0.553647, 0.86989, 1.39683, 2.27497", \
+            "0.0961565, 0.110668, 0.121868, 0.143608, 0.186385, 0.27089, 0.385435, 0.574481, 0.890764, 1.41773, 2.29589", \
+            "0.111712, 0.129086, 0.142464, 0.16428, 0.207084, 0.291624, 0.406226, 0.595326, 0.911641, 1.43863, 2.31681", \
+            "0.139142, 0.161777, 0.179133, 0.205849, 0.248743, 0.333345, 0.448018, 0.637188, 0.953565, 1.4806, 2.3588", \
+            "0.162949, 0.190489, 0.211567, 0.24396, 0.290617, 0.375173, 0.489875, 0.679087, 0.995516, 1.52258, 2.40081", \
+            "0.203739, 0.240392, 0.268237, 0.310939, 0.371774, 0.459222, 0.573885, 0.763125, 1.07961, 1.60673, 2.48499", \
+            "0.238403, 0.283378, 0.317513, 0.369669, 0.443855, 0.54357, 0.658086, 0.847282, 1.16376, 1.6909, 2.5692", \
+            "0.343044, 0.417641, 0.473886, 0.55941, 0.679786, 0.840607, 0.991804, 1.18439, 1.50058, 2.02758, 2.90583", \
+            "0.418077, 0.518174, 0.593706, 0.708404, 0.869801, 1.08365, 1.28394, 1.52056, 1.83805, 2.36471, 3.24273", \
+            "0.477076, 0.59985, 0.692881, 0.834153, 1.03297, 1.29567, 1.54081, 1.82924, 2.17631, 2.70239, 3.57998" \
           );
         }
         rise_transition (delay_template_13x11_07724f) {
@@ -115,19 +115,19 @@ library (sg13g2_csm_typ_0p80V_25C) {
             "0.001, 0.0038625, 0.006725, 0.01245, 0.0239, 0.0468, 0.078, 0.1296, 0.216, 0.36, 0.6" \
           );
           values ( \
-            "0.0244256, 0.0389399, 0.0535073, 0.0826218, 0.140852, 0.257298, 0.415964, 0.678362, 1.11774, 1.85001, 3.0705", \
-            "0.0245477, 0.0389581, 0.0535113, 0.082617, 0.140846, 0.257299, 0.415953, 0.678358, 1.11777, 1.85001, 3.07052", \
-            "0.0265211, 0.0392373, 0.053517, 0.0826406, 0.140845, 0.257309, 0.415956, 0.678369, 1.11773, 1.85004, 3.07052", \
-            "0.0296494, 0.0408725, 0.0539394, 0.0826368, 0.140911, 0.257297, 0.415946, 0.67836, 1.11773, 1.85, 3.07052", \
-            "0.0379884, 0.0465415, 0.0576644, 0.0834566, 0.140846, 0.257295, 0.41596, 0.678359, 1.11777, 1.85004, 3.0705", \
-            "0.0461361, 0.0543191, 0.0636769, 0.0867681, 0.140869, 0.257308, 0.415945, 0.678366, 1.11774, 1.85, 3.07052", \
-            "0.0614577, 0.0717612, 0.079959, 0.098192, 0.145469, 0.257292, 0.415962, 0.678358, 1.11777, 1.85003, 3.07049", \
-            "0.0758462, 0.0879099, 0.0978206, 0.113953, 0.154845, 0.258472, 0.41595, 0.678353, 1.11772, 1.85001, 3.07082", \
-            "0.103062, 0.118351, 0.130654, 0.149865, 0.182534, 0.271073, 0.416944, 0.678433, 1.11777, 1.85004, 3.07054", \
-            "0.128591, 0.146952, 0.16138, 0.184284, 0.21853, 0.2928, 0.425977, 0.678368, 1.11772, 1.85, 3.07073", \
-            "0.221544, 0.250223, 0.272235, 0.307051, 0.35732, 0.427822, 0.518134, 0.7191, 1.12075, 1.85002, 3.07061", \
-            "0.304527, 0.342584, 0.372007, 0.416417, 0.480657, 0.570696, 0.65922, 0.815998, 1.1653, 1.85078, 3.07333", \
-            "0.380219, 0.428314, 0.464456, 0.518113, 0.596539, 0.702542, 0.80642, 0.946127, 1.247, 1.87722, 3.07052" \
+            "0.0244137, 0.0389278, 0.0534953, 0.08261, 0.14084, 0.257285, 0.415952, 0.67835, 1.11772, 1.84999, 3.07048", \
+            "0.02454, 0.0389462, 0.0534995, 0.082605, 0.140834, 0.257286, 0.415941, 0.678346, 1.11776, 1.85, 3.07051", \
+            "0.0265176, 0.0392287, 0.053505, 0.0826284, 0.140834, 0.257297, 0.415944, 0.678357, 1.11772, 1.85003, 3.07051", \
+            "0.0296561, 0.0408655, 0.0539302, 0.082625, 0.1409, 0.257285, 0.415934, 0.678342, 1.11772, 1.84999, 3.0705", \
+            "0.038003, 0.0465373, 0.0576576, 0.0834469, 0.140832, 0.257283, 0.415948, 0.678347, 1.11776, 1.85003, 3.07049", \
+            "0.0461369, 0.0543183, 0.063672, 0.0867596, 0.140858, 0.257296, 0.41593, 0.678354, 1.11772, 1.84999, 3.07052", \
+            "0.0614594, 0.0717602, 0.0799586, 0.0981851, 0.14546, 0.257281, 0.41595, 0.678345, 1.11776, 1.85002, 3.07048", \
+            "0.0758515, 0.0879098, 0.0977598, 0.113946, 0.154837, 0.258457, 0.415944, 0.678342, 1.11771, 1.85, 3.07079", \
+            "0.103078, 0.118353, 0.130662, 0.149865, 0.182528, 0.271065, 0.416933, 0.678422, 1.11776, 1.85003, 3.07053", \
+            "0.128626, 0.146955, 0.161376, 0.184227, 0.218529, 0.292785, 0.425961, 0.678356, 1.11771, 1.84999, 3.07071", \
+            "0.221565, 0.250231, 0.272241, 0.307048, 0.357318, 0.427833, 0.518134, 0.71909, 1.12075, 1.85003, 3.0706", \
+            "0.30453, 0.34259, 0.372004, 0.416417, 0.480755, 0.570693, 0.659217, 0.815988, 1.16529, 1.85077, 3.07332", \
+            "0.38023, 0.428322, 0.464458, 0.518113, 0.596535, 0.702547, 0.80636, 0.946082, 1.24698, 1.87721, 3.07051" \
           );
         }
         cell_fall (delay_template_13x11_07724f) {
@@ -138,19 +138,19 @@ library (sg13g2_csm_typ_0p80V_25C) {
             "0.001, 0.0038625, 0.006725, 0.01245, 0.0239, 0.0468, 0.078, 0.1296, 0.216, 0.36, 0.6" \
           );
           values ( \
-            "0.0660229, 0.0881034, 0.10932, 0.150534, 0.232175, 0.394722, 0.61568, 0.980909, 1.59233, 2.61129, 4.3095", \
-            "0.0819265, 0.104276, 0.12575, 0.167756, 0.250571, 0.413362, 0.634621, 1.00005, 1.61159, 2.63063, 4.32889", \
-            "0.0909552, 0.113158, 0.134707, 0.177096, 0.259581, 0.422848, 0.64423, 1.00974, 1.62135, 2.64042, 4.3387", \
-            "0.100131, 0.122219, 0.143766, 0.186014, 0.268497, 0.43222, 0.653719, 1.01931, 1.63097, 2.65008, 4.34839", \
-            "0.119008, 0.140736, 0.162162, 0.204443, 0.287527, 0.451036, 0.672728, 1.03847, 1.65023, 2.66941, 4.36777", \
-            "0.137275, 0.159688, 0.180941, 0.223015, 0.305866, 0.469884, 0.69173, 1.0576, 1.66945, 2.6887, 4.38709", \
-            "0.169157, 0.197157, 0.219411, 0.261069, 0.343878, 0.507885, 0.729945, 1.09602, 1.70805, 2.72741, 4.42589", \
-            "0.197353, 0.230422, 0.256733, 0.299681, 0.381846, 0.546126, 0.768284, 1.13451, 1.74667, 2.76614, 4.46469", \
-            "0.246613, 0.289139, 0.322566, 0.375782, 0.459761, 0.623277, 0.845407, 1.21178, 1.82415, 2.84379, 4.54246", \
-            "0.289343, 0.34055, 0.380616, 0.443799, 0.538201, 0.701002, 0.922895, 1.28925, 1.90172, 2.92149, 4.62026", \
-            "0.42463, 0.506313, 0.569512, 0.667894, 0.811542, 1.01383, 1.23518, 1.60047, 2.21258, 3.2324, 4.93136", \
-            "0.529651, 0.636953, 0.720065, 0.849051, 1.03586, 1.29478, 1.55039, 1.9139, 2.52481, 3.54409, 5.24292", \
-            "0.617992, 0.747994, 0.849026, 1.00556, 1.23169, 1.54265, 1.84573, 2.22904, 2.83814, 3.85643, 5.55478" \
+            "0.0660623, 0.0881428, 0.109356, 0.150561, 0.232201, 0.394744, 0.615701, 0.98093, 1.59235, 2.61131, 4.30952", \
+            "0.0819488, 0.104305, 0.125779, 0.167801, 0.250595, 0.41338, 0.634638, 1.00006, 1.61161, 2.63064, 4.32891", \
+            "0.0909824, 0.113185, 0.134735, 0.177122, 0.259607, 0.422872, 0.644254, 1.00976, 1.62137, 2.64044, 4.33873", \
+            "0.100154, 0.122245, 0.143792, 0.186039, 0.268532, 0.432243, 0.653741, 1.01933, 1.63099, 2.6501, 4.34841", \
+            "0.119029, 0.140758, 0.162185, 0.204466, 0.287553, 0.451059, 0.672751, 1.03849, 1.65026, 2.66943, 4.36779", \
+            "0.137302, 0.159709, 0.180963, 0.223037, 0.305875, 0.469907, 0.691752, 1.05762, 1.66948, 2.68872, 4.38711", \
+            "0.169196, 0.197182, 0.219431, 0.261088, 0.343899, 0.507908, 0.729967, 1.09604, 1.70807, 2.72743, 4.42591", \
+            "0.197384, 0.230453, 0.25676, 0.299707, 0.38187, 0.546145, 0.768303, 1.13453, 1.74669, 2.76616, 4.46471", \
+            "0.246654, 0.289171, 0.322592, 0.375819, 0.459781, 0.623298, 0.845428, 1.2118, 1.82417, 2.84381, 4.54248", \
+            "0.289389, 0.340598, 0.380653, 0.443829, 0.53822, 0.701022, 0.922916, 1.28927, 1.90174, 2.92151, 4.62028", \
+            "0.424692, 0.506365, 0.56956, 0.667935, 0.811504, 1.01385, 1.2352, 1.60049, 2.2126, 3.23242, 4.93139", \
+            "0.529708, 0.636997, 0.720093, 0.849101, 1.03615, 1.29481, 1.5504, 1.91392, 2.52483, 3.54411, 5.24294", \
+            "0.618026, 0.748064, 0.849084, 1.00561, 1.23176, 1.5427, 1.84578, 2.22907, 2.83817, 3.85646, 5.55481" \
           );
         }
         fall_transition (delay_template_13x11_07724f) {
@@ -161,19 +161,19 @@ library (sg13g2_csm_typ_0p80V_25C) {
             "0.001, 0.0038625, 0.006725, 0.01245, 0.0239, 0.0468, 0.078, 0.1296, 0.216, 0.36, 0.6" \
           );
           values ( \
-            "0.0451, 0.0713166, 0.0976716, 0.150423, 0.256187, 0.466598, 0.753868, 1.22897, 2.0245, 3.3503, 5.56002", \
-            "0.0449876, 0.0712884, 0.0976584, 0.1504, 0.256013, 0.466606, 0.753879, 1.22897, 2.02445, 3.35032, 5.56022", \
-            "0.0449472, 0.071282, 0.0976545, 0.150472, 0.255781, 0.466602, 0.753883, 1.22895, 2.02445, 3.35029, 5.56002", \
-            "0.0452391, 0.0712997, 0.0976421, 0.150353, 0.255973, 0.466595, 0.753862, 1.22898, 2.0245, 3.35029, 5.56002", \
-            "0.0493293, 0.0721292, 0.0976392, 0.15034, 0.255814, 0.466599, 0.753881, 1.229, 2.02443, 3.35034, 5.56042", \
-            "0.0556052, 0.0758512, 0.0991543, 0.150339, 0.255831, 0.466625, 0.753929, 1.22897, 2.02451, 3.35029, 5.55997", \
-            "0.0714839, 0.0879486, 0.107635, 0.153199, 0.255764, 0.466603, 0.753877, 1.22898, 2.02448, 3.35025, 5.56041", \
-            "0.0862382, 0.104274, 0.120536, 0.161112, 0.256818, 0.466591, 0.753915, 1.22896, 2.02447, 3.3503, 5.56003", \
-            "0.114542, 0.135802, 0.153529, 0.185986, 0.269015, 0.466655, 0.75386, 1.22898, 2.02447, 3.35026, 5.56039", \
-            "0.141354, 0.165746, 0.185594, 0.218971, 0.28992, 0.472503, 0.753874, 1.22899, 2.02443, 3.35026, 5.56007", \
-            "0.238105, 0.274566, 0.302863, 0.348244, 0.419178, 0.550878, 0.783994, 1.2299, 2.02449, 3.35029, 5.56006", \
-            "0.323204, 0.371625, 0.407968, 0.465012, 0.549953, 0.679619, 0.868283, 1.26435, 2.02448, 3.35085, 5.56006", \
-            "0.400504, 0.460539, 0.504912, 0.572996, 0.672741, 0.819305, 0.98519, 1.33454, 2.04218, 3.35042, 5.56036" \
+            "0.0450703, 0.071287, 0.0976399, 0.150393, 0.256152, 0.466566, 0.753836, 1.22894, 2.02447, 3.35028, 5.55999", \
+            "0.0449579, 0.0712566, 0.0976298, 0.150368, 0.255984, 0.466573, 0.753848, 1.22893, 2.02442, 3.35029, 5.56018", \
+            "0.0449103, 0.0712468, 0.0976257, 0.150441, 0.255749, 0.466571, 0.753852, 1.22891, 2.02442, 3.35025, 5.55998", \
+            "0.0452005, 0.07127, 0.0976096, 0.150321, 0.255941, 0.466563, 0.753831, 1.22894, 2.02448, 3.35027, 5.55999", \
+            "0.0492695, 0.0720902, 0.0976073, 0.150307, 0.255782, 0.466566, 0.753852, 1.22897, 2.0244, 3.3503, 5.56039", \
+            "0.0555565, 0.0758072, 0.0991136, 0.150303, 0.2558, 0.466591, 0.753897, 1.22893, 2.02447, 3.35025, 5.55994", \
+            "0.0714189, 0.0878966, 0.107588, 0.153157, 0.255733, 0.466571, 0.753846, 1.22895, 2.02445, 3.35022, 5.56038", \
+            "0.0860527, 0.104238, 0.120485, 0.161067, 0.256781, 0.46656, 0.753885, 1.22893, 2.02443, 3.35027, 5.56", \
+            "0.114435, 0.135663, 0.153467, 0.185922, 0.268974, 0.466624, 0.75383, 1.22894, 2.02444, 3.35023, 5.56036", \
+            "0.141253, 0.165642, 0.185502, 0.218908, 0.28986, 0.472465, 0.753841, 1.22896, 2.0244, 3.35023, 5.56004", \
+            "0.238004, 0.274465, 0.302889, 0.348155, 0.418639, 0.550834, 0.783951, 1.22986, 2.02445, 3.35026, 5.56002", \
+            "0.323121, 0.371527, 0.407899, 0.464917, 0.549676, 0.67956, 0.868235, 1.26431, 2.02445, 3.35081, 5.56003", \
+            "0.400432, 0.460375, 0.504825, 0.572898, 0.672761, 0.819393, 0.985154, 1.3345, 2.04214, 3.35039, 5.56033" \
           );
         }
       }
@@ -189,19 +189,19 @@ library (sg13g2_csm_typ_0p80V_25C) {
             "0.001, 0.006725, 0.01245, 0.0239, 0.0468, 0.078, 0.1296, 0.216, 0.36, 0.6" \
           );
           values ( \
-            "0.0451644, 0.0674986, 0.089057, 0.131533, 0.215959, 0.33051, 0.519649, 0.836072, 1.3632, 2.24153", \
-            "0.0651783, 0.0877904, 0.109558, 0.15226, 0.236767, 0.35138, 0.540561, 0.857011, 1.38415, 2.26249", \
-            "0.0754519, 0.0980983, 0.119885, 0.162665, 0.247224, 0.361872, 0.551073, 0.867533, 1.39468, 2.27304", \
-            "0.0858604, 0.108455, 0.13026, 0.173032, 0.257686, 0.372354, 0.561574, 0.878046, 1.40521, 2.28355", \
-            "0.106008, 0.129094, 0.150941, 0.193793, 0.278475, 0.39319, 0.582437, 0.898934, 1.42611, 2.30446", \
-            "0.123962, 0.149914, 0.171699, 0.214576, 0.299287, 0.414034, 0.603314, 0.919826, 1.44701, 2.32538", \
-            "0.155802, 0.189449, 0.213595, 0.256379, 0.341156, 0.455937, 0.645252, 0.961801, 1.48901, 2.36739", \
-            "0.183818, 0.224557, 0.253676, 0.298371, 0.3831, 0.49788, 0.687211, 1.00379, 1.53101, 2.4094", \
-            "0.232414, 0.286094, 0.324379, 0.381126, 0.467303, 0.582038, 0.771351, 1.08793, 1.61518, 2.49359", \
-            "0.274463, 0.339965, 0.386695, 0.455503, 0.55172, 0.666375, 0.855647, 1.17218, 1.69943, 2.57784", \
-            "0.345648, 0.432823, 0.494785, 0.586041, 0.71212, 0.83515, 1.0242, 1.34061, 1.86777, 2.74615", \
-            "0.405271, 0.512537, 0.588546, 0.700272, 0.854052, 1.00142, 1.193, 1.5092, 2.03622, 2.91453", \
-            "0.583532, 0.759544, 0.884758, 1.06798, 1.31907, 1.55748, 1.84111, 2.18541, 2.71139, 3.58901" \
+            "0.0451324, 0.0674693, 0.08903, 0.131541, 0.215935, 0.330486, 0.519625, 0.836048, 1.36318, 2.2415", \
+            "0.0651416, 0.0877645, 0.109519, 0.152239, 0.236738, 0.351351, 0.540532, 0.856982, 1.38412, 2.26247", \
+            "0.0754254, 0.0980741, 0.119858, 0.16264, 0.247201, 0.361848, 0.55105, 0.86751, 1.39466, 2.27301", \
+            "0.0858357, 0.108429, 0.130242, 0.173006, 0.257661, 0.372329, 0.56155, 0.878022, 1.40518, 2.28353", \
+            "0.105978, 0.12907, 0.150917, 0.193788, 0.278452, 0.393167, 0.582415, 0.898912, 1.42608, 2.30444", \
+            "0.12393, 0.149891, 0.171676, 0.214551, 0.299267, 0.414012, 0.603292, 0.919804, 1.44699, 2.32536", \
+            "0.155769, 0.189427, 0.21357, 0.256356, 0.341133, 0.455914, 0.64523, 0.961779, 1.48899, 2.36737", \
+            "0.183804, 0.224527, 0.25365, 0.298354, 0.38308, 0.497859, 0.68719, 1.00377, 1.53099, 2.40938", \
+            "0.232375, 0.28606, 0.324337, 0.381104, 0.467279, 0.582014, 0.771328, 1.08791, 1.61516, 2.49356", \
+            "0.274412, 0.339928, 0.386665, 0.455488, 0.551689, 0.666351, 0.855625, 1.17216, 1.6994, 2.57782", \
+            "0.345594, 0.43278, 0.49475, 0.586024, 0.712095, 0.835128, 1.02418, 1.34059, 1.86775, 2.74613", \
+            "0.405182, 0.512492, 0.588505, 0.700244, 0.853988, 1.00143, 1.19302, 1.50922, 2.03625, 2.91456", \
+            "0.583472, 0.75944, 0.884724, 1.06792, 1.319, 1.55738, 1.84096, 2.18527, 2.71126, 3.58888" \
           );
         }
         rise_transition (delay_template_13x10_189e93) {
@@ -212,19 +212,19 @@ library (sg13g2_csm_typ_0p80V_25C) {
             "0.001, 0.006725, 0.01245, 0.0239, 0.0468, 0.078, 0.1296, 0.216, 0.36, 0.6" \
           );
           values ( \
-            "0.0302303, 0.0595148, 0.0887241, 0.147124, 0.263784, 0.422648, 0.685291, 1.12495, 1.85753, 3.07824", \
-            "0.0301746, 0.059548, 0.0887348, 0.14712, 0.263776, 0.422653, 0.685311, 1.12494, 1.85751, 3.0783", \
-            "0.0305423, 0.0595602, 0.0887255, 0.147109, 0.263818, 0.422687, 0.685308, 1.12493, 1.85755, 3.07895", \
-            "0.0322194, 0.0595391, 0.088746, 0.147122, 0.263784, 0.422668, 0.685292, 1.12497, 1.85752, 3.07828", \
-            "0.0377955, 0.0617085, 0.0890003, 0.147111, 0.263794, 0.422653, 0.685321, 1.12494, 1.85752, 3.07832", \
-            "0.0453049, 0.0662308, 0.0912401, 0.147159, 0.263787, 0.422661, 0.685297, 1.12493, 1.85752, 3.07831", \
-            "0.0595333, 0.0795508, 0.100652, 0.150501, 0.263803, 0.422682, 0.685292, 1.12496, 1.85752, 3.07824", \
-            "0.0728983, 0.0963136, 0.114139, 0.158521, 0.264581, 0.42266, 0.685356, 1.12494, 1.8575, 3.07842", \
-            "0.0982893, 0.127812, 0.14805, 0.183771, 0.275775, 0.42335, 0.68533, 1.12499, 1.85749, 3.07826", \
-            "0.122119, 0.15734, 0.181408, 0.216712, 0.296099, 0.431638, 0.685288, 1.12499, 1.8575, 3.07836", \
-            "0.166722, 0.212637, 0.24299, 0.287072, 0.353944, 0.467283, 0.695106, 1.12499, 1.85753, 3.07821", \
-            "0.208687, 0.264031, 0.300372, 0.353148, 0.426067, 0.520185, 0.724025, 1.12759, 1.8575, 3.07832", \
-            "0.358998, 0.44983, 0.507513, 0.58834, 0.69828, 0.804521, 0.946093, 1.25079, 1.88359, 3.07841" \
+            "0.0302122, 0.059499, 0.0887083, 0.14711, 0.263767, 0.422637, 0.685278, 1.12494, 1.8575, 3.07829", \
+            "0.0301573, 0.0595319, 0.0887197, 0.147116, 0.263763, 0.42264, 0.685298, 1.12493, 1.85751, 3.07826", \
+            "0.0305292, 0.0595455, 0.0887054, 0.147095, 0.263804, 0.422676, 0.685299, 1.12492, 1.85751, 3.07894", \
+            "0.032206, 0.0595229, 0.088732, 0.147108, 0.263768, 0.422656, 0.685277, 1.12495, 1.8575, 3.07828", \
+            "0.0377856, 0.0616973, 0.0889875, 0.147103, 0.263781, 0.422636, 0.685308, 1.12493, 1.85752, 3.07827", \
+            "0.0452997, 0.0662225, 0.0912316, 0.147146, 0.263775, 0.422649, 0.685281, 1.12492, 1.85749, 3.07827", \
+            "0.0595332, 0.0795447, 0.100642, 0.150492, 0.26379, 0.422669, 0.685279, 1.12494, 1.85752, 3.07825", \
+            "0.0728903, 0.096315, 0.114136, 0.158512, 0.264569, 0.422635, 0.685342, 1.12493, 1.8575, 3.07848", \
+            "0.098294, 0.127813, 0.148048, 0.183763, 0.275767, 0.423338, 0.685317, 1.12495, 1.85751, 3.07826", \
+            "0.122191, 0.15734, 0.181409, 0.216709, 0.296085, 0.43163, 0.6853, 1.12495, 1.85753, 3.07838", \
+            "0.166725, 0.212638, 0.242989, 0.287224, 0.353943, 0.46728, 0.695129, 1.12498, 1.85751, 3.07822", \
+            "0.208576, 0.264035, 0.30038, 0.353126, 0.426045, 0.52019, 0.724017, 1.12762, 1.85754, 3.0783", \
+            "0.359016, 0.449753, 0.507372, 0.588351, 0.698284, 0.80439, 0.945992, 1.25083, 1.88363, 3.07838" \
           );
         }
         cell_fall (delay_template_13x10_189e93) {
@@ -235,19 +235,19 @@ library (sg13g2_csm_typ_0p80V_25C) {
             "0.001, 0.006725, 0.01245, 0.0239, 0.0468, 0.078, 0.1296, 0.216, 0.36, 0.6" \
           );
           values ( \
-            "0.0787033, 0.12086, 0.16189, 0.243354, 0.405703, 0.626646, 0.991917, 1.60345, 2.62262, 4.32119", \
-            "0.0985915, 0.141351, 0.182877, 0.264818, 0.427559, 0.6487, 1.0141, 1.62572, 2.64494, 4.34355", \
-            "0.109046, 0.151782, 0.19341, 0.275544, 0.438443, 0.659671, 1.02513, 1.63679, 2.65604, 4.35467", \
-            "0.119398, 0.16208, 0.20378, 0.28601, 0.449026, 0.670334, 1.03586, 1.64755, 2.66682, 4.36547", \
-            "0.139597, 0.182106, 0.223818, 0.306203, 0.469422, 0.690867, 1.05649, 1.66827, 2.68759, 4.38626", \
-            "0.159523, 0.201896, 0.243569, 0.326002, 0.489373, 0.710932, 1.07665, 1.6885, 2.70786, 4.40657", \
-            "0.197693, 0.241326, 0.282963, 0.365389, 0.528933, 0.75067, 1.11655, 1.72853, 2.74798, 4.44675", \
-            "0.231992, 0.280616, 0.322201, 0.404666, 0.568277, 0.790141, 1.15616, 1.76825, 2.78779, 4.48662", \
-            "0.29387, 0.353495, 0.400545, 0.483274, 0.647033, 0.869078, 1.23532, 1.84761, 2.86732, 4.56625", \
-            "0.349036, 0.419628, 0.473665, 0.561903, 0.725794, 0.947977, 1.31439, 1.92686, 2.94671, 4.64575", \
-            "0.445567, 0.538094, 0.60589, 0.712681, 0.883152, 1.10568, 1.4724, 2.08517, 3.1053, 4.80455", \
-            "0.529371, 0.643401, 0.725045, 0.850018, 1.03999, 1.26331, 1.63039, 2.24346, 3.26384, 4.96329", \
-            "0.792482, 0.98715, 1.12169, 1.31843, 1.5957, 1.87896, 2.26127, 2.87601, 3.89757, 5.59789" \
+            "0.0787413, 0.120889, 0.161917, 0.243378, 0.405725, 0.626668, 0.991938, 1.60347, 2.62264, 4.32121", \
+            "0.0986233, 0.141384, 0.182902, 0.264847, 0.427581, 0.648722, 1.01412, 1.62574, 2.64496, 4.34357", \
+            "0.109085, 0.151805, 0.193478, 0.275576, 0.438475, 0.659702, 1.02516, 1.63682, 2.65607, 4.3547", \
+            "0.119428, 0.162106, 0.203805, 0.286034, 0.449049, 0.670356, 1.03588, 1.64757, 2.66685, 4.36549", \
+            "0.139635, 0.182129, 0.223845, 0.306224, 0.469456, 0.6909, 1.05653, 1.6683, 2.68762, 4.3863", \
+            "0.159542, 0.201923, 0.243597, 0.326031, 0.489388, 0.710946, 1.07667, 1.68851, 2.70788, 4.40658", \
+            "0.197705, 0.241353, 0.28299, 0.365435, 0.528948, 0.750684, 1.11657, 1.72854, 2.748, 4.44677", \
+            "0.232073, 0.280637, 0.322228, 0.404702, 0.568315, 0.790178, 1.1562, 1.76829, 2.78783, 4.48665", \
+            "0.293904, 0.353523, 0.40065, 0.483287, 0.64706, 0.869104, 1.23534, 1.84763, 2.86735, 4.56628", \
+            "0.349058, 0.419661, 0.473701, 0.561967, 0.725823, 0.948006, 1.31442, 1.92688, 2.94673, 4.64578", \
+            "0.445611, 0.538129, 0.605908, 0.712622, 0.883179, 1.10571, 1.47243, 2.0852, 3.10533, 4.80458", \
+            "0.529376, 0.643451, 0.725079, 0.849995, 1.04002, 1.26333, 1.6304, 2.24347, 3.26385, 4.96331", \
+            "0.792493, 0.986953, 1.12189, 1.31845, 1.59573, 1.879, 2.2613, 2.87604, 3.8976, 5.59792" \
           );
         }
         fall_transition (delay_template_13x10_189e93) {
@@ -258,19 +258,19 @@ library (sg13g2_csm_typ_0p80V_25C) {
             "0.001, 0.006725, 0.01245, 0.0239, 0.0468, 0.078, 0.1296, 0.216, 0.36, 0.6" \
           );
           values ( \
-            "0.0445243, 0.0972894, 0.150039, 0.255535, 0.466387, 0.753697, 1.22887, 2.02447, 3.35049, 5.56071", \
-            "0.0445164, 0.0972937, 0.150041, 0.255627, 0.466386, 0.753696, 1.22887, 2.02447, 3.3505, 5.56093", \
-            "0.0444928, 0.0972936, 0.150085, 0.255525, 0.466404, 0.753707, 1.22886, 2.02446, 3.35058, 5.56108", \
-            "0.0445478, 0.0972941, 0.150055, 0.255503, 0.466386, 0.753704, 1.22886, 2.02446, 3.35051, 5.56066", \
-            "0.0445386, 0.0972972, 0.150047, 0.255528, 0.466387, 0.753701, 1.2289, 2.02449, 3.3505, 5.56091", \
-            "0.0458021, 0.0973145, 0.150043, 0.255535, 0.466403, 0.753763, 1.22885, 2.02447, 3.35049, 5.56075", \
-            "0.0523198, 0.0993873, 0.150102, 0.255552, 0.46644, 0.753702, 1.22891, 2.02451, 3.35054, 5.56093", \
-            "0.0608232, 0.105104, 0.153036, 0.255514, 0.466391, 0.753735, 1.22889, 2.02447, 3.35049, 5.56063", \
-            "0.0772733, 0.123202, 0.165766, 0.260348, 0.466412, 0.753721, 1.22891, 2.02456, 3.35062, 5.56096", \
-            "0.0942086, 0.143909, 0.184965, 0.272136, 0.468164, 0.753699, 1.22892, 2.02449, 3.35048, 5.56066", \
-            "0.128063, 0.185006, 0.229712, 0.308756, 0.485888, 0.756009, 1.2289, 2.02455, 3.35059, 5.56108", \
-            "0.161547, 0.225989, 0.274314, 0.356131, 0.516478, 0.769995, 1.22889, 2.02454, 3.35064, 5.56141", \
-            "0.291579, 0.384585, 0.448229, 0.546174, 0.705357, 0.906214, 1.29549, 2.03403, 3.35081, 5.56134" \
+            "0.0445252, 0.0972908, 0.15004, 0.255535, 0.466389, 0.753692, 1.22888, 2.02448, 3.3505, 5.56071", \
+            "0.0445134, 0.097293, 0.150042, 0.255564, 0.466387, 0.753696, 1.22887, 2.02447, 3.3505, 5.56095", \
+            "0.044494, 0.0972932, 0.150109, 0.255531, 0.46641, 0.753711, 1.22886, 2.02447, 3.35058, 5.56108", \
+            "0.0445432, 0.0972952, 0.150056, 0.255509, 0.466385, 0.753705, 1.22886, 2.02447, 3.35051, 5.56066", \
+            "0.0445316, 0.0972976, 0.150048, 0.255513, 0.466388, 0.753701, 1.2289, 2.02449, 3.3505, 5.56093", \
+            "0.045801, 0.0973092, 0.150043, 0.255538, 0.46639, 0.753765, 1.22886, 2.02448, 3.3505, 5.56075", \
+            "0.0523019, 0.0993965, 0.150102, 0.255569, 0.46644, 0.753702, 1.22891, 2.02451, 3.35054, 5.56094", \
+            "0.0608847, 0.105099, 0.153031, 0.255513, 0.466387, 0.753731, 1.2289, 2.02447, 3.35049, 5.56063", \
+            "0.0772608, 0.123192, 0.165838, 0.260343, 0.466412, 0.753718, 1.22891, 2.02456, 3.35063, 5.56097", \
+            "0.0942158, 0.143867, 0.18493, 0.272175, 0.468186, 0.753703, 1.22893, 2.02449, 3.35048, 5.56066", \
+            "0.128036, 0.184985, 0.229719, 0.308712, 0.485882, 0.756009, 1.2289, 2.02455, 3.35062, 5.56107", \
+            "0.161586, 0.225959, 0.274295, 0.356247, 0.516474, 0.769996, 1.22889, 2.02454, 3.35064, 5.56141", \
+            "0.291529, 0.384499, 0.447866, 0.546089, 0.705357, 0.906205, 1.29548, 2.03403, 3.35081, 5.56133" \
           );
         }
       }
