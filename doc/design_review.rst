@@ -219,7 +219,7 @@ The capacitance cross-check refused sg13g2_a21oi_1 when its ramps took 10 ps fro
      - Cause and fix
      - Test or run
    * - At 0.80 V, pin B1 with A1 at 1 and A2 at 0: swept C(Y,Y) 3.157 fF against 3.229 fF by ``.ac`` (2.24 % of the diagonal). sg13g2_o21ai_1 pin A2 was 1.71 % off at the same supply, within the bound.
-     - net2 is tied to VDD through one pull-up in its linear region and lags a ramp of 0.113 V in 10 ps, so the swept value lies between the ``.ac`` values at 1 GHz (3.228 fF) and 10 GHz (3.119 fF). ``grid.ramp_interval_ps`` is 40 ps and ``grid.ramp_substeps`` 4, at which the same entry is 3.218 fF (0.35 %) and the o21ai_1 arc 0.24 %. The capacitance decks of the two cells took 25 ngspice core-seconds at each of 0.80 V and 1.20 V, against 32 to 33 at 10 ps and 8 steps.
+     - net2 is tied to VDD through one pull-up in its linear region and lags a ramp of 0.113 V in 10 ps, so the swept value lies between the ``.ac`` values at 1 GHz (3.228 fF) and 10 GHz (3.119 fF). ``grid.ramp_interval_ps`` is 40 ps and ``grid.ramp_substeps`` 4, at which the same entry is 3.218 fF (0.35 %) and the o21ai_1 arc 0.24 %. The capacitance decks of the four built cells took 25 ngspice core-seconds at each of 0.80 V and 1.20 V, against 32 to 33 for those of sg13g2_a21oi_1 and sg13g2_o21ai_1 alone at 10 ps and 8 steps.
      - The cross-check of every arc in every build.
    * - At 1.20 V, pin B1 with A1 and A2 at 0: swept C(Y,Y) 2.428 fF against 2.379 fF (2.03 %), at 1 MHz and 1 GHz alike.
      - net1 is cut off, so only leakage ties it to its operating point. The ramp starts at -0.59 V, where XN1 conducts, and net1 keeps the charge that this leaves on it for the rest of the ramp. With the ramps above the entry is 2.419 fF (1.67 %). This error is not removed. Triangles of one grid step about each grid point, each copy starting from its own operating point, removed it but took 4 to 7 times the ngspice time and missed pin B1 (A1 at 1, A2 at 0) by 2.3 % at 0.80 V, which points to net2 not settling within one triangle.
