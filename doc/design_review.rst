@@ -126,7 +126,7 @@ Cases from the second review
    * - 3
      - With the other input at 0, the sg13g2_xor2_1 arc from the pin that gates the upper device of the output NMOS pair leaves the node inside that pair neither fixed nor cut off. I_X then depends on the input, X, that node and the NOR output, which is a four-axis table that the plan excluded.
      - Yes. ``stages.arc_nodes`` gives I_X these four axes on the kit's netlist (pin B, A at 0), and ``tests/test_stages.py`` keeps the case.
-     - sg13g2_xor2_1 is not built yet. The case stands in ``signoff/pending`` as ``todo:xor2-stack-tables`` with the rule that the node current is stored as a sum of tables, one for each group of devices that share terminals. Until that is built, ``Config.current_steps`` stops a four-axis table with ``ConfigError``.
+     - The node current is stored as a sum of device-group tables (section Findings of the review of device groups). ``togglecurrent groups`` gives pin B of sg13g2_xor2_1 with A at 0 the three-terminal groups (B, X, net1) and (B, X, net3) and no larger one, and ``Config.current_steps`` still stops a four-axis table with ``ConfigError``. sg13g2_xor2_1 is not built yet. Its ``present`` rows and ``todo:xor2-capacitance-check`` stand in ``signoff/pending``.
 
 Repairs after the review of the first release
 ---------------------------------------------
