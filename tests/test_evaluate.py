@@ -444,3 +444,78 @@ def test_state_capacitance_must_be_positive_where_entries_start(output_capacitan
         else:
             with pytest.raises(EvaluationError, match=f"not positive definite where entry {len(loads) - 1} starts"):
                 evaluator.run(waveform, loads, np.array([VDD]))
+
+
+def three_state_model(collapsing=False):
+    # A stack of three state nodes Y, net1 and net2 behind the input. With collapsing set, the capacitance of
+    # net2 falls to exactly zero once the input passes mid-table, so its block of the mass matrix is singular.
+    grid = np.linspace(SPAN[0] * VDD, SPAN[1] * VDD, 5)
+    a, b = np.meshgrid(grid, grid, indexing="ij")
+    pull = (CONDUCTANCE * (VDD - a - b + 0.2 * a * b))[..., None]
+    upper = CONDUCTANCE * 0.5 * (a - b - 0.1 * a * b)
+    lower = CONDUCTANCE * 0.4 * (a - b + 0.05 * a * b)
+    output = np.zeros((2, 2, 2, 2))
+    output[..., 0, 0] = INPUT_CAPACITANCE
+    output[..., 1, 1] = OUTPUT_CAPACITANCE
+    output[..., 0, 1] = output[..., 1, 0] = -0.3e-15
+    inner = np.zeros((2, 2, 2, 2))
+    inner[..., 1, 1] = 0.5e-15
+    inner[..., 0, 1] = inner[..., 1, 0] = -0.1e-15
+    bottom = np.zeros((2, 2, 2, 2))
+    if not collapsing:
+        bottom[..., 1, 1] = 0.4e-15
+        bottom[..., 0, 1] = bottom[..., 1, 0] = -0.05e-15
+    groups = [DeviceGroup(["A", "Y"], ["Y"], pull, output),
+              DeviceGroup(["Y", "net1"], ["Y", "net1"], np.stack([-upper, upper], -1), inner),
+              DeviceGroup(["net1", "net2"], ["net1", "net2"], np.stack([-lower, lower], -1), bottom)]
+    if collapsing:
+        fading = np.zeros((3, 3, 2, 2))
+        fading[0, :, 1, 1] = 1e-15
+        groups.append(DeviceGroup(["A", "net2"], ["net2"], np.zeros((2, 2, 1)), fading))
+    return ArcModel("sg13g2_nand3_1", "A", "A", {"B": 1, "C": 1}, "negative_unate", "typ_1p20V_25C", VDD, 25.0,
+                    ["A", "Y", "net1", "net2"], SPAN, groups, {"current_floor": 1e-12})
+
+
+REGULAR = [[2.0, -0.3, 0.1], [-0.2, 1.5, 0.4], [0.3, 0.2, 1.1]]
+SINGULAR = [[1.0, 2.0, 3.0], [2.0, 4.0, 6.0], [1.0, 0.0, 1.0]]
+OTHER = [[0.0, 1.0, 2.0], [1.0, 0.0, 3.0], [2.0, 3.0, 0.5]]
+
+
+@pytest.mark.parametrize("position", [0, 1, 2])
+def test_singular_block_in_a_stack_spares_the_others(position):
+    regular = [REGULAR, OTHER]
+    matrices = regular[:position] + [SINGULAR] + regular[position:]
+    inverse = np.moveaxis(_inverse(stack(matrices)), -1, 0)
+    assert not np.all(np.isfinite(inverse[position]))
+    others = [k for k in range(3) if k != position]
+    assert inverse[others] == pytest.approx(np.linalg.inv(np.array(regular)), rel=1e-12)
+
+
+class NoCheck:
+    steps = 0
+
+    def __call__(self, t, y):
+        pass
+
+
+@pytest.mark.parametrize("count", [1, 3])
+def test_block_solver_inverts_a_singular_block_as_not_finite_on_both_paths(count):
+    model = three_state_model()
+    loads = np.array([LOAD, 2 * LOAD, 0.5 * LOAD])[:count]
+    entries = _Entries(model, loads) if count > 1 else _Entry(model, loads[0])
+    entries.segment(0.0, np.zeros(count), np.zeros(count))
+    y0 = np.concatenate((np.full(3 * count, VDD), np.zeros(count)))
+    solver = _BlockSolver(entries, 0.0, y0, 1e-12, entries.jacobian, (4, count), 10, NoCheck(), rtol=1e-4,
+                          atol=1e-5, first_step=1e-13)
+    # Newton blocks with the charge row below and the identity as the last column, the singular one first
+    blocks = [SINGULAR, REGULAR, OTHER][:count]
+    matrix = np.zeros((4, 4, count))
+    matrix[:3, :3] = stack(blocks)
+    matrix[3, :3] = np.array([[0.5, -1.0, 2.0], [1.5, 0.25, -0.5], [-2.0, 1.0, 0.75]])[:count].T
+    matrix[3, 3] = 1.0
+    vector = np.arange(1.0, 4 * count + 1)
+    solved = solver._apply(solver._invert(matrix), vector).reshape(4, count)
+    assert not np.all(np.isfinite(solved[:, 0]))
+    for e in range(1, count):
+        assert solved[:, e] == pytest.approx(np.linalg.solve(matrix[:, :, e], vector.reshape(4, count)[:, e]),
+                                             rel=1e-12)

@@ -173,11 +173,24 @@ def _inverse(matrix):
         (a, b), (c, d) = matrix
         # [[d, -b], [-c, a]] over the determinant
         return matrix[::-1, ::-1].transpose(1, 0, 2) * (_ALTERNATE / (a * d - b * c))
-    return np.moveaxis(np.linalg.inv(np.moveaxis(matrix, -1, 0)), 0, -1)
+    stack = np.moveaxis(matrix, -1, 0)
+    try:
+        return np.moveaxis(np.linalg.inv(stack), 0, -1)
+    except np.linalg.LinAlgError:
+        pass
+    # numpy refuses the whole stack for one singular matrix, so each is inverted alone and a singular one
+    # gives numbers that are not finite, which make the solver shrink its step as in the other paths
+    inverse = np.full(stack.shape, np.nan)
+    for entry, single in enumerate(stack):
+        try:
+            inverse[entry] = np.linalg.inv(single)
+        except np.linalg.LinAlgError:
+            pass
+    return np.moveaxis(inverse, 0, -1)
 
 
 def _invert_small(matrix):
-    # inverse of a small matrix given as lists; a singular one gives numbers that are not finite, as arrays do
+    # inverse of a small matrix given as lists; a singular one gives numbers that are not finite, as _inverse does
     size = len(matrix)
     if size == 1:
         return [[1.0 / matrix[0][0] if matrix[0][0] else math.inf]]
