@@ -227,7 +227,7 @@ def test_unusable_load_is_refused(load):
     with pytest.raises(EvaluationError) as caught:
         evaluator.run(waveform, [LOAD, load], np.array([VDD]))
     message = str(caught.value)
-    assert message.startswith("sg13g2_inv_1 A at typ_1p20V_25C: ")
+    assert message.startswith("sg13g2_inv_1 A at typ_1p20V_25C, entry 1 (")
     assert f"load {load} F of entry 1" in message
 
 
@@ -442,7 +442,8 @@ def test_state_capacitance_must_be_positive_where_entries_start(output_capacitan
         if accepted:
             assert evaluator.run(waveform, loads, np.array([VDD])).steps > 0
         else:
-            with pytest.raises(EvaluationError, match=f"not positive definite where entry {len(loads) - 1} starts"):
+            with pytest.raises(EvaluationError, match=rf"entry {len(loads) - 1} \(.*load {load * 1e15:.6g} fF\): "
+                                                      rf".*not positive definite where the entry starts"):
                 evaluator.run(waveform, loads, np.array([VDD]))
 
 
@@ -519,3 +520,93 @@ def test_block_solver_inverts_a_singular_block_as_not_finite_on_both_paths(count
     for e in range(1, count):
         assert solved[:, e] == pytest.approx(np.linalg.solve(matrix[:, :, e], vector.reshape(4, count)[:, e]),
                                              rel=1e-12)
+
+
+def evaluation_error(model, waveforms, loads, slews, guess, settings=SETTINGS):
+    with pytest.raises((EvaluationError, TableRangeError)) as caught:
+        Evaluator(model, settings).run(waveforms, loads, guess, slews=slews)
+    return str(caught.value)
+
+
+def names_entry(message, cell, slew, load):
+    return (f"{cell} A at typ_1p20V_25C" in message
+            and f"(slew {slew * 1e12:.6g} ps, load {load * 1e15:.6g} fF)" in message)
+
+
+@pytest.mark.parametrize("count", [1, 2])
+def test_singular_block_ends_the_evaluation_naming_every_entry(count):
+    slews, loads = [30e-12, 60e-12][:count], [LOAD, 2 * LOAD][:count]
+    waveforms = [ramp(VDD, s, True, THRESHOLDS, start=20e-12) for s in slews]
+    message = evaluation_error(three_state_model(collapsing=True), waveforms, loads, slews,
+                               np.array([VDD, VDD / 2, VDD / 2]))
+    assert "step size" in message
+    for slew, load in zip(slews, loads):
+        assert names_entry(message, "sg13g2_nand3_1", slew, load)
+
+
+def test_regular_three_state_model_runs_where_the_collapsing_one_ends():
+    waveforms = [ramp(VDD, s, True, THRESHOLDS, start=20e-12) for s in (30e-12, 60e-12)]
+    result = Evaluator(three_state_model(), SETTINGS).run(waveforms, [LOAD, 2 * LOAD],
+                                                          np.array([VDD, VDD / 2, VDD / 2]), slews=[30e-12, 60e-12])
+    assert np.all(np.abs(result.output[-1]) <= 0.01 * VDD)
+
+
+@pytest.mark.parametrize("count", [1, 2])
+def test_step_limit_names_every_entry(count):
+    slews, loads = [6e-12, 30e-12][:count], [LOAD, 3 * LOAD][:count]
+    waveforms = [ramp(VDD, s, True, THRESHOLDS) for s in slews]
+    message = evaluation_error(inverter_model(), waveforms, loads, slews, np.array([VDD]),
+                               {**SETTINGS, "max_steps": 3})
+    assert "step limit of 3 solver steps" in message
+    for slew, load in zip(slews, loads):
+        assert names_entry(message, "sg13g2_inv_1", slew, load)
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)], ids=["kicked-last", "kicked-first"])
+def test_table_exit_names_the_entry_that_left(order):
+    # the Miller kick takes the lightly loaded fast entry off the table while the heavy slow one stays on
+    points = [(30e-12, 40 * LOAD), (3e-12, LOAD)]
+    points = [points[k] for k in order]
+    slews, loads = [p[0] for p in points], [p[1] for p in points]
+    waveforms = [ramp(VDD, s, True, THRESHOLDS) for s in slews]
+    message = evaluation_error(inverter_model(miller=OUTPUT_CAPACITANCE + LOAD), waveforms, loads, slews,
+                               np.array([VDD]))
+    assert message.startswith("Y at ")
+    assert f"entry {order.index(1)} " in message
+    assert names_entry(message, "sg13g2_inv_1", 3e-12, LOAD)
+    assert "load 160 fF" not in message
+
+
+def test_input_leaving_the_table_names_its_entry():
+    waveforms = [ramp(VDD, 6e-12, True, THRESHOLDS), edge_waveform([0.0, SPAN[1] * VDD + 1e-4, VDD, VDD])]
+    message = evaluation_error(inverter_model(), waveforms, [LOAD, 2 * LOAD], [6e-12, 7e-12], np.array([VDD]))
+    assert message.startswith("A at ")
+    assert names_entry(message, "sg13g2_inv_1", 7e-12, 2 * LOAD)
+    assert "entry 1 " in message and "entry 0 " not in message
+
+
+def test_missing_dc_solution_names_the_entries():
+    waveform = ramp(VDD, 6e-12, True, THRESHOLDS)
+    message = evaluation_error(flat_current_model(1.01e-12, {"current_floor": 1e-12}), waveform, [LOAD, 2 * LOAD],
+                               [6e-12, 6e-12], np.array([VDD]))
+    assert "no DC solution" in message
+    assert names_entry(message, "sg13g2_inv_1", 6e-12, LOAD)
+    assert names_entry(message, "sg13g2_inv_1", 6e-12, 2 * LOAD)
+
+
+def test_failed_measurement_names_its_entry():
+    waveforms = [ramp(VDD, s, True, THRESHOLDS, start=20e-12) for s in (6e-12, 30e-12)]
+    result = Evaluator(inverter_model(), SETTINGS).run(waveforms, [LOAD, 2 * LOAD], np.array([VDD]),
+                                                       slews=[6e-12, 30e-12])
+    with pytest.raises(EvaluationError) as caught:
+        measure(result, waveforms[1], VDD, THRESHOLDS, True, True, 1)
+    message = str(caught.value)
+    assert "never crosses" in message
+    assert names_entry(message, "sg13g2_inv_1", 30e-12, 2 * LOAD)
+    assert "load 4 fF" not in message
+
+
+def test_slews_must_name_every_entry():
+    waveform = ramp(VDD, 6e-12, True, THRESHOLDS)
+    with pytest.raises(EvaluationError, match="1 slews name 2 entries"):
+        Evaluator(inverter_model(), SETTINGS).run(waveform, [LOAD, 2 * LOAD], np.array([VDD]), slews=[6e-12])

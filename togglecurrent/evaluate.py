@@ -96,6 +96,7 @@ class Result:
     states: np.ndarray
     steps: int
     segments: list
+    names: list = None
 
     def at(self, t):
         for low, high, solution in self.segments:
@@ -215,9 +216,10 @@ def _invert_small(matrix):
 
 
 class _RangeCheck:
-    def __init__(self, model, loads):
+    def __init__(self, model, loads, named):
         self.model = model
         self.loads = loads
+        self.named = named
         self.steps = 0
         self.axis = model.axis("state", 2)
 
@@ -228,9 +230,10 @@ class _RangeCheck:
         x = x.reshape(-1, self.loads).T
         outside = ~self.axis.contains(x)
         if np.any(outside):
-            load, k = np.argwhere(outside)[0]
+            entry, k = np.argwhere(outside)[0]
             node = self.model.states[k]
-            raise TableRangeError(node, float(x[load, k]), self.axis.low, self.axis.high, f" at {t * 1e12:.3f} ps")
+            raise TableRangeError(node, float(x[entry, k]), self.axis.low, self.axis.high,
+                                  f" at {t * 1e12:.3f} ps in {self.named([entry])}")
 
 
 class _Equation:
@@ -388,20 +391,31 @@ class Evaluator:
         raise EvaluationError(f"{model.cell} {model.arc} at {model.corner}: no DC solution of the model "
                               f"at input {u:.4f} V")
 
-    def run(self, waveforms, loads, guess):
-        # one entry for each load; a single waveform drives them all, or a list gives one for each
+    def run(self, waveforms, loads, guess, slews=None):
+        # One entry for each load. A single waveform drives them all, or a list gives one for each. The slews
+        # of ramps, where the caller has them, name the entries in errors.
         model = self.model
+        where = f"{model.cell} {model.arc} at {model.corner}"
         # adding zero turns a load of -0.0 into 0.0
         loads = np.atleast_1d(np.asarray(loads, dtype=float)) + 0.0
-        bad = np.flatnonzero(~np.isfinite(loads) | (loads < 0))
-        if len(bad):
-            raise EvaluationError(f"{model.cell} {model.arc} at {model.corner}: load {loads[bad[0]]} F of entry "
-                                  f"{bad[0]} is not a finite capacitance of zero or more")
         count = len(loads)
         if isinstance(waveforms, Waveform):
             waveforms = [waveforms] * count
         if len(waveforms) != count:
-            raise EvaluationError("each load needs its own waveform, or one waveform serves them all")
+            raise EvaluationError(f"{where}: each load needs its own waveform, or one waveform serves them all")
+        if slews is not None and len(slews) != count:
+            raise EvaluationError(f"{where}: {len(slews)} slews name {count} entries")
+        names = _entry_names(waveforms, loads, slews)
+
+        def named(indices):
+            # the entries that an error concerns, every entry of the run where the failing one cannot be told
+            listed = ", ".join(f"{k} ({names[k]})" for k in indices)
+            return f"{where}, {'entry' if len(indices) == 1 else 'entries'} {listed}"
+
+        bad = np.flatnonzero(~np.isfinite(loads) | (loads < 0))
+        if len(bad):
+            raise EvaluationError(f"{named(bad[:1])}: load {loads[bad[0]]} F of entry {bad[0]} is not a finite "
+                                  f"capacitance of zero or more")
         states = len(model.states)
         low, high = model.span[0] * model.vdd, model.span[1] * model.vdd
         input_axis = model.axis(model.pin, 2)
@@ -409,8 +423,9 @@ class Evaluator:
             inside = input_axis.contains(waveform.volts)
             if not np.all(inside):
                 bad = np.argwhere(~inside)[0][0]
+                users = [k for k, other in enumerate(waveforms) if other is waveform]
                 raise TableRangeError(model.pin, float(waveform.volts[bad]), low, high,
-                                      f" at {waveform.times[bad] * 1e12:.3f} ps")
+                                      f" at {waveform.times[bad] * 1e12:.3f} ps in {named(users)}")
 
         solved = {}
 
@@ -419,7 +434,12 @@ class Evaluator:
             if u not in solved:
                 key = (float(u), tuple(np.asarray(start_guess, dtype=float).tolist()))
                 if key not in self.known:
-                    self.known[key] = self.dc_state(u, start_guess)
+                    try:
+                        self.known[key] = self.dc_state(u, start_guess)
+                    except EvaluationError:
+                        users = [k for k, w in enumerate(waveforms) if u in (w.volts[0], w.volts[-1])]
+                        raise EvaluationError(f"{named(users)}: no DC solution of the model at input "
+                                              f"{u:.4f} V") from None
                 solved[u] = self.known[key]
             return solved[u]
 
@@ -434,12 +454,11 @@ class Evaluator:
         for k in range(1, states + 1):
             bad = np.flatnonzero(~(np.linalg.det(mass[:, :k, :k]) > 0))
             if len(bad):
-                raise EvaluationError(f"{model.cell} {model.arc} at {model.corner}: the capacitance matrix of "
-                                      f"the state nodes with load {loads[bad[0]]} F is not positive definite "
-                                      f"where entry {bad[0]} starts")
+                raise EvaluationError(f"{named(bad[:1])}: the capacitance matrix of the state nodes is not "
+                                      f"positive definite where the entry starts")
 
         entries = _Entry(model, loads[0]) if count == 1 else _Entries(model, loads)
-        check = _RangeCheck(model, count)
+        check = _RangeCheck(model, count, named)
         times = [np.array([0.0])]
         values = [y0[None, :]]
         segments = []
@@ -455,7 +474,7 @@ class Evaluator:
             while integrator.status == "running":
                 message = integrator.step()
                 if integrator.status == "failed":
-                    raise EvaluationError(f"{model.cell} {model.arc} at {model.corner}: {message}")
+                    raise EvaluationError(f"{named(range(count))}: {message}")
                 steps.append(integrator.record())
                 reached.append(integrator.y)
             if steps:
@@ -496,7 +515,8 @@ class Evaluator:
 
         times = np.concatenate(times)
         values = np.concatenate(values).reshape(len(times), states + 1, count).transpose(0, 2, 1)
-        return Result(times, values[:, :, 0], values[:, :, states], values[:, :, :states], check.steps, segments)
+        return Result(times, values[:, :, 0], values[:, :, states], values[:, :, :states], check.steps, segments,
+                      [named([k]) for k in range(count)])
 
 
 class _Constant:
@@ -505,6 +525,18 @@ class _Constant:
 
     def __call__(self, t):
         return self.y
+
+
+def _entry_names(waveforms, loads, slews):
+    names = []
+    for k, (waveform, load) in enumerate(zip(waveforms, loads)):
+        if slews is None:
+            span = (waveform.times[-1] - waveform.times[0]) * 1e12
+            drive = f"an input of {len(waveform.times)} points over {span:.6g} ps"
+        else:
+            drive = f"slew {slews[k] * 1e12:.6g} ps"
+        names.append(f"{drive}, load {load * 1e15:.6g} fF")
+    return names
 
 
 def _rail_guess(model, guess):
@@ -539,7 +571,6 @@ class Measurement:
 
 def measure(result, waveform, vdd, thresholds, input_rising, output_rising, load_index):
     level_in = thresholds.input_level(input_rising) * vdd
-    t_in = last_crossing(waveform.times, waveform.volts, level_in, input_rising)
     column = result.output[:, load_index]
     states = result.states.shape[2]
     stride = states + 1
@@ -548,8 +579,14 @@ def measure(result, waveform, vdd, thresholds, input_rising, output_rising, load
         return result.at(t)[load_index * stride]
 
     level_out, lower, upper = (share * vdd for share in thresholds.output_levels(output_rising))
-    t_out = last_crossing(result.times, column, level_out, output_rising, dense)
-    t_lower = last_crossing(result.times, column, lower, output_rising, dense)
-    t_upper = last_crossing(result.times, column, upper, output_rising, dense)
+    try:
+        t_in = last_crossing(waveform.times, waveform.volts, level_in, input_rising)
+        t_out = last_crossing(result.times, column, level_out, output_rising, dense)
+        t_lower = last_crossing(result.times, column, lower, output_rising, dense)
+        t_upper = last_crossing(result.times, column, upper, output_rising, dense)
+    except (EvaluationError, ValueError) as error:
+        if result.names is None:
+            raise
+        raise EvaluationError(f"{result.names[load_index]}: {error}") from None
     transition = abs(t_upper - t_lower) / thresholds.derate
     return Measurement(t_out - t_in, transition, float(result.charge[-1, load_index]) * 1e-15)

@@ -272,7 +272,7 @@ def evaluate_points(model_file, points, thresholds, settings, lead=0.0):
     for input_rising, output_rising in edges(model.sense):
         waveforms = [ramp(model.vdd, s, input_rising, thresholds, start=lead) for s, _ in points]
         result = evaluator.run(waveforms, np.array([l for _, l in points]),
-                               initial_guess(model, input_rising, output_rising))
+                               initial_guess(model, input_rising, output_rising), slews=[s for s, _ in points])
         for i, (slew, load) in enumerate(points):
             m = measure(result, waveforms[i], model.vdd, thresholds, input_rising, output_rising, i)
             out.append({"input_rising": input_rising, "output_rising": output_rising, "slew": slew,

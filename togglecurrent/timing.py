@@ -47,7 +47,8 @@ class ArcTables:
                 chunk = missing[first:first + batch]
                 waveforms = [ramp(self.model.vdd, s, input_rising, self.thresholds) for s, _ in chunk]
                 guess = initial_guess(self.model, input_rising, output_rising)
-                result = self.evaluator.run(waveforms, np.array([l for _, l in chunk]), guess)
+                result = self.evaluator.run(waveforms, np.array([l for _, l in chunk]), guess,
+                                            slews=[s for s, _ in chunk])
                 self.runs += 1
                 for i, (slew, load) in enumerate(chunk):
                     self.cache[(input_rising, slew, load)] = measure(
