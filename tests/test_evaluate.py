@@ -4,7 +4,8 @@ from dataclasses import replace
 
 import numpy as np
 import pytest
-from scipy.integrate import BDF
+from scipy.integrate import BDF, solve_ivp
+from scipy.integrate._ivp.bdf import BdfDenseOutput
 
 from togglecurrent.evaluate import (EvaluationError, Evaluator, Thresholds, Waveform, _BlockSolver, _Entries,
                                     _Entry, _inverse, _invert_small, last_crossing, measure, ramp)
@@ -610,3 +611,112 @@ def test_slews_must_name_every_entry():
     waveform = ramp(VDD, 6e-12, True, THRESHOLDS)
     with pytest.raises(EvaluationError, match="1 slews name 2 entries"):
         Evaluator(inverter_model(), SETTINGS).run(waveform, [LOAD, 2 * LOAD], np.array([VDD]), slews=[6e-12])
+
+
+def first_order_record(self):
+    # the dense output cut to first order, the fault that the tests below must catch
+    return self.t_old, self.t, self.h_abs * self.direction, 1, self.D[:2].copy()
+
+
+def block_matrix(equation, count, width):
+    def jacobian(t, y):
+        blocks = equation.jacobian(t, y)
+        matrix = np.zeros((len(y), len(y)))
+        for e in range(count):
+            index = np.arange(width) * count + e
+            matrix[np.ix_(index, index)] = blocks[:, :, e]
+        return matrix
+
+    return jacobian
+
+
+def errors_against_scipy(model, loads, start):
+    # The equation is integrated over a ramp and a hold by the block solver and by scipy's own BDF at tight
+    # tolerance. Returns the worst state error at the block solver's steps and at the middle of each step.
+    count, width = len(loads), len(model.states) + 1
+    ramp_time, hold = 30e-12, 150e-12
+    y = np.concatenate((np.repeat(np.asarray(start, dtype=float), count), np.zeros(count)))
+    at_steps, between = [], []
+    for t0, t1, origin, slope in [(0.0, ramp_time, 0.0, VDD / ramp_time), (ramp_time, hold, VDD, 0.0)]:
+        equations = []
+        for _ in range(2):
+            equation = _Entries(model, np.array(loads)) if count > 1 else _Entry(model, loads[0])
+            equation.segment(t0, np.full(count, origin), np.full(count, slope))
+            equations.append(equation)
+        block, plain = equations
+        reference = solve_ivp(plain, (t0, t1), y, method="BDF", rtol=1e-10, atol=1e-12,
+                              jac=block_matrix(plain, count, width), dense_output=True)
+        assert reference.success
+        solver = _BlockSolver(block, t0, y, t1, block.jacobian, (width, count), 10000, NoCheck(), rtol=1e-4,
+                              atol=1e-5, first_step=1e-13)
+        while solver.status == "running":
+            solver.step()
+            dense = BdfDenseOutput(*solver.record())
+            middle = 0.5 * (solver.t_old + solver.t)
+            at_steps.append(np.abs(solver.y - reference.sol(solver.t))[:-count].max())
+            between.append(np.abs(dense(middle) - reference.sol(middle))[:-count].max())
+        assert solver.status == "finished"
+        y = solver.y
+    return max(at_steps), max(between), len(at_steps)
+
+
+def one_and_three_states():
+    three = three_state_model()
+    start = Evaluator(three, SETTINGS).dc_state(0.0, [VDD, VDD / 2, VDD / 2])
+    return [(inverter_model(miller=0.3e-15), [VDD]), (three, start)]
+
+
+@pytest.mark.parametrize("count", [1, 3])
+@pytest.mark.parametrize("case", [0, 1], ids=["one-state", "three-states"])
+def test_block_solver_and_its_dense_output_against_scipy_bdf(case, count):
+    # The dense output interpolates with the polynomial whose error the solver controls at its steps, so between
+    # steps it stays as close to the reference as at them. A first-order cut departs by its h^2 term instead.
+    model, start = one_and_three_states()[case]
+    loads = [LOAD, 2 * LOAD, 0.5 * LOAD][:count]
+    at_steps, between, steps = errors_against_scipy(model, loads, start)
+    assert steps >= 20
+    assert at_steps <= 10 * SETTINGS["rtol"] * VDD
+    assert between <= 2 * at_steps
+
+
+@pytest.mark.parametrize("count", [1, 3])
+@pytest.mark.parametrize("case", [0, 1], ids=["one-state", "three-states"])
+def test_dense_output_cut_to_first_order_is_caught(monkeypatch, case, count):
+    monkeypatch.setattr(_BlockSolver, "record", first_order_record)
+    model, start = one_and_three_states()[case]
+    at_steps, between, _ = errors_against_scipy(model, [LOAD, 2 * LOAD, 0.5 * LOAD][:count], start)
+    assert between > 2 * at_steps
+
+
+def rc_output(t, lead, ramp_time):
+    # the inverter's exact output for an input ramp from 0 to VDD that starts at lead
+    s = t - lead
+    if s <= 0:
+        return VDD
+    if s <= ramp_time:
+        return VDD - VDD / ramp_time * (s - TAU * (1 - math.exp(-s / TAU)))
+    return rc_output(lead + ramp_time, lead, ramp_time) * math.exp(-(s - ramp_time) / TAU)
+
+
+def dense_errors_of_evaluation():
+    lead = 20e-12
+    waveform = ramp(VDD, 30e-12, True, THRESHOLDS, start=lead)
+    ramp_time = waveform.times[-1] - lead
+    result = Evaluator(inverter_model(), SETTINGS).run(waveform, [LOAD, 2 * LOAD], np.array([VDD]))
+    times = result.times
+    at_steps = max(abs(result.output[k, 0] - rc_output(t, lead, ramp_time)) for k, t in enumerate(times))
+    between = max(abs(result.at(t)[0] - rc_output(t, lead, ramp_time)) for t in 0.5 * (times[:-1] + times[1:]))
+    return at_steps, between, len(times)
+
+
+def test_evaluation_between_steps_follows_the_exact_response():
+    at_steps, between, points = dense_errors_of_evaluation()
+    assert points >= 20
+    assert at_steps <= 10 * SETTINGS["rtol"] * VDD
+    assert between <= 2 * at_steps
+
+
+def test_evaluation_with_dense_output_cut_to_first_order_is_caught(monkeypatch):
+    monkeypatch.setattr(_BlockSolver, "record", first_order_record)
+    at_steps, between, _ = dense_errors_of_evaluation()
+    assert between > 2 * at_steps
