@@ -81,9 +81,30 @@ Every voltage axis, for the input and the state nodes alike, is a uniform grid f
 Evaluation
 ~~~~~~~~~~
 
-``Evaluator.run`` integrates the state equation with ``scipy.integrate.solve_ivp`` and a BDF method whose Jacobian comes from the table gradients. Many table entries, each with its own piecewise-linear input and load, are integrated together as one system. The integration runs between the breakpoints of the inputs and then, in doubling spans, until every output lies within ``settle_fraction`` of the supply of the model's DC solution at the final input. The initial state is the model's DC solution at the first input voltage. The model's DC solution is accepted when no node current exceeds the ``abstol`` of the DC decks (``grid.dc_options``), which is the floor below which a table current is solver noise. An evaluation is limited by a count of solver steps, never by seconds. Loads must be finite and zero or more, and waveforms finite. Solver trial points are clamped to the table, while every accepted step is checked against it.
+``Evaluator.run`` integrates the state equation with a subclass of scipy's ``BDF`` class (``evaluate._BlockSolver``), which it steps itself without ``scipy.integrate.solve_ivp``, and with a Jacobian from the table gradients. Many table entries, each with its own piecewise-linear input and load, are integrated together as one system. The integration runs between the breakpoints of the inputs and then, in doubling spans, until every output lies within ``settle_fraction`` of the supply of the model's DC solution at the final input. The initial state is the model's DC solution at the first input voltage. The model's DC solution is accepted when no node current exceeds the ``abstol`` of the DC decks (``grid.dc_options``), which is the floor below which a table current is solver noise. An evaluation is limited by a count of solver steps, never by seconds. Loads must be finite and zero or more, and waveforms finite. Solver trial points are clamped to the table, while every accepted step is checked against it.
+
+The entries are independent and no derivative depends on the drawn charge, so the Newton matrix falls apart into one small block for each entry. ``_BlockSolver`` inverts the blocks of all entries together in closed form instead of factoring the whole matrix, and keeps what the dense output of each step needs, so that the dense output is made only where a measurement asks for it. A block that is singular gives numbers that are not finite for its own entry, with one entry or many, and the solver then shrinks its step. The subclass relies on internals of the ``BDF`` class of scipy 1.17 that are not part of scipy's interface. It replaces the Jacobian check ``_validate_jac``, the identity ``I`` and the factoring functions ``lu`` and ``solve_lu``, wraps ``_step_impl``, and builds ``BdfDenseOutput`` from the difference array ``D``, ``order``, ``h_abs`` and ``t_old``. The package therefore pins scipy to 1.17.1, and another scipy is taken only once the tests below pass with it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 45 55
+
+   * - Test in ``tests/test_evaluate.py``
+     - Internals that it guards
+   * - ``test_block_solver_steps_as_the_dense_solver``
+     - the block inverse in place of ``lu`` and ``solve_lu``, ``I`` and the Jacobian check, step for step against the plain ``BDF`` class with its dense LU
+   * - ``test_block_solver_and_its_dense_output_against_scipy_bdf``
+     - the steps and the dense output made from ``D``, ``order``, ``h_abs`` and ``t_old``, at the steps and between them, against ``solve_ivp`` with ``method="BDF"`` at a relative tolerance of 1e-10, with one and with three state nodes
+   * - ``test_evaluation_between_steps_follows_the_exact_response``
+     - the dense output of a whole evaluation between its steps, against the exact response of an RC inverter
+   * - ``test_dense_output_cut_to_first_order_is_caught`` and ``test_evaluation_with_dense_output_cut_to_first_order_is_caught``
+     - that the two comparisons above fail when the dense output is cut to first order, planted by the test as a replacement of ``_BlockSolver.record``
+   * - ``test_block_solver_inverts_a_singular_block_as_not_finite_on_both_paths``
+     - ``_invert`` and ``_apply`` on a singular block of three states, with one entry and with three
 
 The thresholds, the slew derate, the units and the slew limit are read from the header of the shipped typical 1.20 V Liberty (``sg13g2_stdcell_typ_1p20V_25C``) and used unchanged at every supply. ``Thresholds.input_level`` and ``Thresholds.output_levels`` give the levels of one edge, and every measurement and ramp takes them from there. The delay runs from the last input crossing to the last output crossing, so a non-monotonic edge is measured in its final direction. The transition is the time between the last crossings of the lower and upper slew thresholds, divided by the slew derate. The charge drawn from the driver is integrated with the states.
+
+Every error that ends an evaluation names the cell, the arc and the corner, with the slew and load of each entry that it concerns. A table exit, a missing DC solution and a failed measurement name their own entries. A solver failure or the step limit cannot be traced to one entry, so it names every entry of the run. The slews come from the callers that drive ramps (the ``slews`` argument of ``Evaluator.run``), and an entry without one is named by the point count and length of its input.
 
 Normal operation
 ----------------
