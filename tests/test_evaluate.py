@@ -1,6 +1,6 @@
 import math
 import re
-from dataclasses import replace
+from dataclasses import asdict, replace
 
 import numpy as np
 import pytest
@@ -9,8 +9,10 @@ from scipy.integrate._ivp.bdf import BdfDenseOutput
 
 from togglecurrent.evaluate import (EvaluationError, Evaluator, Thresholds, Waveform, _BlockSolver, _Entries,
                                     _Entry, _inverse, _invert_small, last_crossing, measure, ramp)
+from togglecurrent.flow import evaluate_points
 from togglecurrent.interpolate import TableRangeError
 from togglecurrent.model import ArcModel, DeviceGroup
+from togglecurrent.timing import ArcTables
 
 VDD = 1.2
 SPAN = (-0.35, 1.35)
@@ -720,3 +722,16 @@ def test_evaluation_with_dense_output_cut_to_first_order_is_caught(monkeypatch):
     monkeypatch.setattr(_BlockSolver, "record", first_order_record)
     at_steps, between, _ = dense_errors_of_evaluation()
     assert between > 2 * at_steps
+
+
+def test_table_flow_and_point_evaluations_name_their_slews(tmp_path):
+    settings = {**SETTINGS, "max_steps": 3, "entries_per_run": 4}
+    with pytest.raises(EvaluationError) as caught:
+        ArcTables(inverter_model(), THRESHOLDS, settings).ensure([6e-12, 30e-12], [LOAD])
+    assert names_entry(str(caught.value), "sg13g2_inv_1", 6e-12, LOAD)
+    assert names_entry(str(caught.value), "sg13g2_inv_1", 30e-12, LOAD)
+    model_file = tmp_path / "inverter.npz"
+    inverter_model().save(model_file)
+    with pytest.raises(EvaluationError) as caught:
+        evaluate_points(model_file, [(30e-12, 2 * LOAD)], asdict(THRESHOLDS), settings)
+    assert names_entry(str(caught.value), "sg13g2_inv_1", 30e-12, 2 * LOAD)
