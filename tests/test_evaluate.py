@@ -1,15 +1,18 @@
 import math
 import re
-from dataclasses import replace
+from dataclasses import asdict, replace
 
 import numpy as np
 import pytest
-from scipy.integrate import BDF
+from scipy.integrate import BDF, solve_ivp
+from scipy.integrate._ivp.bdf import BdfDenseOutput
 
 from togglecurrent.evaluate import (EvaluationError, Evaluator, Thresholds, Waveform, _BlockSolver, _Entries,
                                     _Entry, _inverse, _invert_small, last_crossing, measure, ramp)
+from togglecurrent.flow import evaluate_points
 from togglecurrent.interpolate import TableRangeError
 from togglecurrent.model import ArcModel, DeviceGroup
+from togglecurrent.timing import ArcTables
 
 VDD = 1.2
 SPAN = (-0.35, 1.35)
@@ -227,7 +230,7 @@ def test_unusable_load_is_refused(load):
     with pytest.raises(EvaluationError) as caught:
         evaluator.run(waveform, [LOAD, load], np.array([VDD]))
     message = str(caught.value)
-    assert message.startswith("sg13g2_inv_1 A at typ_1p20V_25C: ")
+    assert message.startswith("sg13g2_inv_1 A at typ_1p20V_25C, entry 1 (")
     assert f"load {load} F of entry 1" in message
 
 
@@ -442,5 +445,293 @@ def test_state_capacitance_must_be_positive_where_entries_start(output_capacitan
         if accepted:
             assert evaluator.run(waveform, loads, np.array([VDD])).steps > 0
         else:
-            with pytest.raises(EvaluationError, match=f"not positive definite where entry {len(loads) - 1} starts"):
+            with pytest.raises(EvaluationError, match=rf"entry {len(loads) - 1} \(.*load {load * 1e15:.6g} fF\): "
+                                                      rf".*not positive definite where the entry starts"):
                 evaluator.run(waveform, loads, np.array([VDD]))
+
+
+def three_state_model(collapsing=False):
+    # A stack of three state nodes Y, net1 and net2 behind the input. With collapsing set, the capacitance of
+    # net2 falls to exactly zero once the input passes mid-table, so its block of the mass matrix is singular.
+    grid = np.linspace(SPAN[0] * VDD, SPAN[1] * VDD, 5)
+    a, b = np.meshgrid(grid, grid, indexing="ij")
+    pull = (CONDUCTANCE * (VDD - a - b + 0.2 * a * b))[..., None]
+    upper = CONDUCTANCE * 0.5 * (a - b - 0.1 * a * b)
+    lower = CONDUCTANCE * 0.4 * (a - b + 0.05 * a * b)
+    output = np.zeros((2, 2, 2, 2))
+    output[..., 0, 0] = INPUT_CAPACITANCE
+    output[..., 1, 1] = OUTPUT_CAPACITANCE
+    output[..., 0, 1] = output[..., 1, 0] = -0.3e-15
+    inner = np.zeros((2, 2, 2, 2))
+    inner[..., 1, 1] = 0.5e-15
+    inner[..., 0, 1] = inner[..., 1, 0] = -0.1e-15
+    bottom = np.zeros((2, 2, 2, 2))
+    if not collapsing:
+        bottom[..., 1, 1] = 0.4e-15
+        bottom[..., 0, 1] = bottom[..., 1, 0] = -0.05e-15
+    groups = [DeviceGroup(["A", "Y"], ["Y"], pull, output),
+              DeviceGroup(["Y", "net1"], ["Y", "net1"], np.stack([-upper, upper], -1), inner),
+              DeviceGroup(["net1", "net2"], ["net1", "net2"], np.stack([-lower, lower], -1), bottom)]
+    if collapsing:
+        fading = np.zeros((3, 3, 2, 2))
+        fading[0, :, 1, 1] = 1e-15
+        groups.append(DeviceGroup(["A", "net2"], ["net2"], np.zeros((2, 2, 1)), fading))
+    return ArcModel("sg13g2_nand3_1", "A", "A", {"B": 1, "C": 1}, "negative_unate", "typ_1p20V_25C", VDD, 25.0,
+                    ["A", "Y", "net1", "net2"], SPAN, groups, {"current_floor": 1e-12})
+
+
+REGULAR = [[2.0, -0.3, 0.1], [-0.2, 1.5, 0.4], [0.3, 0.2, 1.1]]
+SINGULAR = [[1.0, 2.0, 3.0], [2.0, 4.0, 6.0], [1.0, 0.0, 1.0]]
+OTHER = [[0.0, 1.0, 2.0], [1.0, 0.0, 3.0], [2.0, 3.0, 0.5]]
+
+
+@pytest.mark.parametrize("position", [0, 1, 2])
+def test_singular_block_in_a_stack_spares_the_others(position):
+    regular = [REGULAR, OTHER]
+    matrices = regular[:position] + [SINGULAR] + regular[position:]
+    inverse = np.moveaxis(_inverse(stack(matrices)), -1, 0)
+    assert not np.all(np.isfinite(inverse[position]))
+    others = [k for k in range(3) if k != position]
+    assert inverse[others] == pytest.approx(np.linalg.inv(np.array(regular)), rel=1e-12)
+
+
+class NoCheck:
+    steps = 0
+
+    def __call__(self, t, y):
+        pass
+
+
+@pytest.mark.parametrize("count", [1, 3])
+def test_block_solver_inverts_a_singular_block_as_not_finite_on_both_paths(count):
+    model = three_state_model()
+    loads = np.array([LOAD, 2 * LOAD, 0.5 * LOAD])[:count]
+    entries = _Entries(model, loads) if count > 1 else _Entry(model, loads[0])
+    entries.segment(0.0, np.zeros(count), np.zeros(count))
+    y0 = np.concatenate((np.full(3 * count, VDD), np.zeros(count)))
+    solver = _BlockSolver(entries, 0.0, y0, 1e-12, entries.jacobian, (4, count), 10, NoCheck(), rtol=1e-4,
+                          atol=1e-5, first_step=1e-13)
+    # Newton blocks with the charge row below and the identity as the last column, the singular one first
+    blocks = [SINGULAR, REGULAR, OTHER][:count]
+    matrix = np.zeros((4, 4, count))
+    matrix[:3, :3] = stack(blocks)
+    matrix[3, :3] = np.array([[0.5, -1.0, 2.0], [1.5, 0.25, -0.5], [-2.0, 1.0, 0.75]])[:count].T
+    matrix[3, 3] = 1.0
+    vector = np.arange(1.0, 4 * count + 1)
+    solved = solver._apply(solver._invert(matrix), vector).reshape(4, count)
+    assert not np.all(np.isfinite(solved[:, 0]))
+    for e in range(1, count):
+        assert solved[:, e] == pytest.approx(np.linalg.solve(matrix[:, :, e], vector.reshape(4, count)[:, e]),
+                                             rel=1e-12)
+
+
+def evaluation_error(model, waveforms, loads, slews, guess, settings=SETTINGS):
+    with pytest.raises((EvaluationError, TableRangeError)) as caught:
+        Evaluator(model, settings).run(waveforms, loads, guess, slews=slews)
+    return str(caught.value)
+
+
+def names_entry(message, cell, slew, load):
+    return (f"{cell} A at typ_1p20V_25C" in message
+            and f"(slew {slew * 1e12:.6g} ps, load {load * 1e15:.6g} fF)" in message)
+
+
+@pytest.mark.parametrize("count", [1, 2])
+def test_singular_block_ends_the_evaluation_naming_every_entry(count):
+    slews, loads = [30e-12, 60e-12][:count], [LOAD, 2 * LOAD][:count]
+    waveforms = [ramp(VDD, s, True, THRESHOLDS, start=20e-12) for s in slews]
+    message = evaluation_error(three_state_model(collapsing=True), waveforms, loads, slews,
+                               np.array([VDD, VDD / 2, VDD / 2]))
+    assert "step size" in message
+    for slew, load in zip(slews, loads):
+        assert names_entry(message, "sg13g2_nand3_1", slew, load)
+
+
+def test_regular_three_state_model_runs_where_the_collapsing_one_ends():
+    waveforms = [ramp(VDD, s, True, THRESHOLDS, start=20e-12) for s in (30e-12, 60e-12)]
+    result = Evaluator(three_state_model(), SETTINGS).run(waveforms, [LOAD, 2 * LOAD],
+                                                          np.array([VDD, VDD / 2, VDD / 2]), slews=[30e-12, 60e-12])
+    assert np.all(np.abs(result.output[-1]) <= 0.01 * VDD)
+
+
+@pytest.mark.parametrize("count", [1, 2])
+def test_step_limit_names_every_entry(count):
+    slews, loads = [6e-12, 30e-12][:count], [LOAD, 3 * LOAD][:count]
+    waveforms = [ramp(VDD, s, True, THRESHOLDS) for s in slews]
+    message = evaluation_error(inverter_model(), waveforms, loads, slews, np.array([VDD]),
+                               {**SETTINGS, "max_steps": 3})
+    assert "step limit of 3 solver steps" in message
+    for slew, load in zip(slews, loads):
+        assert names_entry(message, "sg13g2_inv_1", slew, load)
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)], ids=["kicked-last", "kicked-first"])
+def test_table_exit_names_the_entry_that_left(order):
+    # the Miller kick takes the lightly loaded fast entry off the table while the heavy slow one stays on
+    points = [(30e-12, 40 * LOAD), (3e-12, LOAD)]
+    points = [points[k] for k in order]
+    slews, loads = [p[0] for p in points], [p[1] for p in points]
+    waveforms = [ramp(VDD, s, True, THRESHOLDS) for s in slews]
+    message = evaluation_error(inverter_model(miller=OUTPUT_CAPACITANCE + LOAD), waveforms, loads, slews,
+                               np.array([VDD]))
+    assert message.startswith("Y at ")
+    assert f"entry {order.index(1)} " in message
+    assert names_entry(message, "sg13g2_inv_1", 3e-12, LOAD)
+    assert "load 160 fF" not in message
+
+
+def test_input_leaving_the_table_names_its_entry():
+    waveforms = [ramp(VDD, 6e-12, True, THRESHOLDS), edge_waveform([0.0, SPAN[1] * VDD + 1e-4, VDD, VDD])]
+    message = evaluation_error(inverter_model(), waveforms, [LOAD, 2 * LOAD], [6e-12, 7e-12], np.array([VDD]))
+    assert message.startswith("A at ")
+    assert names_entry(message, "sg13g2_inv_1", 7e-12, 2 * LOAD)
+    assert "entry 1 " in message and "entry 0 " not in message
+
+
+def test_missing_dc_solution_names_the_entries():
+    waveform = ramp(VDD, 6e-12, True, THRESHOLDS)
+    message = evaluation_error(flat_current_model(1.01e-12, {"current_floor": 1e-12}), waveform, [LOAD, 2 * LOAD],
+                               [6e-12, 6e-12], np.array([VDD]))
+    assert "no DC solution" in message
+    assert names_entry(message, "sg13g2_inv_1", 6e-12, LOAD)
+    assert names_entry(message, "sg13g2_inv_1", 6e-12, 2 * LOAD)
+
+
+def test_failed_measurement_names_its_entry():
+    waveforms = [ramp(VDD, s, True, THRESHOLDS, start=20e-12) for s in (6e-12, 30e-12)]
+    result = Evaluator(inverter_model(), SETTINGS).run(waveforms, [LOAD, 2 * LOAD], np.array([VDD]),
+                                                       slews=[6e-12, 30e-12])
+    with pytest.raises(EvaluationError) as caught:
+        measure(result, waveforms[1], VDD, THRESHOLDS, True, True, 1)
+    message = str(caught.value)
+    assert "never crosses" in message
+    assert names_entry(message, "sg13g2_inv_1", 30e-12, 2 * LOAD)
+    assert "load 4 fF" not in message
+
+
+def test_slews_must_name_every_entry():
+    waveform = ramp(VDD, 6e-12, True, THRESHOLDS)
+    with pytest.raises(EvaluationError, match="1 slews name 2 entries"):
+        Evaluator(inverter_model(), SETTINGS).run(waveform, [LOAD, 2 * LOAD], np.array([VDD]), slews=[6e-12])
+
+
+def first_order_record(self):
+    # the dense output cut to first order, the fault that the tests below must catch
+    return self.t_old, self.t, self.h_abs * self.direction, 1, self.D[:2].copy()
+
+
+def block_matrix(equation, count, width):
+    def jacobian(t, y):
+        blocks = equation.jacobian(t, y)
+        matrix = np.zeros((len(y), len(y)))
+        for e in range(count):
+            index = np.arange(width) * count + e
+            matrix[np.ix_(index, index)] = blocks[:, :, e]
+        return matrix
+
+    return jacobian
+
+
+def errors_against_scipy(model, loads, start):
+    # The equation is integrated over a ramp and a hold by the block solver and by scipy's own BDF at tight
+    # tolerance. Returns the worst state error at the block solver's steps and at the middle of each step.
+    count, width = len(loads), len(model.states) + 1
+    ramp_time, hold = 30e-12, 150e-12
+    y = np.concatenate((np.repeat(np.asarray(start, dtype=float), count), np.zeros(count)))
+    at_steps, between = [], []
+    for t0, t1, origin, slope in [(0.0, ramp_time, 0.0, VDD / ramp_time), (ramp_time, hold, VDD, 0.0)]:
+        equations = []
+        for _ in range(2):
+            equation = _Entries(model, np.array(loads)) if count > 1 else _Entry(model, loads[0])
+            equation.segment(t0, np.full(count, origin), np.full(count, slope))
+            equations.append(equation)
+        block, plain = equations
+        reference = solve_ivp(plain, (t0, t1), y, method="BDF", rtol=1e-10, atol=1e-12,
+                              jac=block_matrix(plain, count, width), dense_output=True)
+        assert reference.success
+        solver = _BlockSolver(block, t0, y, t1, block.jacobian, (width, count), 10000, NoCheck(), rtol=1e-4,
+                              atol=1e-5, first_step=1e-13)
+        while solver.status == "running":
+            solver.step()
+            dense = BdfDenseOutput(*solver.record())
+            middle = 0.5 * (solver.t_old + solver.t)
+            at_steps.append(np.abs(solver.y - reference.sol(solver.t))[:-count].max())
+            between.append(np.abs(dense(middle) - reference.sol(middle))[:-count].max())
+        assert solver.status == "finished"
+        y = solver.y
+    return max(at_steps), max(between), len(at_steps)
+
+
+def one_and_three_states():
+    three = three_state_model()
+    start = Evaluator(three, SETTINGS).dc_state(0.0, [VDD, VDD / 2, VDD / 2])
+    return [(inverter_model(miller=0.3e-15), [VDD]), (three, start)]
+
+
+@pytest.mark.parametrize("count", [1, 3])
+@pytest.mark.parametrize("case", [0, 1], ids=["one-state", "three-states"])
+def test_block_solver_and_its_dense_output_against_scipy_bdf(case, count):
+    # The dense output interpolates with the polynomial whose error the solver controls at its steps, so between
+    # steps it stays as close to the reference as at them. A first-order cut departs by its h^2 term instead.
+    model, start = one_and_three_states()[case]
+    loads = [LOAD, 2 * LOAD, 0.5 * LOAD][:count]
+    at_steps, between, steps = errors_against_scipy(model, loads, start)
+    assert steps >= 20
+    assert at_steps <= 10 * SETTINGS["rtol"] * VDD
+    assert between <= 2 * at_steps
+
+
+@pytest.mark.parametrize("count", [1, 3])
+@pytest.mark.parametrize("case", [0, 1], ids=["one-state", "three-states"])
+def test_dense_output_cut_to_first_order_is_caught(monkeypatch, case, count):
+    monkeypatch.setattr(_BlockSolver, "record", first_order_record)
+    model, start = one_and_three_states()[case]
+    at_steps, between, _ = errors_against_scipy(model, [LOAD, 2 * LOAD, 0.5 * LOAD][:count], start)
+    assert between > 2 * at_steps
+
+
+def rc_output(t, lead, ramp_time):
+    # the inverter's exact output for an input ramp from 0 to VDD that starts at lead
+    s = t - lead
+    if s <= 0:
+        return VDD
+    if s <= ramp_time:
+        return VDD - VDD / ramp_time * (s - TAU * (1 - math.exp(-s / TAU)))
+    return rc_output(lead + ramp_time, lead, ramp_time) * math.exp(-(s - ramp_time) / TAU)
+
+
+def dense_errors_of_evaluation():
+    lead = 20e-12
+    waveform = ramp(VDD, 30e-12, True, THRESHOLDS, start=lead)
+    ramp_time = waveform.times[-1] - lead
+    result = Evaluator(inverter_model(), SETTINGS).run(waveform, [LOAD, 2 * LOAD], np.array([VDD]))
+    times = result.times
+    at_steps = max(abs(result.output[k, 0] - rc_output(t, lead, ramp_time)) for k, t in enumerate(times))
+    between = max(abs(result.at(t)[0] - rc_output(t, lead, ramp_time)) for t in 0.5 * (times[:-1] + times[1:]))
+    return at_steps, between, len(times)
+
+
+def test_evaluation_between_steps_follows_the_exact_response():
+    at_steps, between, points = dense_errors_of_evaluation()
+    assert points >= 20
+    assert at_steps <= 10 * SETTINGS["rtol"] * VDD
+    assert between <= 2 * at_steps
+
+
+def test_evaluation_with_dense_output_cut_to_first_order_is_caught(monkeypatch):
+    monkeypatch.setattr(_BlockSolver, "record", first_order_record)
+    at_steps, between, _ = dense_errors_of_evaluation()
+    assert between > 2 * at_steps
+
+
+def test_table_flow_and_point_evaluations_name_their_slews(tmp_path):
+    settings = {**SETTINGS, "max_steps": 3, "entries_per_run": 4}
+    with pytest.raises(EvaluationError) as caught:
+        ArcTables(inverter_model(), THRESHOLDS, settings).ensure([6e-12, 30e-12], [LOAD])
+    assert names_entry(str(caught.value), "sg13g2_inv_1", 6e-12, LOAD)
+    assert names_entry(str(caught.value), "sg13g2_inv_1", 30e-12, LOAD)
+    model_file = tmp_path / "inverter.npz"
+    inverter_model().save(model_file)
+    with pytest.raises(EvaluationError) as caught:
+        evaluate_points(model_file, [(30e-12, 2 * LOAD)], asdict(THRESHOLDS), settings)
+    assert names_entry(str(caught.value), "sg13g2_inv_1", 30e-12, 2 * LOAD)
