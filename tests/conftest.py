@@ -1,4 +1,5 @@
 import dataclasses
+import signal
 from pathlib import Path
 
 import pytest
@@ -33,3 +34,12 @@ def corner(config):
 def inverter(config, kit, corner):
     plans, _ = characterise(config, kit, [corner], [CELL])
     return plans
+
+
+@pytest.fixture
+def interrupt_handler():
+    # A shell that starts a job in the background hands it SIGINT ignored, and Python then sets no handler of
+    # its own, so a test that sends SIGINT sets the handler that it needs and puts the old one back.
+    previous = signal.signal(signal.SIGINT, signal.default_int_handler)
+    yield
+    signal.signal(signal.SIGINT, previous)

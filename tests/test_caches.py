@@ -190,7 +190,7 @@ def interrupt_when_started(folder, count):
     os.kill(os.getpid(), signal.SIGINT)
 
 
-def test_interrupt_cancels_the_evaluation_queue(tmp_path):
+def test_interrupt_cancels_the_evaluation_queue(tmp_path, interrupt_handler):
     threading.Thread(target=interrupt_when_started, args=(tmp_path, 2), daemon=True).start()
     with pytest.raises(KeyboardInterrupt):
         flow._pool(2, sleeper, [(str(tmp_path), 30.0)] * 6)

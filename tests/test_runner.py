@@ -407,7 +407,7 @@ def assert_gone(pids):
 
 # interrupts
 
-def test_interrupt_stops_all_runs(kit, corner, tmp_path, monkeypatch):
+def test_interrupt_stops_all_runs(kit, corner, tmp_path, monkeypatch, interrupt_handler):
     fake_ngspice(tmp_path, monkeypatch, SLEEPER)
     jobs = [inverter_job(kit, corner, tmp_path / f"run{n}", OP) for n in range(6)]
     interrupt_when_started(jobs, 2)
@@ -418,7 +418,7 @@ def test_interrupt_stops_all_runs(kit, corner, tmp_path, monkeypatch):
     assert_gone(pids)
 
 
-def test_interrupt_stops_a_single_run(kit, corner, tmp_path, monkeypatch):
+def test_interrupt_stops_a_single_run(kit, corner, tmp_path, monkeypatch, interrupt_handler):
     fake_ngspice(tmp_path, monkeypatch, SLEEPER)
     job = inverter_job(kit, corner, tmp_path / "run", OP)
     interrupt_when_started([job], 1)
