@@ -177,25 +177,47 @@ def test_failed_build_leaves_no_earlier_library(config, tmp_path, monkeypatch):
 
 
 def sleeper(task):
+    # a task that is ended writes no finished file; one that is not ends by itself after its sleep
     folder, seconds = task
-    (Path(folder) / str(os.getpid())).write_text("")
+    (Path(folder) / "started" / str(os.getpid())).write_text("")
     time.sleep(seconds)
+    (Path(folder) / "finished" / str(os.getpid())).write_text("")
     return seconds
 
 
-def interrupt_when_started(folder, count):
+# polls of 10 ms that the interrupt waits for the workers to start
+POLLS = 3000
+
+
+def interrupt_when_started(folder, count, done, sent):
     # a real signal, as a terminal's Ctrl-C sends, once the workers run, which wakes the waiting main thread
-    while len(list(Path(folder).iterdir())) < count:
+    for _ in range(POLLS):
+        if done.is_set():
+            return
+        if len(list((Path(folder) / "started").iterdir())) >= count:
+            os.kill(os.getpid(), signal.SIGINT)
+            sent.append(True)
+            return
         time.sleep(0.01)
-    os.kill(os.getpid(), signal.SIGINT)
 
 
 def test_interrupt_cancels_the_evaluation_queue(tmp_path, interrupt_handler):
-    threading.Thread(target=interrupt_when_started, args=(tmp_path, 2), daemon=True).start()
-    with pytest.raises(KeyboardInterrupt):
-        flow._pool(2, sleeper, [(str(tmp_path), 30.0)] * 6)
-    started = [int(p.name) for p in tmp_path.iterdir()]
+    for name in ("started", "finished"):
+        (tmp_path / name).mkdir()
+    done, sent = threading.Event(), []
+    interrupter = threading.Thread(target=interrupt_when_started, args=(tmp_path, 2, done, sent), daemon=True)
+    interrupter.start()
+    try:
+        with pytest.raises(KeyboardInterrupt):
+            flow._pool(2, sleeper, [(str(tmp_path), 30.0)] * 6)
+    finally:
+        # no interrupt may arrive after the test
+        done.set()
+        interrupter.join()
+    assert sent, f"the workers did not start within {POLLS} polls"
+    started = [int(p.name) for p in (tmp_path / "started").iterdir()]
     assert len(started) == 2
+    assert not list((tmp_path / "finished").iterdir())
     for pid in started:
         with pytest.raises(ProcessLookupError):
             os.kill(pid, 0)

@@ -18,6 +18,17 @@ from togglecurrent.runner import Job, Processes, RunError, fill, read_raw, run, 
 
 CELL = "sg13g2_inv_1"
 
+# polls of 10 ms that a test waits for something that must happen before it fails
+POLLS = 3000
+
+
+def wait_for(condition, what):
+    for _ in range(POLLS):
+        if condition():
+            return
+        time.sleep(0.01)
+    pytest.fail(f"{what} within {POLLS} polls")
+
 
 def inverter_job(kit, corner, folder, control, extra="", vectors=("v(y)",), section="mos_tt"):
     text = "\n".join([
@@ -50,6 +61,24 @@ def sweep_job(config, kit, corner, folder):
                 temp=corner.temp, vdd=corner.vdd, body=body, dc_options=config.grid["dc_options"],
                 sweep="vs_a -0.28 1.08 0.01 vs_y -0.28 1.08 0.01", vectors=["i(vs_y)"])
     return Job(CELL, "A", corner.name, "dc_surface.sp", text, ["i(vs_y)"], folder)
+
+
+# the deck waits after its sweep until the test has read ngspice's threads, so that the reading does not
+# depend on how fast the sweep runs; the wait ends by itself after a count of polls
+PAUSE = f""": > swept
+n=0
+while [ ! -e sampled ] && [ $n -lt {POLLS} ]; do sleep 0.01; n=$((n + 1)); done
+"""
+
+
+def paused_sweep_job(config, kit, corner, folder):
+    job = sweep_job(config, kit, corner, folder)
+    lines = job.text.splitlines()
+    sweep = next(k for k, line in enumerate(lines) if line.startswith("dc "))
+    lines.insert(sweep + 1, "shell sh pause.sh")
+    job.text = "\n".join(lines) + "\n"
+    job.files = {"pause.sh": PAUSE}
+    return job
 
 
 def ngspice_threads(parent):
@@ -156,38 +185,38 @@ def test_missing_ngspice_fails(kit, corner, tmp_path, monkeypatch):
 
 def test_ngspice_runs_one_thread(config, kit, corner, tmp_path, monkeypatch):
     monkeypatch.setenv("PDK", "nokit")
-    job = sweep_job(config, kit, corner, tmp_path / "dc")
-    samples = []
+    job = paused_sweep_job(config, kit, corner, tmp_path / "dc")
     with ThreadPoolExecutor(max_workers=1) as pool:
         future = pool.submit(run, job, kit)
-        while not future.done():
-            samples += ngspice_threads(os.getpid())
-            time.sleep(0.01)
+        wait_for(lambda: (job.folder / "swept").exists() or future.done(), "ngspice did not finish its sweep")
+        counts = ngspice_threads(os.getpid())
+        (job.folder / "sampled").write_text("")
         arrays = future.result()
     assert len(arrays["i(vs_y)"]) > 10000
-    # a few readings show that ngspice was watched while it ran; how many depends on the machine's speed
-    assert len(samples) >= 5
-    assert set(samples) == {1}
+    assert counts == [1]
 
 
 def test_kit_spiceinit_alone_starts_two_threads(config, kit, corner, tmp_path):
     # the kit's .spiceinit without the project's line, which shows that the watch above can see a second thread
-    job = sweep_job(config, kit, corner, tmp_path / "dc")
+    job = paused_sweep_job(config, kit, corner, tmp_path / "dc")
     job.folder.mkdir()
     (job.folder / ".spiceinit").write_text(kit.spiceinit)
     (job.folder / "deck.sp").write_text(job.text)
+    for name, text in job.files.items():
+        (job.folder / name).write_text(text)
     process = subprocess.Popen(["ngspice", "-b", "deck.sp", "-o", "ngspice.log"], cwd=job.folder,
                                env=kit.environment(), stdin=subprocess.DEVNULL, stdout=subprocess.DEVNULL,
                                stderr=subprocess.DEVNULL)
-    most = 0
     try:
-        while process.poll() is None and most < 2:
-            most = max([most] + ngspice_threads(os.getpid()))
-            time.sleep(0.01)
+        wait_for(lambda: (job.folder / "swept").exists() or process.poll() is not None,
+                 "ngspice did not finish its sweep")
+        counts = ngspice_threads(os.getpid())
+        (job.folder / "sampled").write_text("")
+        assert process.wait() == 0
     finally:
         process.kill()
         process.wait()
-    assert most == 2
+    assert counts == [2]
 
 
 # failing decks
@@ -358,15 +387,17 @@ Values:
  0\t0.5
 """
 
-SLEEPER = "#!/bin/sh\necho $$ > pid\nexec sleep 30\n"
+# a fake run that is stopped writes no finished file; one that is not ends by itself after 30 s
+SLEEPER = "#!/bin/sh\necho $$ > pid\nsleep 30\necho $$ > finished\n"
 
-# spins until it has used the CPU seconds that its run folder asks for
+# spins until it has used the CPU seconds that its run folder asks for, then sleeps as long as it asks
 BURNER = f"""#!{sys.executable}
 import time
 from pathlib import Path
 burn = float(Path("burn").read_text())
 while time.process_time() < burn:
     pass
+time.sleep(float(Path("nap").read_text()))
 Path("result.raw").write_text({ASCII_RAW!r})
 """
 
@@ -380,17 +411,31 @@ def fake_ngspice(tmp_path, monkeypatch, text):
     monkeypatch.setenv("PATH", f"{folder}{os.pathsep}{os.environ['PATH']}")
 
 
-def interrupt_when_started(jobs, count):
-    # a real SIGINT to the main thread once count fake runs have written their pid, as a terminal's Ctrl-C
-    # arrives; _thread.interrupt_main() only sets a flag, which a main thread blocked on a lock does not see
-    def wait_and_interrupt():
-        while len(started_pids(jobs)) < count:
-            time.sleep(0.01)
-        signal.pthread_kill(threading.main_thread().ident, signal.SIGINT)
+class Interrupter(threading.Thread):
+    # A real SIGINT to the main thread once count fake runs have written their pid, as a terminal's Ctrl-C
+    # arrives. _thread.interrupt_main() only sets a flag, which a main thread blocked on a lock does not see.
+    def __init__(self, jobs, count):
+        super().__init__(daemon=True)
+        self.jobs = jobs
+        self.count = count
+        self.sent = False
+        self.done = threading.Event()
 
-    thread = threading.Thread(target=wait_and_interrupt, daemon=True)
-    thread.start()
-    return thread
+    def run(self):
+        for _ in range(POLLS):
+            if self.done.is_set():
+                return
+            if len(started_pids(self.jobs)) >= self.count:
+                signal.pthread_kill(threading.main_thread().ident, signal.SIGINT)
+                self.sent = True
+                return
+            time.sleep(0.01)
+
+    def finish(self):
+        # no interrupt may arrive after the test
+        self.done.set()
+        self.join()
+        assert self.sent, f"{self.count} fake runs did not start within {POLLS} polls"
 
 
 def started_pids(jobs):
@@ -410,23 +455,33 @@ def assert_gone(pids):
 def test_interrupt_stops_all_runs(kit, corner, tmp_path, monkeypatch, interrupt_handler):
     fake_ngspice(tmp_path, monkeypatch, SLEEPER)
     jobs = [inverter_job(kit, corner, tmp_path / f"run{n}", OP) for n in range(6)]
-    interrupt_when_started(jobs, 2)
-    with pytest.raises(KeyboardInterrupt):
-        run_all(jobs, kit, workers=2)
+    interrupter = Interrupter(jobs, 2)
+    interrupter.start()
+    try:
+        with pytest.raises(KeyboardInterrupt):
+            run_all(jobs, kit, workers=2)
+    finally:
+        interrupter.finish()
     pids = started_pids(jobs)
     assert len(pids) == 2
     assert_gone(pids)
+    assert not [job.folder for job in jobs if (job.folder / "finished").exists()]
 
 
 def test_interrupt_stops_a_single_run(kit, corner, tmp_path, monkeypatch, interrupt_handler):
     fake_ngspice(tmp_path, monkeypatch, SLEEPER)
     job = inverter_job(kit, corner, tmp_path / "run", OP)
-    interrupt_when_started([job], 1)
-    with pytest.raises(KeyboardInterrupt):
-        run(job, kit)
+    interrupter = Interrupter([job], 1)
+    interrupter.start()
+    try:
+        with pytest.raises(KeyboardInterrupt):
+            run(job, kit)
+    finally:
+        interrupter.finish()
     pids = started_pids([job])
     assert len(pids) == 1
     assert_gone(pids)
+    assert not (job.folder / "finished").exists()
 
 
 def test_stopped_run_is_interrupted(kit, corner, tmp_path, monkeypatch):
@@ -435,11 +490,12 @@ def test_stopped_run_is_interrupted(kit, corner, tmp_path, monkeypatch):
     job = inverter_job(kit, corner, tmp_path / "run", OP)
     with ThreadPoolExecutor(max_workers=1) as pool:
         future = pool.submit(run, job, kit, processes)
-        while not (job.folder / "pid").is_file() or not (job.folder / "pid").read_text():
-            time.sleep(0.01)
+        wait_for(lambda: started_pids([job]) or future.done(), "the fake run did not start")
         processes.stop()
+        # the fake ends by itself after 30 s, so this wait is bounded even where stop() kills nothing
         with pytest.raises(RunError, match=r"ngspice run interrupted \(cell sg13g2_inv_1"):
-            future.result(timeout=5)
+            future.result()
+    assert not (job.folder / "finished").exists()
     assert_gone(started_pids([job]))
 
     queued = inverter_job(kit, corner, tmp_path / "queued", OP)
@@ -450,23 +506,30 @@ def test_stopped_run_is_interrupted(kit, corner, tmp_path, monkeypatch):
 
 # CPU time
 
-def test_cpu_seconds_of_real_run(kit, corner, tmp_path):
-    job = inverter_job(kit, corner, tmp_path / "run", ["tran 1p 100p", "write result.raw v(y)"])
-    run(job, kit)
-    assert 0 < job.cpu_seconds < job.seconds + 0.05
+def test_cpu_seconds_of_real_runs(config, kit, corner, tmp_path):
+    short = inverter_job(kit, corner, tmp_path / "op", OP)
+    long = sweep_job(config, kit, corner, tmp_path / "dc")
+    for job in (long, short):
+        run(job, kit)
+        assert 0 < job.cpu_seconds <= job.seconds
+    assert short.cpu_seconds < long.cpu_seconds
 
 
 def test_cpu_seconds_count_each_child_alone(kit, corner, tmp_path, monkeypatch):
     fake_ngspice(tmp_path, monkeypatch, BURNER)
+    # two at a time, so that each short run shares its time with a long one; the sleeping run lasts longer
+    # than a long run while it uses the CPU time of a short one
     burns = [0.9, 0.3, 0.3, 0.9]
+    naps = [0.0, 0.0, 1.2, 0.0]
     jobs = []
-    for n, burn in enumerate(burns):
+    for n, (burn, nap) in enumerate(zip(burns, naps)):
         job = inverter_job(kit, corner, tmp_path / f"run{n}", OP)
-        job.files = {"burn": str(burn)}
+        job.files = {"burn": str(burn), "nap": str(nap)}
         jobs.append(job)
     results = run_all(jobs, kit, workers=2)
     assert [r["v(y)"][0] for r in results] == [0.5] * 4
     for job, burn in zip(jobs, burns):
-        # the start-up of the fake's Python interpreter adds a little
-        assert burn <= job.cpu_seconds < burn + 0.25
-        assert job.seconds >= job.cpu_seconds - 0.05
+        others = [b for other, b in zip(jobs, burns) if other is not job]
+        assert burn <= job.cpu_seconds < burn + min(others)
+        assert job.cpu_seconds <= job.seconds
+    assert jobs[2].cpu_seconds < jobs[0].cpu_seconds < jobs[2].seconds
