@@ -123,6 +123,86 @@ def test_a21oi_pin_a2_has_two_stack_nodes(arcs):
     assert set(terminal_sets(arc)) == {("A2", "net1"), ("A2", "net2"), ("Y", "net1"), ("Y", "net2")}
 
 
+# every state of the multi-stage cells, worked by hand from the kit netlist with the rules of the reference
+# manual's sections Device groups and State nodes
+MULTI_STAGE = {
+    "xor2-A-B0": ("sg13g2_xor2_1", "A", {"B": 0}, ["X", "net1", "net6"], {"net5": 1}, ["net3"], {
+        ("A", "X", "net1"): {"XN0", "XN3", "XN2", "XN4", "XP2", "XP4", "XP3"},
+        ("A", "net6"): {"XP0"},
+        ("net1", "net6"): {"XN1", "XP1"},
+    }),
+    "xor2-A-B1": ("sg13g2_xor2_1", "A", {"B": 1}, ["X", "net3", "net5"], {"net1": 0}, ["net6"], {
+        ("A", "X", "net5"): {"XN0", "XN2", "XN1", "XP0", "XP1", "XP2", "XP4", "XP3"},
+        ("A", "net3"): {"XN4"},
+        ("X", "net3"): {"XN3"},
+    }),
+    "xor2-B-A0": ("sg13g2_xor2_1", "B", {"A": 0}, ["X", "net1", "net3"], {"net6": 1, "net5": 1}, [], {
+        ("B", "X", "net1"): {"XN0", "XN2", "XN1", "XP0", "XP1", "XP2", "XP4", "XP3"},
+        ("B", "X", "net3"): {"XN3", "XN4"},
+    }),
+    "xor2-B-A1": ("sg13g2_xor2_1", "B", {"A": 1}, ["X", "net5"], {"net1": 0, "net3": 0}, ["net6"], {
+        ("B", "X", "net5"): {"XN0", "XN3", "XN2", "XN4", "XN1", "XP0", "XP1", "XP2", "XP4", "XP3"},
+    }),
+    "mux2-A0-A1_0": ("sg13g2_mux2_1", "A0", {"A1": 0, "S": 0}, ["X", "net5", "net6"],
+                     {"net4": 1, "Sb": 1, "net1": 0}, ["net3"], {
+        ("A0", "net5", "net6"): {"XP1", "XP4", "XP0", "XP3", "XP2", "XN2", "XN0", "XN1"},
+        ("X", "net6"): {"XP5", "XN4", "XN5", "XN3"},
+    }),
+    "mux2-A0-A1_1": ("sg13g2_mux2_1", "A0", {"A1": 1, "S": 0}, ["X", "net3", "net6"],
+                     {"net4": 1, "Sb": 1, "net1": 0}, ["net5"], {
+        ("A0", "net6"): {"XP1", "XP4", "XP0", "XP3", "XP2", "XN2", "XN0", "XN1"},
+        ("X", "net6"): {"XP5", "XN5"},
+        ("net3", "net6"): {"XN4", "XN3"},
+    }),
+    "mux2-A1-A0_0": ("sg13g2_mux2_1", "A1", {"A0": 0, "S": 1}, ["X", "net4", "net6"],
+                     {"net3": 0, "Sb": 0, "net5": 1}, ["net1"], {
+        ("A1", "net6"): {"XP4", "XP0", "XP3", "XN4", "XN2", "XN0", "XN3", "XN1"},
+        ("X", "net6"): {"XP5", "XN5"},
+        ("net4", "net6"): {"XP1", "XP2"},
+    }),
+    "mux2-A1-A0_1": ("sg13g2_mux2_1", "A1", {"A0": 1, "S": 1}, ["X", "net1", "net6"],
+                     {"net3": 0, "Sb": 0, "net5": 1}, ["net4"], {
+        ("A1", "net1", "net6"): {"XP4", "XP0", "XP3", "XN4", "XN2", "XN0", "XN3", "XN1"},
+        ("X", "net6"): {"XP1", "XP5", "XP2", "XN5"},
+    }),
+    # the select inverter's output drives only stacks that held-off devices cut from net6, so it is cut off
+    "mux2-S-01": ("sg13g2_mux2_1", "S", {"A0": 0, "A1": 1}, ["X", "net3", "net4", "net6"], {},
+                  ["Sb", "net1", "net5"], {
+        ("S", "net3"): {"XN4"},
+        ("S", "net4"): {"XP1"},
+        ("S", "net6"): {"XP4", "XP0", "XP3", "XN2", "XN0", "XN1"},
+        ("X", "net6"): {"XP5", "XN5"},
+        ("net3", "net6"): {"XN3"},
+        ("net4", "net6"): {"XP2"},
+    }),
+    "mux2-S-10": ("sg13g2_mux2_1", "S", {"A0": 1, "A1": 0}, ["X", "Sb", "net1", "net5", "net6"], {},
+                  ["net3", "net4"], {
+        ("S", "Sb"): {"XP0", "XN0"},
+        ("S", "net6"): {"XP1", "XP2", "XN4", "XN3"},
+        ("X", "net6"): {"XP5", "XN5"},
+        ("Sb", "net1"): {"XN2"},
+        ("Sb", "net5"): {"XP3"},
+        ("net1", "net6"): {"XN1"},
+        ("net5", "net6"): {"XP4"},
+    }),
+}
+
+
+def test_every_state_of_the_multi_stage_cells_is_pinned():
+    pinned = Counter(cell for cell, *_ in MULTI_STAGE.values())
+    assert pinned == {cell: ARCS[cell] for cell in ("sg13g2_xor2_1", "sg13g2_mux2_1")}
+
+
+@pytest.mark.parametrize("case", MULTI_STAGE)
+def test_groups_of_multi_stage_cells(arcs, case):
+    cell, pin, side, states, fixed, cut_off, groups = MULTI_STAGE[case]
+    arc = find(arcs, cell, pin, side)
+    assert arc.states == states
+    assert arc.fixed == fixed
+    assert arc.cut_off == cut_off
+    assert terminal_sets(arc) == groups
+
+
 @pytest.mark.parametrize("cell, first, second, drive, on", [
     ("sg13g2_a21oi_1", {"A1": 0, "A2": 0}, {"A1": 0, "A2": 1}, "p", (2, 1)),
     ("sg13g2_o21ai_1", {"A1": 0, "A2": 1}, {"A1": 1, "A2": 1}, "n", (1, 2)),
@@ -281,7 +361,8 @@ def handmade():
             GroupCost(["Y", "net1"], ["XN0"], 14641, 26),
         ]),
         ArcGroups("sg13g2_xor2_1", "B", {"A": 1}, "negative_unate", ["X", "net5"], {"net1": 0, "net3": 0},
-                  ["net6"], [GroupCost(["B", "X", "net5"], ["XN0", "XP3"], 117649, 243)]),
+                  ["net6"], [GroupCost(["B", "X", "net5"], ["XN0", "XN3", "XN2", "XN4", "XN1", "XP0", "XP1", "XP2", "XP4",
+                                                            "XP3"], 117649, 243)]),
     ]
 
 
@@ -295,11 +376,19 @@ def test_render_rows_and_totals():
     assert len(body) == 4 + 2 + 1
     assert body[0] == ["sg13g2_nand2_2", "B (A=1)", "Y, net1", "", "", "B, Y", "XP1, XP0", "14,641", "26"]
     assert body[3] == ["sg13g2_nand2_2", "B (A=1)", "", "", "", "total", "3 groups", "43,923", "78"]
-    assert body[4] == ["sg13g2_xor2_1", "B (A=1)", "X, net5", "net1=0, net3=0", "net6", "B, X, net5", "XN0, XP3",
-                       "117,649", "243"]
+    assert body[4] == ["sg13g2_xor2_1", "B (A=1)", "X, net5", "net1=0, net3=0", "net6", "B, X, net5",
+                       "XN0, XN3, XN2, XN4, XN1, XP0, XP1, XP2, XP4, XP3", "117,649", "243"]
     assert body[5][5:] == ["total", "1 group", "117,649", "243"]
     assert body[6] == ["all cells", "2 arcs", "", "", "", "total", "4 groups", "161,572", "321"]
     assert lines[-1] == "2 arcs in 2 cells have 4 groups (3 of 2 terminals, 1 of 3 terminals)."
+
+
+def test_render_fixture_is_formed_by_the_kit(arcs):
+    for made in handmade():
+        arc = find(arcs, made.cell, made.pin, made.side)
+        assert (arc.sense, arc.states, arc.fixed, arc.cut_off) == (made.sense, made.states, made.fixed, made.cut_off)
+        assert {(tuple(g.terminals), frozenset(g.devices), g.dc_points, g.ramps) for g in arc.groups} == {
+            (tuple(g.terminals), frozenset(g.devices), g.dc_points, g.ramps) for g in made.groups}
 
 
 def test_render_without_side_inputs():
