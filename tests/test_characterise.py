@@ -7,7 +7,7 @@ from togglecurrent.flow import shipped_data
 from togglecurrent.model import ArcModel
 from togglecurrent.reference import Stimulus, measure_transient, transient_job
 from togglecurrent.runner import run
-from togglecurrent.timing import arc_timing, initial_guess
+from togglecurrent.timing import arc_timing, edges, initial_guess
 
 CELL = "sg13g2_inv_1"
 
@@ -99,11 +99,82 @@ def test_first_entry_stays_inside_tables(config, shipped, thresholds, model_file
 
 @pytest.mark.parametrize("copy, edge", [(0, "rise"), (1, "fall")])
 def test_input_capacitance_against_spice(corner, liberty_arc, spice, copy, edge):
+    # both edges of this cell draw the same charge over a full swing, so this cannot tell them apart; the
+    # hand calculation on the Miller copies below can
     job, stimuli, arrays = spice
     swing = corner.vdd if stimuli[copy].input_rising else -corner.vdd
     # the current of a source flows into its positive terminal, so the charge into the cell is its negative integral
     charge = -np.trapezoid(arrays[f"i(vin{copy})"], arrays["time"])
-    assert liberty_arc[f"{edge}_capacitance"] * 1e-12 == pytest.approx(charge / swing, rel=0.05)
+    # in femtofarads, because pytest.approx also passes anything within its default absolute 1e-12
+    assert liberty_arc[f"{edge}_capacitance"] * 1e3 == pytest.approx(charge / swing * 1e15, rel=0.05)
+
+
+# input capacitance against a hand calculation
+
+HAND_TOLERANCE = 0.005
+
+
+@pytest.fixture(scope="module", params=["kit", "miller-up", "miller-down"])
+def capacitance_case(request, config, shipped, point, model_file, tmp_path_factory):
+    # The kit's model, and two copies whose Miller term C_uy is scaled from 1 to 2 along the input axis, up or
+    # down. An input at its high rail then sees a larger or a smaller Miller term than one at its low rail, so
+    # the rise and fall capacitances differ, which the cell itself never shows because the charge of its
+    # input node depends only on the settled end states.
+    model = ArcModel.load(model_file)
+    if request.param != "kit":
+        group, = model.groups
+        assert group.terminals == ["A", "Y"]
+        steps = group.capacitance.shape[0]
+        scale = 1 + np.arange(steps) / (steps - 1)
+        if request.param == "miller-down":
+            scale = scale[::-1]
+        group.capacitance = group.capacitance.copy()
+        group.capacitance[:, :, 0, 1] *= scale[:, None]
+    folder = tmp_path_factory.mktemp(request.param)
+    model.save(folder / "A.npz")
+    slews, loads = shipped["indices"][CELL]
+    slew_index, load_index, _, _ = point
+    settings = {"evaluation": config.evaluation, "liberty": config.liberty}
+    task = (str(folder / "A.npz"), str(folder / "A.json"), slews[:slew_index + 1], loads[:load_index + 1],
+            shipped["thresholds"], shipped["max_transition"], settings)
+    return request.param, model, arc_timing(task)
+
+
+def capacitance_by_hand(model, thresholds, settings, slew, load, input_rising):
+    # the model's own C_uu and C_uy summed by the trapezoid rule along the waveform that it evaluates to
+    output_rising = dict(edges(model.sense))[input_rising]
+    waveform = ramp(model.vdd, slew, input_rising, thresholds)
+    result = Evaluator(model, settings).run(waveform, [load], initial_guess(model, input_rising, output_rising))
+    points = np.column_stack((np.interp(result.times, waveform.times, waveform.volts), result.states[:, 0, :]))
+    row = model.capacitances(points)[:, 0, :]
+    charge = (0.5 * (row[1:] + row[:-1]) * np.diff(points, axis=0)).sum()
+    return charge / (model.vdd if input_rising else -model.vdd)
+
+
+@pytest.fixture(scope="module")
+def hand_capacitance(config, thresholds, point, capacitance_case):
+    _, model, _ = capacitance_case
+    _, _, slew, load = point
+    return {edge: capacitance_by_hand(model, thresholds, config.evaluation, slew * 1e-9, load * 1e-12, rising)
+            for rising, edge in ((True, "rise"), (False, "fall"))}
+
+
+@pytest.mark.parametrize("edge", ["rise", "fall"])
+def test_input_capacitance_against_hand_calculation(capacitance_case, hand_capacitance, edge):
+    _, _, timing = capacitance_case
+    assert timing[f"{edge}_capacitance"] * 1e3 == pytest.approx(hand_capacitance[edge] * 1e15, rel=HAND_TOLERANCE)
+
+
+def test_only_the_miller_copies_separate_the_edges(capacitance_case, hand_capacitance):
+    # the edges of each copy differ by more than twice the tolerance, in opposite orders, so that rise and
+    # fall capacitance exchanged fail above
+    name, _, _ = capacitance_case
+    rise, fall = hand_capacitance["rise"], hand_capacitance["fall"]
+    if name == "kit":
+        assert rise * 1e15 == pytest.approx(fall * 1e15, rel=HAND_TOLERANCE)
+    else:
+        low, high = (fall, rise) if name == "miller-up" else (rise, fall)
+        assert high > low * (1 + 2 * HAND_TOLERANCE)
 
 
 def table_entry(liberty_arc, table, slew, load):
