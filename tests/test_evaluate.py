@@ -76,9 +76,9 @@ def test_delay_and_transition_of_rc_inverter(input_rising, derate):
     transition = (crossing_after_ramp(ramp_time, far) - crossing_after_ramp(ramp_time, near)) / derate
     charge = INPUT_CAPACITANCE * (VDD if input_rising else -VDD)
 
-    assert measured.delay == pytest.approx(delay, rel=2e-3)
-    assert measured.transition == pytest.approx(transition, rel=2e-3)
-    assert measured.charge == pytest.approx(charge, rel=2e-3)
+    assert measured.delay == pytest.approx(delay, rel=2e-3, abs=0)
+    assert measured.transition == pytest.approx(transition, rel=2e-3, abs=0)
+    assert measured.charge == pytest.approx(charge, rel=2e-3, abs=0)
 
 
 @pytest.mark.parametrize("shared", [True, False], ids=["one-waveform", "own-waveforms"])
@@ -92,8 +92,8 @@ def test_entries_of_one_run_match_single_runs(shared):
         alone = evaluator.run(waveforms[i], [load], np.array([VDD]))
         first = measure(together, waveforms[i], VDD, THRESHOLDS, True, False, i)
         second = measure(alone, waveforms[i], VDD, THRESHOLDS, True, False, 0)
-        assert first.delay == pytest.approx(second.delay, rel=2e-3)
-        assert first.transition == pytest.approx(second.transition, rel=2e-3)
+        assert first.delay == pytest.approx(second.delay, rel=2e-3, abs=0)
+        assert first.transition == pytest.approx(second.transition, rel=2e-3, abs=0)
 
 
 def test_waveform_count_must_match_loads():
@@ -192,7 +192,7 @@ def test_ramp_transition_is_slew_times_derate(rising, derate):
         lower, upper = thresholds.slew_lower_fall * VDD, thresholds.slew_upper_fall * VDD
     t_lower = last_crossing(waveform.times, waveform.volts, lower, rising)
     t_upper = last_crossing(waveform.times, waveform.volts, upper, rising)
-    assert abs(t_upper - t_lower) == pytest.approx(slew * derate, rel=1e-12)
+    assert abs(t_upper - t_lower) == pytest.approx(slew * derate, rel=1e-12, abs=0)
     assert waveform.volts[0] == (0.0 if rising else VDD)
     assert waveform.volts[-1] == (VDD if rising else 0.0)
     assert waveform.times[1] == 20e-12
@@ -375,7 +375,7 @@ def test_block_solver_steps_as_the_dense_solver(count):
     while block.status == "running":
         block.step()
         plain.step()
-        assert block.t == pytest.approx(plain.t, rel=1e-9)
+        assert block.t == pytest.approx(plain.t, rel=1e-9, abs=0)
         assert block.y == pytest.approx(plain.y, rel=1e-7, abs=1e-9)
     assert plain.status == "finished"
 
