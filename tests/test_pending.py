@@ -1,11 +1,13 @@
 import fnmatch
 import itertools
+import shutil
 from pathlib import Path
 
 import pytest
 
 from togglecurrent import config as configuration
 from togglecurrent import pending
+from togglecurrent.cli import main
 from togglecurrent.flow import FlowError, active_corners
 from togglecurrent.pending import PendingError, Row, refused_rows
 
@@ -163,9 +165,10 @@ def test_project_row_is_accepted(key):
 
 
 def test_refused_rows_keep_the_list_order():
-    rows = [Row("todo:plots", "not drawn"), Row("sg13g2_csm:logic:x", "misses"),
+    rows = [Row("todo:plots", "plots are not drawn"), Row("sg13g2_csm:logic:x", "misses"),
             Row("sg13g2_csm:arcs:x", "misses"), Row("speed:evaluator-entry", "slow")]
-    assert pending.refused_rows(rows) == [(rows[1], pending.UNKNOWN_REASON), (rows[2], pending.ACCURACY_REASON)]
+    assert pending.refused_rows(rows) == [(rows[1], pending.UNKNOWN_REASON), (rows[2], pending.ACCURACY_REASON),
+                                          (rows[3], pending.SHORT_REASON)]
 
 
 def test_committed_list_holds_no_accuracy_row():
@@ -244,3 +247,50 @@ def test_build_refuses_a_list_that_the_pending_command_refuses():
         active_corners(config, [Row("sg13g2_csm:ar*:sg13g2_inv_1/typ_1p20V_25C", "not built yet")])
     with pytest.raises(FlowError, match="sg13g2_csm:logic:x"):
         active_corners(config, [Row("sg13g2_csm:logic:x", "not built yet")])
+
+
+# signoff stops on a reason of fewer than three words, so the list's own reader refuses it first
+@pytest.mark.parametrize("key", ["todo:plots", "speed:evaluator-entry",
+                                 "sg13g2_csm:liberty:sg13g2_xor2_1/typ_0p80V_25C/present"])
+@pytest.mark.parametrize("reason, refused", [
+    ("not drawn", True),
+    ("  not   drawn  ", True),
+    ("misses", True),
+    ("plots not drawn", False),
+    ("the plots are not drawn", False),
+], ids=["two-words", "two-words-spaced", "one-word", "three-words", "five-words"])
+def test_reason_needs_three_words(key, reason, refused):
+    row = Row(key, reason)
+    assert pending.refused_rows([row]) == ([(row, pending.SHORT_REASON)] if refused else [])
+
+
+def test_tool_row_with_two_words_is_refused():
+    row = Row("sg13g2_csm:liberty:sg13g2_buf_8/typ_1p20V_25C/area", "tool: unreadable")
+    assert pending.refused_rows([row]) == [(row, pending.SHORT_REASON)]
+    assert pending.refused_rows([Row(row.key, "tool: LEF unreadable")]) == []
+
+
+def test_build_refuses_a_reason_of_two_words():
+    config = lowvdd()
+    with pytest.raises(FlowError, match="todo:plots has a reason of fewer than 3 words"):
+        active_corners(config, [Row("todo:plots", "not drawn")])
+    assert active_corners(config, [Row("todo:plots", "plots not drawn")]) == config.corners
+
+
+def pending_project(tmp_path, row):
+    for folder in ("config", "signoff", "tests/cases"):
+        (tmp_path / folder).mkdir(parents=True)
+    shutil.copy(ROOT / "config" / "sg13g2_lowvdd.toml", tmp_path / "config")
+    shutil.copy(ROOT / "signoff" / "sg13g2_csm.limits.toml", tmp_path / "signoff")
+    shutil.copy(ROOT / "tests" / "cases" / "arc_points.toml", tmp_path / "tests" / "cases")
+    (tmp_path / "signoff" / "pending").write_text(f"todo:datasheet  the datasheet is not written\n{row}\n")
+    return tmp_path / "config" / "sg13g2_lowvdd.toml"
+
+
+@pytest.mark.parametrize("row, status", [("todo:plots  not drawn", 1), ("todo:plots  plots not drawn", 0)],
+                         ids=["two-words", "three-words"])
+def test_pending_command_refuses_a_reason_of_two_words(tmp_path, capsys, row, status):
+    assert main(["--config", str(pending_project(tmp_path, row)), "pending"]) == status
+    printed = capsys.readouterr()
+    assert "2 rows" in printed.out
+    assert ("todo:plots has a reason of fewer than 3 words" in printed.err) == bool(status)

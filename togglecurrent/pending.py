@@ -18,6 +18,9 @@ ACCURACY_KEYS = tuple(f"{name}:{check}{item}"
 ACCURACY_REASON = "names an accuracy gate, which may never wait on the list"
 UNKNOWN_REASON = ("is no row kind of the project (sg13g2_csm:liberty:CELL/CORNER/present, "
                   "sg13g2_csm:liberty:CORNER/present, todo:NAME, speed:NAME or tool:NAME)")
+# signoff run stops with SIGNOFF ERROR on a row whose reason is shorter
+REASON_WORDS = 3
+SHORT_REASON = f"has a reason of fewer than {REASON_WORDS} words, which signoff refuses"
 
 
 class PendingError(Exception):
@@ -157,6 +160,8 @@ def refusal(key, reason=""):
         return ACCURACY_REASON
     if not known_kind(key, reason):
         return UNKNOWN_REASON
+    if len(reason.split()) < REASON_WORDS:
+        return SHORT_REASON
     return None
 
 
