@@ -97,6 +97,9 @@ REFUSED = {
     "corner-no-name": ('name = "typ_1p20V_25C"\n', "", "corner[1].name"),
     "corner-unknown": ("vdd = 0.80", "vdd = 0.80\nvdd_mv = 800", "corner[4].vdd_mv"),
     "corner-twice": ('name = "typ_0p80V_25C"', 'name = "typ_0p90V_25C"', "corner[4].name"),
+    "corner-same-conditions": ("vdd = 1.00\ntemp = 25", "vdd = 1.20\ntemp = 25", "corner[2]"),
+    "corner-same-conditions-written-otherwise": ("vdd = 1.00\ntemp = 25", "vdd = 1.2\ntemp = 25.0", "corner[2]"),
+    "corner-same-integer-supply": ("vdd = 1.20", "vdd = 1", "corner[2]"),
     "range-flat": ("temperature_range = [-40, 125]", "temperature_range = [25, 25]", "temperature_range"),
     "range-short": ("temperature_range = [-40, 125]", "temperature_range = [-40]", "temperature_range"),
     "top-unknown": ('kit = "ihp-sg13g2"', 'kit = "ihp-sg13g2"\nkits = 1', "kits"),
@@ -203,8 +206,10 @@ def test_misspelt_option_is_named(tmp_path, value, word):
 # just inside each limit, or a corner outside temperature_range, which is reported as extrapolated
 ACCEPTED = {
     "vdd-small": ("vdd = 0.80", "vdd = 0.01"),
-    "vdd-integer": ("vdd = 1.20", "vdd = 1"),
+    "vdd-integer": ("vdd = 1.20", "vdd = 2"),
     "corner-hot": ("temp = 25", "temp = 150"),
+    "corner-other-supply-only": ("vdd = 1.00\ntemp = 25", "vdd = 1.21\ntemp = 25"),
+    "corner-other-temperature-only": ("vdd = 1.00\ntemp = 25", "vdd = 1.20\ntemp = 26"),
     "span-narrow": ("span = [-0.35, 1.35]", "span = [0.0, 0.001]"),
     "steps-two": ("current_steps = {2 = 121, 3 = 49}", "current_steps = {2 = 2, 3 = 2}"),
     "cap-steps-three": ("capacitance_steps = {2 = 13, 3 = 13}", "capacitance_steps = {2 = 13, 3 = 3}"),
@@ -255,3 +260,12 @@ def test_garbled_limits(tmp_path, old, new):
     limits_path.write_text(text.replace(old, new, 1))
     with pytest.raises(ConfigError):
         read_limits(limits_path)
+
+
+def test_same_conditions_under_two_names_name_both(tmp_path):
+    config_path = edited(tmp_path, "vdd = 0.80\ntemp = 25", "vdd = 0.90\ntemp = 25")
+    with pytest.raises(ConfigError) as caught:
+        configuration.load(config_path, root=tmp_path)
+    message = str(caught.value)
+    assert "'typ_0p80V_25C'" in message and "'typ_0p90V_25C'" in message
+    assert message.index("'typ_0p80V_25C'") < message.index("'typ_0p90V_25C'")

@@ -318,11 +318,19 @@ def _corners(key, value):
     if not value:
         raise _Bad(key, "holds no corners")
     names = []
+    conditions = {}
     for number, corner in enumerate(value, 1):
         _table(f"{key}[{number}]", corner, CORNER)
         if corner["name"] in names:
             raise _Bad(f"{key}[{number}].name", f"repeats the corner name {corner['name']!r}")
         names.append(corner["name"])
+        condition = (float(corner["vdd"]), float(corner["temp"]))
+        if condition in conditions:
+            other = conditions[condition]
+            raise _Bad(f"{key}[{number}]", f"names {corner['name']!r} at {condition[0]:g} V and {condition[1]:g} C, "
+                                           f"the supply and temperature of {other!r}, so one corner would be "
+                                           f"characterised twice")
+        conditions[condition] = corner["name"]
     return value
 
 
