@@ -1,5 +1,6 @@
 import fnmatch
 import itertools
+import re
 import shutil
 from pathlib import Path
 
@@ -294,3 +295,24 @@ def test_pending_command_refuses_a_reason_of_two_words(tmp_path, capsys, row, st
     printed = capsys.readouterr()
     assert "2 rows" in printed.out
     assert ("todo:plots has a reason of fewer than 3 words" in printed.err) == bool(status)
+
+
+def test_reasons_cite_only_rows_of_the_list():
+    rows = pending.read(ROOT / "signoff" / "pending")
+    keys = {row.key for row in rows}
+    cited = [key for row in rows for key in re.findall(r"\b(?:todo|speed|tool):[a-z0-9]+(?:-[a-z0-9]+)*", row.reason)]
+    assert cited
+    assert [key for key in cited if key not in keys] == []
+
+
+# the architecture builds the multi-stage cells only once the benchmark meets both targets on every built arc
+@pytest.mark.parametrize("cell", ["sg13g2_buf_8", "sg13g2_mux2_1", "sg13g2_xor2_1"])
+def test_multi_stage_cells_wait_on_the_benchmark(cell):
+    config = lowvdd()
+    assert cell in config.specification_cells and cell not in config.cells
+    rows = pending.read(ROOT / "signoff" / "pending")
+    present = [row for row in rows for corner in config.corners if row.key == pending.cell_key(cell, corner.name)]
+    assert len(present) == len(config.corners)
+    for row in present:
+        assert "(speed:evaluator-entry, speed:evaluator-waveform)" in row.reason
+        assert ("(todo:xor2-capacitance-check)" in row.reason) == (cell == "sg13g2_xor2_1")
