@@ -1,4 +1,5 @@
 import json
+import math
 import subprocess
 from pathlib import Path
 
@@ -86,8 +87,11 @@ def run_report(config):
         lines.append(f"| {corner} | {cell} | {last:g} | {limit:.6g} |")
 
     lines += ["", "## Slowest state of each pin", "",
-              "For each pin with several sensitising states, the state whose delay is the largest at the most "
-              "entries of the cell_rise and cell_fall tables, which the unconditional group takes entry by entry.",
+              "The unconditional group of a pin with several sensitising states takes, entry by entry, the "
+              "largest value of each table over the states, so its delay and transition at one entry can come "
+              "from different states. For each such pin the table counts, for each state, the entries of the "
+              "cell_rise and cell_fall tables at which its delay is the largest, and names the state with the "
+              "most.",
               "", "| Corner | Cell | Pin | Slowest state | Entries where slowest | Entries of each state |",
               "|---|---|---|---|---|---|"]
     for r in library["slowest"]:
@@ -131,9 +135,7 @@ def run_report(config):
               f"`signoff run signoff/sg13g2_csm.toml` gave {signoff.get('verdict')}.", "",
               "| Check | Status | Items passed |", "|---|---|---|"]
     for name, check in checks.items():
-        items = check.get("items", [])
-        passed = sum(1 for i in items if i.get("status") == "pass")
-        lines.append(f"| {name} | {check.get('status')} | {passed} of {len(items)} |")
+        lines.append(f"| {name} | {check.get('status')} | {_items_passed(name, check)} |")
     if median is None:
         raise ReportError("signoff's report has no kit median of typ_1p20V_25C")
     value = median["value"] if isinstance(median, dict) else median
@@ -174,8 +176,30 @@ def run_report(config):
               f"| verify | {verified['seconds']:.1f} | {verified['workers']} | {verified['runs']} |"]
     for name in ("liberty", "logic", "arcs", "reference", "faults"):
         if name in checks:
-            lines.append(f"| signoff {name} | {checks[name].get('seconds', 0):.1f} | | |")
+            lines.append(f"| signoff {name} | {_seconds(name, checks[name])} | | |")
     return "\n".join(lines) + "\n", characterised["commit"]
+
+
+# signoff leaves out a figure that it did not make, which must read as missing and never as a zero
+def _items_passed(name, check):
+    items = check.get("items")
+    if items is None:
+        return "not given"
+    if not isinstance(items, list) or not all(isinstance(i, dict) for i in items):
+        raise ReportError(f"signoff's {name} check gives items that cannot be read")
+    if not items:
+        return "no items"
+    passed = sum(1 for i in items if i.get("status") == "pass")
+    return f"{passed} of {len(items)}"
+
+
+def _seconds(name, check):
+    seconds = check.get("seconds")
+    if seconds is None:
+        return "not given"
+    if isinstance(seconds, bool) or not isinstance(seconds, (int, float)) or not math.isfinite(seconds) or seconds < 0:
+        raise ReportError(f"signoff's {name} check gives {seconds!r} seconds, which is no time")
+    return f"{seconds:.1f}"
 
 
 def _load_limits(arcs):
