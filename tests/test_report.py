@@ -126,3 +126,32 @@ def test_slowest_section_states_the_rule_of_the_unconditional_group(project):
     assert row(lines, "| typ_0p80V_25C | sg13g2_a21oi_1 | B1 |") == \
         "| typ_0p80V_25C | sg13g2_a21oi_1 | B1 | A1&!A2 | 30 of 98 | !A1&!A2 28, !A1&A2 40, A1&!A2 30 |"
 
+
+def supply(vdd, temp, extrapolated, above):
+    return {"corner": f"typ_{vdd:g}V_{temp:g}C", "vdd": vdd, "temp": temp, "extrapolated": extrapolated,
+            "above_shipped": above, "highest_shipped_vdd": 1.65, "marks": []}
+
+
+def test_supplies_are_marked(project):
+    characterised = dict(CHARACTERISED, supplies=[supply(1.65, 125.0, False, False), supply(1.8, 25.0, False, True),
+                                                  supply(1.2, 130.0, True, False)])
+    lines = report_lines(project, characterised=characterised)
+    assert row(lines, "| Corner | VDD (V) |") == \
+        "| Corner | VDD (V) | Temperature (C) | Inside -40 to 125 C | At most 1.65 V |"
+    assert row(lines, "| typ_1.65V_125C |") == "| typ_1.65V_125C | 1.65 | 125 | yes | yes |"
+    assert row(lines, "| typ_1.8V_25C |") == "| typ_1.8V_25C | 1.80 | 25 | yes | no, above the shipped libraries |"
+    assert row(lines, "| typ_1.2V_130C |") == "| typ_1.2V_130C | 1.20 | 130 | no, extrapolated | yes |"
+
+
+@pytest.mark.parametrize("key", ["above_shipped", "highest_shipped_vdd", "extrapolated"])
+def test_supply_without_its_mark_fails(project, key):
+    entry = supply(1.8, 25.0, False, True)
+    del entry[key]
+    with pytest.raises(ReportError, match=key):
+        report_lines(project, characterised=dict(CHARACTERISED, supplies=[entry]))
+
+
+def test_supplies_with_two_shipped_limits_fail(project):
+    other = dict(supply(1.2, 25.0, False, False), highest_shipped_vdd=1.5)
+    with pytest.raises(ReportError, match="2 different highest shipped supplies"):
+        report_lines(project, characterised=dict(CHARACTERISED, supplies=[supply(1.8, 25.0, False, True), other]))

@@ -103,9 +103,25 @@ def summed_capacitance(config, plan, groups):
     return np.array([model.capacitances(bias[None, :])[0] for bias in tables.check_bias(config, plan)])
 
 
+def supplies(config, kit, corners, log=print):
+    # read before any run, so that a kit whose shipped supplies are unknown stops the build instead of going unmarked
+    highest = kit.highest_shipped_supply
+    low, high = config.temperature_range
+    listed = []
+    for corner in corners:
+        marks = config.marks(corner, highest)
+        for mark in marks:
+            log(f"characterise: {corner.name}: {mark}")
+        listed.append({"corner": corner.name, "vdd": corner.vdd, "temp": corner.temp,
+                       "extrapolated": not low <= corner.temp <= high, "above_shipped": corner.vdd > highest,
+                       "highest_shipped_vdd": highest, "marks": marks})
+    return listed
+
+
 def characterise(config, kit, corners, cells, workers=None, log=print):
     workers = workers or len(os.sched_getaffinity(0))
     started = time.monotonic()
+    supplied = supplies(config, kit, corners, log)
     limit = float(config.grid["max_table_megabytes"])
     pairs = [(corner, cell) for corner in corners for cell in cells]
     logic = run_logic(config, kit, pairs, workers)
@@ -203,10 +219,7 @@ def characterise(config, kit, corners, cells, workers=None, log=print):
             "ngspice_runs": 1 + sum(e["ngspice_runs"] for e in entries),
         })
     elapsed = time.monotonic() - started
-    low, high = config.temperature_range
-    supplies = [{"corner": c.name, "vdd": c.vdd, "temp": c.temp, "extrapolated": not low <= c.temp <= high}
-                for c in corners]
-    summary = {"supplies": supplies, "arcs": report, "ngspice_runs": runs + len(pairs), "seconds": elapsed,
+    summary = {"supplies": supplied, "arcs": report, "ngspice_runs": runs + len(pairs), "seconds": elapsed,
                "workers": workers, "commit": provenance(config.root)}
     out = config.build / "report" / "characterise.json"
     out.parent.mkdir(parents=True, exist_ok=True)

@@ -50,6 +50,17 @@ class Config:
                 return corner
         raise ConfigError(f"{self.path}: no corner named {name}")
 
+    def marks(self, corner, highest_supply):
+        marks = []
+        if corner.vdd > highest_supply:
+            marks.append(f"VDD {corner.vdd:g} V lies above {highest_supply:g} V, the highest supply of the kit's "
+                         f"shipped libraries")
+        low, high = self.temperature_range
+        if not low <= corner.temp <= high:
+            marks.append(f"{corner.temp:g} C lies outside the specification's range of {low:g} to {high:g} C, "
+                         f"so the corner is extrapolated")
+        return marks
+
     def current_steps(self, axes):
         steps = self.grid["current_steps"].get(str(axes))
         if steps is None:
@@ -312,7 +323,7 @@ CORNER = {
 
 
 def _corners(key, value):
-    # a corner outside temperature_range is allowed: the report marks it as extrapolated
+    # a corner above the kit's shipped supplies or outside temperature_range is allowed, and marked (Config.marks)
     if not isinstance(value, list) or not all(isinstance(c, dict) for c in value):
         raise _Bad(key, f"must be tables written as [[{key}]], not {_show(value)}")
     if not value:

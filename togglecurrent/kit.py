@@ -1,4 +1,6 @@
+import math
 import os
+import re
 from dataclasses import dataclass
 from functools import cached_property
 from pathlib import Path
@@ -115,6 +117,18 @@ class Kit:
         return self.file("libs.ref", self.library, "lib", f"{name}.lib")
 
     @cached_property
+    def highest_shipped_supply(self):
+        # the largest nom_voltage over every shipped Liberty of the library, which marks a supply beyond them
+        folder = self.reference / "lib"
+        if not folder.is_dir():
+            raise KitError(f"the kit's Liberty folder {folder} is missing, so the highest shipped supply is unknown")
+        files = sorted(folder.glob(f"{self.library}_*.lib"))
+        if not files:
+            raise KitError(f"the kit's Liberty folder {folder} holds no {self.library} library, so the highest "
+                           f"shipped supply is unknown")
+        return max(nominal_voltage(path) for path in files)
+
+    @cached_property
     def device_models(self):
         # the model files that the decks load, so that a changed kit invalidates stored tables
         folder = self.path / "libs.tech" / "ngspice"
@@ -159,6 +173,32 @@ class Kit:
             raise KitError(f"cell {cell} has no SIZE in {self.lef}")
         width, height = self._lef_sizes[cell]
         return round(width * height, 6)
+
+
+def nominal_voltage(path):
+    # nom_voltage of the library header, which ends where the first cell group starts
+    found = []
+    try:
+        with open(path, encoding="utf-8") as text:
+            for line in text:
+                if re.match(r"\s*cell\s*\(", line):
+                    break
+                match = re.match(r"\s*nom_voltage\s*:(.*)", line)
+                if match:
+                    found.append(match.group(1).strip())
+    except (OSError, UnicodeDecodeError) as error:
+        raise KitError(f"shipped Liberty {path} cannot be read: {error}") from None
+    if len(found) != 1:
+        raise KitError(f"shipped Liberty {path} has {len(found)} nom_voltage attributes in its header, where one "
+                       f"is expected")
+    value = found[0].rstrip(";").strip()
+    try:
+        volts = float(value)
+    except ValueError:
+        volts = math.nan
+    if not math.isfinite(volts) or volts <= 0:
+        raise KitError(f"shipped Liberty {path} gives nom_voltage '{value}', which is no supply")
+    return volts
 
 
 def spiceinit_text(kit):

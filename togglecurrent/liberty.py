@@ -185,11 +185,12 @@ def cell_group(cell, logic, area, arcs, max_capacitance):
     return group
 
 
-def library_group(name, corner, shipped, cells):
+def library_group(name, corner, shipped, cells, marks=()):
     library = Group("library", [name])
     units = shipped["units"]
     thresholds = shipped["thresholds"]
-    attributes = [
+    attributes = [("comment", _string(". ".join(marks) + "."))] if marks else []
+    attributes += [
         ("delay_model", "table_lookup"),
         ("time_unit", _string(units["time_unit"])),
         ("voltage_unit", _string(units["voltage_unit"])),

@@ -44,6 +44,11 @@ def run_report(config):
             raise ReportError(f"signoff's report has no {name} check")
 
     low, high = config.temperature_range
+    supplies = characterised["supplies"]
+    highest = {_field(s, "highest_shipped_vdd", "characterise.json") for s in supplies}
+    if len(highest) != 1:
+        raise ReportError(f"characterise.json gives {len(highest)} different highest shipped supplies")
+    highest = highest.pop()
     lines = [
         "# Run report",
         "",
@@ -52,11 +57,17 @@ def run_report(config):
         "",
         "## Supplies",
         "",
-        f"| Corner | VDD (V) | Temperature (C) | Inside {low:g} to {high:g} C |",
-        "|---|---|---|---|",
+        f"The highest supply of the kit's shipped libraries is {highest:g} V, the largest nom_voltage of its "
+        f"{config.library} Liberty files. A corner above it, or outside the specification's temperature range, is "
+        "characterised all the same and marked on the console and in this table.",
+        "",
+        f"| Corner | VDD (V) | Temperature (C) | Inside {low:g} to {high:g} C | At most {highest:g} V |",
+        "|---|---|---|---|---|",
     ]
-    for s in characterised["supplies"]:
-        lines.append(f"| {s['corner']} | {s['vdd']:.2f} | {s['temp']:g} | {'no, extrapolated' if s['extrapolated'] else 'yes'} |")
+    for s in supplies:
+        inside = "no, extrapolated" if _field(s, "extrapolated", "characterise.json") else "yes"
+        shipped = "no, above the shipped libraries" if _field(s, "above_shipped", "characterise.json") else "yes"
+        lines.append(f"| {s['corner']} | {s['vdd']:.2f} | {s['temp']:g} | {inside} | {shipped} |")
 
     lines += ["", "## State nodes and device groups", "",
               "The C check column is the worst error of the summed group capacitances against `.ac` on the whole "
@@ -178,6 +189,12 @@ def run_report(config):
         if name in checks:
             lines.append(f"| signoff {name} | {_seconds(name, checks[name])} | | |")
     return "\n".join(lines) + "\n", characterised["commit"]
+
+
+def _field(entry, key, source):
+    if key not in entry:
+        raise ReportError(f"{source} gives no {key} of {entry.get('corner', 'an entry')}; run make check again")
+    return entry[key]
 
 
 # signoff leaves out a figure that it did not make, which must read as missing and never as a zero
