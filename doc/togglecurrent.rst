@@ -152,7 +152,7 @@ In the paths below ``ARC`` is the pin name when the pin has one sensitising stat
 
 A run folder holds the ``.spiceinit``, the deck, the probe netlist where the deck uses one, the ngspice log and its console output. The raw files are deleted once their arrays are read.
 
-``samples/run_report.md``, written by ``togglecurrent report``, gives the measured figures of the run that it names by commit and core count. It lists the state nodes, fixed and cut-off nodes and device groups of every arc, the capacitance cross-check errors, the index points and midpoint errors, the load limit of each cell and supply, the worst arc errors, the benchmark ratios, signoff's verdict and kit median, the groups, DC points, ramps, ngspice runs and CPU seconds of each arc and supply, and the wall time of each step.
+``samples/run_report.md``, written by ``togglecurrent report``, gives the measured figures of the run that it names by commit and core count. It lists the supplies and temperatures that were run with the mark of each (see Configuration), the state nodes, fixed and cut-off nodes and device groups of every arc, the capacitance cross-check errors, the index points and midpoint errors, the load limit of each cell and supply, the count of entries at which each state of a pin is the slowest, the worst arc errors, the benchmark ratios, signoff's verdict and kit median, the groups, DC points, ramps, ngspice runs and CPU seconds of each arc and supply, and the wall time of each step. Where signoff's report gives no time or no items for a check, the run report writes "not given" or "no items" in its place, never a zero, and a time or list of items that cannot be read stops it with ``ReportError``.
 
 Configuration
 ~~~~~~~~~~~~~
@@ -170,13 +170,13 @@ Configuration
    * - ``limits``, ``pending``
      - the locked limits file and the pending list
    * - ``temperature_range``
-     - the specification's temperature range, outside which the run report marks a corner as extrapolated
+     - the specification's temperature range, outside which a corner is marked as extrapolated
    * - ``cells``, ``prerequisites``
      - the cells to characterise, and the cells without which a supply is not written (see Pending list)
    * - ``specification_cells``
      - the seven cells of the specification, whose groups ``togglecurrent groups`` prints
    * - ``[[corner]]`` ``name``, ``vdd``, ``temp``
-     - one entry for each supply, compared with the corners of the limits file by ``tests/test_config.py``
+     - one entry for each supply, compared with the corners of the limits file by ``tests/test_config.py``. No two corners may have the same supply and temperature
    * - ``grid.span``, ``grid.current_steps``, ``grid.capacitance_steps``
      - axis span as fractions of VDD, and points an axis of a group's current and capacitance tables by its number of terminals (see Grids)
    * - ``grid.copies_per_deck``, ``grid.current_copies_per_deck``
@@ -210,7 +210,9 @@ Configuration
    * - ``budget.characterisation_core_minutes``
      - the budget of characterising the seven cells at four supplies
 
-``config.load`` checks every key before any run. A missing or unknown key, a value of the wrong type or out of its range (a supply of 0 V or less, a span or temperature range that does not increase, a count below its minimum), a prerequisite that is not among the cells, a missing cases or limits file, or an ngspice option name that ngspice does not know ends in a ``ConfigError`` that names the file and the dotted key. ngspice itself ignores a misspelt option without a word, which is why the names are checked here against the options of the ngspice User's Manual, section Simulator Variables.
+``config.load`` checks every key before any run. A missing or unknown key, a value of the wrong type or out of its range (a supply of 0 V or less, a span or temperature range that does not increase, a count below its minimum), a prerequisite that is not among the cells, a second corner with the supply and temperature of another, a missing cases or limits file, or an ngspice option name that ngspice does not know ends in a ``ConfigError`` that names the file and the dotted key. ngspice itself ignores a misspelt option without a word, which is why the names are checked here against the options of the ngspice User's Manual, section Simulator Variables.
+
+A corner whose supply lies above the highest supply of the kit's shipped libraries, or whose temperature lies outside ``temperature_range``, is characterised all the same and marked. The highest shipped supply is the largest ``nom_voltage`` of the ``sg13g2_stdcell`` Liberty files under ``$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib``, read by ``Kit.highest_shipped_supply`` (1.65 V in the installed kit). Characterisation prints each mark on the console before its first run, and the run report lists it with the supplies. The configured corners carry no mark. A Liberty folder that is missing, holds no ``sg13g2_stdcell`` library, or has a library without exactly one readable ``nom_voltage`` in its header stops characterisation with ``KitError`` before any run, so no corner is left unmarked for want of the limit.
 
 Deck templates
 --------------
@@ -461,4 +463,4 @@ Pending list
    * - ``speed:PART``
      - a measured figure of the project's own that misses its target and gates no accuracy, with the measured value
 
-The build reads the list and never writes it. A cell or corner is left out only when a row of the list names it, and a corner must be listed when one of its prerequisite cells is. ``togglecurrent pending`` prints the list and exits with status 1 when a row is of another kind than these, or when its key, read as a pattern, could match a key of the ``arcs`` or ``reference`` check or one that starts with ``verify:``. ``.ci/run`` runs it before ``make check``. The list is empty only when every part is built, and no release is cut while it holds a row.
+The build reads the list and never writes it. A cell or corner is left out only when a row of the list names it, and a corner must be listed when one of its prerequisite cells is. ``togglecurrent pending`` prints the list and exits with status 1 when a row is of another kind than these, when its key, read as a pattern, could match a key of the ``arcs`` or ``reference`` check or one that starts with ``verify:``, or when its reason has fewer than three words, which ``signoff run`` refuses with SIGNOFF ERROR. ``.ci/run`` runs it before ``make check``, and ``togglecurrent library`` and ``verify`` refuse the same rows before they start. The list is empty only when every part is built, and no release is cut while it holds a row.
