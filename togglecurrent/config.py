@@ -50,6 +50,17 @@ class Config:
                 return corner
         raise ConfigError(f"{self.path}: no corner named {name}")
 
+    def marks(self, corner, highest_supply):
+        marks = []
+        if corner.vdd > highest_supply:
+            marks.append(f"VDD {corner.vdd:g} V lies above {highest_supply:g} V, the highest supply of the kit's "
+                         f"shipped libraries")
+        low, high = self.temperature_range
+        if not low <= corner.temp <= high:
+            marks.append(f"{corner.temp:g} C lies outside the specification's range of {low:g} to {high:g} C, "
+                         f"so the corner is extrapolated")
+        return marks
+
     def current_steps(self, axes):
         steps = self.grid["current_steps"].get(str(axes))
         if steps is None:
@@ -312,17 +323,25 @@ CORNER = {
 
 
 def _corners(key, value):
-    # a corner outside temperature_range is allowed: the report marks it as extrapolated
+    # a corner above the kit's shipped supplies or outside temperature_range is allowed, and marked (Config.marks)
     if not isinstance(value, list) or not all(isinstance(c, dict) for c in value):
         raise _Bad(key, f"must be tables written as [[{key}]], not {_show(value)}")
     if not value:
         raise _Bad(key, "holds no corners")
     names = []
+    conditions = {}
     for number, corner in enumerate(value, 1):
         _table(f"{key}[{number}]", corner, CORNER)
         if corner["name"] in names:
             raise _Bad(f"{key}[{number}].name", f"repeats the corner name {corner['name']!r}")
         names.append(corner["name"])
+        condition = (float(corner["vdd"]), float(corner["temp"]))
+        if condition in conditions:
+            other = conditions[condition]
+            raise _Bad(f"{key}[{number}]", f"names {corner['name']!r} at {condition[0]:g} V and {condition[1]:g} C, "
+                                           f"the supply and temperature of {other!r}, so one corner would be "
+                                           f"characterised twice")
+        conditions[condition] = corner["name"]
     return value
 
 

@@ -1,4 +1,5 @@
 import json
+import math
 import subprocess
 from pathlib import Path
 
@@ -43,6 +44,11 @@ def run_report(config):
             raise ReportError(f"signoff's report has no {name} check")
 
     low, high = config.temperature_range
+    supplies = characterised["supplies"]
+    highest = {_field(s, "highest_shipped_vdd", "characterise.json") for s in supplies}
+    if len(highest) != 1:
+        raise ReportError(f"characterise.json gives {len(highest)} different highest shipped supplies")
+    highest = highest.pop()
     lines = [
         "# Run report",
         "",
@@ -51,11 +57,17 @@ def run_report(config):
         "",
         "## Supplies",
         "",
-        f"| Corner | VDD (V) | Temperature (C) | Inside {low:g} to {high:g} C |",
-        "|---|---|---|---|",
+        f"The highest supply of the kit's shipped libraries is {highest:g} V, the largest nom_voltage of its "
+        f"{config.library} Liberty files. A corner above it, or outside the specification's temperature range, is "
+        "characterised all the same and marked on the console and in this table.",
+        "",
+        f"| Corner | VDD (V) | Temperature (C) | Inside {low:g} to {high:g} C | At most {highest:g} V |",
+        "|---|---|---|---|---|",
     ]
-    for s in characterised["supplies"]:
-        lines.append(f"| {s['corner']} | {s['vdd']:.2f} | {s['temp']:g} | {'no, extrapolated' if s['extrapolated'] else 'yes'} |")
+    for s in supplies:
+        inside = "no, extrapolated" if _field(s, "extrapolated", "characterise.json") else "yes"
+        shipped = "no, above the shipped libraries" if _field(s, "above_shipped", "characterise.json") else "yes"
+        lines.append(f"| {s['corner']} | {s['vdd']:.2f} | {s['temp']:g} | {inside} | {shipped} |")
 
     lines += ["", "## State nodes and device groups", "",
               "The C check column is the worst error of the summed group capacitances against `.ac` on the whole "
@@ -86,8 +98,11 @@ def run_report(config):
         lines.append(f"| {corner} | {cell} | {last:g} | {limit:.6g} |")
 
     lines += ["", "## Slowest state of each pin", "",
-              "For each pin with several sensitising states, the state whose delay is the largest at the most "
-              "entries of the cell_rise and cell_fall tables, which the unconditional group takes entry by entry.",
+              "The unconditional group of a pin with several sensitising states takes, entry by entry, the "
+              "largest value of each table over the states, so its delay and transition at one entry can come "
+              "from different states. For each such pin the table counts, for each state, the entries of the "
+              "cell_rise and cell_fall tables at which its delay is the largest, and names the state with the "
+              "most.",
               "", "| Corner | Cell | Pin | Slowest state | Entries where slowest | Entries of each state |",
               "|---|---|---|---|---|---|"]
     for r in library["slowest"]:
@@ -131,9 +146,7 @@ def run_report(config):
               f"`signoff run signoff/sg13g2_csm.toml` gave {signoff.get('verdict')}.", "",
               "| Check | Status | Items passed |", "|---|---|---|"]
     for name, check in checks.items():
-        items = check.get("items", [])
-        passed = sum(1 for i in items if i.get("status") == "pass")
-        lines.append(f"| {name} | {check.get('status')} | {passed} of {len(items)} |")
+        lines.append(f"| {name} | {check.get('status')} | {_items_passed(name, check)} |")
     if median is None:
         raise ReportError("signoff's report has no kit median of typ_1p20V_25C")
     value = median["value"] if isinstance(median, dict) else median
@@ -174,8 +187,36 @@ def run_report(config):
               f"| verify | {verified['seconds']:.1f} | {verified['workers']} | {verified['runs']} |"]
     for name in ("liberty", "logic", "arcs", "reference", "faults"):
         if name in checks:
-            lines.append(f"| signoff {name} | {checks[name].get('seconds', 0):.1f} | | |")
+            lines.append(f"| signoff {name} | {_seconds(name, checks[name])} | | |")
     return "\n".join(lines) + "\n", characterised["commit"]
+
+
+def _field(entry, key, source):
+    if key not in entry:
+        raise ReportError(f"{source} gives no {key} of {entry.get('corner', 'an entry')}; run make check again")
+    return entry[key]
+
+
+# signoff leaves out a figure that it did not make, which must read as missing and never as a zero
+def _items_passed(name, check):
+    items = check.get("items")
+    if items is None:
+        return "not given"
+    if not isinstance(items, list) or not all(isinstance(i, dict) for i in items):
+        raise ReportError(f"signoff's {name} check gives items that cannot be read")
+    if not items:
+        return "no items"
+    passed = sum(1 for i in items if i.get("status") == "pass")
+    return f"{passed} of {len(items)}"
+
+
+def _seconds(name, check):
+    seconds = check.get("seconds")
+    if seconds is None:
+        return "not given"
+    if isinstance(seconds, bool) or not isinstance(seconds, (int, float)) or not math.isfinite(seconds) or seconds < 0:
+        raise ReportError(f"signoff's {name} check gives {seconds!r} seconds, which is no time")
+    return f"{seconds:.1f}"
 
 
 def _load_limits(arcs):
