@@ -124,7 +124,7 @@ Two commands serve normal use. ``make library`` runs the main job on ``config/sg
    * - ``togglecurrent characterise``
      - logic, tables and arc models of every configured cell at every configured corner
    * - ``togglecurrent pending``
-     - prints ``signoff/pending``, exit status 1 when a row is of an unknown kind or can match an accuracy check
+     - prints ``signoff/pending``, exit status 1 when a row is of an unknown kind, can match an accuracy check or has a reason of fewer than three words
    * - ``togglecurrent benchmark``
      - times the evaluator against plain ngspice runs on every entry of the shipped index of every arc, both as CPU seconds of one core (``make benchmark``, part of ``make check``)
    * - ``togglecurrent groups``
@@ -284,9 +284,9 @@ An interrupt (Ctrl-C) cancels the queued ngspice runs and evaluations, ends the 
 
    * - Condition
      - Error
-   * - a configuration or limits file missing or unreadable, a missing key or a value of the wrong type, a kit other than the limits file's, or a table with no step count for its number of axes
+   * - a configuration or limits file missing or unreadable, a missing key or a value of the wrong type, a kit other than the limits file's, a second corner with the supply and temperature of another, or a table with no step count for its number of axes
      - ``ConfigError``
-   * - ``PDK_ROOT`` unset, a kit other than ihp-sg13g2, a missing kit folder or file, a cell that is not in the kit's netlist or has no ``SIZE`` in its LEF, an unreadable device line
+   * - ``PDK_ROOT`` unset, a kit other than ihp-sg13g2, a missing kit folder or file, a cell that is not in the kit's netlist or has no ``SIZE`` in its LEF, an unreadable device line, or a shipped Liberty folder that is missing or gives no readable ``nom_voltage``
      - ``KitError``
    * - a template value missing, ngspice missing, a non-zero exit, a log line that reports a convergence failure, an error, a refused ``write`` or a missing file, a raw file that is missing, unreadable or lacks a vector, a verification load that is negative, or a verification output that does not settle within 2 % of its rail
      - ``RunError``, which names the cell, arc, supply, deck and run folder of a failed run
@@ -308,6 +308,8 @@ An interrupt (Ctrl-C) cancels the queued ngspice runs and evaluations, ends the 
      - ``FlowError``
    * - a missing pending list or a row without a reason
      - ``PendingError``
+   * - a run report input that is missing or unreadable, a signoff report without one of its checks or the kit median, or a time or list of items in signoff's report that cannot be read
+     - ``ReportError``
    * - ``--workers`` below 1
      - a usage error of the command line, exit status 2
 
@@ -325,7 +327,7 @@ Liberty contents
 
 One library is written for each supply that is not left out, ``build/lib/sg13g2_csm_CORNER.lib``, through the Group model of the ``liberty-parser`` package. It holds every configured cell that ``signoff/pending`` does not name at that supply, whether or not its arcs pass verification.
 
-The header takes the time, voltage, current, resistance, leakage power and load units, the delay and slew thresholds, ``slew_derate_from_library`` and ``default_max_transition`` from the shipped typical 1.20 V Liberty. It adds ``delay_model : table_lookup`` and the library's own ``nom_process``, ``nom_temperature``, ``nom_voltage``, ``voltage_map`` for VDD and VSS, an ``operating_conditions`` group named after the corner and ``default_operating_conditions``. One ``lu_table_template`` is written for each pair of indices in use, named by its size and a digest of the index values as written.
+The header takes the time, voltage, current, resistance, leakage power and load units, the delay and slew thresholds, ``slew_derate_from_library`` and ``default_max_transition`` from the shipped typical 1.20 V Liberty. It adds ``delay_model : table_lookup`` and the library's own ``nom_process``, ``nom_temperature``, ``nom_voltage``, ``voltage_map`` for VDD and VSS, an ``operating_conditions`` group named after the corner and ``default_operating_conditions``. A corner that carries a mark (see Configuration) has its marks as the library-level ``comment``. One ``lu_table_template`` is written for each pair of indices in use, named by its size and a digest of the index values as written.
 
 Each cell has ``area`` from the ``SIZE`` of its macro in the kit's LEF, ``pg_pin`` groups for VDD (``primary_power``) and VSS (``primary_ground``), and input pins with ``capacitance``, ``rise_capacitance`` and ``fall_capacitance``. Input capacitance is the charge that the model draws from the driver over the input swing, divided by the swing, for a rising and for a falling input at the configured slew and load index. A pin with several states takes the largest value, and ``capacitance`` is the larger of rise and fall. The output pin has ``function``, ``max_capacitance`` and the timing groups. ``max_capacitance`` is the smaller of the last load index and the largest load at which the model's rise and fall transitions stay within the slew limit at every slew of the index, the least over the cell's arcs. Where the last load index is past the limit, the load is found by regula falsi between the two index loads around it, evaluating the model there, and the search ends at a load whose worst transition lies within ``max_capacitance_search_pct`` below the limit. At low supply this keeps STA from timing a load whose transition its own tables cannot index. A cell without an arc from every input is refused with an error, so no cell is written with an arc missing.
 

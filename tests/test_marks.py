@@ -7,7 +7,7 @@ import pytest
 from liberty.parser import parse_liberty
 
 from togglecurrent import config as configuration
-from togglecurrent import liberty
+from togglecurrent import flow, liberty
 from togglecurrent.characterise import characterise, supplies
 from togglecurrent.config import Corner
 from togglecurrent.kit import Kit, KitError, nominal_voltage
@@ -232,3 +232,13 @@ def test_sta_reads_a_marked_library_without_a_warning(lowvdd, kit, tmp_path):
     assert planted != text
     result = read_with_sta(tmp_path, planted)
     assert "Warning" in result.stdout + result.stderr
+
+
+@pytest.mark.parametrize("vdd, temp, marked", [(SHIPPED_HIGHEST + 0.01, 25.0, True), (SHIPPED_HIGHEST, 25.0, False),
+                                               (1.20, 125.5, True), (1.20, 125.0, False)])
+def test_the_build_writes_the_marks_of_its_corner(lowvdd, kit, vdd, temp, marked):
+    group = flow.corner_library(lowvdd, kit, corner(vdd, temp), SHIPPED, [inverter_cell()])
+    comment = parse_liberty(str(group) + "\n").get("comment")
+    assert (comment is not None) == marked
+    if marked:
+        assert str(comment).strip('"') == ". ".join(lowvdd.marks(corner(vdd, temp), kit.highest_shipped_supply)) + "."

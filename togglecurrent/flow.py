@@ -136,7 +136,7 @@ def build_library(config, workers=None, log=print):
             logic = liberty.load_logic(logic_path(config, corner.name, cell))
             max_capacitance = round(min(a["max_capacitance"] for a in arcs), 6)
             cells.append(liberty.cell_group(cell, logic, kit.area(cell), arcs, max_capacitance))
-        group = liberty.library_group(f"sg13g2_csm_{corner.name}", corner, shipped, cells)
+        group = corner_library(config, kit, corner, shipped, cells)
         path = library_path(config, corner.name)
         liberty.write(path, group)
         written[corner.name] = [c.args[0] for c in cells]
@@ -157,6 +157,12 @@ def build_library(config, workers=None, log=print):
     out.write_text(json.dumps(summary, indent=1))
     log(f"library: done in {summary['seconds']:.1f} s")
     return summary
+
+
+def corner_library(config, kit, corner, shipped, cells):
+    # a supply above the kit's shipped libraries or a temperature outside the range is marked in the header
+    return liberty.library_group(f"sg13g2_csm_{corner.name}", corner, shipped, cells,
+                                 config.marks(corner, kit.highest_shipped_supply))
 
 
 def slowest_states(results):
