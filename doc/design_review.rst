@@ -84,7 +84,7 @@ Findings of the review of device groups
      - Fix as built
      - Test or run
    * - DR-12
-     - Sharing group tables by device lines and terminals alone ignores the held inputs. The B1 pin of sg13g2_a21oi_1 with A1 and A2 at 00 and at 01 has one group of the same six devices, with one pull-up held on in one state and two in the other, and its output rise differs by 22 % between them at 0.80 V.
+     - Sharing group tables by device lines and terminals alone ignores the held inputs. The B1 pin of sg13g2_a21oi_1 with A1 and A2 at 00 and at 01 has one group of the same six devices, with one pull-up held on in one state and two in the other. The review gave their output rise at 0.80 V as 22 % apart, a figure of the design phase whose run was not kept. In the 0.80 V library of the 2-core CI run at commit 4e74c12 (``.ci/run`` on a clean clone), ``cell_rise`` with A1 and A2 at 00 is 3.9 % to 27.3 % shorter than at 01 over the 140 entries of the table, and 20.5 % at the median entry.
      - high
      - A group deck holds the group's device lines with the held inputs tied to their rails, and its tables are stored under the hash of the whole deck text (``tables.group_key``), so they are shared only where that text is equal.
      - ``tests/test_tables.py`` (the two B1 states of sg13g2_a21oi_1 give different deck texts), ``tests/test_groups.py`` (the B1 pairs of sg13g2_a21oi_1 and sg13g2_o21ai_1 hold the same devices with other held inputs). Verification of every state comes with those cells.
@@ -96,8 +96,8 @@ Findings of the review of device groups
    * - DR-14
      - With groups at 13 points an axis the seven cells would not fit the 60 core-minutes of characterisation, more than half of it in the three-terminal groups of sg13g2_xor2_1 and sg13g2_mux2_1.
      - high
-     - Three-terminal capacitance tables were tried at 9 points an axis on sg13g2_xor2_1 at 0.80 V, whose five three-terminal groups took 244.8 ngspice core-seconds at 9 points and 391.8 at 13. The capacitance cross-check of that cell fails at both counts alike, for a cause that the count does not change, so 9 points could not be shown to hold and ``grid.capacitance_steps`` keeps 13 for three terminals. The check failure stands in ``signoff/pending`` as ``todo:xor2-capacitance-check``. The trial used ramps of 10 ps a grid step in 8 time steps, which were changed later (section Capacitance ramps of sg13g2_a21oi_1). The run report gives the cost of every arc, and the manual's budget section projects the seven cells from the measured unit costs.
-     - The trial, run outside CI on a copy of the build with sg13g2_xor2_1 as its only cell, at 9 and at 13 points. The cost table of the run report.
+     - Three-terminal capacitance tables were tried at 9 points an axis on sg13g2_xor2_1 at 0.80 V, whose five three-terminal groups took 244.8 ngspice core-seconds at 9 points and 391.8 at 13. These figures come from a trial outside CI during the work that landed as commit 601824f. It characterised sg13g2_xor2_1 alone at typ_0p80V_25C, once with ``capacitance_steps`` of 9 and once of 13 for three terminals, and the figures are the ngspice CPU seconds of the decks of its five three-terminal groups. Its command line and run folders were not kept. The capacitance cross-check of that cell fails at both counts alike, for a cause that the count does not change, so 9 points could not be shown to hold and ``grid.capacitance_steps`` keeps 13 for three terminals. The check failure stands in ``signoff/pending`` as ``todo:xor2-capacitance-check``. The trial used ramps of 10 ps a grid step in 8 time steps, which were changed later (section Capacitance ramps of sg13g2_a21oi_1). The run report gives the cost of every arc, and the manual's budget section projects the seven cells from the measured unit costs.
+     - The trial outside CI described in the fix, at 9 and at 13 points. The cost table of the run report.
    * - DR-15
      - ``max_capacitance`` as the load where the transition reaches the slew limit has no solution at 1.20 V, where no transition of the two cells reaches the limit within the load index.
      - medium
@@ -209,7 +209,7 @@ The review of the first release found its models sound and these faults in the f
 Capacitance ramps of sg13g2_a21oi_1
 -----------------------------------
 
-The capacitance cross-check refused sg13g2_a21oi_1 when its ramps took 10 ps from one grid point to the next. Two causes were found, both in trials outside CI that swept the groups of sg13g2_a21oi_1 and sg13g2_o21ai_1 and compared them with ``.ac`` at the check points of every arc.
+The capacitance cross-check refused sg13g2_a21oi_1 when its ramps took 10 ps from one grid point to the next. Two causes were found, both in trials outside CI during the work that landed as commit 427cab3. The trials swept the groups of sg13g2_a21oi_1 and sg13g2_o21ai_1 at 0.80 V and 1.20 V and compared them with ``.ac`` at the check points of every arc, and their command lines and run folders were not kept. Every figure below comes from them, except those that name the 2-core CI run at commit 4e74c12 (``.ci/run`` on a clean clone), whose cross-check errors are the worst entry of each arc.
 
 .. list-table::
    :header-rows: 1
@@ -219,8 +219,8 @@ The capacitance cross-check refused sg13g2_a21oi_1 when its ramps took 10 ps fro
      - Cause and fix
      - Test or run
    * - At 0.80 V, pin B1 with A1 at 1 and A2 at 0: swept C(Y,Y) 3.157 fF against 3.229 fF by ``.ac`` (2.24 % of the diagonal). sg13g2_o21ai_1 pin A2 was 1.71 % off at the same supply, within the bound.
-     - net2 is tied to VDD through one pull-up in its linear region and lags a ramp of 0.113 V in 10 ps, so the swept value lies between the ``.ac`` values at 1 GHz (3.228 fF) and 10 GHz (3.119 fF). ``grid.ramp_interval_ps`` is 40 ps and ``grid.ramp_substeps`` 4, at which the same entry is 3.218 fF (0.35 %) and the o21ai_1 arc 0.24 %. The capacitance decks of the four built cells took 25 ngspice core-seconds at each of 0.80 V and 1.20 V, against 32 to 33 for those of sg13g2_a21oi_1 and sg13g2_o21ai_1 alone at 10 ps and 8 steps.
+     - net2 is tied to VDD through one pull-up in its linear region and lags a ramp of 0.113 V in 10 ps, so the swept value lies between the ``.ac`` values at 1 GHz (3.228 fF) and 10 GHz (3.119 fF). ``grid.ramp_interval_ps`` is 40 ps and ``grid.ramp_substeps`` 4, at which the trial gave 3.218 fF (0.35 %) for the same entry and 0.24 % for the o21ai_1 arc, and the CI run 0.349 % and 0.242 % for the two arcs. In the trial the capacitance decks of the four built cells took 25 ngspice core-seconds at each of 0.80 V and 1.20 V, against 32 to 33 for those of sg13g2_a21oi_1 and sg13g2_o21ai_1 alone at 10 ps and 8 steps.
      - The cross-check of every arc in every build.
    * - At 1.20 V, pin B1 with A1 and A2 at 0: swept C(Y,Y) 2.428 fF against 2.379 fF (2.03 %), at 1 MHz and 1 GHz alike.
-     - net1 is cut off, so only leakage ties it to its operating point. The ramp starts at -0.59 V, where XN1 conducts, and net1 keeps the charge that this leaves on it for the rest of the ramp. With the ramps above the entry is 2.419 fF (1.67 %). This error is not removed. Triangles of one grid step about each grid point, each copy starting from its own operating point, removed it but took 4 to 7 times the ngspice time and missed pin B1 (A1 at 1, A2 at 0) by 2.3 % at 0.80 V, which points to net2 not settling within one triangle.
+     - net1 is cut off, so only leakage ties it to its operating point. The ramp starts at -0.59 V, where XN1 conducts, and net1 keeps the charge that this leaves on it for the rest of the ramp. With the ramps above the trial gave 2.419 fF (1.67 %) for the entry, and the CI run 1.671 % for the arc. This error is not removed. Triangles of one grid step about each grid point, each copy starting from its own operating point, removed it but took 4 to 7 times the ngspice time and missed pin B1 (A1 at 1, A2 at 0) by 2.3 % at 0.80 V, which points to net2 not settling within one triangle.
      - The cross-check of every arc in every build, whose errors the run report lists.
