@@ -12,6 +12,7 @@ from .kit import Kit, KitError
 from .liberty import LibertyError, write
 from .groups import GroupError
 from .logic import LogicError
+from .model import ModelError
 from .pending import PendingError, read, refused_rows
 from .report import ReportError, liberty_sample, run_report
 from .runner import RunError
@@ -21,7 +22,8 @@ from .timing import RefinementError
 
 DEFAULT_CONFIG = "config/sg13g2_lowvdd.toml"
 PROJECT_ERRORS = (FlowError, ReportError, RunError, KitError, TableError, TableRangeError, EvaluationError,
-                  LibertyError, ConfigError, PendingError, LogicError, StageError, RefinementError, GroupError)
+                  LibertyError, ConfigError, PendingError, LogicError, StageError, RefinementError, GroupError,
+                  ModelError)
 
 
 def main(argv=None):

@@ -6,6 +6,16 @@ import numpy as np
 
 from .interpolate import StackedTable, UniformAxis, refine
 
+REMAKE = "make library makes it again"
+
+
+class ModelError(Exception):
+    pass
+
+
+class _Unfit(Exception):
+    pass
+
 
 @dataclass
 class DeviceGroup:
@@ -82,11 +92,17 @@ class ArcModel:
 
     def save(self, path):
         path = Path(path)
+        for group in self.groups:
+            problem = _misfit(self.nodes, group)
+            if problem:
+                raise ModelError(f"model of {self.cell} {self.arc} at {self.corner} cannot be saved to {path}: "
+                                 f"{problem}")
         path.parent.mkdir(parents=True, exist_ok=True)
         meta = dict(cell=self.cell, arc=self.arc, pin=self.pin, side=self.side, sense=self.sense,
                     corner=self.corner, vdd=self.vdd, temp=self.temp, nodes=self.nodes,
                     span=list(self.span), info=self.info,
-                    groups=[dict(terminals=g.terminals, members=g.members) for g in self.groups])
+                    groups=[dict(terminals=g.terminals, members=g.members,
+                                 steps=[np.shape(g.current)[0], np.shape(g.capacitance)[0]]) for g in self.groups])
         arrays = {}
         for i, group in enumerate(self.groups):
             arrays[f"group_{i}_current"] = group.current
@@ -95,13 +111,98 @@ class ArcModel:
 
     @classmethod
     def load(cls, path):
-        with np.load(path) as data:
-            meta = json.loads(str(data["meta"]))
-            groups = [DeviceGroup(g["terminals"], g["members"], data[f"group_{i}_current"],
-                                  data[f"group_{i}_capacitance"])
-                      for i, g in enumerate(meta["groups"])]
+        # every array is read and checked against the meta here, so that a damaged file stops the command
+        # that loads it with its name, before any evaluation worker meets it
+        path = Path(path)
+        try:
+            with np.load(path) as data:
+                arrays = {name: np.array(data[name]) for name in data.files}
+        except Exception as error:
+            raise ModelError(f"model {path} cannot be read ({type(error).__name__}: {error}); {REMAKE}") from None
+        try:
+            return cls._unpack(arrays)
+        except _Unfit as error:
+            raise ModelError(f"model {path} {error}; {REMAKE}") from None
+
+    @classmethod
+    def _unpack(cls, arrays):
+        if "meta" not in arrays:
+            raise _Unfit("lacks its meta")
+        try:
+            meta = json.loads(str(arrays["meta"]))
+        except json.JSONDecodeError as error:
+            raise _Unfit(f"holds meta that is not JSON ({error})") from None
+        if not isinstance(meta, dict):
+            raise _Unfit("holds meta that is not a table of entries")
+        for key in ("cell", "arc", "pin", "side", "sense", "corner", "vdd", "temp", "nodes", "span", "groups"):
+            if key not in meta:
+                raise _Unfit(f"holds meta without '{key}'")
+        nodes = meta["nodes"]
+        if (not isinstance(nodes, list) or len(nodes) < 2 or not all(isinstance(n, str) for n in nodes)
+                or len(set(nodes)) != len(nodes)):
+            raise _Unfit(f"names the nodes {nodes!r}, which are not an input and distinct state nodes")
+        span, vdd = meta["span"], meta["vdd"]
+        if not (isinstance(span, list) and len(span) == 2 and all(_number(v) for v in span) and span[0] < span[1]
+                and _number(vdd) and vdd > 0):
+            raise _Unfit(f"states the span {span!r} and supply {vdd!r}, which are not a rising pair and a "
+                         f"positive voltage")
+        if not isinstance(meta["groups"], list) or not all(
+                isinstance(g, dict) and isinstance(g.get("terminals"), list) and isinstance(g.get("members"), list)
+                for g in meta["groups"]):
+            raise _Unfit("holds groups in its meta without their terminals and members")
+
+        expected = {"meta"} | {f"group_{i}_{table}" for i in range(len(meta["groups"]))
+                               for table in ("current", "capacitance")}
+        missing = sorted(expected - set(arrays))
+        if missing:
+            raise _Unfit(f"lacks the array {missing[0]}")
+        extra = sorted(set(arrays) - expected)
+        if extra:
+            raise _Unfit(f"holds the array {extra[0]}, which no group of its meta names")
+
+        groups = []
+        for i, entry in enumerate(meta["groups"]):
+            # models saved before the step counts were stored state none
+            steps = entry.get("steps")
+            if steps is not None and not (isinstance(steps, list) and len(steps) == 2 and
+                                          all(type(n) is int and n >= 2 for n in steps)):
+                raise _Unfit(f"states the grid steps {steps!r} of group {i}, which are not two counts of 2 or more")
+            group = DeviceGroup(entry["terminals"], entry["members"], arrays[f"group_{i}_current"],
+                                arrays[f"group_{i}_capacitance"])
+            problem = _misfit(nodes, group, steps)
+            if problem:
+                raise _Unfit(f"has group {i} {problem}")
+            groups.append(group)
         return cls(meta["cell"], meta["arc"], meta["pin"], meta["side"], meta["sense"], meta["corner"],
-                   meta["vdd"], meta["temp"], meta["nodes"], tuple(meta["span"]), groups, meta.get("info", {}))
+                   meta["vdd"], meta["temp"], nodes, tuple(meta["span"]), groups, meta.get("info", {}))
+
+
+def _misfit(nodes, group, steps=None):
+    # what keeps a group's tables from fitting its terminals, members and grid, or None when they fit
+    terminals, members = group.terminals, group.members
+    name = f"({', '.join(map(str, terminals))})"
+    if not all(isinstance(t, str) and t in nodes for t in terminals) or len(set(terminals)) != len(terminals):
+        return f"{name}, whose terminals are not distinct nodes of the model ({', '.join(nodes)})"
+    if not all(isinstance(m, str) and m in terminals and m != nodes[0] for m in members) or \
+            len(set(members)) != len(members):
+        return f"{name}, whose members {members} are not distinct state-node terminals"
+    dims = len(terminals)
+    tables = {"current": (np.asarray(group.current), (len(members),)),
+              "capacitance": (np.asarray(group.capacitance), (dims, dims))}
+    for number, (table, (array, tail)) in enumerate(tables.items()):
+        count = array.shape[0] if array.ndim else 0
+        stated = steps[number] if steps is not None else count
+        shape = (stated,) * dims + tail
+        if array.shape != shape or count < 2:
+            return (f"{name}, whose {table} table has the shape {array.shape} where its members "
+                    f"({', '.join(members)}) and {stated} grid steps give {shape}")
+        if array.dtype.kind != "f" or not np.isfinite(array).all():
+            return f"{name}, whose {table} table holds values that are not finite numbers"
+    return None
+
+
+def _number(value):
+    return isinstance(value, (int, float)) and not isinstance(value, bool) and np.isfinite(value)
 
 
 class _Lookup:
