@@ -293,7 +293,7 @@ An interrupt (Ctrl-C) cancels the queued ngspice runs and evaluations, ends the 
 Caching
 -------
 
-Tables and evaluations are reused when their inputs are unchanged. The key of a group's tables (``tables.group_key``) is a hash of a format tag and of the template name and filled deck text of every job of the group. The deck text holds the supply, temperature, model section, grid values, options, copy counts and the group's device lines with their held inputs, so a change to any of these or to the cell's netlist gives a new key. The key also covers the kit's MOS model files, the PSP OSDI files and the kit's ``.spiceinit``. The key of an arc's cross-check covers its AC deck and probe netlist and the keys of its groups. A file under ``build/groups`` or ``build/tables`` whose stored key matches is used without running ngspice when every member reads back whole and the file is within ``max_table_megabytes``, and every arc's stored cross-check is judged again against the configured bound. A file that cannot be read is made again with a log line that names it. A stored file over the size limit stops the build, as a new one does.
+Tables and evaluations are reused when their inputs are unchanged. The key of a group's tables (``tables.group_key``) is a hash of a format tag and of the template name and filled deck text of every job of the group. The deck text holds the supply, temperature, model section, grid values, options, copy counts and the group's device lines with their held inputs, so a change to any of these or to the cell's netlist gives a new key. The key also covers the kit's MOS model files, the PSP OSDI files and the kit's ``.spiceinit``. The key of an arc's cross-check covers its AC deck and probe netlist and the keys of its groups. A file under ``build/groups`` or ``build/tables`` whose stored key matches is used without running ngspice when every member reads back whole, every array has the shape that the key stands for and holds finite values, and the file is within ``max_table_megabytes``, and every arc's stored cross-check is judged again against the configured bound. The shapes of a group's tables follow from its terminals, members and grid steps (``characterise.group_shapes``), and those of an arc's cross-check from its nodes, groups and check points (``characterise.check_shapes``). A file that cannot be read, lacks an array or holds one of another shape is made again with a log line that names it and the reason. A stored file over the size limit stops the build, as a new one does.
 
 Arc models are assembled from the stored tables on every run. A model file states the step counts of its tables, and ``ArcModel.load`` reads every array and checks it against the model's nodes and each group's terminals, members and step counts. ``togglecurrent verify`` and ``togglecurrent benchmark`` load every planned model in the command's own process before any evaluation worker starts, so a damaged model stops them with a ``ModelError``. The key of an arc's evaluations (``timing.cache_key``) is a hash of the model file, the index values, the thresholds, the slew limit, the evaluation and Liberty settings, and the source of ``evaluate.py``, ``interpolate.py``, ``model.py`` and ``timing.py``. A file under ``build/timing`` is used only when its key matches and the digest that it stores of its own values still holds, so a value edited by hand is evaluated again. The header and indices of the shipped Liberty (``build/liberty/shipped.json``) are keyed by the content of the shipped file, the source of ``liberty.py`` and the cells, and are always handed on as read back from the stored JSON, so a cached and a clean build write the same bytes. The logic runs, arc verification and signoff are never cached.
 

@@ -7,10 +7,11 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from togglecurrent import cli, flow
+from togglecurrent import characterise, cli, flow
 from togglecurrent import config as configuration
-from togglecurrent.characterise import model_path
+from togglecurrent.characterise import check_shapes, group_path, group_shapes, model_path, tables_path
 from togglecurrent.model import ArcModel, DeviceGroup, ModelError
+from togglecurrent.tables import read_cached
 
 ROOT = Path(__file__).resolve().parent.parent
 CELL = "sg13g2_inv_1"
@@ -166,3 +167,82 @@ def test_model_without_stated_steps_loads(tmp_path):
     edit_array(path, "group_0_current", lambda a: a[:, :2])
     with pytest.raises(ModelError, match=r"shape \(3, 2, 1\)"):
         ArcModel.load(path)
+
+
+# stored group tables
+
+def stored_group(config, plan):
+    with np.load(tables_path(config, plan.corner.name, plan.cell, plan.arc)) as data:
+        key = str(data["groups"][0])
+    return group_path(config, plan.corner.name, key), key
+
+
+def test_stored_group_is_judged_by_the_shapes_of_its_key(config, inverter, tmp_path):
+    plan, = inverter
+    group, = plan.groups
+    source, key = stored_group(config, plan)
+    shapes = group_shapes(config, group)
+    limit = float(config.grid["max_table_megabytes"])
+    assert shapes["capacitance"] == (13, 13, 2, 2)
+
+    stored, reason = read_cached(source, key, limit, shapes)
+    assert reason is None
+    assert stored["current"].shape == (121, 121, 1)
+
+    wrong = tmp_path / "wrong.npz"
+    arrays = arrays_of(source)
+    arrays["capacitance"] = np.moveaxis(arrays["capacitance"], -1, 0)
+    np.savez_compressed(wrong, **arrays)
+    stored, reason = read_cached(wrong, key, limit, shapes)
+    assert stored is None
+    assert reason == "holds capacitance of shape (2, 13, 13, 2) where its key stands for (13, 13, 2, 2)"
+
+    missing = tmp_path / "missing.npz"
+    arrays = arrays_of(source)
+    del arrays["current"]
+    np.savez_compressed(missing, **arrays)
+    stored, reason = read_cached(missing, key, limit, shapes)
+    assert stored is None
+    assert reason == "lacks the array current"
+
+    gap = tmp_path / "gap.npz"
+    arrays = arrays_of(source)
+    arrays["current"][60, 60, 0] = np.nan
+    np.savez_compressed(gap, **arrays)
+    assert read_cached(gap, key, limit, shapes) == (None, "holds current with values that are not finite")
+
+
+def test_stored_check_is_judged_by_the_shapes_of_its_key(config, inverter, tmp_path):
+    plan, = inverter
+    source = tables_path(config, plan.corner.name, plan.cell, plan.arc)
+    key = str(arrays_of(source)["key"])
+    shapes = check_shapes(config, plan)
+    limit = float(config.grid["max_table_megabytes"])
+    assert read_cached(source, key, limit, shapes)[1] is None
+
+    wrong = tmp_path / "wrong.npz"
+    arrays = arrays_of(source)
+    arrays["capacitance_check"] = arrays["capacitance_check"][:1]
+    np.savez_compressed(wrong, **arrays)
+    assert read_cached(wrong, key, limit, shapes) == (
+        None, "holds capacitance_check of shape (1, 2, 2) where its key stands for (2, 2, 2)")
+
+
+def test_characterisation_remakes_a_stored_group_of_wrong_shape(config, kit, inverter, tmp_path):
+    plan, = inverter
+    local = dataclasses.replace(config, root=tmp_path)
+    source, key = stored_group(config, plan)
+    target = group_path(local, plan.corner.name, key)
+    target.parent.mkdir(parents=True)
+    arrays = arrays_of(source)
+    arrays["capacitance"] = np.moveaxis(arrays["capacitance"], -1, 0)
+    np.savez_compressed(target, **arrays)
+
+    lines = []
+    characterise.characterise(local, kit, [plan.corner], [CELL], 1, log=lines.append)
+    remade = [line for line in lines if "made again" in line]
+    assert remade == [f"characterise: {target.relative_to(tmp_path)} holds capacitance of shape (2, 13, 13, 2) "
+                      f"where its key stands for (13, 13, 2, 2), so it is made again"]
+    assert arrays_of(target)["capacitance"].shape == (13, 13, 2, 2)
+    model = ArcModel.load(model_path(local, plan.corner.name, CELL, plan.arc))
+    assert model.groups[0].capacitance.shape == (13, 13, 2, 2)

@@ -66,6 +66,23 @@ def group_path(config, corner, key):
     return config.build / "groups" / corner / f"{key[:24]}.npz"
 
 
+def group_shapes(config, group):
+    # the arrays of a group's stored tables as its terminals, members and grid steps give them
+    dims = len(group.terminals)
+    return {"key": (), "terminals": (dims,), "members": (len(group.members),), "devices": (len(group.devices),),
+            "current": (config.current_steps(dims),) * dims + (len(group.members),),
+            "capacitance": (tables.capacitance_steps(config, dims),) * dims + (dims, dims),
+            "ngspice_cpu_seconds": ()}
+
+
+def check_shapes(config, plan):
+    # the arrays of an arc's stored cross-check as its nodes, groups and check points give them
+    nodes = len(plan.nodes.nodes)
+    matrices = (len(tables.check_points(config, nodes)), nodes, nodes)
+    return {"key": (), "groups": (len(plan.groups),), "capacitance_check": matrices,
+            "capacitance_summed": matrices, "capacitance_check_error": (), "ngspice_cpu_seconds": ()}
+
+
 def current_floor(config):
     # the abstol of the DC decks, below which a table current is solver noise
     for word in str(config.grid["dc_options"]).split():
@@ -128,7 +145,7 @@ def characterise(config, kit, corners, cells, workers=None, log=print):
     to_make = []
     for (corner, key), (group, jobs) in unique.items():
         path = group_path(config, corner, key)
-        stored, reason = tables.read_cached(path, key, limit)
+        stored, reason = tables.read_cached(path, key, limit, group_shapes(config, group))
         if stored is not None:
             continue
         if path.is_file():
@@ -141,7 +158,7 @@ def characterise(config, kit, corners, cells, workers=None, log=print):
         job = tables.check_job(config, plan)
         key = tables.cache_key([job.deck + "\n" + job.text] + group_keys[id(plan)], kit.device_models)
         path = tables_path(config, plan.corner.name, plan.cell, plan.arc)
-        stored, reason = tables.read_cached(path, key, limit)
+        stored, reason = tables.read_cached(path, key, limit, check_shapes(config, plan))
         if stored is None and path.is_file():
             log(f"characterise: {path.relative_to(config.root)} {reason}, so it is made again")
         checks.append((plan, job, key, path, stored))

@@ -387,8 +387,9 @@ def _size_check(arrays, limit, what):
         raise TableError(f"{what} take {megabytes:.1f} MB, above {limit:g} MB")
 
 
-def read_cached(path, key, limit):
-    # stored tables serve only when whole, made by the same decks, and within the size limit
+def read_cached(path, key, limit, shapes=None):
+    # stored tables serve only when whole, made by the same decks, of the shapes that the key stands for, and
+    # within the size limit
     path = Path(path)
     if not path.is_file():
         return None, "not made yet"
@@ -399,5 +400,12 @@ def read_cached(path, key, limit):
         return None, f"cannot be read ({type(error).__name__}: {error})"
     if "key" not in arrays or str(arrays["key"]) != key:
         return None, "made by other decks"
+    for name, shape in (shapes or {}).items():
+        if name not in arrays:
+            return None, f"lacks the array {name}"
+        if arrays[name].shape != tuple(shape):
+            return None, f"holds {name} of shape {arrays[name].shape} where its key stands for {tuple(shape)}"
+        if arrays[name].dtype.kind == "f" and not np.isfinite(arrays[name]).all():
+            return None, f"holds {name} with values that are not finite"
     _size_check(arrays, limit, f"stored tables {path}")
     return arrays, None
