@@ -253,7 +253,7 @@ Failure handling
 
 Every error stops the command. ``togglecurrent`` prints the error of the table below on one line, with its class, and exits with status 1. Any other error ends it with its traceback and a non-zero status. ``runner.run_all`` runs every job of a batch and then raises one ``RunError`` that lists each failure, so no table of that batch is stored and no library is written. A failed ngspice run is reported with the first error line of its log, such as ``Timestep too small`` or a library section that is not found. A later run of a job starts in a fresh folder. No failed run is replaced by a made-up value.
 
-An interrupt (Ctrl-C) cancels the queued ngspice runs and evaluations, ends the running ngspice processes and evaluation workers, and prints one line before the command exits with status 130. ``togglecurrent library`` removes the libraries of every configured corner before it starts, so a build that fails or is interrupted leaves no library of an earlier build in ``build/lib``.
+An interrupt (Ctrl-C) cancels the queued ngspice runs and evaluations, ends the running ngspice processes and evaluation workers, and prints one line before the command exits with status 130. SIGTERM, as ``kill`` and ``timeout`` send it, takes the same path and exits with status 143, whether it is sent to the command's process alone or to its process group. The ngspice processes run in sessions of their own, so a signal to the group does not reach them, and the command ends them itself. Each evaluation worker asks the kernel (``prctl`` with ``PR_SET_PDEATHSIG``) to kill it when the command's process ends, so no worker outlives a command that is killed with SIGKILL. The ngspice processes of such a command have no such request and run to their end. ``togglecurrent library`` removes the libraries of every configured corner before it starts, so a build that fails or is interrupted leaves no library of an earlier build in ``build/lib``.
 
 .. list-table::
    :header-rows: 1

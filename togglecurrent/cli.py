@@ -1,4 +1,5 @@
 import argparse
+import signal
 import sys
 
 from . import config as configuration
@@ -26,6 +27,16 @@ PROJECT_ERRORS = (FlowError, ReportError, RunError, KitError, TableError, TableR
                   ModelError)
 
 
+class Terminated(BaseException):
+    pass
+
+
+def _terminate(number, frame):
+    # a second SIGTERM must not cut short the clean-up that the first one starts
+    signal.signal(signal.SIGTERM, signal.SIG_IGN)
+    raise Terminated
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="togglecurrent")
     parser.add_argument("--config", default=DEFAULT_CONFIG)
@@ -44,6 +55,9 @@ def main(argv=None):
     if arguments.workers is not None and arguments.workers < 1:
         parser.error(f"--workers {arguments.workers}: at least one worker is needed")
 
+    # SIGTERM (kill, timeout) takes the clean-up path of an interrupt, which ends the running ngspice
+    # processes and evaluation workers; by default it would end this process alone
+    previous = signal.signal(signal.SIGTERM, _terminate)
     try:
         config = configuration.load(arguments.config)
         if arguments.command == "pending":
@@ -77,6 +91,11 @@ def main(argv=None):
     except KeyboardInterrupt:
         print(f"togglecurrent: {arguments.command} interrupted; queued runs were cancelled", file=sys.stderr)
         return 130
+    except Terminated:
+        print(f"togglecurrent: {arguments.command} terminated; queued runs were cancelled", file=sys.stderr)
+        return 143
+    finally:
+        signal.signal(signal.SIGTERM, signal.SIG_DFL if previous is None else previous)
     return 0
 
 

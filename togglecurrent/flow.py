@@ -1,3 +1,4 @@
+import ctypes
 import hashlib
 import json
 import math
@@ -73,9 +74,24 @@ def active_corners(config, rows):
     return corners
 
 
-def _quiet_worker():
+PR_SET_PDEATHSIG = 1
+
+
+def _quiet_worker(parent):
     # the parent alone answers an interrupt; it cancels the queue and ends the workers
     signal.signal(signal.SIGINT, signal.SIG_IGN)
+    # a fork inherits the command's SIGTERM handler, under which a worker would catch the terminate() of
+    # the clean-up as an error of its task and carry on
+    signal.signal(signal.SIGTERM, signal.SIG_DFL)
+
+    # The kernel kills the worker when its parent ends, so no worker outlives a command that is killed
+    # outright. It is tied to the thread that forked the worker, which is the caller of _pool.
+    libc = ctypes.CDLL(None, use_errno=True)
+    if libc.prctl(PR_SET_PDEATHSIG, signal.SIGKILL, 0, 0, 0) != 0:
+        number = ctypes.get_errno()
+        raise OSError(number, f"prctl PR_SET_PDEATHSIG failed: {os.strerror(number)}")
+    if os.getppid() != parent:
+        os.kill(os.getpid(), signal.SIGKILL)
     threadpool_limits(limits=1)
 
 
@@ -83,9 +99,13 @@ def _pool(workers, function, tasks):
     if workers == 1 or len(tasks) <= 1:
         with threadpool_limits(limits=1):
             return [function(t) for t in tasks]
-    pool = ProcessPoolExecutor(max_workers=workers, initializer=_quiet_worker)
+    pool = ProcessPoolExecutor(max_workers=workers, initializer=_quiet_worker, initargs=(os.getpid(),))
     try:
-        return list(pool.map(function, tasks))
+        # Executor.map cancels the queued futures from this thread on an error, and Python 3.11's executor
+        # thread then prints an InvalidStateError while it marks them broken. Taken one by one, they are
+        # cancelled by the executor thread alone.
+        futures = [pool.submit(function, task) for task in tasks]
+        return [future.result() for future in futures]
     except BaseException:
         # the executor offers no way to stop running tasks, so its worker processes are ended directly
         processes = list((pool._processes or {}).values())
