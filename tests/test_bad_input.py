@@ -165,7 +165,8 @@ def test_model_without_stated_steps_loads(tmp_path):
     edit_meta(path, lambda m: m["groups"][0].pop("steps"))
     assert ArcModel.load(path).groups[0].current.shape == (3, 3, 1)
     edit_array(path, "group_0_current", lambda a: a[:, :2])
-    with pytest.raises(ModelError, match=r"shape \(3, 2, 1\)"):
+    with pytest.raises(ModelError, match=r"shape \(3, 2, 1\) where its members \(Y\) and a first axis of 3 points "
+                                         r"give \(3, 3, 1\)"):
         ArcModel.load(path)
 
 

@@ -194,8 +194,9 @@ def _misfit(nodes, group, steps=None):
         stated = steps[number] if steps is not None else count
         shape = (stated,) * dims + tail
         if array.shape != shape or count < 2:
+            grid = f"{stated} grid steps" if steps is not None else f"a first axis of {count} points"
             return (f"{name}, whose {table} table has the shape {array.shape} where its members "
-                    f"({', '.join(members)}) and {stated} grid steps give {shape}")
+                    f"({', '.join(members)}) and {grid} give {shape}")
         if array.dtype.kind != "f" or not np.isfinite(array).all():
             return f"{name}, whose {table} table holds values that are not finite numbers"
     return None
