@@ -10,7 +10,7 @@ import numpy as np
 import pytest
 
 from togglecurrent import flow, tables
-from togglecurrent.characterise import group_path, model_path, tables_path
+from togglecurrent.characterise import group_path, group_shapes, model_path, tables_path
 from togglecurrent.flow import FlowError, library_path, planned_models, shipped_data
 from togglecurrent.model import ArcModel
 from togglecurrent.runner import Job
@@ -77,7 +77,8 @@ def test_corrupted_table_member_is_made_again(config, inverter, tmp_path):
     middle = len(raw) // 2
     raw[middle:middle + 16] = bytes(b ^ 0xFF for b in raw[middle:middle + 16])
     copy.write_bytes(bytes(raw))
-    stored, reason = read_cached(copy, key, float(config.grid["max_table_megabytes"]))
+    limit = float(config.grid["max_table_megabytes"])
+    stored, reason = read_cached(copy, key, limit, group_shapes(config, plan.groups[0]))
     assert stored is None
     assert "cannot be read" in reason
 
@@ -85,10 +86,11 @@ def test_corrupted_table_member_is_made_again(config, inverter, tmp_path):
 def test_stored_tables_serve_whole(config, inverter):
     plan, = inverter
     path, key = group_file(config, plan)
-    stored, reason = read_cached(path, key, float(config.grid["max_table_megabytes"]))
+    limit, shapes = float(config.grid["max_table_megabytes"]), group_shapes(config, plan.groups[0])
+    stored, reason = read_cached(path, key, limit, shapes)
     assert reason is None
     assert stored["capacitance"].ndim == 4
-    assert read_cached(path, key + "0", float(config.grid["max_table_megabytes"]))[0] is None
+    assert read_cached(path, key + "0", limit, shapes)[0] is None
 
 
 def test_tightened_size_limit_applies_to_stored_tables(config, inverter):
@@ -96,9 +98,10 @@ def test_tightened_size_limit_applies_to_stored_tables(config, inverter):
     path, key = group_file(config, plan)
     with np.load(path) as data:
         megabytes = sum(np.asarray(data[n]).nbytes for n in data.files) / 2 ** 20
-    assert read_cached(path, key, megabytes * 1.01)[0] is not None
+    shapes = group_shapes(config, plan.groups[0])
+    assert read_cached(path, key, megabytes * 1.01, shapes)[0] is not None
     with pytest.raises(TableError, match="above"):
-        read_cached(path, key, megabytes * 0.99)
+        read_cached(path, key, megabytes * 0.99, shapes)
 
 
 def test_short_capacitance_ramp_is_refused(config, inverter):

@@ -387,7 +387,7 @@ def _size_check(arrays, limit, what):
         raise TableError(f"{what} take {megabytes:.1f} MB, above {limit:g} MB")
 
 
-def read_cached(path, key, limit, shapes=None):
+def read_cached(path, key, limit, shapes):
     # stored tables serve only when whole, made by the same decks, of the shapes that the key stands for, and
     # within the size limit
     path = Path(path)
@@ -400,7 +400,7 @@ def read_cached(path, key, limit, shapes=None):
         return None, f"cannot be read ({type(error).__name__}: {error})"
     if "key" not in arrays or str(arrays["key"]) != key:
         return None, "made by other decks"
-    for name, shape in (shapes or {}).items():
+    for name, shape in shapes.items():
         if name not in arrays:
             return None, f"lacks the array {name}"
         if arrays[name].shape != tuple(shape):
