@@ -102,7 +102,7 @@ The entries are independent and no derivative depends on the drawn charge, so th
    * - ``test_block_solver_inverts_a_singular_block_as_not_finite_on_both_paths``
      - ``_invert`` and ``_apply`` on a singular block of three states, with one entry and with three
 
-The thresholds, the slew derate, the units and the slew limit are read from the header of the shipped typical 1.20 V Liberty (``sg13g2_stdcell_typ_1p20V_25C``) and used unchanged at every supply. ``Thresholds.input_level`` and ``Thresholds.output_levels`` give the levels of one edge, and every measurement and ramp takes them from there. The delay runs from the last input crossing to the last output crossing, so a non-monotonic edge is measured in its final direction. The transition is the time between the last crossings of the lower and upper slew thresholds, divided by the slew derate. The charge drawn from the driver is integrated with the states.
+The thresholds, the slew derate, the units and the slew limit are read from the header of the shipped typical 1.20 V Liberty (``sg13g2_stdcell_typ_1p20V_25C``) and used unchanged at every supply. ``Thresholds.input_level`` and ``Thresholds.output_levels`` give the levels of one edge, and every measurement and ramp takes them from there. The delay runs from the last input crossing to the last output crossing, so a non-monotonic edge is measured in its final direction. The transition is the time between the last crossings of the lower and upper slew thresholds, divided by the slew derate. The charge drawn from the driver is integrated with the states and read where the entry's own output enters the settle band about its final value for good (``evaluate.settled_time``). Reading it at the end of the run would make it depend on the other entries of the batch, because the run ends where its slowest entry settles and a cut-off stack node still drifts until then (sg13g2_nand2_2 pin B at 0.80 V, falling input: 6.030 fF in the batch of the 2-core CI run at commit 4e74c12 against 5.894 fF evaluated alone).
 
 Every error that ends an evaluation names the cell, the arc and the corner, with the slew and load of each entry that it concerns. A table exit, a missing DC solution and a failed measurement name their own entries. A solver failure or the step limit cannot be traced to one entry, so it names every entry of the run. The slews come from the callers that drive ramps (the ``slews`` argument of ``Evaluator.run``), and an entry without one is named by the point count and length of its input.
 

@@ -141,11 +141,21 @@ def capacitance_case(request, config, shipped, point, model_file, tmp_path_facto
 
 
 def capacitance_by_hand(model, thresholds, settings, slew, load, input_rising):
-    # the model's own C_uu and C_uy summed by the trapezoid rule along the waveform that it evaluates to
+    # the model's own C_uu and C_uy summed by the trapezoid rule along the waveform that it evaluates to, up to
+    # where the output enters the settle band about its final rail, found by linear interpolation of the steps
     output_rising = dict(edges(model.sense))[input_rising]
     waveform = ramp(model.vdd, slew, input_rising, thresholds)
     result = Evaluator(model, settings).run(waveform, [load], initial_guess(model, input_rising, output_rising))
-    points = np.column_stack((np.interp(result.times, waveform.times, waveform.volts), result.states[:, 0, :]))
+    output = result.output[:, 0]
+    level = model.vdd * (1 - settings["settle_fraction"] if output_rising else settings["settle_fraction"])
+    outside = output < level if output_rising else output > level
+    last = np.flatnonzero(outside)[-1]
+    share = (level - output[last]) / (output[last + 1] - output[last])
+    settled = result.times[last] + share * (result.times[last + 1] - result.times[last])
+    times = np.append(result.times[:last + 1], settled)
+    states = np.vstack((result.states[:last + 1, 0, :],
+                        result.states[last, 0, :] + share * (result.states[last + 1, 0, :] - result.states[last, 0, :])))
+    points = np.column_stack((np.interp(times, waveform.times, waveform.volts), states))
     row = model.capacitances(points)[:, 0, :]
     charge = (0.5 * (row[1:] + row[:-1]) * np.diff(points, axis=0)).sum()
     return charge / (model.vdd if input_rising else -model.vdd)

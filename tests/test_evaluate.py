@@ -8,7 +8,7 @@ from scipy.integrate import BDF, solve_ivp
 from scipy.integrate._ivp.bdf import BdfDenseOutput
 
 from togglecurrent.evaluate import (EvaluationError, Evaluator, Thresholds, Waveform, _BlockSolver, _Entries,
-                                    _Entry, _inverse, _invert_small, last_crossing, measure, ramp)
+                                    _Entry, _inverse, _invert_small, last_crossing, measure, ramp, settled_time)
 from togglecurrent.flow import evaluate_points
 from togglecurrent.interpolate import TableRangeError
 from togglecurrent.model import ArcModel, DeviceGroup
@@ -735,3 +735,68 @@ def test_table_flow_and_point_evaluations_name_their_slews(tmp_path):
     with pytest.raises(EvaluationError) as caught:
         evaluate_points(model_file, [(30e-12, 2 * LOAD)], asdict(THRESHOLDS), settings)
     assert names_entry(str(caught.value), "sg13g2_inv_1", 30e-12, 2 * LOAD)
+
+
+def drifting_node_model():
+    # the inverter with a node N of 4 fF that the input couples to through 1 fF and that leaks to Y through
+    # 1 uS, so that N still drifts for nanoseconds after the output has settled, as a cut-off stack node does
+    model = inverter_model()
+    grid = np.linspace(SPAN[0] * VDD, SPAN[1] * VDD, 5)
+    y, n = np.meshgrid(grid, grid, indexing="ij")
+    leak = 1e-6 * (n - y)
+    ground = np.zeros((2, 2, 2, 2))
+    ground[..., 1, 1] = 4e-15
+    coupling = np.zeros((2, 2, 2, 2))
+    coupling[..., 0, 0] = coupling[..., 1, 1] = 1e-15
+    coupling[..., 0, 1] = coupling[..., 1, 0] = -1e-15
+    model.nodes = ["A", "Y", "N"]
+    model.groups += [DeviceGroup(["Y", "N"], ["Y", "N"], np.stack((leak, -leak), axis=-1), ground),
+                     DeviceGroup(["A", "N"], ["N"], np.zeros((5, 5, 1)), coupling)]
+    return model
+
+
+@pytest.mark.parametrize("input_rising", [True, False])
+def test_charge_is_read_where_its_own_output_settles(input_rising):
+    evaluator = Evaluator(drifting_node_model(), SETTINGS)
+    guess = np.array([VDD if input_rising else 0.0, VDD / 2])
+    fast = ramp(VDD, 20e-12, input_rising, THRESHOLDS)
+    slow = ramp(VDD, 2e-9, input_rising, THRESHOLDS)
+    alone = evaluator.run(fast, [LOAD], guess)
+    together = evaluator.run([fast, slow], [LOAD, 50 * LOAD], guess)
+    first = measure(alone, fast, VDD, THRESHOLDS, input_rising, not input_rising, 0)
+    second = measure(together, fast, VDD, THRESHOLDS, input_rising, not input_rising, 0)
+    # the run with the slow entry goes on long after the fast output settles, while N drifts
+    assert together.times[-1] > 10 * alone.times[-1]
+    assert abs(together.charge[-1, 0] - alone.charge[-1, 0]) > 0.02 * abs(alone.charge[-1, 0])
+    assert second.charge * 1e15 == pytest.approx(first.charge * 1e15, rel=1e-3)
+
+
+def test_settled_time_of_an_output_that_never_leaves_its_band_is_the_start():
+    model = inverter_model()
+    result = Evaluator(model, SETTINGS).run(ramp(VDD, 20e-12, True, THRESHOLDS), [LOAD], np.array([0.0]))
+    result.targets = result.output[:1, 0].copy()
+    result.band = 2 * VDD
+    assert settled_time(result, 0, False, lambda t: result.at(t)[0]) == result.times[0]
+
+
+def test_settled_time_needs_the_band():
+    result = Evaluator(inverter_model(), SETTINGS).run(ramp(VDD, 20e-12, True, THRESHOLDS), [LOAD],
+                                                       np.array([VDD]))
+    result.band = None
+    with pytest.raises(EvaluationError, match="settle band"):
+        settled_time(result, 0, False, lambda t: result.at(t)[0])
+
+
+@pytest.mark.parametrize("input_rising", [True, False])
+def test_settled_time_is_where_the_rc_output_enters_its_band(input_rising):
+    # the output of the RC inverter after the ramp is exact, so the time where it is 1 % of VDD from its rail
+    # follows by hand
+    ramp_time = 20e-12 / (THRESHOLDS.slew_upper_rise - THRESHOLDS.slew_lower_rise if input_rising else
+                          THRESHOLDS.slew_upper_fall - THRESHOLDS.slew_lower_fall)
+    waveform = ramp(VDD, 20e-12, input_rising, THRESHOLDS)
+    guess = np.array([VDD if input_rising else 0.0])
+    result = Evaluator(inverter_model(), SETTINGS).run(waveform, [LOAD], guess)
+    level = SETTINGS["settle_fraction"] * VDD
+    expected = crossing_after_ramp(ramp_time, level)
+    found = settled_time(result, 0, not input_rising, lambda t: result.at(t)[0])
+    assert found * 1e12 == pytest.approx(expected * 1e12, rel=2e-3)

@@ -207,7 +207,7 @@ def straight_result(output_rising):
         return np.array([np.interp(t, times, volts), 0.0])
 
     return Result(grid, output[:, None], np.zeros((len(grid), 1)), output[:, None, None], 0,
-                  [(0.0, END, solution)])
+                  [(0.0, END, solution)], targets=np.array([volts[-1]]), band=0.01 * VDD)
 
 
 @pytest.mark.parametrize("input_rising, output_rising", list(HAND))

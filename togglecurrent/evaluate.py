@@ -97,6 +97,8 @@ class Result:
     steps: int
     segments: list
     names: list = None
+    targets: np.ndarray = None
+    band: float = None
 
     def at(self, t):
         for low, high, solution in self.segments:
@@ -516,7 +518,7 @@ class Evaluator:
         times = np.concatenate(times)
         values = np.concatenate(values).reshape(len(times), states + 1, count).transpose(0, 2, 1)
         return Result(times, values[:, :, 0], values[:, :, states], values[:, :, :states], check.steps, segments,
-                      [named([k]) for k in range(count)])
+                      [named([k]) for k in range(count)], target, self.settle * model.vdd)
 
 
 class _Constant:
@@ -584,9 +586,25 @@ def measure(result, waveform, vdd, thresholds, input_rising, output_rising, load
         t_out = last_crossing(result.times, column, level_out, output_rising, dense)
         t_lower = last_crossing(result.times, column, lower, output_rising, dense)
         t_upper = last_crossing(result.times, column, upper, output_rising, dense)
+        t_settled = settled_time(result, load_index, output_rising, dense)
     except (EvaluationError, ValueError) as error:
         if result.names is None:
             raise
         raise EvaluationError(f"{result.names[load_index]}: {error}") from None
     transition = abs(t_upper - t_lower) / thresholds.derate
-    return Measurement(t_out - t_in, transition, float(result.charge[-1, load_index]) * 1e-15)
+    # The charge is read where the entry's own output settles, not at the end of the run, because a stack node
+    # that is cut off still drifts there and the run ends where the slowest entry of its batch settles.
+    charge = float(result.at(t_settled)[load_index * stride + states]) * 1e-15
+    return Measurement(t_out - t_in, transition, charge)
+
+
+def settled_time(result, entry, output_rising, dense):
+    # where the output enters for good the settle band about its final DC value
+    if result.targets is None or result.band is None:
+        raise EvaluationError("the result gives no settle band of its entries")
+    target = float(result.targets[entry])
+    column = result.output[:, entry]
+    if np.all(np.abs(column - target) <= result.band):
+        return float(result.times[0])
+    level = target - result.band if output_rising else target + result.band
+    return last_crossing(result.times, column, level, output_rising, dense)
