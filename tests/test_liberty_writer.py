@@ -10,7 +10,7 @@ from liberty.types import Attribute, EscapedString
 from togglecurrent import liberty
 from togglecurrent.config import Corner
 from togglecurrent.evaluate import Measurement, Thresholds
-from togglecurrent.liberty import LibertyError, cell_group, library_group, slowest
+from togglecurrent.liberty import LibertyError, cell_group, largest_entries, library_group
 from togglecurrent.logic import CellLogic
 from togglecurrent.timing import ArcTables, RefinementError, edges, refine_together
 
@@ -130,7 +130,7 @@ def test_cell_with_an_input_without_arc_is_refused():
         cell_group("sg13g2_nand2_2", logic_dict("sg13g2_nand2_2"), 7.2576, arcs, 0.3)
 
 
-def test_states_are_conditional_groups_with_slowest_unconditional():
+def test_states_are_conditional_groups_with_largest_unconditional():
     library = written_library()
     cell = [c for c in library.get_groups("cell") if text(c.args[0]) == "sg13g2_a21oi_1"][0]
     groups = [t for t in output_pin(cell).get_groups("timing") if text(t.get("related_pin")) == "B1"]
@@ -138,9 +138,10 @@ def test_states_are_conditional_groups_with_slowest_unconditional():
     plain = [t for t in groups if t.get("when") is None]
     assert sorted(text(t.get("when")) for t in conditional) == ["!A1&!A2", "!A1&A2", "A1&!A2"]
     assert len(plain) == 1
-    states = [a for a in cell_arcs("sg13g2_a21oi_1") if a["pin"] == "B1"]
-    expected = slowest(states)["cell_rise"]
-    assert plain[0].get_groups("cell_rise")[0].get_array("values") == pytest.approx(np.array(expected), rel=1e-5)
+    # cell_arcs scales the third state of B1 by 1.6, above the other two at every entry
+    for name in TABLES:
+        expected = arc("sg13g2_a21oi_1", "B1", {}, "negative_unate", 1.6)[name]
+        assert plain[0].get_groups(name)[0].get_array("values") == pytest.approx(np.array(expected), rel=1e-5)
 
 
 def test_xor2_unconditional_group_is_non_unate():
@@ -153,25 +154,25 @@ def test_xor2_unconditional_group_is_non_unate():
     assert conditions == {"B == 1'b0", "B == 1'b1"}
 
 
-def test_slowest_takes_larger_entry_in_either_order():
+def test_largest_entries_takes_larger_entry_in_either_order():
     first = arc("sg13g2_a21oi_1", "B1", {"A1": 0, "A2": 0}, "negative_unate", 1.0)
     second = arc("sg13g2_a21oi_1", "B1", {"A1": 1, "A2": 0}, "negative_unate", 1.0)
-    for name in TABLES:
-        first[name] = [[1.0, 4.0, 2.0], [5.0, 2.0, 7.0], [3.0, 3.5, 1.0]]
-        second[name] = [[3.0, 2.0, 2.5], [1.0, 6.0, 6.9], [3.1, 3.4, 9.0]]
+    for k, name in enumerate(TABLES):
+        first[name] = [[(1 + k) * v for v in row] for row in [[1.0, 4.0, 2.0], [5.0, 2.0, 7.0], [3.0, 3.5, 1.0]]]
+        second[name] = [[(1 + k) * v for v in row] for row in [[3.0, 2.0, 2.5], [1.0, 6.0, 6.9], [3.1, 3.4, 9.0]]]
     larger = [[3.0, 4.0, 2.5], [5.0, 6.0, 7.0], [3.1, 3.5, 9.0]]
     for states in ([first, second], [second, first]):
-        merged = slowest(states)
-        for name in TABLES:
-            assert merged[name] == larger
+        merged = largest_entries(states)
+        for k, name in enumerate(TABLES):
+            assert merged[name] == [[(1 + k) * v for v in row] for row in larger]
 
 
-def test_slowest_refuses_different_indices():
+def test_largest_entries_refuses_different_indices():
     first = arc("sg13g2_a21oi_1", "B1", {"A1": 0, "A2": 0}, "negative_unate", 1.0)
     second = arc("sg13g2_a21oi_1", "B1", {"A1": 1, "A2": 0}, "negative_unate", 1.0)
     second["index_2"] = [0.001, 0.04, 0.3]
     with pytest.raises(LibertyError):
-        slowest([first, second])
+        largest_entries([first, second])
 
 
 @pytest.mark.parametrize("order", [0, 1])
@@ -363,12 +364,12 @@ def unconditional_table(library, cell, pin, name="cell_rise"):
     return plain.get_groups(name)[0]
 
 
-def test_written_unconditional_groups_are_the_slowest_states():
+def test_written_unconditional_groups_are_the_largest_entries():
     assert liberty.unconditional_misses(written_library()) == []
 
 
 def test_fastest_state_in_the_unconditional_group_is_found(monkeypatch):
-    real = liberty.slowest
+    real = liberty.largest_entries
 
     def fastest(arcs):
         merged = real(arcs)
@@ -377,13 +378,14 @@ def test_fastest_state_in_the_unconditional_group_is_found(monkeypatch):
                             for i in range(len(INDEX_1))]
         return merged
 
-    monkeypatch.setattr(liberty, "slowest", fastest)
+    monkeypatch.setattr(liberty, "largest_entries", fastest)
     misses = liberty.unconditional_misses(written_library())
     assert any(m.startswith("sg13g2_a21oi_1 pin B1: the unconditional cell_rise") for m in misses)
 
 
-@pytest.mark.parametrize("change, found", [(1.0001, True), (1.000001, False), (0.9999, True)])
-def test_one_entry_off_the_slowest(change, found):
+@pytest.mark.parametrize("change, found", [(1.0001, True), (1.000001, False), (0.9999, True), (1 + 1.01e-5, True),
+                                           (1 + 0.99e-5, False), (1 - 1.01e-5, True), (1 - 0.99e-5, False)])
+def test_one_entry_off_the_largest(change, found):
     library = written_library()
     table = unconditional_table(library, "sg13g2_a21oi_1", "B1")
     rows = np.asarray(table.get_array("values"), dtype=float).tolist()
@@ -404,3 +406,179 @@ def test_unconditional_group_without_a_table_is_a_miss():
              if str(t["related_pin"]).strip('"') == "B1" and t.get("when") is None][0]
     plain.groups = [g for g in plain.groups if g.group_name != "fall_transition"]
     assert any("lacks a fall_transition" in m for m in liberty.unconditional_misses(library))
+
+
+# states of a21oi_1 B1 whose largest delay and largest transition come from different states
+
+B1_STATES = ({"A1": 0, "A2": 0}, {"A1": 0, "A2": 1}, {"A1": 1, "A2": 0})
+CHECKER = [[(-1) ** (i + j) for j in range(len(INDEX_2))] for i in range(len(INDEX_1))]
+
+
+def base(name, i, j):
+    # every corner differs, and each table differs from the others
+    return (1 + TABLES.index(name)) * 0.01 * (1 + 2 * INDEX_1[i]) * (1 + 7 * INDEX_2[j]) + 0.001 * i * j
+
+
+def crossing_arcs(order):
+    # at every entry the first two states trade places: the one with the larger delay has the smaller
+    # transition, so the largest delay is 1.01 of the base and the largest transition 1.02; the third
+    # state lies below both everywhere
+    arcs = [a for a in cell_arcs("sg13g2_a21oi_1") if a["pin"] != "B1"]
+    states = []
+    for number, side in enumerate(B1_STATES):
+        state = arc("sg13g2_a21oi_1", "B1", side, "negative_unate", 1.0)
+        for name in TABLES:
+            if number == 2:
+                factor = lambda i, j: 0.9
+            elif name.startswith("cell"):
+                factor = lambda i, j, sign=1 - 2 * number: 1 + 0.01 * sign * CHECKER[i][j]
+            else:
+                factor = lambda i, j, sign=1 - 2 * number: 1 - 0.02 * sign * CHECKER[i][j]
+            state[name] = [[base(name, i, j) * factor(i, j) for j in range(len(INDEX_2))]
+                           for i in range(len(INDEX_1))]
+        states.append(state)
+    return arcs + [states[k] for k in order]
+
+
+def crossing_library(tmp_path, order):
+    cell = cell_group("sg13g2_a21oi_1", logic_dict("sg13g2_a21oi_1"), 7.2576, crossing_arcs(order), 0.3)
+    path = tmp_path / "sg13g2_csm_typ_0p80V_25C.lib"
+    liberty.write(path, library_group("sg13g2_csm_typ_0p80V_25C", CORNER, SHIPPED, [cell]))
+    return parse_liberty(path.read_text())
+
+
+ORDERS = list(itertools.permutations(range(3)))
+
+
+@pytest.mark.parametrize("order", ORDERS)
+def test_crossing_states_differ_in_their_slowest(order):
+    states = [a for a in crossing_arcs(order) if a["pin"] == "B1"]
+    for delay, transition in (("cell_rise", "rise_transition"), ("cell_fall", "fall_transition")):
+        crossings = 0
+        for i in range(len(INDEX_1)):
+            for j in range(len(INDEX_2)):
+                slowest = max(states, key=lambda a: a[delay][i][j])
+                crossings += slowest[transition][i][j] < max(a[transition][i][j] for a in states)
+        assert crossings == len(INDEX_1) * len(INDEX_2)
+
+
+@pytest.mark.parametrize("order", ORDERS)
+def test_unconditional_group_is_the_largest_of_each_table(tmp_path, order):
+    library = crossing_library(tmp_path, order)
+    for name in TABLES:
+        table = unconditional_table(library, "sg13g2_a21oi_1", "B1", name)
+        assert list(table.get_array("index_1")[0]) == pytest.approx(INDEX_1)
+        assert list(table.get_array("index_2")[0]) == pytest.approx(INDEX_2)
+        factor = 1.01 if name.startswith("cell") else 1.02
+        values = np.asarray(table.get_array("values"), dtype=float)
+        assert values.shape == (len(INDEX_1), len(INDEX_2))
+        for i in range(len(INDEX_1)):
+            for j in range(len(INDEX_2)):
+                assert values[i][j] == pytest.approx(base(name, i, j) * factor, rel=1e-5)
+
+
+@pytest.mark.parametrize("order", ORDERS)
+def test_check_passes_the_largest_of_each_table(tmp_path, order):
+    assert liberty.unconditional_misses(crossing_library(tmp_path, order)) == []
+
+
+def whole_state(arcs):
+    # the other rule: at each entry one whole state, its delay and its transition together, chosen by the
+    # larger delay
+    merged = largest_entries(arcs)
+    for delay, transition in (("cell_rise", "rise_transition"), ("cell_fall", "fall_transition")):
+        for i in range(len(merged["index_1"])):
+            for j in range(len(merged["index_2"])):
+                slowest = max(arcs, key=lambda a: a[delay][i][j])
+                merged[delay][i][j] = slowest[delay][i][j]
+                merged[transition][i][j] = slowest[transition][i][j]
+    return merged
+
+
+@pytest.mark.parametrize("order", ORDERS)
+def test_check_fails_one_whole_state_per_entry(tmp_path, monkeypatch, order):
+    monkeypatch.setattr(liberty, "largest_entries", whole_state)
+    misses = liberty.unconditional_misses(crossing_library(tmp_path, order))
+    entries = len(INDEX_1) * len(INDEX_2)
+    assert sorted(misses) == sorted(
+        f"sg13g2_a21oi_1 pin B1: the unconditional {name} is not the largest over its states at {entries} entries"
+        for name in ("rise_transition", "fall_transition"))
+
+
+def conditional_table(library, cell, pin, when, name):
+    output = [p for p in [c for c in library.get_groups("cell") if str(c.args[0]).strip('"') == cell][0]
+              .get_groups("pin") if p.get("direction") == "output"][0]
+    group = [t for t in output.get_groups("timing")
+             if str(t["related_pin"]).strip('"') == pin and str(t.get("when")).strip('"') == when][0]
+    return group.get_groups(name)[0]
+
+
+def rewrite(table, attribute, rows):
+    table.attributes = [a for a in table.attributes if a.name != attribute]
+    if rows is not None:
+        table.attributes.append(Attribute(attribute, [EscapedString(r) for r in rows]))
+
+
+@pytest.mark.parametrize("when", ["!A1&!A2", "!A1&A2", "A1&!A2", None])
+def test_check_refuses_states_on_another_index(when):
+    library = written_library()
+    if when is None:
+        table = unconditional_table(library, "sg13g2_a21oi_1", "B1", "cell_fall")
+    else:
+        table = conditional_table(library, "sg13g2_a21oi_1", "B1", when, "cell_fall")
+    rewrite(table, "index_2", ["0.001, 0.04, 0.3"])
+    assert liberty.unconditional_misses(library) == [
+        "sg13g2_a21oi_1 pin B1: the cell_fall tables of its groups differ in their indices"]
+
+
+GARBLED = {
+    "text-entry": ("values", ["0.01, 0.02, 0.03", "0.04, x, 0.06", "0.07, 0.08, 0.09"]),
+    "short-row": ("values", ["0.01, 0.02, 0.03", "0.04, 0.06", "0.07, 0.08, 0.09"]),
+    "missing-row": ("values", ["0.01, 0.02, 0.03", "0.04, 0.05, 0.06"]),
+    "nan-entry": ("values", ["0.01, 0.02, 0.03", "0.04, nan, 0.06", "0.07, 0.08, 0.09"]),
+    "no-values": ("values", None),
+    "no-index": ("index_1", None),
+}
+
+
+@pytest.mark.parametrize("conditional", [True, False])
+@pytest.mark.parametrize("garble", list(GARBLED))
+def test_check_fails_a_garbled_table(garble, conditional):
+    library = written_library()
+    if conditional:
+        table = conditional_table(library, "sg13g2_a21oi_1", "B1", "!A1&A2", "rise_transition")
+    else:
+        table = unconditional_table(library, "sg13g2_a21oi_1", "B1", "rise_transition")
+    rewrite(table, *GARBLED[garble])
+    misses = liberty.unconditional_misses(library)
+    assert len(misses) == 1
+    assert misses[0].startswith("sg13g2_a21oi_1 pin B1: a rise_transition table cannot be read")
+
+
+def test_check_fails_a_conditional_group_without_a_table():
+    library = written_library()
+    output = [p for p in [c for c in library.get_groups("cell") if str(c.args[0]).strip('"') == "sg13g2_a21oi_1"][0]
+              .get_groups("pin") if p.get("direction") == "output"][0]
+    group = [t for t in output.get_groups("timing") if str(t.get("when")).strip('"') == "A1&!A2"][0]
+    group.groups = [g for g in group.groups if g.group_name != "cell_rise"]
+    assert liberty.unconditional_misses(library) == ["sg13g2_a21oi_1 pin B1 lacks a cell_rise table in one of its groups"]
+
+
+@pytest.mark.parametrize("count", [0, 2])
+def test_check_fails_a_pin_without_one_unconditional_group(count):
+    library = written_library()
+    output = [p for p in [c for c in library.get_groups("cell") if str(c.args[0]).strip('"') == "sg13g2_a21oi_1"][0]
+              .get_groups("pin") if p.get("direction") == "output"][0]
+    groups = [t for t in output.get_groups("timing") if str(t["related_pin"]).strip('"') == "B1"]
+    plain = [t for t in groups if t.get("when") is None][0]
+    output.groups = [g for g in output.groups if g is not plain] + [plain] * count
+    assert liberty.unconditional_misses(library) == [
+        f"sg13g2_a21oi_1 pin B1 has {count} unconditional and 3 conditional groups"]
+
+
+def test_check_fails_a_pin_of_two_unconditional_groups_and_no_states():
+    library = written_library()
+    output = [p for p in [c for c in library.get_groups("cell") if str(c.args[0]).strip('"') == "sg13g2_inv_1"][0]
+              .get_groups("pin") if p.get("direction") == "output"][0]
+    output.groups = output.groups + output.get_groups("timing")
+    assert liberty.unconditional_misses(library) == ["sg13g2_inv_1 pin A has 2 unconditional and 0 conditional groups"]

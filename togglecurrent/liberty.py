@@ -126,8 +126,8 @@ def _timing_group(pin, sense, arc, side=None):
     return group
 
 
-def slowest(arcs):
-    # entry by entry the slowest state, on a common index
+def largest_entries(arcs):
+    # each table entry by entry the largest over the states, on a common index
     index_1 = sorted({s for a in arcs for s in a["index_1"]})
     index_2 = sorted({l for a in arcs for l in a["index_2"]})
     if any(a["index_1"] != index_1 or a["index_2"] != index_2 for a in arcs):
@@ -180,7 +180,7 @@ def cell_group(cell, logic, area, arcs, max_capacitance):
             continue
         for arc in states:
             output.groups.append(_timing_group(pin, arc["sense"], arc, arc["side"]))
-        output.groups.append(_timing_group(pin, sense, slowest(states)))
+        output.groups.append(_timing_group(pin, sense, largest_entries(states)))
     group.groups.append(output)
     return group
 
@@ -239,44 +239,61 @@ def library_group(name, corner, shipped, cells):
     return library
 
 
-def _values(table):
-    return np.atleast_2d(np.asarray(table.get_array("values"), dtype=float)).tolist()
+def _read_table(group):
+    index_1 = np.asarray(group.get_array("index_1"), dtype=float).ravel()
+    index_2 = np.asarray(group.get_array("index_2"), dtype=float).ravel()
+    values = np.atleast_2d(np.asarray(group.get_array("values"), dtype=float))
+    if values.shape != (len(index_1), len(index_2)):
+        raise ValueError(f"{values.shape[0]} by {values.shape[1]} values on a {len(index_1)} by {len(index_2)} index")
+    if not (np.all(np.isfinite(values)) and np.all(np.isfinite(index_1)) and np.all(np.isfinite(index_2))):
+        raise ValueError("a value that is not a finite number")
+    return index_1, index_2, values
 
 
 def unconditional_misses(library, relative=1e-5):
-    # in a written library, every entry of a pin's unconditional group must be the largest of its
-    # conditional groups; read from the file, so it judges the written view and not the writer's data
+    # in a written library, every entry of each table of a pin's unconditional group must be the largest
+    # entry of that table over its conditional groups; read from the file, so it judges the written view
+    # and not the writer's data
     misses = []
     for cell in library.get_groups("cell"):
         for pin in cell.get_groups("pin"):
             by_pin = {}
             for timing in pin.get_groups("timing"):
-                related = str(timing["related_pin"]).strip('"')
-                by_pin.setdefault(related, []).append(timing)
+                related = timing.get("related_pin")
+                if related is None:
+                    misses.append(f"{str(cell.args[0]).strip(chr(34))}: a timing group has no related_pin")
+                    continue
+                by_pin.setdefault(str(related).strip('"'), []).append(timing)
             for related, groups in by_pin.items():
                 conditional = [g for g in groups if g.get("when") is not None]
                 plain = [g for g in groups if g.get("when") is None]
-                if not conditional:
+                if not conditional and len(plain) == 1:
                     continue
                 where = f"{str(cell.args[0]).strip(chr(34))} pin {related}"
-                if len(plain) != 1:
-                    misses.append(f"{where} has {len(plain)} unconditional groups")
+                if len(plain) != 1 or not conditional:
+                    misses.append(f"{where} has {len(plain)} unconditional and {len(conditional)} conditional "
+                                  f"groups")
                     continue
                 for name in ("cell_rise", "rise_transition", "cell_fall", "fall_transition"):
                     tables = [g.get_groups(name) for g in conditional + plain]
                     if not all(len(t) == 1 for t in tables):
                         misses.append(f"{where} lacks a {name} table in one of its groups")
                         continue
-                    states = [_values(t[0]) for t in tables[:-1]]
-                    merged = _values(tables[-1][0])
-                    shapes = {(len(v), len(v[0])) for v in states + [merged]}
-                    if len(shapes) != 1:
-                        misses.append(f"{where}: the {name} tables of its groups differ in size")
+                    try:
+                        read = [_read_table(t[0]) for t in tables]
+                    except (TypeError, ValueError) as error:
+                        misses.append(f"{where}: a {name} table cannot be read ({error})")
                         continue
-                    wrong = sum(1 for i, row in enumerate(merged) for j, value in enumerate(row)
-                                if abs(value - max(v[i][j] for v in states)) > relative * abs(value))
+                    index_1, index_2, merged = read[-1]
+                    if any(len(i) != len(index_1) or len(j) != len(index_2) or np.any(i != index_1)
+                           or np.any(j != index_2) for i, j, _ in read[:-1]):
+                        misses.append(f"{where}: the {name} tables of its groups differ in their indices")
+                        continue
+                    largest = np.max([values for _, _, values in read[:-1]], axis=0)
+                    wrong = int(np.count_nonzero(np.abs(merged - largest) > relative * np.abs(merged)))
                     if wrong:
-                        misses.append(f"{where}: the unconditional {name} is not the slowest state at {wrong} entries")
+                        misses.append(f"{where}: the unconditional {name} is not the largest over its states at "
+                                      f"{wrong} entries")
     return misses
 
 
