@@ -306,7 +306,7 @@ The header takes the time, voltage, current, resistance, leakage power and load 
 
 Each cell has ``area`` from the ``SIZE`` of its macro in the kit's LEF, ``pg_pin`` groups for VDD (``primary_power``) and VSS (``primary_ground``), and input pins with ``capacitance``, ``rise_capacitance`` and ``fall_capacitance``. Input capacitance is the charge that the model draws from the driver over the input swing, divided by the swing, for a rising and for a falling input at the configured slew and load index. A pin with several states takes the largest value, and ``capacitance`` is the larger of rise and fall. The output pin has ``function``, ``max_capacitance`` and the timing groups. ``max_capacitance`` is the smaller of the last load index and the largest load at which the model's rise and fall transitions stay within the slew limit at every slew of the index, the least over the cell's arcs. Where the last load index is past the limit, the load is found by regula falsi between the two index loads around it, evaluating the model there, and the search ends at a load whose worst transition lies within ``max_capacitance_search_pct`` below the limit. At low supply this keeps STA from timing a load whose transition its own tables cannot index. A cell without an arc from every input is refused with an error, so no cell is written with an arc missing.
 
-An arc with one sensitising state is an unconditional timing group. A pin with several states has one group with ``when`` and ``sdf_cond`` for each state and one unconditional group whose tables are, entry by entry, those of the slowest state. Each group has ``related_pin``, ``timing_sense``, ``timing_type : combinational`` and ``cell_rise``, ``rise_transition``, ``cell_fall`` and ``fall_transition`` tables. Each entry is a model evaluation with a straight input ramp whose time between the slew thresholds is the index value times the slew derate.
+An arc with one sensitising state is an unconditional timing group. A pin with several states has one group with ``when`` and ``sdf_cond`` for each state and one unconditional group (``liberty.largest_entries``). Each of its four tables is, entry by entry, the largest value of that table over the states, so its delay and its transition at one entry can come from different states. Taking one whole state at each entry instead would make a step in the transition table wherever the slowest state changes (*Design review of the architecture*, finding DR-18). Each group has ``related_pin``, ``timing_sense``, ``timing_type : combinational`` and ``cell_rise``, ``rise_transition``, ``cell_fall`` and ``fall_transition`` tables. Each entry is a model evaluation with a straight input ramp whose time between the slew thresholds is the index value times the slew derate.
 
 The index values start from those that the shipped Liberty uses for the same cell. Between every two neighbouring points of either index the model is evaluated at the midpoint, and the midpoint is added where linear interpolation of delay or transition differs from that evaluation by more than 2 %. This repeats until no midpoint is added. All states of one pin are refined together on one index (``timing.refine_together``), so a midpoint goes in wherever any state needs it and the unconditional group of the slowest state has the index of its states.
 
@@ -376,8 +376,8 @@ Each fault is a patch under ``tests/faults/`` whose first line says that it is a
      - the capacitances between input and output (``C_yu`` and ``C_uy``) of every sg13g2_nand2_2 model at 1.20 V are set to zero
      - signoff item ``arcs:sg13g2_nand2_2/typ_1p20V_25C/delay/A-Y/rise/between``
    * - ``fastest.patch``
-     - the unconditional group of a pin with several states takes the fastest state entry by entry instead of the slowest
-     - ``make verify``, which must print "sg13g2_o21ai_1 pin B1: the unconditional cell_rise is not the slowest state"
+     - each table of the unconditional group of a pin with several states takes, entry by entry, the smallest value over the states instead of the largest
+     - ``make verify``, which must print "sg13g2_o21ai_1 pin B1: the unconditional cell_rise is not the largest over its states"
    * - ``mirror.patch``
      - every sg13g2_nand2_2 model at 1.20 V is replaced by its mirror ``I'(u, x) = -I(VDD - u, VDD - x)``, with the capacitances mirrored alike
      - signoff item ``arcs:sg13g2_nand2_2/typ_1p20V_25C/delay/A-Y/fall``

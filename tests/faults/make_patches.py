@@ -40,8 +40,8 @@ FAULTS = {
 # faults that replace one line of another file
 REPLACED = {
     "fastest": (
-        "Deliberate test bug: the unconditional timing group of a pin with several states takes, entry by entry, "
-        "the fastest state instead of the slowest.",
+        "Deliberate test bug: each table of the unconditional timing group of a pin with several states takes, "
+        "entry by entry, the smallest value over the states instead of the largest.",
         "togglecurrent/liberty.py",
         "        merged[name] = [[max(a[name][i][j] for a in arcs) for j in range(len(index_2))]\n",
         "        merged[name] = [[min(a[name][i][j] for a in arcs) for j in range(len(index_2))]\n"),
