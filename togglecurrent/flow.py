@@ -295,12 +295,80 @@ def judge_limits(limits, max_transition, search_pct):
         if r.get("listed"):
             r["pass"] = None
             continue
+        if r.get("max_capacitance") is None or r.get("transition_ns") is None:
+            r["pass"] = False
+            failed.append(r)
+            continue
         high = r["transition_ns"] <= max_transition
         low = r["max_capacitance"] >= r["last_load"] or r["transition_ns"] >= max_transition * (1 - search_pct / 100)
         r["pass"] = bool(high and low)
         if not r["pass"]:
             failed.append(r)
     return failed
+
+
+def written_library(config, corner):
+    from liberty.parser import parse_liberty
+
+    path = library_path(config, corner)
+    if not path.is_file():
+        raise FlowError(f"{path.relative_to(config.root)} is missing; run the library first")
+    try:
+        return parse_liberty(path.read_text())
+    except Exception as error:
+        raise FlowError(f"{path.relative_to(config.root)} cannot be read: {error}") from None
+
+
+def written_max_capacitance(library, cell):
+    # the max_capacitance of the cell's output pin as written, or no value and the reason
+    cells = [c for c in library.get_groups("cell") if c.args and str(c.args[0]).strip('"') == cell]
+    if len(cells) != 1:
+        return None, f"the written library holds {len(cells)} cells named {cell}"
+    outputs = [p for p in cells[0].get_groups("pin") if str(p.get("direction")).strip('"') == "output"]
+    if len(outputs) != 1:
+        return None, f"the written {cell} has {len(outputs)} output pins"
+    value = outputs[0].get("max_capacitance")
+    if value is None:
+        return None, f"the written output pin of {cell} has no max_capacitance"
+    try:
+        load = float(str(value).strip('"'))
+    except ValueError:
+        return None, f"the written max_capacitance of {cell} is {value}, which is not a number"
+    if not math.isfinite(load) or load <= 0:
+        return None, f"the written max_capacitance of {cell} is {value}, which must be above 0"
+    return load, None
+
+
+def load_limits(config, arcs, libraries, rows, thresholds, workers):
+    # each cell's max_capacitance as written in the library of its supply, evaluated on every arc of the
+    # cell at every index slew of that arc; arcs are (corner, cell, arc, model file)
+    reported = {}
+    for a in _read_report(config, "library.json")["arcs"]:
+        reported.setdefault((a["corner"], a["cell"]), []).append(a)
+    limits = {}
+    tasks = []
+    for corner, cell, arc, model_file in arcs:
+        states = reported.get((corner, cell))
+        if not states:
+            raise FlowError(f"{cell} at {corner} has no arcs in build/report/library.json")
+        if (corner, cell) not in limits:
+            load, missing = written_max_capacitance(libraries[corner], cell)
+            limits[(corner, cell)] = {"corner": corner, "cell": cell, "last_load": states[0]["index_2"][-1],
+                                      "max_capacitance": load, "missing": missing, "transition_ns": None,
+                                      "listed": pending.cell_left_out(rows, cell, corner)}
+        load = limits[(corner, cell)]["max_capacitance"]
+        if load is None:
+            continue
+        same = [a for a in states if a["arc"] == arc]
+        if len(same) != 1:
+            raise FlowError(f"{cell} {arc} at {corner} stands {len(same)} times in build/report/library.json")
+        tasks.append(((corner, cell), (str(model_file), [x * 1e-9 for x in same[0]["index_1"]], load * 1e-12,
+                                       thresholds, config.evaluation)))
+    transitions = _pool(workers, limit_task, [t for _, t in tasks])
+    for (key, _), transition in zip(tasks, transitions):
+        entry = limits[key]
+        entry["transition_ns"] = max(transition * 1e9, entry["transition_ns"] or 0.0)
+    return list(limits.values())
 
 
 def verify_task(task):
@@ -319,6 +387,7 @@ def verify(config, workers=None, log=print):
     lead = float(config.verification["lead_ps"]) * 1e-12
 
     models = planned_models(config, corners)
+    libraries = {corner.name: written_library(config, corner.name) for corner in corners}
     tasks = [(str(m), cases, shipped["thresholds"], config.evaluation, lead) for m in models]
     evaluations = _pool(workers, verify_task, tasks)
 
@@ -358,39 +427,17 @@ def verify(config, workers=None, log=print):
 
     worst, failed = judge(records)
 
-    library = _read_report(config, "library.json")
-    by_cell = {}
-    for a in library["arcs"]:
-        by_cell.setdefault((a["corner"], a["cell"]), []).append(a)
-    limit_tasks = []
+    arcs = []
     for model_file in models:
         model = ArcModel.load(model_file)
-        arcs = by_cell.get((model.corner, model.cell))
-        if not arcs:
-            raise FlowError(f"{model.cell} at {model.corner} has no arcs in build/report/library.json")
-        load = min(a["max_capacitance"] for a in arcs) * 1e-12
-        arc = next(a for a in arcs if a["arc"] == model.arc)
-        limit_tasks.append(((model.corner, model.cell, arcs[0]["index_2"][-1], load),
-                            (str(model_file), [x * 1e-9 for x in arc["index_1"]], load, shipped["thresholds"],
-                             config.evaluation)))
-    transitions = _pool(workers, limit_task, [t for _, t in limit_tasks])
-    limits = {}
-    for ((corner, cell, last, load), _), transition in zip(limit_tasks, transitions):
-        entry = limits.setdefault((corner, cell), {"corner": corner, "cell": cell, "last_load": last,
-                                                   "max_capacitance": load * 1e12, "transition_ns": 0.0,
-                                                   "listed": pending.cell_left_out(rows, cell, corner)})
-        entry["transition_ns"] = max(entry["transition_ns"], transition * 1e9)
-    limits = list(limits.values())
+        arcs.append((model.corner, model.cell, model.arc, model_file))
+    limits = load_limits(config, arcs, libraries, rows, shipped["thresholds"], workers)
     missed_limits = judge_limits(limits, shipped["max_transition"],
                                  float(config.liberty["max_capacitance_search_pct"]))
     # the unconditional groups of the written libraries against their states
-    from liberty.parser import parse_liberty
     unconditional = []
     for corner in corners:
-        path = library_path(config, corner.name)
-        if not path.is_file():
-            raise FlowError(f"{path.relative_to(config.root)} is missing; run the library first")
-        unconditional += [f"{corner.name} {m}" for m in liberty.unconditional_misses(parse_liberty(path.read_text()))]
+        unconditional += [f"{corner.name} {m}" for m in liberty.unconditional_misses(libraries[corner.name])]
 
     summary = {"seconds": time.monotonic() - started, "cases": len(cases), "records": records,
                "unconditional_misses": unconditional,
@@ -405,9 +452,13 @@ def verify(config, workers=None, log=print):
         log(f"verify: {r['corner']} {r['cell']} {r['arc']}: worst {r['error_ps']:.2f} ps "
             f"({r['error_pct']:.2f} %) at {r['slew_ps']:.1f} ps, {r['load_ff']:.1f} fF, {r['edge']}: {state}")
     for r in limits:
+        state = "listed" if r["listed"] else ("pass" if r["pass"] else "FAIL")
+        if r["max_capacitance"] is None:
+            log(f"verify: {r['corner']} {r['cell']}: {r['missing']}: {state}")
+            continue
         log(f"verify: {r['corner']} {r['cell']}: max_capacitance {r['max_capacitance']:.6g} pF gives a worst "
             f"transition of {r['transition_ns']:.4g} ns against the slew limit of {shipped['max_transition']:g} ns: "
-            f"{'listed' if r['listed'] else ('pass' if r['pass'] else 'FAIL')}")
+            f"{state}")
     for miss in unconditional:
         log(f"verify: {miss}: FAIL")
     log(f"verify: done in {summary['seconds']:.1f} s")
