@@ -123,13 +123,44 @@ def test_judgement_of_nothing_fails():
         judge([])
 
 
+def summary(failed=0, failed_load_limits=0, unconditional_misses=()):
+    return {"failed": failed, "failed_load_limits": failed_load_limits,
+            "unconditional_misses": list(unconditional_misses)}
+
+
 def test_verify_command_exits_one_on_a_miss(monkeypatch):
-    monkeypatch.setattr(cli, "verify", lambda config, workers: {"failed": 1, "failed_load_limits": 0})
+    monkeypatch.setattr(cli, "verify", lambda config, workers: summary(failed=1))
     assert cli.main(["verify"]) == 1
-    monkeypatch.setattr(cli, "verify", lambda config, workers: {"failed": 0, "failed_load_limits": 1})
+    monkeypatch.setattr(cli, "verify", lambda config, workers: summary(failed_load_limits=1))
     assert cli.main(["verify"]) == 1
-    monkeypatch.setattr(cli, "verify", lambda config, workers: {"failed": 0, "failed_load_limits": 0})
+    monkeypatch.setattr(cli, "verify", lambda config, workers: summary())
     assert cli.main(["verify"]) == 0
+
+
+def test_verify_command_exits_one_on_an_unconditional_miss_alone(monkeypatch, capsys):
+    miss = ("typ_1p20V_25C sg13g2_o21ai_1 pin B1: the unconditional cell_rise is not the largest over its states "
+            "at 3 entries")
+    monkeypatch.setattr(cli, "verify", lambda config, workers: summary(unconditional_misses=[miss]))
+    assert cli.main(["verify"]) == 1
+    assert "0 arcs miss the bound, 0 cells miss their load limit and 1 unconditional tables" in capsys.readouterr().err
+
+
+def test_verify_command_exits_zero_without_an_unconditional_miss(monkeypatch, capsys):
+    monkeypatch.setattr(cli, "verify", lambda config, workers: summary(unconditional_misses=[]))
+    assert cli.main(["verify"]) == 0
+    assert capsys.readouterr().err == ""
+
+
+@pytest.mark.parametrize("key", ["failed", "failed_load_limits", "unconditional_misses"])
+@pytest.mark.parametrize("garble", ["missing", "none", "text"])
+def test_verify_command_exits_one_on_a_summary_without_a_verdict(monkeypatch, key, garble):
+    broken = summary()
+    if garble == "missing":
+        del broken[key]
+    else:
+        broken[key] = None if garble == "none" else "0"
+    monkeypatch.setattr(cli, "verify", lambda config, workers: broken)
+    assert cli.main(["verify"]) == 1
 
 
 LIMIT = 2.5074

@@ -62,13 +62,10 @@ def main(argv=None):
                                         lambda terminals: capacitance_steps(config, terminals), arguments.workers)
             print(groups.render(arcs), end="")
         elif arguments.command == "verify":
-            summary = verify(config, arguments.workers)
-            misses = summary.get("unconditional_misses", [])
-            if summary["failed"] or summary["failed_load_limits"] or misses:
-                print(f"verify: {summary['failed']} arcs miss the bound, {summary['failed_load_limits']} cells "
-                      f"miss their load limit and {len(misses)} unconditional tables are not the slowest state",
-                      file=sys.stderr)
-                return 1
+            status, message = verify_verdict(verify(config, arguments.workers))
+            if status:
+                print(message, file=sys.stderr)
+                return status
     except PROJECT_ERRORS as error:
         print(f"togglecurrent: {type(error).__name__}: {error}", file=sys.stderr)
         return 1
@@ -76,6 +73,18 @@ def main(argv=None):
         print(f"togglecurrent: {arguments.command} interrupted; queued runs were cancelled", file=sys.stderr)
         return 130
     return 0
+
+
+def verify_verdict(summary):
+    # a count or list that the summary lacks fails, so a verification that skipped a check cannot pass
+    arcs, limits, misses = (summary.get(k) for k in ("failed", "failed_load_limits", "unconditional_misses"))
+    if not (type(arcs) is int and type(limits) is int and isinstance(misses, list)):
+        return 1, ("verify: the summary lacks the count of failed arcs, of failed load limits or the list of "
+                   "unconditional misses, so it cannot pass")
+    if arcs or limits or misses:
+        return 1, (f"verify: {arcs} arcs miss the bound, {limits} cells miss their load limit and {len(misses)} "
+                   f"unconditional tables are not the largest over their states")
+    return 0, None
 
 
 def show_pending(config):
