@@ -432,8 +432,8 @@ def verify(config, workers=None, log=print):
         model = ArcModel.load(model_file)
         arcs.append((model.corner, model.cell, model.arc, model_file))
     limits = load_limits(config, arcs, libraries, rows, shipped["thresholds"], workers)
-    missed_limits = judge_limits(limits, shipped["max_transition"],
-                                 float(config.liberty["max_capacitance_search_pct"]))
+    search_pct = float(config.liberty["max_capacitance_search_pct"])
+    missed_limits = judge_limits(limits, shipped["max_transition"], search_pct)
     # the unconditional groups of the written libraries against their states
     unconditional = []
     for corner in corners:
@@ -456,9 +456,12 @@ def verify(config, workers=None, log=print):
         if r["max_capacitance"] is None:
             log(f"verify: {r['corner']} {r['cell']}: {r['missing']}: {state}")
             continue
+        band = ""
+        if r["max_capacitance"] < r["last_load"]:
+            band = f" and the search band's lower edge of {shipped['max_transition'] * (1 - search_pct / 100):.6g} ns"
         log(f"verify: {r['corner']} {r['cell']}: max_capacitance {r['max_capacitance']:.6g} pF gives a worst "
-            f"transition of {r['transition_ns']:.4g} ns against the slew limit of {shipped['max_transition']:g} ns: "
-            f"{state}")
+            f"transition of {r['transition_ns']:.6g} ns against the slew limit of {shipped['max_transition']:g} ns"
+            f"{band}: {state}")
     for miss in unconditional:
         log(f"verify: {miss}: FAIL")
     log(f"verify: done in {summary['seconds']:.1f} s")
