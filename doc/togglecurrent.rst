@@ -331,7 +331,7 @@ One library is written for each supply that is not left out, ``build/lib/sg13g2_
 
 The header takes the time, voltage, current, resistance, leakage power and load units, the delay and slew thresholds, ``slew_derate_from_library`` and ``default_max_transition`` from the shipped typical 1.20 V Liberty. It adds ``delay_model : table_lookup`` and the library's own ``nom_process``, ``nom_temperature``, ``nom_voltage``, ``voltage_map`` for VDD and VSS, an ``operating_conditions`` group named after the corner and ``default_operating_conditions``. A corner that carries a mark (see Configuration) has its marks as the library-level ``comment``. One ``lu_table_template`` is written for each pair of indices in use, named by its size and a digest of the index values as written.
 
-Each cell has ``area`` from the ``SIZE`` of its macro in the kit's LEF, ``pg_pin`` groups for VDD (``primary_power``) and VSS (``primary_ground``), and input pins with ``capacitance``, ``rise_capacitance`` and ``fall_capacitance``. Input capacitance is the charge that the model draws from the driver over the input swing, divided by the swing, for a rising and for a falling input at the configured slew and load index. A pin with several states takes the largest value, and ``capacitance`` is the larger of rise and fall. The output pin has ``function``, ``max_capacitance`` and the timing groups. ``max_capacitance`` is the smaller of the last load index and the largest load at which the model's rise and fall transitions stay within the slew limit at every slew of the index, the least over the cell's arcs. Where the last load index is past the limit, the load is found by regula falsi between the two index loads around it, evaluating the model there, and the search ends at a load whose worst transition lies within ``max_capacitance_search_pct`` below the limit. At low supply this keeps STA from timing a load whose transition its own tables cannot index. A cell without an arc from every input is refused with an error, so no cell is written with an arc missing.
+Each cell has ``area`` from the ``SIZE`` of its macro in the kit's LEF, ``pg_pin`` groups for VDD (``primary_power``) and VSS (``primary_ground``), and input pins with ``capacitance``, ``rise_capacitance`` and ``fall_capacitance``. Input capacitance is the charge that the model draws from the driver over the input swing, divided by the swing, for a rising and for a falling input at the configured slew and load index. A pin with several states takes the largest value, and ``capacitance`` is the larger of rise and fall. The output pin has ``function``, ``max_capacitance`` and the timing groups. ``max_capacitance`` is the smaller of the last load index and the largest load at which the model's rise and fall transitions stay within the slew limit at every slew of the index, the least over the cell's arcs. Where the worst transition at the last load index lies past the middle half of the band ``max_capacitance_search_pct`` below the limit, the load is found by regula falsi between the two index loads around that band, evaluating the model there, and the search ends at a load whose worst transition lies in the middle half of the band. The written value is rounded to a millionth of a pF, and a second evaluation there moves the transition by the jitter of the solver's steps (0.02 % for sg13g2_a21oi_1 at 1.00 V), so a search that stopped anywhere in the band could leave the written load outside it. At low supply this keeps STA from timing a load whose transition its own tables cannot index. A cell without an arc from every input is refused with an error, so no cell is written with an arc missing.
 
 An arc with one sensitising state is an unconditional timing group. A pin with several states has one group with ``when`` and ``sdf_cond`` for each state and one unconditional group (``liberty.largest_entries``). Each of its four tables is, entry by entry, the largest value of that table over the states, so its delay and its transition at one entry can come from different states. Taking one whole state at each entry instead would make a step in the transition table wherever the slowest state changes (*Design review of the architecture*, finding DR-18). Each group has ``related_pin``, ``timing_sense``, ``timing_type : combinational`` and ``cell_rise``, ``rise_transition``, ``cell_fall`` and ``fall_transition`` tables. Each entry is a model evaluation with a straight input ramp whose time between the slew thresholds is the index value times the slew derate.
 

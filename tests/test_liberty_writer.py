@@ -311,16 +311,29 @@ def test_load_limit_is_the_slower_edge_in_either_order(order):
     limit = 1.5e-9
     tables = KnownTables(flat, linear_transition(*slopes))
     load = tables.max_load(LIMIT_SLEWS, LIMIT_LOADS, limit, 0.5)
-    exact = (limit - 10e-12 - 1.2e-9 * 0.1) / 8000.0
-    assert exact * 0.995 <= load <= exact
+    transition = 10e-12 + 1.2e-9 * 0.1 + 8000.0 * load
+    # the search stops in the middle half of the 0.5 % band below the limit
+    assert limit * (1 - 0.00375) <= transition <= limit * (1 - 0.00125)
     assert load < LIMIT_LOADS[-1]
 
 
 def test_load_limit_is_the_last_index_when_transitions_stay_within():
     tables = KnownTables(flat, linear_transition(4000.0, 4000.0))
     worst = 10e-12 + 1.2e-9 * 0.1 + 4000.0 * 0.3e-12
-    assert tables.max_load(LIMIT_SLEWS, LIMIT_LOADS, worst * 1.0001, 0.5) == LIMIT_LOADS[-1]
-    assert tables.max_load(LIMIT_SLEWS, LIMIT_LOADS, worst * 0.9999, 0.5) < LIMIT_LOADS[-1]
+    ceiling = worst / (1 - 0.00125)
+    assert tables.max_load(LIMIT_SLEWS, LIMIT_LOADS, ceiling * 1.0001, 0.5) == LIMIT_LOADS[-1]
+    assert tables.max_load(LIMIT_SLEWS, LIMIT_LOADS, ceiling * 0.9999, 0.5) < LIMIT_LOADS[-1]
+
+
+@pytest.mark.parametrize("share, kept", [(0.00374, True), (0.00376, False)])
+def test_index_load_inside_the_middle_of_the_band_is_kept(share, kept):
+    # the transition at the middle index load lies just inside or just past the lower edge of the middle half
+    tables = KnownTables(flat, linear_transition(4000.0, 4000.0))
+    middle = 10e-12 + 1.2e-9 * 0.1 + 4000.0 * 39e-15
+    limit = middle / (1 - share)
+    load = tables.max_load(LIMIT_SLEWS, LIMIT_LOADS, limit, 0.5)
+    assert (load == LIMIT_LOADS[1]) == kept
+    assert limit * (1 - 0.00375) <= 10e-12 + 1.2e-9 * 0.1 + 4000.0 * load <= limit * (1 - 0.00125)
 
 
 def test_load_limit_refused_when_the_smallest_load_is_too_slow():

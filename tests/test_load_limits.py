@@ -50,9 +50,21 @@ def test_second_evaluation_at_the_load_limit_meets_the_slew_limit(config, shippe
     assert limit * 0.99 <= transition <= limit
 
 
+def test_load_limit_rounded_as_written_passes_the_check(config, shipped, limited):
+    # the library writes the limit to a millionth of a pF, and a second evaluation there moves the transition
+    # by the jitter of the solver's steps, which must not take it out of the band that verify judges
+    model_file, tables, slews, loads, limit, search = limited
+    written = round(tables.max_load(slews, loads, limit, search) * 1e12, 6)
+    transition = limit_task((str(model_file), slews, written * 1e-12, shipped["thresholds"], config.evaluation))
+    record = {"corner": LOW, "cell": CELL, "last_load": loads[-1] * 1e12, "max_capacitance": written,
+              "transition_ns": transition * 1e9}
+    assert judge_limits([record], limit * 1e9, search) == []
+
+
 def test_raised_slew_limit_gives_the_last_load(limited):
     model_file, tables, slews, loads, limit, search = limited
-    above = tables.worst_transition(slews, loads[-1]) * 1.001
+    # the search stops a quarter of its band below the limit, so the limit is raised past that
+    above = tables.worst_transition(slews, loads[-1]) / (1 - search / 400) * 1.001
     assert tables.max_load(slews, loads, above, search) == loads[-1]
 
 

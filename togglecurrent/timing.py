@@ -99,30 +99,40 @@ class ArcTables:
 
     def max_load(self, slews, loads, limit, search_pct, max_steps=40):
         # the largest load at which both output transitions stay within the slew limit at every index slew
+        # The search stops in the middle half of the band below the limit, not anywhere in it. A second
+        # evaluation at a load rounded for the Liberty moves the transition by the jitter of the solver's steps
+        # (0.02 % of 2.495 ns for sg13g2_a21oi_1 at 1.00 V), which took a result 0.016 % inside the band's
+        # lower edge across it.
+        ceiling = limit * (1 - search_pct / 400)
+        floor = limit * (1 - 3 * search_pct / 400)
         worst = [self.worst_transition(slews, load) for load in loads]
-        if max(worst) <= limit:
+        if max(worst) <= ceiling:
             return loads[-1]
-        first = next(k for k, w in enumerate(worst) if w > limit)
+        first = next(k for k, w in enumerate(worst) if w > ceiling)
         where = f"{self.model.cell} {self.model.arc} at {self.model.corner}"
         if first == 0:
-            raise RefinementError(f"{where}: the transition exceeds the slew limit of {limit * 1e9:.4g} ns "
-                                  f"at the smallest load of the index")
+            raise RefinementError(f"{where}: the transition exceeds {ceiling * 1e9:.4g} ns, a quarter of the "
+                                  f"search band below the slew limit of {limit * 1e9:.4g} ns, at the smallest "
+                                  f"load of the index")
         low, high = loads[first - 1], loads[first]
         low_value, high_value = worst[first - 1], worst[first]
-        floor = limit * (1 - search_pct / 100)
+        if low_value >= floor:
+            return low
+        aim = 0.5 * (floor + ceiling)
         for _ in range(max_steps):
             # regula falsi, kept off the ends of the bracket so that it always shrinks
-            share = min(max((limit - low_value) / (high_value - low_value), 0.05), 0.95)
+            share = min(max((aim - low_value) / (high_value - low_value), 0.05), 0.95)
             middle = low + share * (high - low)
             value = self.worst_transition(slews, middle)
-            if value > limit:
+            if value > ceiling:
                 high, high_value = middle, value
             else:
                 low, low_value = middle, value
                 if value >= floor:
                     return middle
-        raise RefinementError(f"{where}: no load within {search_pct} % below the slew limit of "
-                              f"{limit * 1e9:.4g} ns was found in {max_steps} evaluations")
+        raise RefinementError(f"{where}: no load with a transition in the middle half of the band "
+                              f"{search_pct} % below the slew limit of {limit * 1e9:.4g} ns was found in "
+                              f"{max_steps} evaluations")
 
 
 def refine_together(states, slews, loads, limit_pct, max_points):
