@@ -221,7 +221,7 @@ Configuration
    * - ``liberty.capacitance_slew_index``, ``capacitance_load_index``
      - positions in the shipped index of the slew (1) and load (0) at which input capacitance is evaluated
    * - ``liberty.max_capacitance_search_pct``
-     - the search for the load limit ends at a load whose worst transition lies within this share below the slew limit (0.5 %)
+     - the band below the slew limit in which ``verify`` accepts a written load limit, and in whose middle half the search for the limit ends (0.5 %)
    * - ``verification.cases``
      - the fixed list of slews and loads of arc verification (``tests/cases/arc_points.toml``)
    * - ``verification.lead_ps``, ``step_ps``, ``transient_options``
@@ -335,7 +335,7 @@ Each cell has ``area`` from the ``SIZE`` of its macro in the kit's LEF, ``pg_pin
 
 An arc with one sensitising state is an unconditional timing group. A pin with several states has one group with ``when`` and ``sdf_cond`` for each state and one unconditional group (``liberty.largest_entries``). Each of its four tables is, entry by entry, the largest value of that table over the states, so its delay and its transition at one entry can come from different states. Taking one whole state at each entry instead would make a step in the transition table wherever the slowest state changes (*Design review of the architecture*, finding DR-18). Each group has ``related_pin``, ``timing_sense``, ``timing_type : combinational`` and ``cell_rise``, ``rise_transition``, ``cell_fall`` and ``fall_transition`` tables. Each entry is a model evaluation with a straight input ramp whose time between the slew thresholds is the index value times the slew derate.
 
-The index values start from those that the shipped Liberty uses for the same cell. Between every two neighbouring points of either index the model is evaluated at the midpoint, and the midpoint is added where linear interpolation of delay or transition differs from that evaluation by more than 2 %. This repeats until no midpoint is added. All states of one pin are refined together on one index (``timing.refine_together``), so a midpoint goes in wherever any state needs it and the unconditional group of the slowest state has the index of its states.
+The index values start from those that the shipped Liberty uses for the same cell. Between every two neighbouring points of either index the model is evaluated at the midpoint, and the midpoint is added where linear interpolation of delay or transition differs from that evaluation by more than 2 %. This repeats until no midpoint is added. All states of one pin are refined together on one index (``timing.refine_together``), so a midpoint goes in wherever any state needs it and the unconditional group, which takes the largest value of each table over the states, has the index of its states.
 
 Verification
 ------------
