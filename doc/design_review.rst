@@ -104,6 +104,46 @@ Findings of the review of device groups
      - ``ArcTables.max_load`` takes the smaller of the crossing and the last load index.
      - ``tests/test_load_limits.py`` (sg13g2_inv_1 keeps its last load at 1.20 V, and at 0.80 V is limited below it with a second evaluation within 1 % of the limit). ``togglecurrent verify`` evaluates every cell again at its written limit.
 
+Findings of the review of the CI budget, slow nodes and unconditional groups
+---------------------------------------------------------------------------
+
+These findings come from the review of *Design review of the architecture*, section Review of the CI budget, slow nodes and unconditional groups, whose figures are given there. DR-18 and DR-19 are built. DR-16, DR-17 and DR-20 belong to parts that are not built yet, and each stands in ``signoff/pending`` until it is.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 27 7 36 25
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix as built
+     - Test or run
+   * - DR-16
+     - Verification of seven cells would take about 21.5 minutes on 2 cores against a budget of 10, because every direct run takes ten thousand steps of a stop time that its slowest case sets.
+     - high
+     - Not built yet. Each case is to run in its own deck with its own stop and a step set from its own edges, with one case of each arc rerun at half the step. The projection stands in ``signoff/pending`` as ``speed:ci-projection``.
+     - Not built yet.
+   * - DR-17
+     - Characterisation of the seven cells does not fit 30 core-minutes without cutting the cost of the seven three-terminal groups of sg13g2_xor2_1 and sg13g2_mux2_1.
+     - high
+     - Not built yet. The budget is to be 40 core-minutes, with a coarser grid kept only where the cross-check and the direct runs still hold. The projection stands in ``signoff/pending`` as ``speed:characterisation-projection``.
+     - Not built yet.
+   * - DR-18
+     - An unconditional group that takes one whole state at each entry has a step in its transition table where the slowest state changes, so interpolation across it is short (sg13g2_a21oi_1 pin B1, Y falling, 1.20 V).
+     - medium
+     - ``liberty.largest_entries`` writes each table of the unconditional group as the entry-by-entry largest value over the states, and the manual says so. ``liberty.unconditional_misses``, which ``togglecurrent verify`` runs on the written libraries, judges exactly that rule, and also refuses states on another index, a table that cannot be read and a pin without exactly one unconditional group.
+     - ``tests/test_liberty_writer.py``, on three states of sg13g2_a21oi_1 B1 whose largest delay and largest transition come from different states at every entry, in all six orders, with a group built by the other rule caught. The fastest-state fault of ``signoff run``.
+   * - DR-19
+     - The benchmark flips on timing noise, so an arc near its target needs a ``speed:`` row in one run and has it refused in the next.
+     - medium
+     - Each side of ``togglecurrent benchmark`` is the median of five interleaved repeats. The benchmark fails when an arc's median misses a target and no ``speed:`` row of that target names the arc, and a row is refused only when every arc that it names measures below 0.9 of its target.
+     - ``tests/test_benchmark.py`` (the rule just past both edges of the band, each target, rows that name an arc that was not measured). ``make benchmark`` in every CI run.
+   * - DR-20
+     - A slow node kept free while the arc's delay holds is never judged on what flags it, because a direct run drives the input from an ideal source.
+     - low
+     - Not built yet. A slow node is to stay free only while the model's input charge over the edge also lies within 2 % of the direct run's. sg13g2_xor2_1, the cell that has one, stands in ``signoff/pending`` with ``todo:xor2-capacitance-check``.
+     - Not built yet.
+
 Cases from the second review
 ----------------------------
 

@@ -116,7 +116,7 @@ class ArcModel:
         path = Path(path)
         try:
             with np.load(path) as data:
-                arrays = {name: np.array(data[name]) for name in data.files}
+                arrays = {name: data[name] for name in data.files}
         except Exception as error:
             raise ModelError(f"model {path} cannot be read ({type(error).__name__}: {error}); {REMAKE}") from None
         try:
