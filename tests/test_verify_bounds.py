@@ -34,9 +34,9 @@ def test_floor_bound(sign):
 
 
 def test_bound_values():
-    assert arc_error(210e-12, 200e-12, LIMITS)[1] == pytest.approx(PERCENT * 200e-12)
-    assert arc_error(21e-12, 20e-12, LIMITS)[1] == pytest.approx(FLOOR)
-    assert arc_error(190e-12, 200e-12, LIMITS)[0] == pytest.approx(10e-12)
+    assert arc_error(210e-12, 200e-12, LIMITS)[1] == pytest.approx(PERCENT * 200e-12, rel=1e-9, abs=0)
+    assert arc_error(21e-12, 20e-12, LIMITS)[1] == pytest.approx(FLOOR, rel=1e-9, abs=0)
+    assert arc_error(190e-12, 200e-12, LIMITS)[0] == pytest.approx(10e-12, rel=1e-9, abs=0)
 
 
 def record(arc, error, bound, corner="typ_1p20V_25C", cell="sg13g2_nand2_2"):
@@ -73,7 +73,7 @@ def test_arcs_and_corners_kept_apart():
 def test_committed_cases_read():
     cases = read_cases(ROOT / "tests" / "cases" / "arc_points.toml")
     assert len(cases) >= 2
-    assert cases[0] == pytest.approx((0.0412e-9, 0.0031e-12))
+    assert cases[0] == pytest.approx((0.0412e-9, 0.0031e-12), rel=1e-9, abs=0)
 
 
 def test_missing_cases_file(tmp_path):
@@ -202,7 +202,7 @@ def test_cases_out_of_range_are_refused(tmp_path, text):
 def test_smallest_case_is_read(tmp_path):
     path = tmp_path / "arc_points.toml"
     path.write_text("[[case]]\nslew_ns = 1e-6\nload_pf = 0.0\n")
-    assert read_cases(path) == [(pytest.approx(1e-15), 0.0)]
+    assert read_cases(path) == [(pytest.approx(1e-15, rel=1e-9, abs=0), 0.0)]
 
 
 @pytest.mark.parametrize("workers", ["0", "-2"])
