@@ -61,10 +61,10 @@ Findings of the design review
      - ``stages.arc_nodes`` fixes a node that a held-on device ties to a rail or to a fixed node, stage outputs included, and cuts off reached nodes that join no state node. The configuration has no ``current_steps`` setting for four axes, so ``Config.current_steps`` stops such a table with ``ConfigError``.
      - ``tests/test_stages.py`` (both pins of sg13g2_nand2_2, sg13g2_xor2_1 with each side state). The run report lists the state, fixed and cut-off nodes and the table axes of every arc.
    * - DR-10
-     - A ten-fold speed target against ngspice for one waveform leaves the five-state sg13g2_mux2_1 arc fewer table lookups than ngspice itself needs Newton iterations.
+     - The ten-fold speed target against ngspice for one waveform that the plan first set leaves the five-state sg13g2_mux2_1 arc fewer table lookups than ngspice itself needs Newton iterations.
      - medium
-     - ``Evaluator.run`` integrates many table entries as one vectorised system. ``ArcTables.ensure`` in ``timing.py`` puts up to ``entries_per_run`` entries of one edge into each system.
-     - ``tests/test_evaluate.py`` compares entries run together with single runs. ``togglecurrent benchmark`` (``make benchmark``) times one table row of every arc against plain ngspice runs on one core and reports the ratio per entry and for one waveform alone. The measured ratio of sg13g2_nand2_2 pin B misses the tenth, and stands in ``signoff/pending`` as ``speed:evaluator-entry``.
+     - ``Evaluator.run`` integrates many table entries as one vectorised system. ``ArcTables.ensure`` in ``timing.py`` puts up to ``entries_per_run`` entries of one edge into each system. The targets are set per table entry and for one waveform alone, as shares of an ngspice run (``budget.entry_ratio`` and ``budget.waveform_ratio``).
+     - ``tests/test_evaluate.py`` compares entries run together with single runs. ``togglecurrent benchmark`` (``make benchmark``) times every entry of the shipped index of every arc against plain ngspice runs on one core, each side the median of five interleaved repeats, and fails when an arc misses a target that no ``speed:evaluator-entry`` or ``speed:evaluator-waveform`` row of ``signoff/pending`` holds, or when such a row is refused (finding DR-19 of *Design review of the architecture*). ``tests/test_benchmark.py`` tests the rule at both edges of the band in which a row is kept, and the median, the ratio and ``settle_time`` by hand calculation. The arcs that miss stand in the two rows with their measured ratios and the run that measured them.
    * - DR-11
      - Linear interpolation on the kit's slew index misses the model at the midpoint of sg13g2_nand2_2 pin A at 1.20 V by more than both arc bounds.
      - medium

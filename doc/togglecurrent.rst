@@ -105,7 +105,7 @@ Two commands serve normal use. ``make library`` runs the main job on ``config/sg
    * - ``togglecurrent pending``
      - prints ``signoff/pending``, exit status 1 when a row is of an unknown kind or can match an accuracy check
    * - ``togglecurrent benchmark``
-     - times the evaluator against plain ngspice runs on every entry of the shipped index of every arc, both as CPU seconds of one core (``make benchmark``, part of ``make check``)
+     - times the evaluator against plain ngspice runs on every entry of the shipped index of every arc, both as CPU seconds of one core and each the median of five repeats, exit status 1 when an arc misses a target without a ``speed:`` row or a ``speed:`` row is refused (``make benchmark``, part of ``make check``)
    * - ``togglecurrent groups``
      - runs the logic of the seven cells of the specification at the budget's corner and prints the state nodes, fixed and cut-off nodes and device groups of every arc and side state, with DC points and ramps
    * - ``togglecurrent report``
@@ -355,7 +355,27 @@ The specification's bounds are read from ``signoff/sg13g2_csm.limits.toml``. sig
 Benchmark
 ~~~~~~~~~
 
-``togglecurrent benchmark`` times the evaluator against ngspice at the budget's corner on the same entries, every slew and load of the shipped index of each arc for its first edge. The model integrates all entries as one system and then each entry alone. ngspice runs each entry as a plain run of a thousand time steps to that entry's own settle time, taken from the model's evaluation. Both sides are CPU seconds. The model's count is the process time of its loading and integration, with the BLAS libraries held to one thread (``threadpoolctl``). The ngspice count is the user and system time of each ngspice process alone, start-up included, read when the process is reaped (``Job.cpu_seconds``). The ratios per table entry and per waveform alone go to ``build/report/benchmark.json`` and the run report, against ``budget.entry_ratio`` and ``budget.waveform_ratio``.
+``togglecurrent benchmark`` times the evaluator against ngspice at the budget's corner on the same entries, every slew and load of the shipped index of each arc for its first edge. The model integrates all entries as one system and then each entry alone. Each of these runs loads the model file anew, so the figure for one waveform includes the loading, the interpolation set-up and the DC solution that a user who asks for one waveform pays. ngspice runs each entry as a plain run of a thousand time steps to that entry's own settle time, taken from the model's first evaluation. Both sides are CPU seconds. The model's count is the process time of its loading and integration, with the BLAS libraries held to one thread (``threadpoolctl``). The ngspice count is the user and system time of each ngspice process alone, start-up included, read when the process is reaped (``Job.cpu_seconds``).
+
+Twelve ngspice runs of one deck spread by 10.7 % in CPU time (*Design review of the architecture*, finding DR-19), so every arc is timed in five repeats. Each repeat times the model on all entries and then ngspice on all entries, before the next repeat starts, so that a drift of the machine falls on both sides. Each side of an arc is the median of its five repeats, and the ratio is the model's median over ngspice's, once for the whole table and once for the waveforms run alone.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Target
+     - Ratio
+     - Setting
+   * - ``entry``
+     - model time of the whole table over ngspice time of its entries
+     - ``budget.entry_ratio``
+   * - ``waveform``
+     - model time of the entries run alone over ngspice time of the same entries
+     - ``budget.waveform_ratio``
+
+An arc misses a target when its ratio lies above it. A miss is held by the row ``speed:evaluator-entry`` or ``speed:evaluator-waveform`` of ``signoff/pending``. The reason of such a row names each arc that it holds as ``CELL/ARC``, with the arc names of ``build/models`` (for example ``sg13g2_o21ai_1/B1_A11_A20``), and every word of the reason that contains a slash must be such a name. A row is refused when every arc that it names lies below 0.9 of the target, so a ratio near its target keeps its row and cannot make the benchmark pass and fail by turns. The benchmark fails, with exit status 1 and one line for each cause, when an arc misses a target that its row does not hold or when a row is refused. It reads the rows before any timing and stops with an error when a ``speed:evaluator-`` row names another target, stands twice, names no arc, or names an arc that it does not measure at that corner. The rows ``speed:characterisation-projection`` and ``speed:ci-projection`` are not the benchmark's.
+
+The medians, the five repeats of each side, the ratios and the state of each arc against each target go to ``build/report/benchmark.json``, and the ratios to the run report.
 
 Planted faults
 --------------

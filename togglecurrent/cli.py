@@ -6,7 +6,8 @@ from . import groups
 from .characterise import characterise
 from .config import ConfigError
 from .evaluate import EvaluationError
-from .flow import FlowError, benchmark, build_library, verify
+from .benchmark import benchmark
+from .flow import FlowError, build_library, verify
 from .interpolate import TableRangeError
 from .kit import Kit, KitError
 from .liberty import LibertyError, write
@@ -33,7 +34,9 @@ def main(argv=None):
     commands.add_parser("library", help="tables, models and Liberty")
     commands.add_parser("verify", help="arc models against direct transistor runs")
     commands.add_parser("pending", help="print the pending list and refuse accuracy gates on it")
-    bench = commands.add_parser("benchmark", help="evaluator against ngspice, one table row of every arc")
+    bench = commands.add_parser("benchmark", help="evaluator against ngspice on every table entry of every arc, the "
+                                "median of five repeats, judged against the budget's targets and the speed rows "
+                                "of the pending list")
     bench.add_argument("--corner", default=None, help="the budget's corner unless given")
     commands.add_parser("report", help="write the run report and the Liberty sample into samples/")
     group_command = commands.add_parser("groups", help="print the device groups of every arc of the specification's cells")
@@ -52,7 +55,11 @@ def main(argv=None):
         elif arguments.command == "library":
             build_library(config, arguments.workers)
         elif arguments.command == "benchmark":
-            benchmark(config, arguments.corner or config.budget["corner"], arguments.workers)
+            summary = benchmark(config, arguments.corner or config.budget["corner"], arguments.workers)
+            for failure in summary["failures"]:
+                print(f"benchmark: {failure}", file=sys.stderr)
+            if summary["failures"]:
+                return 1
         elif arguments.command == "report":
             write_samples(config)
         elif arguments.command == "groups":

@@ -10,7 +10,7 @@ from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
 import numpy as np
-from threadpoolctl import threadpool_info, threadpool_limits
+from threadpoolctl import threadpool_limits
 
 from . import liberty, pending
 from .characterise import characterise, logic_path, model_path
@@ -423,94 +423,3 @@ def _read_report(config, name):
     except json.JSONDecodeError as error:
         raise FlowError(f"build/report/{name} cannot be read: {error}") from None
 
-
-def settle_time(result, entry, vdd, fraction, final):
-    # the time after which the entry's output stays within the settle band of its final rail
-    outside = np.nonzero(np.abs(result.output[:, entry] - final) > fraction * vdd)[0]
-    if len(outside) == 0:
-        return float(result.times[0])
-    if outside[-1] + 1 >= len(result.times):
-        raise FlowError(f"entry {entry} of the evaluation never settles")
-    return float(result.times[outside[-1] + 1])
-
-
-def blas_threads():
-    return sorted({info["num_threads"] for info in threadpool_info()})
-
-
-def benchmark(config, corner_name, workers=None, log=print):
-    # the model and ngspice on the same table entries, each timed as CPU seconds of one core
-    workers = workers or len(os.sched_getaffinity(0))
-    kit = Kit(config.kit, config.library)
-    shipped = shipped_data(config, kit)
-    thresholds = Thresholds(**shipped["thresholds"])
-    corner = config.corner(corner_name)
-    rows = pending.read(config.pending_path)
-    if pending.corner_left_out(rows, corner.name):
-        raise FlowError(f"{corner.name} is listed as left out, so it has no models to time")
-    lead = float(config.verification["lead_ps"]) * 1e-12
-    settle = float(config.evaluation["settle_fraction"])
-    models = [m for m in planned_models(config, [corner])
-              if not pending.cell_left_out(rows, m.parent.name, corner.name)]
-    measured = []
-    with threadpool_limits(limits=1):
-        threads = blas_threads()
-        if threads != [1]:
-            raise FlowError(f"the BLAS libraries run {threads} threads where the benchmark needs one")
-        for model_file in models:
-            started = time.process_time()
-            model = ArcModel.load(model_file)
-            evaluator = Evaluator(model, config.evaluation)
-            load_seconds = time.process_time() - started
-            index_1, index_2 = shipped["indices"][model.cell]
-            input_rising, output_rising = edges(model.sense)[0]
-            guess = initial_guess(model, input_rising, output_rising)
-            entries = [(s * 1e-9, l * 1e-12) for s in index_1 for l in index_2]
-            waveforms = [ramp(model.vdd, s, input_rising, thresholds, start=lead) for s, _ in entries]
-            loads = np.array([l for _, l in entries])
-
-            started = time.process_time()
-            result = evaluator.run(waveforms, loads, guess)
-            table_seconds = load_seconds + time.process_time() - started
-            single_seconds = []
-            for waveform, load in zip(waveforms, loads):
-                started = time.process_time()
-                evaluator.run(waveform, np.array([load]), guess)
-                single_seconds.append(load_seconds + time.process_time() - started)
-            final = model.vdd if output_rising else 0.0
-            stops = [settle_time(result, k, model.vdd, settle, final) for k in range(len(entries))]
-            measured.append((model, input_rising, output_rising, waveforms, loads, stops, table_seconds,
-                             single_seconds, result.steps))
-
-    # ngspice runs of one entry each, reaped one by one so that each run's own CPU time is read
-    jobs = []
-    for model, input_rising, output_rising, waveforms, loads, stops, *_ in measured:
-        subckt = kit.subckt(model.cell)
-        for k, (waveform, load, stop) in enumerate(zip(waveforms, loads, stops)):
-            folder = config.build / "runs" / corner.name / model.cell / model.arc / f"benchmark_{k}"
-            # a plain run of a thousand steps to the entry's own settle time
-            jobs.append(transient_job(config, kit, corner, subckt, model.arc, model.pin, model.side,
-                                      [Stimulus(waveform, float(load), input_rising, output_rising)], stop,
-                                      folder, step=stop / 1000))
-    log(f"benchmark: {len(jobs)} ngspice runs of one entry each at {corner.name}")
-    run_all(jobs, kit, workers)
-
-    table = []
-    position = 0
-    for model, _, _, waveforms, _, _, table_seconds, single_seconds, steps in measured:
-        spice = [job.cpu_seconds for job in jobs[position:position + len(waveforms)]]
-        position += len(waveforms)
-        row = {"corner": corner.name, "cell": model.cell, "arc": model.arc, "entries": len(waveforms),
-               "model_table_cpu_s": table_seconds, "model_single_cpu_s": sum(single_seconds),
-               "ngspice_cpu_s": sum(spice), "entry_ratio": table_seconds / sum(spice),
-               "single_ratio": sum(single_seconds) / sum(spice), "steps": steps}
-        table.append(row)
-        log(f"benchmark: {model.cell} {model.arc}: {table_seconds / len(waveforms) * 1e3:.1f} ms of CPU a table "
-            f"entry, ngspice {sum(spice) / len(spice) * 1e3:.0f} ms a run, ratio {row['entry_ratio']:.3f}; "
-            f"one waveform alone {sum(single_seconds) / len(single_seconds) * 1e3:.0f} ms, "
-            f"ratio {row['single_ratio']:.3f}")
-    out = config.build / "report" / "benchmark.json"
-    out.parent.mkdir(parents=True, exist_ok=True)
-    out.write_text(json.dumps({"commit": provenance(config.root), "corner": corner.name, "blas_threads": threads,
-                               "workers": workers, "rows": table}, indent=1))
-    return table

@@ -1,0 +1,289 @@
+import dataclasses
+import itertools
+import json
+import math
+import shutil
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from togglecurrent import benchmark as bench
+from togglecurrent import cli
+from togglecurrent.benchmark import (REFUSAL_SHARE, judge, listed_arcs, median, ratio, settle_time,
+                                     speed_rows)
+from togglecurrent.evaluate import Result, Thresholds
+from togglecurrent.flow import FlowError
+from togglecurrent.pending import PendingError, Row
+
+ROOT = Path(__file__).resolve().parent.parent
+CASE_MODEL = ROOT / "tests" / "cases" / "sg13g2_inv_1_A_typ_0p80V_25C.npz"
+TARGETS = {"entry": 0.02, "waveform": 0.2}
+ARCS = {"sg13g2_inv_1/A", "sg13g2_nand2_2/B", "sg13g2_o21ai_1/B1_A11_A20"}
+
+
+def result(times, *outputs):
+    output = np.column_stack(outputs)
+    return Result(np.asarray(times, dtype=float), output, np.zeros_like(output), output[:, :, None], 0, [])
+
+
+# settle time
+
+def test_settle_time_of_an_exponential_against_a_hand_calculation():
+    # v = 0.8 V exp(-t / 100 ps) falls into the band of 1 % of 0.8 V at 100 ps ln(100) = 460.517 ps,
+    # so the first sample after it on a 1 ps grid is 461 ps
+    times = np.arange(0, 1001) * 1e-12
+    output = 0.8 * np.exp(-times / 100e-12)
+    assert settle_time(result(times, output), 0, 0.8, 0.01, 0.0) == pytest.approx(461e-12)
+
+
+def test_settle_time_of_a_rising_entry_among_others():
+    times = np.arange(0, 1001) * 1e-12
+    falling = 0.8 * np.exp(-times / 100e-12)
+    rising = 0.8 * (1 - np.exp(-times / 50e-12))
+    # 50 ps ln(100) = 230.259 ps
+    assert settle_time(result(times, falling, rising), 1, 0.8, 0.01, 0.8) == pytest.approx(231e-12)
+
+
+def test_settle_time_of_an_output_that_never_leaves_its_rail():
+    times = [0.0, 1e-12, 2e-12]
+    assert settle_time(result(times, [0.0, 0.001, 0.0]), 0, 0.8, 0.01, 0.0) == 0.0
+
+
+def test_settle_time_just_inside_and_just_past_the_band():
+    times = [0.0, 1e-12, 2e-12, 3e-12]
+    assert settle_time(result(times, [0.8, 0.0081, 0.0079, 0.0]), 0, 0.8, 0.01, 0.0) == 2e-12
+    assert settle_time(result(times, [0.8, 0.0079, 0.0081, 0.0]), 0, 0.8, 0.01, 0.0) == 3e-12
+
+
+def test_settle_time_fails_for_an_output_that_never_settles():
+    times = [0.0, 1e-12, 2e-12]
+    with pytest.raises(FlowError, match="never settles"):
+        settle_time(result(times, [0.8, 0.4, 0.1]), 0, 0.8, 0.01, 0.0)
+
+
+def test_settle_time_counts_a_value_that_is_not_a_number_as_outside():
+    times = [0.0, 1e-12, 2e-12, 3e-12]
+    assert settle_time(result(times, [0.8, 0.0, math.nan, 0.0]), 0, 0.8, 0.01, 0.0) == 3e-12
+    with pytest.raises(FlowError, match="never settles"):
+        settle_time(result(times, [0.8, 0.0, 0.0, math.nan]), 0, 0.8, 0.01, 0.0)
+
+
+def test_settle_time_of_a_missing_entry_fails():
+    with pytest.raises(FlowError, match="entry 1"):
+        settle_time(result([0.0, 1e-12], [0.0, 0.0]), 1, 0.8, 0.01, 0.0)
+
+
+# median and ratio
+
+def test_median_of_five_in_any_order():
+    orders = list(itertools.permutations([0.31, 0.29, 0.35, 0.30, 0.52]))
+    assert len(orders) == 120
+    assert {median(order) for order in orders} == {0.31}
+
+
+@pytest.mark.parametrize("values", [[], [1.0] * 4, [1.0] * 6])
+def test_median_needs_five_repeats(values):
+    with pytest.raises(FlowError, match="median of 5"):
+        median(values)
+
+
+@pytest.mark.parametrize("bad", [math.nan, math.inf, -0.1])
+def test_median_refuses_a_value_that_is_no_cpu_time(bad):
+    with pytest.raises(FlowError, match="no CPU time"):
+        median([0.3, 0.3, bad, 0.3, 0.3])
+
+
+def test_ratio_from_known_cpu_seconds():
+    # medians 0.50 s and 22.0 s, so 0.5 / 22 = 0.022727
+    model = [0.50, 0.31, 0.92, 0.44, 0.61]
+    spice = [20.0, 22.0, 25.0, 21.0, 30.0]
+    assert ratio(model, spice) == pytest.approx(0.0227273, rel=1e-5)
+    assert ratio(model[::-1], spice[::-1]) == pytest.approx(0.0227273, rel=1e-5)
+    assert ratio(spice, model) == pytest.approx(44.0)
+
+
+def test_ratio_without_ngspice_time_fails():
+    with pytest.raises(FlowError, match="no CPU time"):
+        ratio([0.1] * 5, [0.0, 0.0, 0.0, 1.0, 1.0])
+
+
+# the rule of targets and rows
+
+def ratios(values, target):
+    return {name: {"entry": 0.001, "waveform": 0.01, target: value} for name, value in values.items()}
+
+
+@pytest.mark.parametrize("target", TARGETS)
+def test_arc_at_its_target_passes(target):
+    states, failures = judge(ratios({"sg13g2_inv_1/A": TARGETS[target]}, target), TARGETS, {})
+    assert states[("sg13g2_inv_1/A", target)] == "pass"
+    assert failures == []
+
+
+@pytest.mark.parametrize("target", TARGETS)
+def test_arc_just_past_its_target_fails_without_a_row(target):
+    states, failures = judge(ratios({"sg13g2_inv_1/A": TARGETS[target] * 1.0001}, target), TARGETS, {})
+    assert states[("sg13g2_inv_1/A", target)] == "FAIL"
+    assert len(failures) == 1
+    assert "sg13g2_inv_1/A misses the " + target in failures[0]
+
+
+@pytest.mark.parametrize("target", TARGETS)
+def test_arc_just_past_its_target_is_held_by_its_row(target):
+    states, failures = judge(ratios({"sg13g2_inv_1/A": TARGETS[target] * 1.0001}, target), TARGETS,
+                             {target: {"sg13g2_inv_1/A"}})
+    assert states[("sg13g2_inv_1/A", target)] == "listed"
+    assert failures == []
+
+
+@pytest.mark.parametrize("target", TARGETS)
+def test_row_of_the_other_target_does_not_hold_an_arc(target):
+    other = next(t for t in TARGETS if t != target)
+    _, failures = judge(ratios({"sg13g2_inv_1/A": TARGETS[target] * 1.0001}, target), TARGETS,
+                        {other: {"sg13g2_inv_1/A"}})
+    # the miss, and the other row refused as its arc is far below that target
+    assert len(failures) == 2
+    assert any("misses the " + target in f for f in failures)
+    assert any(f"speed:evaluator-{other} is refused" in f for f in failures)
+
+
+@pytest.mark.parametrize("target", TARGETS)
+def test_row_whose_arcs_all_lie_just_below_the_band_is_refused(target):
+    share = TARGETS[target] * (REFUSAL_SHARE - 0.0001)
+    values = {"sg13g2_inv_1/A": share, "sg13g2_nand2_2/B": share}
+    states, failures = judge(ratios(values, target), TARGETS, {target: set(values)})
+    assert set(states[(n, target)] for n in values) == {"pass"}
+    assert len(failures) == 1
+    assert f"speed:evaluator-{target} is refused" in failures[0]
+
+
+@pytest.mark.parametrize("target", TARGETS)
+@pytest.mark.parametrize("order", [0, 1])
+def test_row_with_one_arc_just_inside_the_band_is_kept(target, order):
+    below = TARGETS[target] * (REFUSAL_SHARE - 0.0001)
+    inside = TARGETS[target] * (REFUSAL_SHARE + 0.0001)
+    pair = [below, inside] if order == 0 else [inside, below]
+    values = dict(zip(["sg13g2_inv_1/A", "sg13g2_nand2_2/B"], pair))
+    _, failures = judge(ratios(values, target), TARGETS, {target: set(values)})
+    assert failures == []
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_one_miss_among_arcs_that_pass(order):
+    pair = [0.0199, 0.0201] if order == 0 else [0.0201, 0.0199]
+    values = dict(zip(["sg13g2_inv_1/A", "sg13g2_nand2_2/B"], pair))
+    states, failures = judge(ratios(values, "entry"), TARGETS, {})
+    missed = [n for n, v in values.items() if v > 0.02]
+    assert [n for n in values if states[(n, "entry")] == "FAIL"] == missed
+    assert len(failures) == 1 and missed[0] in failures[0]
+
+
+def test_every_miss_without_a_row_is_named():
+    values = {"sg13g2_inv_1/A": 0.03, "sg13g2_nand2_2/B": 0.04, "sg13g2_o21ai_1/B1_A11_A20": 0.01}
+    _, failures = judge(ratios(values, "entry"), TARGETS, {"entry": {"sg13g2_nand2_2/B"}})
+    assert len(failures) == 1
+    assert "sg13g2_inv_1/A" in failures[0]
+
+
+def test_row_naming_an_arc_without_a_ratio_fails():
+    with pytest.raises(FlowError, match="no measured ratio"):
+        judge(ratios({"sg13g2_inv_1/A": 0.01}, "entry"), TARGETS, {"entry": {"sg13g2_nand2_2/B"}})
+
+
+# reading the rows
+
+def test_rows_name_their_arcs():
+    rows = [Row("speed:evaluator-entry", "costs more on sg13g2_inv_1/A (0.026) and sg13g2_nand2_2/B (0.036),"),
+            Row("speed:evaluator-waveform", "costs more on sg13g2_o21ai_1/B1_A11_A20 (0.201)."),
+            Row("speed:ci-projection", "not the benchmark's, and build/report/benchmark.json is no arc"),
+            Row("todo:plots", "not drawn")]
+    assert listed_arcs(rows, ARCS) == {"entry": {"sg13g2_inv_1/A", "sg13g2_nand2_2/B"},
+                                       "waveform": {"sg13g2_o21ai_1/B1_A11_A20"}}
+
+
+@pytest.mark.parametrize("row, message", [
+    (Row("speed:evaluator-slew", "sg13g2_inv_1/A (0.3)"), "names no target"),
+    (Row("speed:evaluator-*", "sg13g2_inv_1/A (0.3)"), "names no target"),
+    (Row("speed:evaluator-entry", "sg13g2_mux2_1/S (0.03)"), "does not measure"),
+    (Row("speed:evaluator-entry", "sg13g2_inv_1/B (0.03)"), "does not measure"),
+    (Row("speed:evaluator-entry", "sg13g2_inv_1 A (0.03)"), "names no arc"),
+    (Row("speed:evaluator-entry", "sg13g2_inv_1/A/rise (0.03)"), "no arc name"),
+    (Row("speed:evaluator-entry", "sg13g2_inv_1/A and build/report (0.03)"), "does not measure"),
+])
+def test_garbled_row_fails(row, message):
+    with pytest.raises(FlowError, match=message):
+        listed_arcs([row], ARCS)
+
+
+def test_row_that_stands_twice_fails():
+    rows = [Row("speed:evaluator-entry", "sg13g2_inv_1/A (0.03)"),
+            Row("speed:evaluator-entry", "sg13g2_nand2_2/B (0.03)")]
+    with pytest.raises(FlowError, match="stands twice"):
+        listed_arcs(rows, ARCS)
+
+
+def test_missing_pending_list_fails(tmp_path):
+    with pytest.raises(PendingError, match="missing"):
+        speed_rows(tmp_path / "pending", ARCS)
+
+
+# the command
+
+def test_command_fails_on_a_failure_of_the_rule(monkeypatch, capsys):
+    monkeypatch.setattr(cli, "benchmark", lambda *a: {"rows": [], "failures": ["sg13g2_inv_1/A misses"]})
+    assert cli.main(["--config", str(ROOT / "config" / "sg13g2_lowvdd.toml"), "benchmark"]) == 1
+    assert "benchmark: sg13g2_inv_1/A misses" in capsys.readouterr().err
+    monkeypatch.setattr(cli, "benchmark", lambda *a: {"rows": [], "failures": []})
+    assert cli.main(["--config", str(ROOT / "config" / "sg13g2_lowvdd.toml"), "benchmark"]) == 0
+
+
+@pytest.fixture
+def small(config, tmp_path, monkeypatch):
+    # the converted first-release model of sg13g2_inv_1 at two entries, with real ngspice runs
+    project = dataclasses.replace(config, root=tmp_path, pending_path=tmp_path / "pending")
+    model = project.build / "models" / "typ_0p80V_25C" / "sg13g2_inv_1" / "A.npz"
+    model.parent.mkdir(parents=True)
+    shutil.copy(CASE_MODEL, model)
+    shipped = {"thresholds": dataclasses.asdict(Thresholds()), "indices": {"sg13g2_inv_1": [[0.05], [0.001, 0.01]]}}
+    monkeypatch.setattr(bench, "shipped_data", lambda *a: shipped)
+    monkeypatch.setattr(bench, "planned_models", lambda *a: [model])
+
+    calls = []
+    time_model, run_all = bench._time_model, bench.run_all
+
+    def timed_model(*arguments):
+        calls.append("model")
+        return time_model(*arguments)
+
+    def timed_runs(jobs, *arguments):
+        calls.append(f"ngspice {len(jobs)}")
+        return run_all(jobs, *arguments)
+
+    monkeypatch.setattr(bench, "_time_model", timed_model)
+    monkeypatch.setattr(bench, "run_all", timed_runs)
+    return project, calls
+
+
+def test_benchmark_interleaves_five_repeats_and_fails_a_miss(small):
+    project, calls = small
+    (project.pending_path).write_text("todo:plots  not drawn\n")
+    project = dataclasses.replace(project, budget={**project.budget, "entry_ratio": 1e-9})
+    summary = bench.benchmark(project, "typ_0p80V_25C", workers=1, log=lambda line: None)
+    assert calls == ["model", "ngspice 2"] * 5
+    [row] = summary["rows"]
+    assert [len(v) for v in row["repeats"].values()] == [5, 5, 5]
+    assert row["entry_ratio"] == pytest.approx(median(row["repeats"]["model_table_cpu_s"])
+                                               / median(row["repeats"]["ngspice_cpu_s"]))
+    assert row["entry_state"] == "FAIL"
+    assert len(summary["failures"]) == 1 and "sg13g2_inv_1/A misses the entry" in summary["failures"][0]
+    written = json.loads((project.build / "report" / "benchmark.json").read_text())
+    assert written["failures"] == summary["failures"]
+
+
+def test_benchmark_refuses_a_garbled_row_before_timing(small):
+    project, calls = small
+    (project.pending_path).write_text("speed:evaluator-entry  sg13g2_nand2_2/B (0.036)\n")
+    with pytest.raises(FlowError, match="does not measure"):
+        bench.benchmark(project, "typ_0p80V_25C", workers=1, log=lambda line: None)
+    assert calls == []

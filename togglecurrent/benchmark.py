@@ -1,0 +1,227 @@
+import json
+import math
+import os
+import re
+import statistics
+import time
+
+import numpy as np
+from threadpoolctl import threadpool_info, threadpool_limits
+
+from . import pending
+from .evaluate import Evaluator, Thresholds, ramp
+from .flow import FlowError, planned_models, shipped_data
+from .kit import Kit
+from .model import ArcModel
+from .reference import Stimulus, transient_job
+from .report import provenance
+from .runner import run_all
+from .timing import edges, initial_guess
+
+REPEATS = 5
+# target name in the pending key and its budget setting
+TARGETS = {"entry": "entry_ratio", "waveform": "waveform_ratio"}
+ROW_PREFIX = "speed:evaluator-"
+# a row is refused only when every arc under it lies below this share of its target, so that a ratio
+# near its target cannot make the benchmark pass and fail by turns
+REFUSAL_SHARE = 0.9
+ARC_NAME = re.compile(r"[A-Za-z][A-Za-z0-9_]*/[A-Za-z][A-Za-z0-9_]*")
+
+
+def settle_time(result, entry, vdd, fraction, final):
+    # the time after which the entry's output stays within the settle band of its final rail
+    if not 0 <= entry < result.output.shape[1]:
+        raise FlowError(f"entry {entry} is not in an evaluation of {result.output.shape[1]} entries")
+    # a value that is not a number counts as outside the band
+    outside = np.nonzero(~(np.abs(result.output[:, entry] - final) <= fraction * vdd))[0]
+    if len(outside) == 0:
+        return float(result.times[0])
+    if outside[-1] + 1 >= len(result.times):
+        raise FlowError(f"entry {entry} of the evaluation never settles")
+    return float(result.times[outside[-1] + 1])
+
+
+def blas_threads():
+    return sorted({info["num_threads"] for info in threadpool_info()})
+
+
+def median(seconds):
+    values = [float(s) for s in seconds]
+    if len(values) != REPEATS:
+        raise FlowError(f"{len(values)} repeats were timed where the benchmark takes the median of {REPEATS}")
+    if not all(math.isfinite(v) and v >= 0 for v in values):
+        raise FlowError(f"the timed repeats {values} hold a value that is no CPU time")
+    return statistics.median(values)
+
+
+def ratio(model_seconds, spice_seconds):
+    # the median of the model's repeats over the median of ngspice's
+    model, spice = median(model_seconds), median(spice_seconds)
+    if spice <= 0:
+        raise FlowError("ngspice took no CPU time, so no ratio exists")
+    return model / spice
+
+
+def listed_arcs(rows, measured):
+    # the CELL/ARC names that each of the benchmark's speed rows holds, by target; every word of the reason
+    # that holds a slash must name an arc that the benchmark measures
+    listed = {}
+    for row in rows:
+        if not row.key.startswith(ROW_PREFIX):
+            continue
+        target = row.key.removeprefix(ROW_PREFIX)
+        if target not in TARGETS:
+            raise FlowError(f"pending row {row.key} names no target of the benchmark "
+                            f"({', '.join(ROW_PREFIX + t for t in TARGETS)})")
+        if target in listed:
+            raise FlowError(f"pending row {row.key} stands twice")
+        names = set()
+        for word in row.reason.split():
+            word = word.strip(",;:.()")
+            if "/" not in word:
+                continue
+            if not ARC_NAME.fullmatch(word):
+                raise FlowError(f"pending row {row.key}: '{word}' is no arc name of the form CELL/ARC")
+            if word not in measured:
+                raise FlowError(f"pending row {row.key} names {word}, which the benchmark does not measure")
+            names.add(word)
+        if not names:
+            raise FlowError(f"pending row {row.key} names no arc as CELL/ARC")
+        listed[target] = names
+    return listed
+
+
+def speed_rows(path, measured):
+    return listed_arcs(pending.read(path), measured)
+
+
+def judge(ratios, targets, listed):
+    # ratios: {CELL/ARC: {target: median ratio}}; the state of each arc at each target and every failure
+    states = {}
+    failures = []
+    for target, limit in targets.items():
+        held = listed.get(target, set())
+        for name in held:
+            if name not in ratios:
+                raise FlowError(f"{ROW_PREFIX}{target} names {name}, which has no measured ratio")
+        for name, measured in ratios.items():
+            value = measured[target]
+            if value <= limit:
+                states[(name, target)] = "pass"
+            elif name in held:
+                states[(name, target)] = "listed"
+            else:
+                states[(name, target)] = "FAIL"
+                failures.append(f"{name} misses the {target} target of {limit:g} with a median ratio of "
+                                f"{value:.4f}, and no {ROW_PREFIX}{target} row names it")
+        if held and all(ratios[n][target] < REFUSAL_SHARE * limit for n in held):
+            values = ", ".join(f"{n} {ratios[n][target]:.4f}" for n in sorted(held))
+            failures.append(f"{ROW_PREFIX}{target} is refused: every arc that it names measures below "
+                            f"{REFUSAL_SHARE:g} of the target of {limit:g} ({values}), so the row must go")
+    return states, failures
+
+
+def _time_model(model_file, settings, waveforms, loads, guess):
+    # CPU seconds of the whole table as one system, and of each waveform alone from a fresh load, as a user
+    # who asks for one waveform pays the loading and the DC solution too
+    started = time.process_time()
+    model = ArcModel.load(model_file)
+    result = Evaluator(model, settings).run(waveforms, loads, guess)
+    table = time.process_time() - started
+    single = 0.0
+    for waveform, load in zip(waveforms, loads):
+        started = time.process_time()
+        model = ArcModel.load(model_file)
+        Evaluator(model, settings).run(waveform, np.array([load]), guess)
+        single += time.process_time() - started
+    return result, table, single
+
+
+def benchmark(config, corner_name, workers=None, log=print):
+    # the model and ngspice on the same table entries, each timed as CPU seconds of one core
+    workers = workers or len(os.sched_getaffinity(0))
+    started = time.monotonic()
+    kit = Kit(config.kit, config.library)
+    shipped = shipped_data(config, kit)
+    thresholds = Thresholds(**shipped["thresholds"])
+    corner = config.corner(corner_name)
+    rows = pending.read(config.pending_path)
+    if pending.corner_left_out(rows, corner.name):
+        raise FlowError(f"{corner.name} is listed as left out, so it has no models to time")
+    targets = {target: float(config.budget[key]) for target, key in TARGETS.items()}
+    lead = float(config.verification["lead_ps"]) * 1e-12
+    settle = float(config.evaluation["settle_fraction"])
+    models = [m for m in planned_models(config, [corner])
+              if not pending.cell_left_out(rows, m.parent.name, corner.name)]
+
+    # the rows are read before any timing, so that a garbled row fails at once
+    listed = listed_arcs(rows, {f"{m.parent.name}/{m.stem}" for m in models})
+
+    table = []
+    ratios = {}
+    with threadpool_limits(limits=1):
+        threads = blas_threads()
+        if threads != [1]:
+            raise FlowError(f"the BLAS libraries run {threads} threads where the benchmark needs one")
+        for model_file in models:
+            model = ArcModel.load(model_file)
+            index_1, index_2 = shipped["indices"][model.cell]
+            input_rising, output_rising = edges(model.sense)[0]
+            guess = initial_guess(model, input_rising, output_rising)
+            entries = [(s * 1e-9, l * 1e-12) for s in index_1 for l in index_2]
+            waveforms = [ramp(model.vdd, s, input_rising, thresholds, start=lead) for s, _ in entries]
+            loads = np.array([l for _, l in entries])
+            subckt = kit.subckt(model.cell)
+            final = model.vdd if output_rising else 0.0
+
+            # each repeat times the model and then ngspice, so that drift of the machine falls on both
+            jobs = []
+            model_table, model_single, spice = [], [], []
+            for repeat in range(REPEATS):
+                result, table_seconds, single_seconds = _time_model(model_file, config.evaluation, waveforms,
+                                                                    loads, guess)
+                model_table.append(table_seconds)
+                model_single.append(single_seconds)
+                if not jobs:
+                    for k, (waveform, load) in enumerate(zip(waveforms, loads)):
+                        stop = settle_time(result, k, model.vdd, settle, final)
+                        if stop <= 0:
+                            raise FlowError(f"{model.cell} {model.arc}: the output of entry {k} never leaves "
+                                            f"its final rail")
+                        folder = config.build / "runs" / corner.name / model.cell / model.arc / f"benchmark_{k}"
+                        # a plain run of a thousand steps to the entry's own settle time
+                        jobs.append(transient_job(config, kit, corner, subckt, model.arc, model.pin, model.side,
+                                                  [Stimulus(waveform, float(load), input_rising, output_rising)],
+                                                  stop, folder, step=stop / 1000))
+                # each run's own CPU time is read when its process is reaped
+                run_all(jobs, kit, workers)
+                spice.append(sum(job.cpu_seconds for job in jobs))
+
+            name = f"{model.cell}/{model.arc}"
+            ratios[name] = {"entry": ratio(model_table, spice), "waveform": ratio(model_single, spice)}
+            count = len(waveforms)
+            table.append({"corner": corner.name, "cell": model.cell, "arc": model.arc, "entries": count,
+                          "model_table_cpu_s": median(model_table), "model_single_cpu_s": median(model_single),
+                          "ngspice_cpu_s": median(spice), "entry_ratio": ratios[name]["entry"],
+                          "single_ratio": ratios[name]["waveform"], "steps": result.steps,
+                          "repeats": {"model_table_cpu_s": model_table, "model_single_cpu_s": model_single,
+                                      "ngspice_cpu_s": spice}})
+            log(f"benchmark: {name}: median of {REPEATS} repeats {median(model_table) / count * 1e3:.1f} ms of "
+                f"CPU a table entry, ngspice {median(spice) / count * 1e3:.0f} ms a run, ratio "
+                f"{ratios[name]['entry']:.4f}; one waveform alone {median(model_single) / count * 1e3:.0f} ms, "
+                f"ratio {ratios[name]['waveform']:.4f}")
+
+    states, failures = judge(ratios, targets, listed)
+    for row in table:
+        name = f"{row['cell']}/{row['arc']}"
+        row["entry_state"] = states[(name, "entry")]
+        row["waveform_state"] = states[(name, "waveform")]
+    seconds = time.monotonic() - started
+    out = config.build / "report" / "benchmark.json"
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text(json.dumps({"commit": provenance(config.root), "corner": corner.name, "blas_threads": threads,
+                               "workers": workers, "repeats": REPEATS, "targets": targets,
+                               "listed": {t: sorted(n) for t, n in listed.items()}, "seconds": seconds,
+                               "failures": failures, "rows": table}, indent=1))
+    log(f"benchmark: done in {seconds:.1f} s, {len(failures)} failures")
+    return {"rows": table, "failures": failures, "seconds": seconds}
