@@ -14,7 +14,7 @@ from togglecurrent.benchmark import (REFUSAL_SHARE, judge, listed_arcs, median, 
                                      speed_rows)
 from togglecurrent.evaluate import Result, Thresholds
 from togglecurrent.flow import FlowError
-from togglecurrent.pending import PendingError, Row
+from togglecurrent.pending import PendingError, Row, read
 
 ROOT = Path(__file__).resolve().parent.parent
 CASE_MODEL = ROOT / "tests" / "cases" / "sg13g2_inv_1_A_typ_0p80V_25C.npz"
@@ -226,6 +226,15 @@ def test_row_that_stands_twice_fails():
 def test_missing_pending_list_fails(tmp_path):
     with pytest.raises(PendingError, match="missing"):
         speed_rows(tmp_path / "pending", ARCS)
+
+
+def test_committed_rows_name_arcs_of_cells_in_use(config):
+    rows = read(ROOT / "signoff" / "pending")
+    named = {word.strip(",;:.()") for row in rows if row.key.startswith("speed:evaluator-")
+             for word in row.reason.split() if "/" in word}
+    listed = listed_arcs(rows, named)
+    assert set(listed) == {"entry", "waveform"}
+    assert {name.split("/")[0] for name in named} <= set(config.cells)
 
 
 # the command
