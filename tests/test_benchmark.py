@@ -12,7 +12,7 @@ from togglecurrent import benchmark as bench
 from togglecurrent import cli
 from togglecurrent.benchmark import (REFUSAL_SHARE, judge, listed_arcs, median, ratio, settle_time,
                                      speed_rows)
-from togglecurrent.evaluate import Result, Thresholds
+from togglecurrent.evaluate import EvaluationError, Result, Thresholds
 from togglecurrent.flow import FlowError
 from togglecurrent.pending import PendingError, Row, read
 
@@ -296,3 +296,15 @@ def test_benchmark_refuses_a_garbled_row_before_timing(small):
     with pytest.raises(FlowError, match="does not measure"):
         bench.benchmark(project, "typ_0p80V_25C", workers=1, log=lambda line: None)
     assert calls == []
+
+
+def test_evaluation_that_ends_names_the_slew_and_load_of_its_entries(small):
+    project, calls = small
+    project.pending_path.write_text("todo:plots  not drawn yet\n")
+    project = dataclasses.replace(project, evaluation={**project.evaluation, "max_steps": 2})
+    with pytest.raises(EvaluationError) as caught:
+        bench.benchmark(project, "typ_0p80V_25C", workers=1, log=lambda line: None)
+    message = str(caught.value)
+    assert "sg13g2_inv_1" in message and "typ_0p80V_25C" in message
+    assert "slew 50 ps, load 1 fF" in message and "slew 50 ps, load 10 fF" in message
+    assert calls == ["model"]

@@ -121,18 +121,18 @@ def judge(ratios, targets, listed):
     return states, failures
 
 
-def _time_model(model_file, settings, waveforms, loads, guess):
+def _time_model(model_file, settings, waveforms, loads, slews, guess):
     # CPU seconds of the whole table as one system, and of each waveform alone from a fresh load, as a user
     # who asks for one waveform pays the loading and the DC solution too
     started = time.process_time()
     model = ArcModel.load(model_file)
-    result = Evaluator(model, settings).run(waveforms, loads, guess)
+    result = Evaluator(model, settings).run(waveforms, loads, guess, slews=slews)
     table = time.process_time() - started
     single = 0.0
-    for waveform, load in zip(waveforms, loads):
+    for waveform, load, slew in zip(waveforms, loads, slews):
         started = time.process_time()
         model = ArcModel.load(model_file)
-        Evaluator(model, settings).run(waveform, np.array([load]), guess)
+        Evaluator(model, settings).run(waveform, np.array([load]), guess, slews=[slew])
         single += time.process_time() - started
     return result, table, single
 
@@ -179,7 +179,7 @@ def benchmark(config, corner_name, workers=None, log=print):
             model_table, model_single, spice = [], [], []
             for repeat in range(REPEATS):
                 result, table_seconds, single_seconds = _time_model(model_file, config.evaluation, waveforms,
-                                                                    loads, guess)
+                                                                    loads, [s for s, _ in entries], guess)
                 model_table.append(table_seconds)
                 model_single.append(single_seconds)
                 if not jobs:
