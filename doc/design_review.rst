@@ -105,7 +105,7 @@ Findings of the review of device groups
      - ``tests/test_load_limits.py`` (sg13g2_inv_1 keeps its last load at 1.20 V, and at 0.80 V is limited below it with a second evaluation within 1 % of the limit). ``togglecurrent verify`` evaluates every cell again at its written limit.
 
 Findings of the review of the CI budget, slow nodes and unconditional groups
----------------------------------------------------------------------------
+----------------------------------------------------------------------------
 
 These findings come from the review of *Design review of the architecture*, section Review of the CI budget, slow nodes and unconditional groups, whose figures are given there. DR-18 and DR-19 are built. DR-16, DR-17 and DR-20 belong to parts that are not built yet, and each stands in ``signoff/pending`` until it is.
 
@@ -264,3 +264,109 @@ The capacitance cross-check refused sg13g2_a21oi_1 when its ramps took 10 ps fro
    * - At 1.20 V, pin B1 with A1 and A2 at 0: swept C(Y,Y) 2.428 fF against 2.379 fF (2.03 %), at 1 MHz and 1 GHz alike.
      - net1 is cut off, so only leakage ties it to its operating point. The ramp starts at -0.59 V, where XN1 conducts, and net1 keeps the charge that this leaves on it for the rest of the ramp. With the ramps above the trial gave 2.419 fF (1.67 %) for the entry, and the CI run 1.671 % for the arc. This error is not removed. Triangles of one grid step about each grid point, each copy starting from its own operating point, removed it but took 4 to 7 times the ngspice time and missed pin B1 (A1 at 1, A2 at 0) by 2.3 % at 0.80 V, which points to net2 not settling within one triangle.
      - The cross-check of every arc in every build, whose errors the run report lists.
+
+Repairs after the review of four cells
+--------------------------------------
+
+A review of the project with four cells found the faults below. Each row names the repair and the test that fails on the code before it, which was shown for each test by taking out only the repair and running it. Items 12 and 13 are covered by reading the documents. The last three rows are faults that the work on these items found.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 37 28
+
+   * - Item
+     - Fault
+     - Repair
+     - Test
+   * - 1
+     - The manual said that the unconditional group holds the tables of the slowest state, and no test could tell that rule from the entry-by-entry largest value that the code writes.
+     - The manual, the run report and the messages describe the rule as built (``liberty.largest_entries``). ``liberty.unconditional_misses`` also refuses states on another index, a table that cannot be read and a pin without exactly one unconditional group.
+     - ``tests/test_liberty_writer.py``: ``test_unconditional_group_is_the_largest_of_each_table``, ``test_check_passes_the_largest_of_each_table``, ``test_check_fails_one_whole_state_per_entry``, ``test_check_refuses_states_on_another_index``, ``test_check_fails_a_garbled_table``.
+   * - 2
+     - ``verify`` judged its own least load limit from the library report, not the ``max_capacitance`` of the written library.
+     - ``flow.written_max_capacitance`` reads each cell's value from the written Liberty, every arc of the cell is evaluated there, and a cell or value missing from the library fails.
+     - ``tests/test_load_limits.py``: ``test_written_smaller_limit_passes``, ``test_written_larger_limit_fails`` (two arcs of 0.2 and 0.3 pF in both orders), ``test_written_limit_missing_or_garbled_fails``.
+   * - 3
+     - The benchmark could not fail, and its ``speed:`` rows were kept by hand.
+     - ``togglecurrent benchmark`` takes the median of five interleaved repeats of each side and applies the rule of DR-19.
+     - ``tests/test_benchmark.py``, with the band's edges at 0.8999 and 0.9001 of a target and ``settle_time`` against a hand calculation.
+   * - 4
+     - The input capacitance test compared rise and fall values of sg13g2_inv_1 that differ by 0.004 %, and ``pytest.approx`` passed anything within its absolute default of 1e-12.
+     - The capacitance is compared with the model's own charge summed by hand along its waveform, on the cell and on two copies whose Miller term is scaled along the input axis so that their edges differ, in femtofarads.
+     - ``tests/test_characterise.py``: ``test_input_capacitance_against_hand_calculation``, ``test_only_the_miller_copies_separate_the_edges``.
+   * - 5
+     - A singular block of three or more states ended in a numpy error, and an error that ended an evaluation named no slew or load.
+     - ``evaluate._inverse`` inverts the blocks of a refused stack one by one and gives numbers that are not finite for a singular one, as the single-entry path does. Every error that ends an evaluation names the cell, arc and corner and the slew and load of each entry concerned, every entry of the run where the solver fails.
+     - ``tests/test_evaluate.py``: ``test_singular_block_in_a_stack_spares_the_others``, ``test_block_solver_inverts_a_singular_block_as_not_finite_on_both_paths``, ``test_singular_block_ends_the_evaluation_naming_every_entry``, ``test_step_limit_names_every_entry``, ``test_table_exit_names_the_entry_that_left``.
+   * - 6
+     - Three interrupt tests failed where SIGINT was ignored on entry.
+     - The fixture ``interrupt_handler`` sets the default handler for the test and restores the old one.
+     - The same three tests, run with SIGINT ignored.
+   * - 7
+     - Runner tests had limits in seconds.
+     - Waits are counts of polls of something that must happen, a stopped run is judged by the file that it never writes, and CPU seconds are compared by order.
+     - ``tests/test_runner.py``: ``test_interrupt_stops_all_runs``, ``test_stopped_run_is_interrupted``, ``test_cpu_seconds_of_real_runs``, ``test_cpu_seconds_count_each_child_alone``, ``test_ngspice_runs_one_thread``.
+   * - 8
+     - The dense output of the solver was not covered.
+     - Tests only.
+     - ``tests/test_evaluate.py``: ``test_block_solver_and_its_dense_output_against_scipy_bdf`` (one and three state nodes), ``test_dense_output_cut_to_first_order_is_caught``, ``test_evaluation_between_steps_follows_the_exact_response``.
+   * - 9
+     - No group of sg13g2_xor2_1 or sg13g2_mux2_1 was pinned, and the render fixture held a group that the kit never forms.
+     - The groups of every state of both cells, worked from the kit netlist, are pinned, and the fixture takes a group that the kit forms.
+     - ``tests/test_groups.py``: ``test_groups_of_multi_stage_cells``, ``test_every_state_of_the_multi_stage_cells_is_pinned``, ``test_render_fixture_is_formed_by_the_kit``.
+   * - 10
+     - No test failed ``verify``'s exit status on an unconditional-group miss.
+     - ``cli.verify_verdict`` decides the exit status and fails a summary without its counts.
+     - ``tests/test_verify_bounds.py``: ``test_verify_command_exits_one_on_an_unconditional_miss_alone``, ``test_verify_command_exits_one_on_a_summary_without_a_verdict``.
+   * - 11
+     - A signoff check with no time or no items read as 0.0 s and "0 of 0".
+     - The run report writes "not given" or "no items", and a garbled time or list stops it.
+     - ``tests/test_report.py``: ``test_check_without_time_reads_as_missing``, ``test_check_without_items_reads_as_missing``, ``test_garbled_check_fails``.
+   * - 12
+     - The manual named ``solve_ivp`` for the evaluator, and DR-10 and the benchmark's help described a one-row benchmark with a target of a tenth.
+     - The manual names the scipy 1.17 internals that ``_BlockSolver`` relies on, the pin of scipy 1.17.1 and the tests that guard them. DR-10 and the help describe the benchmark as built.
+     - Reading of the documents.
+   * - 13
+     - Figures of DR-12, DR-14 and the capacitance-ramp section named no run.
+     - Each names its run, or says that it came from a trial outside CI and what the trial ran.
+     - Reading of the documents.
+   * - 14
+     - The ``present`` rows of sg13g2_mux2_1, sg13g2_xor2_1 and sg13g2_buf_8 gave a reason that no longer held.
+     - Their reasons give the benchmark rule for the multi-stage cells and the cross-check of sg13g2_xor2_1.
+     - ``tests/test_pending.py``: ``test_multi_stage_cells_wait_on_the_benchmark``, ``test_reasons_cite_only_rows_of_the_list``.
+   * - 15
+     - A truncated or misshaped model file ended ``make verify`` in a traceback that named no file.
+     - ``ArcModel.load`` checks every array against the model's meta and raises ``ModelError``, which names the file and the command that remakes it.
+     - ``tests/test_bad_input.py``: ``test_damaged_model_stops_verify_with_its_name``.
+   * - 16
+     - A stored group table of the wrong shape was served from the cache.
+     - ``tables.read_cached`` checks every array against the shapes that the group's terminals, members and grid give, and the table is made again where one does not fit.
+     - ``tests/test_bad_input.py``: ``test_stored_group_is_judged_by_the_shapes_of_its_key``, ``test_stored_check_is_judged_by_the_shapes_of_its_key``, ``test_characterisation_remakes_a_stored_group_of_wrong_shape``.
+   * - 17
+     - SIGTERM left the pool workers writing timing files after their parent had gone, and left running ngspice processes to finish.
+     - The command takes SIGTERM through the clean-up of an interrupt and exits with status 143. The workers restore the default SIGTERM handler and ask the kernel to end them when their parent dies.
+     - ``tests/test_terminate.py``: ``test_sigterm_ends_the_evaluation_workers``, ``test_killed_command_takes_its_workers_along``, ``test_sigterm_ends_the_running_ngspice``, ``test_command_restores_the_sigterm_handler``.
+   * - 18
+     - A supply above the kit's shipped libraries was written with no mark, and a temperature outside the range was marked only in the run report.
+     - ``Kit.highest_shipped_supply`` reads the largest ``nom_voltage`` of the shipped libraries. Both marks reach the console, the run report and the library's ``comment``.
+     - ``tests/test_marks.py``, including ``test_the_build_writes_the_marks_of_its_corner`` and ``test_sta_reads_a_marked_library_without_a_warning``.
+   * - 19
+     - A pending reason of fewer than three words passed ``togglecurrent pending``.
+     - ``pending.refusal`` refuses it, for the command and for the build.
+     - ``tests/test_pending.py``: ``test_reason_needs_three_words``, ``test_pending_command_refuses_a_reason_of_two_words``, ``test_build_refuses_a_reason_of_two_words``.
+   * - 20
+     - A second corner with the supply and temperature of another was characterised again.
+     - ``config.load`` refuses it with a ``ConfigError`` that names both corners.
+     - ``tests/test_config.py``: ``test_same_conditions_under_two_names_name_both``.
+   * - 21
+     - The input capacitance of an entry depended on its batch, because the charge was read where the slowest entry of the run settled while a cut-off stack node still drifted (sg13g2_nand2_2 pin B at 0.80 V, falling input: 6.030 fF in the library of the 2-core CI run at commit 4e74c12, 5.894 fF when the same model evaluates the entry alone).
+     - ``evaluate.measure`` reads the charge where the entry's own output enters its settle band for good.
+     - ``tests/test_evaluate.py``: ``test_charge_is_read_where_its_own_output_settles``, on a made-up model whose extra node drifts for nanoseconds.
+   * - 22
+     - With the written ``max_capacitance`` judged, ``verify`` on the build of the 2-core CI run at commit 4e74c12 failed sg13g2_a21oi_1 at 1.00 V. Its search had stopped 0.016 % inside the band below the slew limit, and the written value, rounded to a millionth of a pF, gave 2.494809 ns against the band's edge of 2.494863 ns.
+     - ``ArcTables.max_load`` stops in the middle half of the band, so that the jitter of the solver's steps cannot move a second evaluation across either edge.
+     - ``tests/test_liberty_writer.py``: ``test_load_limit_is_the_slower_edge_in_either_order``, ``test_index_load_inside_the_middle_of_the_band_is_kept``.
+   * - 23
+     - Evaluator and verify-bound tests compared seconds, coulombs and farads with ``pytest.approx``'s absolute default of 1e-12, which passed any charge and a few percent of a delay.
+     - Those comparisons have no absolute slack.
+     - The same tests in ``tests/test_evaluate.py`` and ``tests/test_verify_bounds.py``.
