@@ -28,7 +28,7 @@ LIBRARY = {
                   seconds=5.0, rise_capacitance=0.002, fall_capacitance=0.0021, max_capacitance=0.039)],
 }
 VERIFIED = {"seconds": 30.0, "workers": 1, "runs": 2, "cases": 6, "worst": []}
-BENCHMARK = {"corner": "typ_0p80V_25C", "blas_threads": [1], "rows": []}
+BENCHMARK = {"corner": "typ_0p80V_25C", "blas_threads": [1], "rows": [], "seconds": 700.0, "workers": 2, "repeats": 5}
 SIGNOFF = {
     "verdict": "OPEN",
     "figures": {"kit_median_error_typ_1p20V_25C_plain_pct": 10.0},
@@ -49,11 +49,11 @@ def project(tmp_path):
     return dataclasses.replace(loaded, root=tmp_path)
 
 
-def write_build(config, signoff=SIGNOFF, characterised=CHARACTERISED):
+def write_build(config, signoff=SIGNOFF, characterised=CHARACTERISED, bench=BENCHMARK):
     reports = config.build / "report"
     reports.mkdir(parents=True, exist_ok=True)
     for name, data in (("characterise.json", characterised), ("library.json", LIBRARY),
-                       ("verify.json", VERIFIED), ("benchmark.json", BENCHMARK)):
+                       ("verify.json", VERIFIED), ("benchmark.json", bench)):
         (reports / name).write_text(json.dumps(data))
     path = config.build / "signoff" / "sg13g2_csm" / "report.json"
     path.parent.mkdir(parents=True, exist_ok=True)
@@ -155,3 +155,28 @@ def test_supplies_with_two_shipped_limits_fail(project):
     other = dict(supply(1.2, 25.0, False, False), highest_shipped_vdd=1.5)
     with pytest.raises(ReportError, match="2 different highest shipped supplies"):
         report_lines(project, characterised=dict(CHARACTERISED, supplies=[supply(1.8, 25.0, False, True), other]))
+
+
+BENCH_ROW = {"corner": "typ_0p80V_25C", "cell": "sg13g2_inv_1", "arc": "A", "entries": 49, "model_table_cpu_s": 0.49,
+             "model_single_cpu_s": 4.9, "ngspice_cpu_s": 24.5, "entry_ratio": 0.02, "single_ratio": 0.2,
+             "entry_state": "pass", "waveform_state": "listed"}
+
+
+def test_benchmark_rows_give_the_state_of_each_target_and_the_run_time(project):
+    lines = report_lines(project, bench={**BENCHMARK, "rows": [BENCH_ROW]})
+    assert row(lines, "| typ_0p80V_25C | sg13g2_inv_1 | A | 49 |") == (
+        "| typ_0p80V_25C | sg13g2_inv_1 | A | 49 | 10.0 | 100.0 | 500 | 0.0200 | 0.200 | pass | listed |")
+    assert row(lines, "| benchmark |") == "| benchmark | 700.0 | 2 | 245 |"
+
+
+@pytest.mark.parametrize("key", ["seconds", "repeats"])
+def test_benchmark_without_its_run_time_or_repeats_fails(project, key):
+    bench = {k: v for k, v in {**BENCHMARK, "rows": [BENCH_ROW]}.items() if k != key}
+    with pytest.raises(ReportError, match=key):
+        report_lines(project, bench=bench)
+
+
+def test_benchmark_row_without_its_state_fails(project):
+    bench = {**BENCHMARK, "rows": [{k: v for k, v in BENCH_ROW.items() if k != "waveform_state"}]}
+    with pytest.raises(ReportError, match="waveform_state"):
+        report_lines(project, bench=bench)
