@@ -12,20 +12,13 @@ from togglecurrent.characterise import characterise, supplies
 from togglecurrent.config import Corner
 from togglecurrent.kit import Kit, KitError, nominal_voltage
 
+from test_liberty_writer import SHIPPED
+
 ROOT = Path(__file__).resolve().parent.parent
 KIT = "ihp-sg13g2"
 LIBRARY = "sg13g2_stdcell"
 # the fast 1.65 V library is the highest of the kit's shipped sg13g2_stdcell libraries on this machine
 SHIPPED_HIGHEST = 1.65
-
-SHIPPED = {
-    "units": {"time_unit": "1ns", "voltage_unit": "1V", "current_unit": "1uA", "pulling_resistance_unit": "1kohm",
-              "leakage_power_unit": "1pW", "capacitive_load_unit": [1.0, "pf"]},
-    "max_transition": 2.5074,
-    "thresholds": {"input_rise": 0.5, "input_fall": 0.5, "output_rise": 0.5, "output_fall": 0.5,
-                   "slew_lower_rise": 0.2, "slew_upper_rise": 0.8, "slew_lower_fall": 0.2,
-                   "slew_upper_fall": 0.8, "derate": 1.0},
-}
 
 
 @pytest.fixture(scope="module")

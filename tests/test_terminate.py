@@ -115,6 +115,15 @@ def started_workers(folder):
     return sorted({int(p.name.split("_")[1]) for p in folder.glob("started_*")})
 
 
+def wait_for_two_tasks(command, tmp_path, work):
+    wait_for(lambda: len(list(work.glob("started_*"))) == 2 or command.poll() is not None,
+             "the start of two tasks")
+    assert command.poll() is None, (tmp_path / "stderr").read_text()
+    workers = started_workers(work)
+    assert len(workers) == 2
+    return workers
+
+
 @pytest.mark.parametrize("target", ["process", "group"])
 def test_sigterm_ends_the_evaluation_workers(tmp_path, target):
     work = tmp_path / "work"
@@ -122,11 +131,7 @@ def test_sigterm_ends_the_evaluation_workers(tmp_path, target):
     command = start(POOL_COMMAND, tmp_path, work)
     workers = []
     try:
-        wait_for(lambda: len(list(work.glob("started_*"))) == 2 or command.poll() is not None,
-                 "the start of two tasks")
-        assert command.poll() is None, (tmp_path / "stderr").read_text()
-        workers = started_workers(work)
-        assert len(workers) == 2
+        workers = wait_for_two_tasks(command, tmp_path, work)
         send(command, target, signal.SIGTERM)
 
         wait_for(lambda: command.poll() is not None, "the end of the command")
@@ -147,10 +152,7 @@ def test_killed_command_takes_its_workers_along(tmp_path):
     command = start(POOL_COMMAND, tmp_path, work)
     workers = []
     try:
-        wait_for(lambda: len(list(work.glob("started_*"))) == 2 or command.poll() is not None,
-                 "the start of two tasks")
-        assert command.poll() is None, (tmp_path / "stderr").read_text()
-        workers = started_workers(work)
+        workers = wait_for_two_tasks(command, tmp_path, work)
         send(command, "process", signal.SIGKILL)
         wait_for(lambda: command.poll() is not None, "the end of the command")
         wait_for(lambda: all(ended(pid) for pid in workers), "the end of both workers")
