@@ -409,10 +409,12 @@ class Evaluator:
             raise EvaluationError(f"{where}: {len(slews)} slews name {count} entries")
         names = _entry_names(waveforms, loads, slews)
 
-        def named(indices):
+        def listed(indices):
             # the entries that an error concerns, every entry of the run where the failing one cannot be told
-            listed = ", ".join(f"{k} ({names[k]})" for k in indices)
-            return f"{where}, {'entry' if len(indices) == 1 else 'entries'} {listed}"
+            return f"{'entry' if len(indices) == 1 else 'entries'} " + ", ".join(f"{k} ({names[k]})" for k in indices)
+
+        def named(indices):
+            return f"{where}, {listed(indices)}"
 
         bad = np.flatnonzero(~np.isfinite(loads) | (loads < 0))
         if len(bad):
@@ -440,8 +442,9 @@ class Evaluator:
                         self.known[key] = self.dc_state(u, start_guess)
                     except EvaluationError:
                         users = [k for k, w in enumerate(waveforms) if u in (w.volts[0], w.volts[-1])]
-                        raise EvaluationError(f"{named(users)}: no DC solution of the model at input "
-                                              f"{u:.4f} V") from None
+                        # the reason comes first, because the entries of a table run are many
+                        raise EvaluationError(f"{where}: no DC solution of the model at input {u:.4f} V, for "
+                                              f"{listed(users)}") from None
                 solved[u] = self.known[key]
             return solved[u]
 
