@@ -451,7 +451,7 @@ The budgets are those of *togglecurrent architecture*, section Budgets. The meas
      - 14.7 core-minutes for sg13g2_inv_1, sg13g2_nand2_2, sg13g2_o21ai_1 and sg13g2_a21oi_1 at four supplies, and 62.3 projected for the seven cells (below), which misses the budget
    * - evaluator against ngspice, per table entry and per waveform alone
      - 0.02 and 0.2 (``budget.entry_ratio``, ``budget.waveform_ratio``)
-     - 0.015 to 0.048 per entry and 0.096 to 0.385 per waveform at 0.80 V over the thirteen arcs, listed arc by arc in ``signoff/pending`` where they miss
+     - 0.0117 to 0.0541 per entry and 0.085 to 0.434 per waveform at 0.80 V over the thirteen arcs and four runs of the five-repeat benchmark (the 2-core CI run at commit 83b31ad and three runs on its build at commit c2b3a3c), listed arc by arc in ``signoff/pending`` where a run gave 0.9 of the target or more. The benchmark itself took 801 s of that CI run
    * - memory of one worker
      - 2 GB
      - 190 MB, the largest resident size of an ngspice run or evaluation worker of ``togglecurrent library``
@@ -486,7 +486,7 @@ The projection for the seven cells takes the unit costs that were measured and m
      - 934.4
      - 62.3
 
-The projection misses the budget of 60 core-minutes by 2.3, and ``signoff/pending`` lists it as ``speed:characterisation-projection``. The three-terminal groups at 13 points are half of it and the evaluation a third. Nine points for three terminals could not be shown to hold, because the capacitance cross-check of sg13g2_xor2_1 fails for a cause that the count does not change (``todo:xor2-capacitance-check``). The evaluation share falls with the evaluator targets, which eight of the thirteen arcs miss. The run at commit 9b024ef projected 54.6 core-minutes from the same groups on a faster day, so the miss lies within the spread between runs, but it is the figure that this run gives.
+The projection misses the budget of 60 core-minutes by 2.3, and ``signoff/pending`` lists it as ``speed:characterisation-projection``. The three-terminal groups at 13 points are half of it and the evaluation a third. Nine points for three terminals could not be shown to hold, because the capacitance cross-check of sg13g2_xor2_1 fails for a cause that the count does not change (``todo:xor2-capacitance-check``). The evaluation share falls with the evaluator targets, which ten of the thirteen arcs miss per entry and seven per waveform in at least one of the four benchmark runs above. The run at commit 9b024ef projected 54.6 core-minutes from the same groups on a faster day, so the miss lies within the spread between runs, but it is the figure that this run gives.
 
 Pending list
 ------------
