@@ -360,7 +360,7 @@ A review of the project with four cells found the faults below. Each row names t
      - ``tests/test_config.py``: ``test_same_conditions_under_two_names_name_both``.
    * - 21
      - The input capacitance of an entry depended on its batch, because the charge was read where the slowest entry of the run settled while a cut-off stack node still drifted (sg13g2_nand2_2 pin B at 0.80 V, falling input: 6.030 fF in the library of the 2-core CI run at commit 4e74c12, 5.894 fF when the same model evaluates the entry alone).
-     - ``evaluate.measure`` reads the charge where the entry's own output enters its settle band for good.
+     - ``evaluate.measure`` reads the charge where the entry's own output enters its settle band for good. The library of the 2-core CI run at commit 1eba644 gives 5.840 fF for that entry.
      - ``tests/test_evaluate.py``: ``test_charge_is_read_where_its_own_output_settles``, on a made-up model whose extra node drifts for nanoseconds.
    * - 22
      - With the written ``max_capacitance`` judged, ``verify`` on the build of the 2-core CI run at commit 4e74c12 failed sg13g2_a21oi_1 at 1.00 V. Its search had stopped 0.016 % inside the band below the slew limit, and the written value, rounded to a millionth of a pF, gave 2.494809 ns against the band's edge of 2.494863 ns.
