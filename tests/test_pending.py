@@ -1,3 +1,5 @@
+import codecs
+import dataclasses
 import fnmatch
 import itertools
 import re
@@ -6,6 +8,7 @@ from pathlib import Path
 
 import pytest
 
+from togglecurrent import benchmark as bench
 from togglecurrent import config as configuration
 from togglecurrent import pending
 from togglecurrent.cli import main
@@ -13,6 +16,7 @@ from togglecurrent.flow import FlowError, active_corners
 from togglecurrent.pending import PendingError, Row, refused_rows
 
 ROOT = Path(__file__).resolve().parent.parent
+CONFIG = configuration.load(ROOT / "config" / "sg13g2_lowvdd.toml")
 
 
 def test_missing_list(tmp_path):
@@ -75,7 +79,7 @@ def test_corner_left_out_by_pattern():
     "sg13g2_csm:*",
 ])
 def test_accuracy_row_is_flagged(key):
-    assert pending.accuracy_rows([Row(key, "misses")]) == [Row(key, "misses")]
+    assert pending.accuracy_rows([Row(key, "misses")], CONFIG) == [Row(key, "misses")]
 
 
 @pytest.mark.parametrize("key", [
@@ -85,7 +89,7 @@ def test_accuracy_row_is_flagged(key):
     "sg13g2_csm:liberty:typ_0p80V_25C/present",
 ])
 def test_other_row_is_not_flagged(key):
-    assert pending.accuracy_rows([Row(key, "not built yet")]) == []
+    assert pending.accuracy_rows([Row(key, "not built yet")], CONFIG) == []
 
 
 # keys that can match a key of signoff's accuracy checks, arcs and reference, or togglecurrent's verify
@@ -111,10 +115,10 @@ def test_other_row_is_not_flagged(key):
 ])
 def test_accuracy_gate_is_refused(key):
     row = Row(key, "misses")
-    assert pending.refused_rows([row]) == [(row, pending.ACCURACY_REASON)]
+    assert pending.refused_rows([row], CONFIG) == [(row, pending.ACCURACY_REASON)]
     assert "accuracy gate" in pending.ACCURACY_REASON
-    assert pending.accuracy_rows([row]) == [row]
-    assert pending.unknown_rows([row]) == []
+    assert pending.accuracy_rows([row], CONFIG) == [row]
+    assert pending.unknown_rows([row], CONFIG) == []
 
 
 @pytest.mark.parametrize("key", [
@@ -141,9 +145,9 @@ def test_accuracy_gate_is_refused(key):
 ])
 def test_unknown_kind_is_refused(key):
     row = Row(key, "misses")
-    assert pending.refused_rows([row]) == [(row, pending.UNKNOWN_REASON)]
-    assert pending.unknown_rows([row]) == [row]
-    assert pending.accuracy_rows([row]) == []
+    assert pending.refused_rows([row], CONFIG) == [(row, pending.UNKNOWN_REASON)]
+    assert pending.unknown_rows([row], CONFIG) == [row]
+    assert pending.accuracy_rows([row], CONFIG) == []
 
 
 @pytest.mark.parametrize("key", [
@@ -160,27 +164,27 @@ def test_unknown_kind_is_refused(key):
 ])
 def test_project_row_is_accepted(key):
     rows = [Row(key, "not built yet")]
-    assert pending.refused_rows(rows) == []
-    assert pending.accuracy_rows(rows) == []
-    assert pending.unknown_rows(rows) == []
+    assert pending.refused_rows(rows, CONFIG) == []
+    assert pending.accuracy_rows(rows, CONFIG) == []
+    assert pending.unknown_rows(rows, CONFIG) == []
 
 
 def test_refused_rows_keep_the_list_order():
     rows = [Row("todo:plots", "plots are not drawn"), Row("sg13g2_csm:logic:x", "misses"),
             Row("sg13g2_csm:arcs:x", "misses"), Row("speed:evaluator-entry", "slow")]
-    assert pending.refused_rows(rows) == [(rows[1], pending.UNKNOWN_REASON), (rows[2], pending.ACCURACY_REASON),
-                                          (rows[3], pending.SHORT_REASON)]
+    assert pending.refused_rows(rows, CONFIG) == [(rows[1], pending.UNKNOWN_REASON),
+                                                  (rows[2], pending.ACCURACY_REASON), (rows[3], pending.SHORT_REASON)]
 
 
 def test_committed_list_holds_no_accuracy_row():
     rows = pending.read(ROOT / "signoff" / "pending")
     assert rows
-    assert pending.accuracy_rows(rows) == []
+    assert pending.accuracy_rows(rows, CONFIG) == []
 
 
 def test_committed_list_holds_only_project_rows():
     rows = pending.read(ROOT / "signoff" / "pending")
-    assert pending.refused_rows(rows) == []
+    assert pending.refused_rows(rows, CONFIG) == []
 
 
 def _brute_overlap(first, second, strings):
@@ -239,7 +243,7 @@ def test_other_cell_leaves_corner_active():
 ])
 def test_tool_reason_stands_only_for_a_check_other_than_accuracy(key, reason, refused):
     rows = [Row(key, reason)]
-    assert bool(refused_rows(rows)) == refused
+    assert bool(refused_rows(rows, CONFIG)) == refused
 
 
 def test_build_refuses_a_list_that_the_pending_command_refuses():
@@ -262,13 +266,13 @@ def test_build_refuses_a_list_that_the_pending_command_refuses():
 ], ids=["two-words", "two-words-spaced", "one-word", "three-words", "five-words"])
 def test_reason_needs_three_words(key, reason, refused):
     row = Row(key, reason)
-    assert pending.refused_rows([row]) == ([(row, pending.SHORT_REASON)] if refused else [])
+    assert pending.refused_rows([row], CONFIG) == ([(row, pending.SHORT_REASON)] if refused else [])
 
 
 def test_tool_row_with_two_words_is_refused():
     row = Row("sg13g2_csm:liberty:sg13g2_buf_8/typ_1p20V_25C/area", "tool: unreadable")
-    assert pending.refused_rows([row]) == [(row, pending.SHORT_REASON)]
-    assert pending.refused_rows([Row(row.key, "tool: LEF unreadable")]) == []
+    assert pending.refused_rows([row], CONFIG) == [(row, pending.SHORT_REASON)]
+    assert pending.refused_rows([Row(row.key, "tool: LEF unreadable")], CONFIG) == []
 
 
 def test_build_refuses_a_reason_of_two_words():
@@ -316,3 +320,174 @@ def test_multi_stage_cells_wait_on_the_benchmark(cell):
     for row in present:
         assert "(speed:evaluator-entry, speed:evaluator-waveform)" in row.reason
         assert ("(todo:xor2-capacitance-check)" in row.reason) == (cell == "sg13g2_xor2_1")
+
+
+def written_list(tmp_path, data):
+    path = tmp_path / "pending"
+    path.write_bytes(data)
+    return path
+
+
+@pytest.mark.parametrize("data, line, name", [
+    (codecs.BOM_UTF8 + b"todo:plots  plots are not drawn\n", 1, "UTF-8 byte-order mark"),
+    (codecs.BOM_UTF16_LE + "todo:plots  plots are not drawn\n".encode("utf-16-le"), 1, "UTF-16 byte-order mark"),
+    (codecs.BOM_UTF16_BE + "todo:plots  plots are not drawn\n".encode("utf-16-be"), 1, "UTF-16 byte-order mark"),
+    ("# rows\n\n\ufefftodo:plots  plots are not drawn\n".encode(), 3, "byte-order mark (U+FEFF)"),
+], ids=["utf-8", "utf-16-le", "utf-16-be", "third-line"])
+def test_byte_order_mark_is_named(tmp_path, data, line, name):
+    with pytest.raises(PendingError, match=re.escape(f":{line}: ") + ".*" + re.escape(name)):
+        pending.read(written_list(tmp_path, data))
+
+
+def test_list_without_byte_order_mark_is_read(tmp_path):
+    rows = pending.read(written_list(tmp_path, "# rows\n\ntodo:plots  plots are not drawn\n".encode()))
+    assert [(row.key, row.line) for row in rows] == [("todo:plots", 3)]
+
+
+def test_list_that_is_not_utf8_is_refused(tmp_path):
+    with pytest.raises(PendingError, match="byte 15 is not UTF-8"):
+        pending.read(written_list(tmp_path, b"todo:plots  not\xff drawn yet\n"))
+
+
+@pytest.mark.parametrize("second", [
+    "todo:plots  plots are still not drawn",
+    "todo:plots plots are not drawn",
+], ids=["other-reason", "same-reason"])
+def test_key_that_stands_twice_is_refused(tmp_path, second):
+    text = f"todo:plots  plots are not drawn\n\n# more\n{second}\n"
+    with pytest.raises(PendingError, match=":4: row 'todo:plots' stands twice, first at line 1"):
+        pending.read(written_list(tmp_path, text.encode()))
+
+
+def test_keys_that_differ_by_one_character_are_read(tmp_path):
+    text = "todo:plots  plots are not drawn\ntodo:plot  one plot is not drawn\n"
+    assert [row.key for row in pending.read(written_list(tmp_path, text.encode()))] == ["todo:plots", "todo:plot"]
+
+
+def test_pattern_and_exact_key_of_one_cell_are_read(tmp_path):
+    # two keys that match one cell are not the same key
+    text = (f"{pending.cell_key('sg13g2_xor2_1', '*')}  not characterised yet\n"
+            f"{pending.cell_key('sg13g2_xor2_1', 'typ_0p80V_25C')}  misses the capacitance check\n")
+    assert len(pending.read(written_list(tmp_path, text.encode()))) == 2
+
+
+SPEED_KEYS = ["speed:evaluator-entry", "speed:evaluator-waveform", "speed:characterisation-projection",
+              "speed:ci-projection"]
+
+
+@pytest.mark.parametrize("key", SPEED_KEYS)
+def test_speed_figure_of_the_project_is_accepted(key):
+    assert pending.refused_rows([Row(key, "misses its target by far")], CONFIG) == []
+
+
+@pytest.mark.parametrize("key", [
+    "speed:evaluator-entries",
+    "speed:evaluator",
+    "speed:evaluator-slew",
+    "speed:ci-projections",
+    "speed:characterization-projection",
+    "speed:projection",
+])
+def test_speed_row_of_no_figure_is_refused(key):
+    row = Row(key, "misses its target by far")
+    [(refused, reason)] = pending.refused_rows([row], CONFIG)
+    assert refused == row and reason.startswith("is no speed figure of the project")
+    assert all(name in reason for name in SPEED_KEYS)
+
+
+def test_speed_figures_follow_the_benchmark_targets(monkeypatch):
+    # the evaluator's keys come from the benchmark's own table of targets
+    assert pending.speed_keys() == tuple(SPEED_KEYS)
+    monkeypatch.setattr(bench, "TARGETS", {**bench.TARGETS, "memory": "memory_ratio"})
+    assert pending.refused_rows([Row("speed:evaluator-memory", "misses its target by far")], CONFIG) == []
+
+
+@pytest.mark.parametrize("key, named", [
+    ("sg13g2_csm:liberty:sg13g2_inv1/typ_0p80V_25C/present", "the cell 'sg13g2_inv1'"),
+    ("sg13g2_csm:liberty:sg13g2_inv_2/typ_0p80V_25C/present", "the cell 'sg13g2_inv_2'"),
+    ("sg13g2_csm:liberty:sg13g2_inv_??/*/present", "the cell 'sg13g2_inv_??'"),
+    ("sg13g2_csm:liberty:sg13g2_nor*/typ_0p80V_25C/present", "the cell 'sg13g2_nor*'"),
+    ("sg13g2_csm:liberty:sg13g2_inv_1/typ_0p70V_25C/present", "the corner 'typ_0p70V_25C'"),
+    ("sg13g2_csm:liberty:sg13g2_inv_1/typ_0p80V_25c/present", "the corner 'typ_0p80V_25c'"),
+    ("sg13g2_csm:liberty:sg13g2_inv_1/typ_0p[57]0V_25C/present", "the corner 'typ_0p[57]0V_25C'"),
+    ("sg13g2_csm:liberty:typ_0p70V_25C/present", "the corner 'typ_0p70V_25C'"),
+    ("sg13g2_csm:liberty:typ_?p?0V_85C/present", "the corner 'typ_?p?0V_85C'"),
+])
+def test_liberty_row_that_names_no_cell_or_corner_is_refused(key, named):
+    row = Row(key, "not characterised yet")
+    [(refused, reason)] = pending.refused_rows([row], CONFIG)
+    assert refused == row
+    assert reason.startswith(f"names {named}, which matches no ")
+    assert CONFIG.path.name in reason
+
+
+@pytest.mark.parametrize("key", [
+    "sg13g2_csm:liberty:sg13g2_inv_1/typ_0p80V_25C/present",
+    "sg13g2_csm:liberty:sg13g2_inv_?/typ_0p80V_25C/present",
+    "sg13g2_csm:liberty:sg13g2_buf_8/typ_1p20V_25C/present",
+    "sg13g2_csm:liberty:sg13g2_*/*/present",
+    "sg13g2_csm:liberty:sg13g2_inv_1/typ_0p[58]0V_25C/present",
+    "sg13g2_csm:liberty:typ_0p80V_25C/present",
+    "sg13g2_csm:liberty:typ_?p?0V_25C/present",
+])
+def test_liberty_row_that_names_a_cell_and_corner_is_accepted(key):
+    assert pending.refused_rows([Row(key, "not characterised yet")], CONFIG) == []
+
+
+def test_liberty_row_follows_the_configuration():
+    # a cell of the specification that is not built yet may be listed; one outside it may not
+    key = pending.cell_key("sg13g2_nor2_1", "typ_0p80V_25C")
+    assert pending.refused_rows([Row(key, "not characterised yet")], CONFIG) != []
+    wider = dataclasses.replace(CONFIG, specification_cells=CONFIG.specification_cells + ["sg13g2_nor2_1"])
+    assert pending.refused_rows([Row(key, "not characterised yet")], wider) == []
+
+
+@pytest.mark.parametrize("check", ["lock", "logic", "liberty", "spec", "rebuilt", "goals", "faults"])
+def test_tool_row_of_a_signoff_check_is_accepted(check):
+    row = Row(f"sg13g2_csm:{check}:sg13g2_buf_8/typ_1p20V_25C", "tool: signoff cannot read this item")
+    assert pending.refused_rows([row], CONFIG) == []
+
+
+@pytest.mark.parametrize("check", ["logics", "Logic", "libertys", "drc", "slack", "function"])
+def test_tool_row_of_no_signoff_check_is_refused(check):
+    row = Row(f"sg13g2_csm:{check}:sg13g2_buf_8/typ_1p20V_25C", "tool: signoff cannot read this item")
+    [(refused, reason)] = pending.refused_rows([row], CONFIG)
+    assert refused == row and reason.startswith(f"names the check '{check}', which is no check of signoff")
+
+
+def test_signoff_checks_hold_the_accuracy_checks():
+    assert set(pending.ACCURACY_CHECKS) <= set(pending.SIGNOFF_CHECKS)
+
+
+MISSPELT = "sg13g2_csm:liberty:sg13g2_inv1/typ_0p80V_25C/present  not characterised yet"
+
+
+def test_pending_command_names_the_line_of_a_refused_row(tmp_path, capsys):
+    assert main(["--config", str(pending_project(tmp_path, MISSPELT)), "pending"]) == 1
+    printed = capsys.readouterr()
+    assert "2 rows" in printed.out
+    assert (f"pending: signoff/pending:2: sg13g2_csm:liberty:sg13g2_inv1/typ_0p80V_25C/present names the cell "
+            f"'sg13g2_inv1', which matches no cell of specification_cells in config/sg13g2_lowvdd.toml") in printed.err
+
+
+def test_build_names_the_line_of_a_refused_row(tmp_path):
+    config = configuration.load(pending_project(tmp_path, MISSPELT))
+    rows = pending.read(config.pending_path)
+    with pytest.raises(FlowError, match=re.escape("signoff/pending:2: sg13g2_csm:liberty:sg13g2_inv1/")):
+        active_corners(config, rows)
+
+
+@pytest.mark.parametrize("data, message", [
+    (codecs.BOM_UTF8 + b"todo:datasheet  the datasheet is not written\n", "byte-order mark"),
+    (b"todo:datasheet  the datasheet is not written\ntodo:datasheet  not written yet\n", "stands twice"),
+], ids=["byte-order-mark", "twice"])
+def test_pending_command_refuses_a_list_that_cannot_be_read(tmp_path, capsys, data, message):
+    config_path = pending_project(tmp_path, "todo:plots  plots not drawn")
+    (tmp_path / "signoff" / "pending").write_bytes(data)
+    assert main(["--config", str(config_path), "pending"]) == 1
+    assert message in capsys.readouterr().err
+
+
+def test_pending_command_passes_the_committed_list(capsys):
+    assert main(["--config", str(ROOT / "config" / "sg13g2_lowvdd.toml"), "pending"]) == 0
+    assert capsys.readouterr().err == ""

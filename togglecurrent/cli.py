@@ -15,7 +15,7 @@ from .liberty import LibertyError, write
 from .groups import GroupError
 from .logic import LogicError
 from .model import ModelError
-from .pending import PendingError, read, refused_rows
+from .pending import PendingError, read, refusal_message, refused_rows
 from .report import ReportError, liberty_sample, run_report
 from .runner import RunError
 from .stages import StageError
@@ -46,7 +46,7 @@ def main(argv=None):
     commands.add_parser("characterise", help="tables and arc models")
     commands.add_parser("library", help="tables, models and Liberty")
     commands.add_parser("verify", help="arc models against direct transistor runs")
-    commands.add_parser("pending", help="print the pending list and refuse accuracy gates on it")
+    commands.add_parser("pending", help="print the pending list and refuse the rows that it may not hold")
     bench = commands.add_parser("benchmark", help="evaluator against ngspice on every table entry of every arc, the "
                                 "median of five repeats, judged against the budget's targets and the speed rows "
                                 "of the pending list")
@@ -120,9 +120,9 @@ def show_pending(config):
     print(f"{config.pending_path.relative_to(config.root)}: {len(rows)} rows")
     for row in rows:
         print(f"  {row.key}  {row.reason}")
-    refused = refused_rows(rows)
+    refused = refused_rows(rows, config)
     for row, reason in refused:
-        print(f"pending: {row.key} {reason}", file=sys.stderr)
+        print(f"pending: {refusal_message(config, row, reason)}", file=sys.stderr)
     return 1 if refused else 0
 
 

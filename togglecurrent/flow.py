@@ -61,10 +61,9 @@ def shipped_data(config, kit):
 
 
 def active_corners(config, rows):
-    refused = pending.refused_rows(rows)
+    refused = pending.refused_rows(rows, config)
     if refused:
-        row, reason = refused[0]
-        raise FlowError(f"{config.pending_path.name}: {row.key} {reason}")
+        raise FlowError(pending.refusal_message(config, *refused[0]))
     corners = [c for c in config.corners if not pending.corner_left_out(rows, c.name)]
     for corner in corners:
         for cell in config.prerequisites:

@@ -1,3 +1,4 @@
+import codecs
 import fnmatch
 import re
 from dataclasses import dataclass
@@ -5,6 +6,10 @@ from pathlib import Path
 
 SIGNOFF_NAME = "sg13g2_csm"
 ACCURACY_CHECKS = ("arcs", "reference")
+# the checks that 'signoff help checks' lists for a library of kind models, the kind of the project's limits file
+SIGNOFF_CHECKS = ("lock", "logic", "liberty", "arcs", "reference", "spec", "rebuilt", "goals", "faults")
+# the project's speed figures besides the benchmark's evaluator targets, as the manual's budgets name them
+PROJECTION_KEYS = ("speed:characterisation-projection", "speed:ci-projection")
 # the project's own row kinds besides signoff's liberty keys: KIND:NAME, NAME lower-case words joined by '-'
 OWN_KINDS = ("todo", "speed", "tool")
 OWN_NAME = re.compile(r"[a-z][a-z0-9]*(?:-[a-z0-9]+)*")
@@ -31,21 +36,38 @@ class PendingError(Exception):
 class Row:
     key: str
     reason: str
+    line: int | None = None
 
 
 def read(path):
     path = Path(path)
     if not path.is_file():
         raise PendingError(f"pending list {path} is missing")
+    data = path.read_bytes()
+    for mark, name in ((codecs.BOM_UTF8, "UTF-8"), (codecs.BOM_UTF16_LE, "UTF-16"), (codecs.BOM_UTF16_BE, "UTF-16")):
+        if data.startswith(mark):
+            raise PendingError(f"{path}:1: the list starts with a {name} byte-order mark, which would become part "
+                               f"of the first key; write it as UTF-8 without one")
+    try:
+        text = data.decode("utf-8")
+    except UnicodeDecodeError as error:
+        raise PendingError(f"{path}: byte {error.start} is not UTF-8, so the list cannot be read") from None
     rows = []
-    for number, line in enumerate(path.read_text().splitlines(), 1):
-        text = line.strip()
-        if not text or text.startswith("#"):
+    first = {}
+    for number, line in enumerate(text.splitlines(), 1):
+        if "\ufeff" in line:
+            raise PendingError(f"{path}:{number}: the line holds a byte-order mark (U+FEFF), which would become "
+                               f"part of its key")
+        line = line.strip()
+        if not line or line.startswith("#"):
             continue
-        parts = text.split(None, 1)
+        parts = line.split(None, 1)
         if len(parts) < 2:
-            raise PendingError(f"{path}:{number}: row '{text}' has no reason")
-        rows.append(Row(parts[0], parts[1]))
+            raise PendingError(f"{path}:{number}: row '{line}' has no reason")
+        if parts[0] in first:
+            raise PendingError(f"{path}:{number}: row '{parts[0]}' stands twice, first at line {first[parts[0]]}")
+        first[parts[0]] = number
+        rows.append(Row(parts[0], parts[1], number))
     return rows
 
 
@@ -139,46 +161,100 @@ def names_accuracy_gate(key):
     return any(overlap(key, accuracy) for accuracy in ACCURACY_KEYS)
 
 
+def speed_keys():
+    # imported here because the benchmark imports this module as it loads
+    from .benchmark import ROW_PREFIX, TARGETS
+
+    return tuple(ROW_PREFIX + target for target in TARGETS) + PROJECTION_KEYS
+
+
+def _relative(config, path):
+    path = Path(path)
+    return path.relative_to(config.root) if path.is_relative_to(config.root) else path
+
+
+def _liberty_parts(key):
+    # CELL/CORNER/present or CORNER/present of a signoff liberty row as (CELL or None, CORNER); CELL and CORNER
+    # may be patterns
+    fields = key.split(":")
+    if len(fields) == 3 and fields[:2] == [SIGNOFF_NAME, "liberty"]:
+        parts = fields[2].split("/")
+        if len(parts) in (2, 3) and parts[-1] == "present" and all(parts[:-1]):
+            return (parts[0] if len(parts) == 3 else None), parts[-2]
+    return None
+
+
+def _matches(names, pattern):
+    return any(fnmatch.fnmatchcase(name, pattern) for name in names)
+
+
+def configuration_refusal(key, config):
+    """Why a row of a known kind names nothing that the configuration or signoff has, or None."""
+    fields = key.split(":")
+    if fields[0] == "speed":
+        keys = speed_keys()
+        return None if key in keys else f"is no speed figure of the project ({', '.join(keys)})"
+    liberty = _liberty_parts(key)
+    if liberty is not None:
+        cell, corner = liberty
+        source = _relative(config, config.path)
+        if cell is not None and not _matches(config.specification_cells, cell):
+            return f"names the cell '{cell}', which matches no cell of specification_cells in {source}"
+        if not _matches([c.name for c in config.corners], corner):
+            return f"names the corner '{corner}', which matches no corner of {source}"
+        return None
+    if fields[0] == SIGNOFF_NAME and fields[1] not in SIGNOFF_CHECKS:
+        return (f"names the check '{fields[1]}', which is no check of signoff for a library of kind models "
+                f"({', '.join(SIGNOFF_CHECKS)})")
+    return None
+
+
 def known_kind(key, reason=""):
     fields = key.split(":")
     if len(fields) == 2 and fields[0] in OWN_KINDS:
         return OWN_NAME.fullmatch(fields[1]) is not None
-    if len(fields) == 3 and fields[:2] == [SIGNOFF_NAME, "liberty"]:
-        # CELL/CORNER/present or CORNER/present; CELL and CORNER may be patterns
-        parts = fields[2].split("/")
-        if len(parts) in (2, 3) and parts[-1] == "present" and all(parts[:-1]):
-            return True
+    if _liberty_parts(key) is not None:
+        return True
     if len(fields) == 3 and fields[0] == SIGNOFF_NAME and reason.startswith("tool:"):
         # an item that the sign-off command itself cannot judge stays open with a reason that says so
         return fields[1].isidentifier() and bool(fields[2])
     return False
 
 
-def refusal(key, reason=""):
+def refusal(key, reason, config):
     """Why the list may not hold a row of this key, or None when it may."""
     if names_accuracy_gate(key):
         return ACCURACY_REASON
     if not known_kind(key, reason):
         return UNKNOWN_REASON
+    named = configuration_refusal(key, config)
+    if named is not None:
+        return named
     if len(reason.split()) < REASON_WORDS:
         return SHORT_REASON
     return None
 
 
-def accuracy_rows(rows):
+def accuracy_rows(rows, config):
     # an accuracy gate never waits on the list; a part not built yet stands as todo:PART
-    return [row for row in rows if refusal(row.key, row.reason) == ACCURACY_REASON]
+    return [row for row in rows if refusal(row.key, row.reason, config) == ACCURACY_REASON]
 
 
-def unknown_rows(rows):
-    return [row for row in rows if refusal(row.key, row.reason) == UNKNOWN_REASON]
+def unknown_rows(rows, config):
+    return [row for row in rows if refusal(row.key, row.reason, config) == UNKNOWN_REASON]
 
 
-def refused_rows(rows):
+def refused_rows(rows, config):
     """(row, reason) for each row that the list may not hold, in the list's order."""
     refused = []
     for row in rows:
-        reason = refusal(row.key, row.reason)
+        reason = refusal(row.key, row.reason, config)
         if reason is not None:
             refused.append((row, reason))
     return refused
+
+
+def refusal_message(config, row, reason):
+    where = _relative(config, config.pending_path)
+    return f"{where}:{row.line}: {row.key} {reason}" if row.line else f"{where}: {row.key} {reason}"
+
