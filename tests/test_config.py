@@ -1,11 +1,16 @@
+import dataclasses
 import shutil
 import tomllib
 from pathlib import Path
 
 import pytest
 
+from togglecurrent import characterise as characterise_module
 from togglecurrent import config as configuration
+from togglecurrent.characterise import current_floor
+from togglecurrent.cli import main
 from togglecurrent.config import ConfigError, read_limits
+from togglecurrent.tables import TableError
 
 ROOT = Path(__file__).resolve().parent.parent
 CONFIG = ROOT / "config" / "sg13g2_lowvdd.toml"
@@ -15,6 +20,9 @@ SIGNOFF = ROOT / "signoff" / "sg13g2_csm.toml"
 CELLS = 'cells = ["sg13g2_inv_1", "sg13g2_nand2_2", "sg13g2_o21ai_1", "sg13g2_a21oi_1"]'
 SPECIFICATION = ('specification_cells = ["sg13g2_inv_1", "sg13g2_nand2_2", "sg13g2_o21ai_1", "sg13g2_a21oi_1",\n'
                  '                       "sg13g2_mux2_1", "sg13g2_xor2_1", "sg13g2_buf_8"]')
+
+DC_OPTIONS = 'dc_options = "abstol=1e-12 gmin=1e-12"'
+
 
 def good_text():
     return CONFIG.read_text()
@@ -156,6 +164,15 @@ REFUSED = {
     "dc-option": ('dc_options = "abstol=1e-12 gmin=1e-12"', 'dc_options = "abstol=1e-12 gmn=1e-12"',
                   "grid.dc_options"),
     "dc-missing": ('dc_options = "abstol=1e-12 gmin=1e-12"\n', "", "grid.dc_options"),
+    "dc-no-abstol": (DC_OPTIONS, 'dc_options = "gmin=1e-12"', "grid.dc_options"),
+    "dc-empty": (DC_OPTIONS, 'dc_options = ""', "grid.dc_options"),
+    "dc-abstol-zero": (DC_OPTIONS, 'dc_options = "abstol=0 gmin=1e-12"', "grid.dc_options"),
+    "dc-abstol-scaled-zero": (DC_OPTIONS, 'dc_options = "abstol=0p gmin=1e-12"', "grid.dc_options"),
+    "dc-abstol-negative": (DC_OPTIONS, 'dc_options = "abstol=-1e-12 gmin=1e-12"', "grid.dc_options"),
+    "dc-abstol-underflow": (DC_OPTIONS, 'dc_options = "abstol=1e-400 gmin=1e-12"', "grid.dc_options"),
+    "dc-abstol-overflow": (DC_OPTIONS, 'dc_options = "abstol=1e400 gmin=1e-12"', "grid.dc_options"),
+    "dc-abstol-text": (DC_OPTIONS, 'dc_options = "abstol=small gmin=1e-12"', "grid.dc_options"),
+    "dc-abstol-bare": (DC_OPTIONS, 'dc_options = "abstol gmin=1e-12"', "grid.dc_options"),
     "transient-option": ('transient_options = "reltol=1e-4"', 'transient_options = "rtoll=1e-4"',
                          "verification.transient_options"),
     "max-steps-zero": ("max_steps = 20000", "max_steps = 0", "evaluation.max_steps"),
@@ -225,6 +242,10 @@ ACCEPTED = {
     "options-many": ('capacitance_options = "reltol=1e-4"',
                      'capacitance_options = "RELTOL=1u abstol=1p gmin=1e-12 itl1=200 method=gear noopiter klu"'),
     "options-none": ('transient_options = "reltol=1e-4"', 'transient_options = ""'),
+    "dc-abstol-only": (DC_OPTIONS, 'dc_options = "abstol=1e-12"'),
+    "dc-abstol-scaled": (DC_OPTIONS, 'dc_options = "gmin=1e-12 ABSTOL=1p"'),
+    "dc-abstol-least": (DC_OPTIONS, 'dc_options = "abstol=5e-324 gmin=1e-12"'),
+    "dc-abstol-large": (DC_OPTIONS, 'dc_options = "abstol=1e300 gmin=1e-12"'),
 }
 
 
@@ -269,3 +290,60 @@ def test_same_conditions_under_two_names_name_both(tmp_path):
     message = str(caught.value)
     assert "'typ_0p80V_25C'" in message and "'typ_0p90V_25C'" in message
     assert message.index("'typ_0p80V_25C'") < message.index("'typ_0p90V_25C'")
+
+
+@pytest.mark.parametrize("options, missing", [("gmin=1e-12", True), ("abstol=0 gmin=1e-12", False)],
+                         ids=["no-abstol", "zero"])
+def test_dc_options_without_abstol_name_it(tmp_path, options, missing):
+    config_path = edited(tmp_path, DC_OPTIONS, f'dc_options = "{options}"')
+    with pytest.raises(ConfigError) as caught:
+        configuration.load(config_path, root=tmp_path)
+    message = str(caught.value)
+    assert str(config_path) in message and "'grid.dc_options'" in message
+    assert ("sets no abstol" in message) == missing
+    assert ("gives ngspice option 'abstol' the value '0'" in message) == (not missing)
+
+
+def test_dc_options_without_abstol_stop_the_command_before_any_run(tmp_path, capsys, monkeypatch):
+    def no_run(*arguments, **keywords):
+        raise AssertionError("an ngspice run was started")
+
+    monkeypatch.setattr(characterise_module, "run_all", no_run)
+    config_path = edited(tmp_path, DC_OPTIONS, 'dc_options = "gmin=1e-12"')
+    assert main(["--config", str(config_path), "--workers", "1", "characterise"]) == 1
+    printed = capsys.readouterr().err
+    assert "ConfigError" in printed and "'grid.dc_options' sets no abstol" in printed
+
+
+@pytest.mark.parametrize("options, floor", [("abstol=1e-12 gmin=1e-12", 1e-12), ("gmin=1e-12 ABSTOL=2.5p", 2.5e-12),
+                                            ("abstol=1e-300", 1e-300)])
+def test_current_floor_is_the_abstol_of_the_dc_options(tmp_path, options, floor):
+    config = configuration.load(edited(tmp_path, DC_OPTIONS, f'dc_options = "{options}"'), root=tmp_path)
+    assert current_floor(config) == pytest.approx(floor, rel=1e-15)
+
+
+@pytest.mark.parametrize("options, message", [
+    ("gmin=1e-12", "sets no abstol"),
+    ("abstol=0 gmin=1e-12", "gives abstol the value '0'"),
+    ("abstol=-1p", "gives abstol the value '-1p'"),
+    ("abstol=small", "gives abstol the value 'small'"),
+], ids=["no-abstol", "zero", "negative", "text"])
+def test_current_floor_of_options_that_bypass_the_check_fails(tmp_path, options, message):
+    # a configuration built in code instead of read by config.load still may not give a floor
+    config = configuration.load(edited(tmp_path, DC_OPTIONS, DC_OPTIONS), root=tmp_path)
+    config = dataclasses.replace(config, grid={**config.grid, "dc_options": options})
+    with pytest.raises(TableError, match=message):
+        current_floor(config)
+
+
+@pytest.mark.parametrize("text, value", [
+    ("1e-12", 1e-12), ("1p", 1e-12), ("1P", 1e-12), ("2.5meg", 2.5e6), ("1m", 1e-3), ("1MEG", 1e6),
+    ("3mil", 3 * 25.4e-6), (".5u", 0.5e-6), ("-4n", -4e-9), ("1.e3f", 1e-12), ("7k", 7e3), ("2g", 2e9), ("1t", 1e12),
+])
+def test_spice_number_reads_scale_suffixes(text, value):
+    assert configuration.spice_number(text) == pytest.approx(value, rel=1e-15)
+
+
+@pytest.mark.parametrize("text", ["", "p", "1pA", "1e", "1x", "abc", "1..2", "e-12"])
+def test_spice_number_refuses_other_text(text):
+    assert configuration.spice_number(text) is None

@@ -1,10 +1,12 @@
 import json
+import math
 import os
 import time
 
 import numpy as np
 
 from . import tables
+from .config import spice_number
 from .groups import group_cost
 from .logic import logic_job, truth_table
 from .model import ArcModel, DeviceGroup
@@ -84,11 +86,16 @@ def check_shapes(config, plan):
 
 
 def current_floor(config):
-    # the abstol of the DC decks, below which a table current is solver noise
+    # the abstol of the DC decks, below which a table current is solver noise; config.load refuses options without
+    # one, and a configuration made otherwise stops here
     for word in str(config.grid["dc_options"]).split():
         name, _, value = word.partition("=")
         if name.lower() == "abstol":
-            return float(value)
+            floor = spice_number(value)
+            if floor is None or not 0 < floor < math.inf:
+                raise TableError(f"{config.path}: grid.dc_options gives abstol the value {value!r}, which is no "
+                                 f"number above 0, so the tables' current floor is unknown")
+            return floor
     raise TableError(f"{config.path}: grid.dc_options sets no abstol, so the tables' current floor is unknown")
 
 

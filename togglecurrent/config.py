@@ -128,6 +128,19 @@ NGSPICE_COUNTS = frozenset({
 NGSPICE_METHODS = ("trap", "trapezoidal", "gear")
 _SPICE_NUMBER = re.compile(r"[+-]?(\d+\.?\d*|\.\d+)(e[+-]?\d+)?(meg|mil|[tgkmunpf])?", re.IGNORECASE)
 _SPICE_COUNT = re.compile(r"[+-]?\d+")
+SPICE_SCALES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "mil": 25.4e-6, "u": 1e-6, "n": 1e-9,
+                "p": 1e-12, "f": 1e-15}
+
+
+def spice_number(text):
+    # the value of an ngspice number with its scale suffix, or None when the text is no such number
+    match = _SPICE_NUMBER.fullmatch(text)
+    if match is None:
+        return None
+    suffix = match.group(3)
+    if suffix is None:
+        return float(text)
+    return float(text[:match.start(3)]) * SPICE_SCALES[suffix.lower()]
 
 
 class _Bad(Exception):
@@ -258,6 +271,19 @@ def _options(key, value):
     return value
 
 
+def _dc_options(key, value):
+    # the tables' current floor is the abstol of the DC decks, so it is stated rather than left to ngspice
+    _options(key, value)
+    settings = [setting for name, _, setting in (word.partition("=") for word in value.split())
+                if name.lower() == "abstol"]
+    if not settings:
+        raise _Bad(key, "sets no abstol, which the tables' current floor needs; write abstol=NUMBER")
+    floor = spice_number(settings[0])
+    if floor is None or not 0 < floor < math.inf:
+        raise _Bad(key, f"gives ngspice option 'abstol' the value {settings[0]!r}, which is no number above 0")
+    return value
+
+
 def _table(key, value, schema):
     # every key of the table known, present and valid; a near miss is named to help the reader
     where = f"{key}." if key else ""
@@ -284,7 +310,7 @@ GRID = {
     "ramp_interval_ps": _positive,
     "ramp_substeps": _count(1),
     "capacitance_options": _options,
-    "dc_options": _options,
+    "dc_options": _dc_options,
     "check_frequency_hz": _positive,
     "check_tolerance_pct": _positive,
     "max_table_megabytes": _positive,
