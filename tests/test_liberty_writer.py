@@ -342,6 +342,28 @@ def test_load_limit_refused_when_the_smallest_load_is_too_slow():
         tables.max_load(LIMIT_SLEWS, LIMIT_LOADS, 50e-12, 0.5)
 
 
+# the worst transition at the smallest load, that of the slower edge, a hair either side of the search's ceiling and
+# of the slew limit
+SMALLEST = 10e-12 + 1.2e-9 * 0.1 + 8000.0 * LIMIT_LOADS[0]
+CEILING_SHARE = 1 - 0.5 / 400
+
+
+@pytest.mark.parametrize("slopes", [(8000.0, 4000.0), (4000.0, 8000.0)], ids=["rise-slower", "fall-slower"])
+@pytest.mark.parametrize("limit, kept", [
+    (SMALLEST / CEILING_SHARE * (1 + 1e-6), True),
+    (SMALLEST / CEILING_SHARE * (1 - 1e-6), False),
+    (SMALLEST * (1 + 1e-6), False),
+    (SMALLEST * (1 - 1e-6), False),
+], ids=["below-ceiling", "above-ceiling", "below-limit", "above-limit"])
+def test_smallest_load_either_side_of_the_ceiling_and_the_limit(slopes, limit, kept):
+    tables = KnownTables(flat, linear_transition(*slopes))
+    if kept:
+        assert tables.max_load(LIMIT_SLEWS, LIMIT_LOADS, limit, 0.5) == LIMIT_LOADS[0]
+    else:
+        with pytest.raises(RefinementError, match="smallest load"):
+            tables.max_load(LIMIT_SLEWS, LIMIT_LOADS, limit, 0.5)
+
+
 def test_load_limit_search_is_bounded_by_count():
     tables = KnownTables(flat, lambda input_rising, slew, load: 10e-12 + (load / 1e-12) ** 3 * 50e-9)
     with pytest.raises(RefinementError, match="2 evaluations"):

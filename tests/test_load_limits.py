@@ -47,7 +47,8 @@ def test_second_evaluation_at_the_load_limit_meets_the_slew_limit(config, shippe
     model_file, tables, slews, loads, limit, search = limited
     load = tables.max_load(slews, loads, limit, search)
     transition = limit_task((str(model_file), slews, load, shipped["thresholds"], config.evaluation))
-    assert limit * 0.99 <= transition <= limit
+    # verify's band, which the search keeps within
+    assert limit * (1 - search / 100) <= transition <= limit
 
 
 def test_load_limit_rounded_as_written_passes_the_check(config, shipped, limited):
