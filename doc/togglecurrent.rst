@@ -205,7 +205,7 @@ Configuration
    * - ``grid.ramp_interval_ps``, ``grid.ramp_substeps``
      - time of the triangular ramp between two grid points (40 ps) and time steps in that interval (4)
    * - ``grid.capacitance_options``, ``grid.dc_options``
-     - ``.options`` of the capacitance ramps, and of the DC and ``.ac`` decks (``abstol`` and ``gmin``, stated so that the current floor of the tables is known)
+     - ``.options`` of the capacitance ramps, and of the DC and ``.ac`` decks (``abstol``, which sets the current floor of the tables, and ``gmin``)
    * - ``grid.check_frequency_hz``, ``grid.check_tolerance_pct``
      - frequency of the ``.ac`` cross-check (1 MHz) and its bound (see Verification)
    * - ``grid.max_table_megabytes``
@@ -231,7 +231,9 @@ Configuration
    * - ``budget.characterisation_core_minutes``
      - the budget of characterising the seven cells at four supplies
 
-``config.load`` checks every key before any run. A missing or unknown key, a value of the wrong type or out of its range (a supply of 0 V or less, a span or temperature range that does not increase, a count below its minimum), a prerequisite that is not among the cells, a second corner with the supply and temperature of another, a missing cases or limits file, or an ngspice option name that ngspice does not know ends in a ``ConfigError`` that names the file and the dotted key. ngspice itself ignores a misspelt option without a word, which is why the names are checked here against the options of the ngspice User's Manual, section Simulator Variables.
+``config.load`` checks every key before any run. A missing or unknown key, a value of the wrong type or out of its range (a supply of 0 V or less, a span or temperature range that does not increase, a count below its minimum), a prerequisite that is not among the cells, a second corner with the supply and temperature of another, a missing cases or limits file, an ngspice option name that ngspice does not know, or ``grid.dc_options`` without an ``abstol`` above 0 ends in a ``ConfigError`` that names the file and the dotted key. ngspice itself ignores a misspelt option without a word, which is why the names are checked here against the options of the ngspice User's Manual, section Simulator Variables.
+
+A table current below the ``abstol`` of the DC decks is solver noise. Every arc model stores that value as its current floor, and the evaluator accepts a DC solution of the model only when no node current exceeds it. The floor is read when the first arc model is assembled, which comes after the ngspice runs of that arc's tables, so ``config.load`` refuses DC options without a positive ``abstol`` before any run. The value is read as ngspice reads it, with its scale suffix (``1e-12`` and ``1p`` are the same). ``characterise.current_floor`` also stops with ``TableError`` when it is given DC options without a positive ``abstol``, which can happen only to a configuration that ``config.load`` did not read.
 
 A corner whose supply lies above the highest supply of the kit's shipped libraries, or whose temperature lies outside ``temperature_range``, is characterised all the same and marked. The highest shipped supply is the largest ``nom_voltage`` of the ``sg13g2_stdcell`` Liberty files under ``$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib``, read by ``Kit.highest_shipped_supply`` (1.65 V in the installed kit). Characterisation prints each mark on the console before its first run, and the run report lists it with the supplies. The configured corners carry no mark. A Liberty folder that is missing, holds no ``sg13g2_stdcell`` library, or has a library without exactly one readable ``nom_voltage`` in its header stops characterisation with ``KitError`` before any run, so no corner is left unmarked for want of the limit.
 
@@ -284,7 +286,7 @@ An interrupt (Ctrl-C) cancels the queued ngspice runs and evaluations, ends the 
 
    * - Condition
      - Error
-   * - a configuration or limits file missing or unreadable, a missing key or a value of the wrong type, a kit other than the limits file's, a second corner with the supply and temperature of another, or a table with no step count for its number of axes
+   * - a configuration or limits file missing or unreadable, a missing key or a value of the wrong type, a kit other than the limits file's, a second corner with the supply and temperature of another, DC options without an ``abstol`` above 0, or a table with no step count for its number of axes
      - ``ConfigError``
    * - ``PDK_ROOT`` unset, a kit other than ihp-sg13g2, a missing kit folder or file, a cell that is not in the kit's netlist or has no ``SIZE`` in its LEF, an unreadable device line, or a shipped Liberty folder that is missing or gives no readable ``nom_voltage``
      - ``KitError``
@@ -300,16 +302,16 @@ An interrupt (Ctrl-C) cancels the queued ngspice runs and evaluations, ends the 
      - ``TableRangeError``, naming node, voltage and time
    * - no DC solution of the model, the solver step limit reached, a solver failure, a load that is negative or not finite, a waveform with a time or voltage that is not finite, a model that does not state its current floor, or a waveform that never crosses a threshold
      - ``EvaluationError``
-   * - an index that needs more points than ``max_index_points``, a transition past the slew limit at the smallest load, or a load-limit search that finds no load within its band in 40 evaluations
+   * - an index that needs more points than ``max_index_points``, a worst transition at the smallest load of the index above a quarter of the search band below the slew limit, or a load-limit search that finds no load within its band in 40 evaluations
      - ``RefinementError``
    * - a shipped Liberty that is unreadable, lacks a header attribute, uses units other than ns and pF, or lacks the cell or its delay table, a cell without an arc from every input, or states of one pin with different indices
      - ``LibertyError``
    * - a model file that is missing or cannot be read, lacks an array or a meta entry, or holds a table that does not fit its terminals, members and step counts or has values that are not finite
      - ``ModelError``, which names the file and says that ``make library`` makes it again
-   * - a prerequisite cell left out at a corner that is not left out, a missing, unreadable or empty list of verification cases, a case with a slew of 0 or less or a negative load, a characterisation report that is missing or plans no arc of a cell in use, or a planned arc whose model is missing or was made from other tables
+   * - a row that the pending list may not hold, a prerequisite cell left out at a corner that is not left out, a missing, unreadable or empty list of verification cases, a case with a slew of 0 or less or a negative load, a characterisation report that is missing or plans no arc of a cell in use, or a planned arc whose model is missing or was made from other tables
      - ``FlowError``
-   * - a missing pending list or a row without a reason
-     - ``PendingError``
+   * - a missing pending list, a list that is not UTF-8 or holds a byte-order mark, a row without a reason, or a key that stands twice
+     - ``PendingError``, which names the file and line
    * - a run report input that is missing or unreadable, a signoff report without one of its checks or the kit median, or a time or list of items in signoff's report that cannot be read
      - ``ReportError``
    * - ``--workers`` below 1
@@ -500,12 +502,16 @@ Pending list
    * - Key
      - Meaning
    * - ``sg13g2_csm:liberty:CELL/CORNER/present``, ``sg13g2_csm:liberty:CORNER/present``
-     - signoff's own keys for a cell or corner that is left out of the written library, with its measured error or the reason it is not built. ``*`` matches any text.
-   * - another signoff key of a check other than ``arcs`` and ``reference``, with a reason that starts with ``tool:``
+     - signoff's own keys for a cell or corner that is left out of the written library, with its measured error or the reason it is not built. CELL and CORNER may be shell patterns (``*``, ``?`` and ``[...]``), and each must match at least one cell of ``specification_cells`` or one configured corner.
+   * - ``sg13g2_csm:CHECK:ITEM``, where CHECK is a check that signoff runs on a library of kind models other than ``arcs`` and ``reference``, that is ``lock``, ``logic``, ``liberty``, ``spec``, ``rebuilt``, ``goals`` or ``faults``, with a reason that starts with ``tool:``
      - an item where signoff cannot serve, with the own check that stands in
    * - ``todo:PART``
      - a part of the specification that is not built yet (cells, waveforms, views, checks and faults)
-   * - ``speed:PART``
-     - a measured figure of the project's own that misses its target and gates no accuracy, with the measured value
+   * - ``speed:evaluator-entry``, ``speed:evaluator-waveform``, ``speed:characterisation-projection``, ``speed:ci-projection``
+     - a speed figure of the project's own that misses its target and gates no accuracy, with the measured value. The evaluator rows hold the benchmark's misses (see Benchmark), and the projections are those of Budgets
 
-The build reads the list and never writes it. A cell or corner is left out only when a row of the list names it, and a corner must be listed when one of its prerequisite cells is. ``togglecurrent pending`` prints the list and exits with status 1 when a row is of another kind than these, when its key, read as a pattern, could match a key of the ``arcs`` or ``reference`` check or one that starts with ``verify:``, or when its reason has fewer than three words, which ``signoff run`` refuses with SIGNOFF ERROR. ``.ci/run`` runs it before ``make check``, and ``togglecurrent library`` and ``verify`` refuse the same rows before they start. The list is empty only when every part is built, and no release is cut while it holds a row.
+The list is UTF-8 text. Each row is a key, white space and the reason on one line, and empty lines and lines that start with ``#`` are passed over. The build reads the list and never writes it. A cell or corner is left out only when a row of the list names it, and a corner must be listed when one of its prerequisite cells is.
+
+``pending.read`` stops with ``PendingError`` at a list that is not UTF-8, at a byte-order mark, which an editor may put at the start of the file and which would otherwise become part of the first key, at a row without a reason and at a key that stands on two lines. Each error names the file and the line.
+
+``togglecurrent pending`` prints the list and exits with status 1 when it refuses a row, with one line for each refused row that gives the file, the line number, the key and the cause. A row is refused when it is of another kind than these, when its key, read as a pattern, could match a key of the ``arcs`` or ``reference`` check or one that starts with ``verify:``, when it names a cell, corner, check or speed figure that does not exist, or when its reason has fewer than three words, which ``signoff run`` refuses with SIGNOFF ERROR. A misspelt row such as ``sg13g2_csm:liberty:sg13g2_inv1/typ_0p80V_25C/present`` would leave nothing out, so it is refused, and so is a pattern that matches no configured cell or corner. ``.ci/run`` runs the command before ``make check``, and ``togglecurrent library`` and ``verify`` refuse the same rows with ``FlowError`` before they start. ``togglecurrent benchmark`` reads the list with the same reader and judges its own ``speed:evaluator-`` rows (see Benchmark), but applies none of the other refusals. The list is empty only when every part is built, and no release is cut while it holds a row.
