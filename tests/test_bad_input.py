@@ -44,7 +44,11 @@ def drop_capacitance(path):
 def project(config, inverter, tmp_path):
     # a project whose build holds the inverter's model and the characterisation report that plans it
     plan, = inverter
-    local = dataclasses.replace(config, root=tmp_path, cells=[CELL], corners=[plan.corner])
+    # the project's own list names corners that this one leaves out, which the list may not do
+    listed = tmp_path / "signoff" / "pending"
+    listed.parent.mkdir(parents=True)
+    listed.write_text("todo:plots  plots are not drawn\n")
+    local = dataclasses.replace(config, root=tmp_path, cells=[CELL], corners=[plan.corner], pending_path=listed)
     source = model_path(config, plan.corner.name, CELL, plan.arc)
     target = model_path(local, plan.corner.name, CELL, plan.arc)
     target.parent.mkdir(parents=True)
