@@ -1,6 +1,7 @@
 import os
 import re
 import signal
+import string
 import subprocess
 import sys
 import threading
@@ -315,7 +316,8 @@ def test_write_lines_refuse(vectors):
 
 
 def test_deck_template_needs_vectors(config, corner):
-    with pytest.raises(RunError, match=r"deck logic\.sp needs the value 'write'"):
+    with pytest.raises(RunError, match=r"deck logic\.sp needs the value 'write' at line 10, '\$\{write\}' in "
+                                       r"'\$\{write\}'$"):
         fill("logic.sp", cell=CELL, corner=corner.name, section=config.model_section, netlist="x.spice",
              temp=corner.temp, vdd=corner.vdd, body="")
 
@@ -370,6 +372,68 @@ def test_split_parts_fail(kit, tmp_path, case):
     with pytest.raises(RunError, match=reason) as caught:
         run(plain_job(folder, divider_lines(2), control, node_voltages(2)), kit)
     assert_names_the_job(str(caught.value), folder, "none")
+
+
+# deck templates
+
+def surface_values(config, corner):
+    return dict(terminals="A Y", corner=corner.name, section=config.model_section, temp=corner.temp,
+                vdd=corner.vdd, body="", dc_options=config.grid["dc_options"], sweep="vs_a 0 1 0.1",
+                vectors=["i(vs_y)"])
+
+
+def edited_deck(tmp_path, monkeypatch, name, old, new):
+    decks = tmp_path / "decks"
+    decks.mkdir()
+    text = (runner.DECKS / name).read_text()
+    assert old in text
+    (decks / name).write_text(text.replace(old, new, 1))
+    monkeypatch.setattr(runner, "DECKS", decks)
+
+
+BAD_PLACEHOLDERS = {
+    "unclosed": (".lib cornerMOSlv.lib ${section}", ".lib cornerMOSlv.lib ${section", 2, "${section"),
+    "digit": ("vdd vdd 0 ${vdd}", "vdd vdd 0 $5", 5, "$5"),
+    "space": (".temp ${temp}", ".temp $ ${temp}", 3, "$"),
+    "line end": (".options ${dc_options}", ".options ${dc_options} $", 4, "$"),
+}
+
+
+@pytest.mark.parametrize("case", BAD_PLACEHOLDERS)
+def test_deck_with_a_bad_placeholder_names_its_line(config, corner, tmp_path, monkeypatch, case):
+    old, new, number, placeholder = BAD_PLACEHOLDERS[case]
+    edited_deck(tmp_path, monkeypatch, "dc_surface.sp", old, new)
+    expected = f"deck dc_surface.sp has an invalid placeholder at line {number}, '{placeholder}' in '{new}'"
+    with pytest.raises(RunError) as caught:
+        fill("dc_surface.sp", **surface_values(config, corner))
+    assert str(caught.value) == expected
+
+
+def test_deck_value_that_cannot_be_written_names_its_line(config, corner):
+    class Unprintable:
+        def __str__(self):
+            raise ValueError("no text")
+
+    values = dict(surface_values(config, corner), temp=Unprintable())
+    with pytest.raises(RunError) as caught:
+        fill("dc_surface.sp", **values)
+    assert str(caught.value) == ("deck dc_surface.sp cannot take the value 'temp' at line 3, '${temp}' in "
+                                 "'.temp ${temp}': ValueError: no text")
+
+
+def test_escaped_dollar_is_written_once(config, corner, tmp_path, monkeypatch):
+    edited_deck(tmp_path, monkeypatch, "dc_surface.sp", "vss vss 0 0", "vss vss 0 0\n* $$5 ${temp}")
+    text = fill("dc_surface.sp", **surface_values(config, corner))
+    assert f"\n* $5 {corner.temp}\n" in text
+
+
+@pytest.mark.parametrize("name", sorted(p.name for p in runner.DECKS.glob("*.sp")))
+def test_shipped_deck_fills_as_string_template_does(name):
+    text = (runner.DECKS / name).read_text()
+    template = string.Template(text)
+    assert template.is_valid()
+    values = {key: f"<{key}>" for key in template.get_identifiers()}
+    assert fill(name, **values) == template.substitute(values)
 
 
 # fake ngspice

@@ -68,10 +68,27 @@ def fill(template, **values):
     text = (DECKS / template).read_text()
     if "vectors" in values:
         values["write"] = write_lines(values.pop("vectors"))
-    try:
-        return string.Template(text).substitute(**values)
-    except KeyError as error:
-        raise RunError(f"deck {template} needs the value {error}") from None
+
+    # string.Template's own substitution, with the deck, line and placeholder named in every refusal
+    def place(match):
+        if match.group("escaped") is not None:
+            return "$"
+        name = match.group("named") or match.group("braced")
+        number = text.count("\n", 0, match.start()) + 1
+        line = text.splitlines()[number - 1].strip()
+        placeholder = re.match(r"\S*", text[match.start():]).group()
+        where = f"at line {number}, '{placeholder}' in '{line}'"
+        if name is None:
+            raise RunError(f"deck {template} has an invalid placeholder {where}")
+        if name not in values:
+            raise RunError(f"deck {template} needs the value '{name}' {where}")
+        try:
+            return str(values[name])
+        except Exception as error:
+            raise RunError(f"deck {template} cannot take the value '{name}' {where}: "
+                           f"{type(error).__name__}: {error}") from None
+
+    return string.Template.pattern.sub(place, text)
 
 
 def read_raw(path, names, partial=False):
