@@ -1,3 +1,4 @@
+import json
 import os
 import signal
 import subprocess
@@ -64,6 +65,27 @@ sys.exit(cli.main(["--config", sys.argv[2], "--workers", "2", "characterise"]))
 """
 
 SLEEPER = "#!/bin/sh\necho $$ > pid\nexec sleep 30\n"
+
+
+# A pool of two workers under the default start method that the first argument names. Each task gives the
+# parent of its worker.
+START_METHOD_COMMAND = """
+import json
+import multiprocessing
+import os
+import sys
+
+from togglecurrent import flow
+
+
+def parent(task):
+    return os.getppid()
+
+
+if __name__ == "__main__":
+    multiprocessing.set_start_method(sys.argv[1])
+    print(json.dumps({"command": os.getpid(), "parents": flow._pool(2, parent, list(range(4)))}))
+"""
 
 
 def start(script, folder, work, env=None):
@@ -159,6 +181,23 @@ def test_killed_command_takes_its_workers_along(tmp_path):
         assert command.returncode == -signal.SIGKILL
     finally:
         stop(command, workers)
+
+
+@pytest.mark.parametrize("method", ["forkserver", "spawn"])
+def test_pool_forks_its_workers_whatever_the_default(tmp_path, method):
+    # a worker from a forkserver has the server as its parent, which _quiet_worker takes for a lost command
+    script = tmp_path / "command.py"
+    script.write_text(START_METHOD_COMMAND)
+    with open(tmp_path / "stdout", "w") as output, open(tmp_path / "stderr", "w") as errors:
+        command = subprocess.Popen([sys.executable, str(script), method], cwd=ROOT, stdin=subprocess.DEVNULL,
+                                   stdout=output, stderr=errors, start_new_session=True)
+    try:
+        wait_for(lambda: command.poll() is not None, "the end of the command")
+        assert command.returncode == 0, (tmp_path / "stderr").read_text()
+        assert json.loads((tmp_path / "stdout").read_text()) == {"command": command.pid,
+                                                                  "parents": [command.pid] * 4}
+    finally:
+        stop(command, [])
 
 
 # ngspice runs

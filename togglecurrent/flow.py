@@ -2,6 +2,7 @@ import ctypes
 import hashlib
 import json
 import math
+import multiprocessing
 import os
 import resource
 import signal
@@ -99,7 +100,10 @@ def _pool(workers, function, tasks):
     if workers == 1 or len(tasks) <= 1:
         with threadpool_limits(limits=1):
             return [function(t) for t in tasks]
-    pool = ProcessPoolExecutor(max_workers=workers, initializer=_quiet_worker, initargs=(os.getpid(),))
+    # The workers are forked from the command, whatever the default start method, because _quiet_worker
+    # kills a worker whose parent is not the command and the parent-death request is tied to the forking thread.
+    pool = ProcessPoolExecutor(max_workers=workers, mp_context=multiprocessing.get_context("fork"),
+                               initializer=_quiet_worker, initargs=(os.getpid(),))
     try:
         # Executor.map cancels the queued futures from this thread on an error, and Python 3.11's executor
         # thread then prints an InvalidStateError while it marks them broken. Taken one by one, they are
