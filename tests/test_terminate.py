@@ -1,5 +1,8 @@
+import fcntl
 import json
 import os
+import re
+import shutil
 import signal
 import subprocess
 import sys
@@ -11,7 +14,6 @@ import pytest
 from togglecurrent import cli
 
 ROOT = Path(__file__).resolve().parent.parent
-CONFIG = ROOT / "config" / "sg13g2_lowvdd.toml"
 LOOKS = 1000
 LINE = "togglecurrent: {} terminated; queued runs were cancelled"
 
@@ -66,7 +68,6 @@ sys.exit(cli.main(["--config", sys.argv[2], "--workers", "2", "characterise"]))
 
 SLEEPER = "#!/bin/sh\necho $$ > pid\nexec sleep 30\n"
 
-
 # A pool of two workers under the default start method that the first argument names. Each task gives the
 # parent of its worker.
 START_METHOD_COMMAND = """
@@ -87,14 +88,53 @@ if __name__ == "__main__":
     print(json.dumps({"command": os.getpid(), "parents": flow._pool(2, parent, list(range(4)))}))
 """
 
+# the command with its library step replaced by a wait for the file finish, which is cut off after a count
+HOLD_COMMAND = """
+import sys
+import time
+from pathlib import Path
 
-def start(script, folder, work, env=None):
-    (folder / "command.py").write_text(script)
-    with open(folder / "stderr", "w") as errors:
+from togglecurrent import cli
+
+folder = Path(sys.argv[1])
+
+
+def build(config, workers):
+    (folder / "started").write_text("")
+    for _ in range(3000):
+        if (folder / "finish").exists():
+            return
+        time.sleep(0.01)
+    raise SystemExit("the test did not let the build finish")
+
+
+cli.build_library = build
+sys.exit(cli.main(["--config", sys.argv[2], "--workers", "2", "library"]))
+"""
+
+
+def project(tmp_path):
+    # a root of its own, so that the build folder and its lock are the test's
+    root = tmp_path / "project"
+    for name in ("config/sg13g2_lowvdd.toml", "signoff/sg13g2_csm.limits.toml", "signoff/pending",
+                 "tests/cases/arc_points.toml"):
+        (root / name).parent.mkdir(parents=True, exist_ok=True)
+        shutil.copyfile(ROOT / name, root / name)
+    return root / "config" / "sg13g2_lowvdd.toml"
+
+
+def start(script, folder, work, env=None, config=None, name="command"):
+    config = config or project(folder)
+    (folder / f"{name}.py").write_text(script)
+    with open(folder / f"{name}.stderr", "w") as output:
         # its own process group, so that a signal to the group reaches the command and its workers only
-        return subprocess.Popen([sys.executable, str(folder / "command.py"), str(work), str(CONFIG)], cwd=ROOT,
-                                stdin=subprocess.DEVNULL, stdout=subprocess.DEVNULL, stderr=errors, env=env,
+        return subprocess.Popen([sys.executable, str(folder / f"{name}.py"), str(work), str(config)], cwd=ROOT,
+                                stdin=subprocess.DEVNULL, stdout=subprocess.DEVNULL, stderr=output, env=env,
                                 start_new_session=True)
+
+
+def errors(folder, name="command"):
+    return (folder / f"{name}.stderr").read_text()
 
 
 def wait_for(condition, what):
@@ -140,7 +180,7 @@ def started_workers(folder):
 def wait_for_two_tasks(command, tmp_path, work):
     wait_for(lambda: len(list(work.glob("started_*"))) == 2 or command.poll() is not None,
              "the start of two tasks")
-    assert command.poll() is None, (tmp_path / "stderr").read_text()
+    assert command.poll() is None, errors(tmp_path)
     workers = started_workers(work)
     assert len(workers) == 2
     return workers
@@ -162,7 +202,7 @@ def test_sigterm_ends_the_evaluation_workers(tmp_path, target):
         assert sorted(p.name for p in work.iterdir()) == written
         assert len(list(work.glob("started_*"))) == 2
         assert command.returncode == 143
-        assert (tmp_path / "stderr").read_text().splitlines() == [LINE.format("library")]
+        assert errors(tmp_path).splitlines() == [LINE.format("library")]
     finally:
         stop(command, workers)
 
@@ -220,7 +260,7 @@ def test_sigterm_ends_the_running_ngspice(tmp_path, target):
     runs = []
     try:
         wait_for(lambda: len(started_runs(work)) == 2 or command.poll() is not None, "the start of two runs")
-        assert command.poll() is None, (tmp_path / "stderr").read_text()
+        assert command.poll() is None, errors(tmp_path)
         runs = started_runs(work)
         send(command, target, signal.SIGTERM)
 
@@ -228,21 +268,97 @@ def test_sigterm_ends_the_running_ngspice(tmp_path, target):
         wait_for(lambda: all(ended(pid) for pid in runs), "the end of both ngspice runs")
         assert len(started_runs(work)) == 2
         assert command.returncode == 143
-        assert (tmp_path / "stderr").read_text().splitlines() == [LINE.format("characterise")]
+        assert errors(tmp_path).splitlines() == [LINE.format("characterise")]
     finally:
         # each fake run leads a session of its own
         stop(command, runs, group_of_each=True)
 
 
+# the build folder's lock
+
+def lock_is_free(config):
+    with open(config.parent.parent / "build" / ".lock") as file:
+        try:
+            fcntl.flock(file, fcntl.LOCK_EX | fcntl.LOCK_NB)
+        except BlockingIOError:
+            return False
+    return True
+
+
+def refusal(config, holder, command):
+    build = config.parent.parent / "build"
+    return re.compile(rf"togglecurrent: LockError: {re.escape(str(build))} is in use by togglecurrent --config "
+                      rf"{re.escape(str(config))} --workers 2 {command} \(process {holder}, started "
+                      rf"\d{{4}}-\d\d-\d\d \d\d:\d\d:\d\d\)")
+
+
+def test_second_build_is_refused_naming_the_first(tmp_path):
+    config = project(tmp_path)
+    work = tmp_path / "work"
+    work.mkdir()
+    first = start(HOLD_COMMAND, tmp_path, work, config=config, name="first")
+    second = None
+    try:
+        wait_for(lambda: (work / "started").exists() or first.poll() is not None, "the start of the first build")
+        assert first.poll() is None, errors(tmp_path, "first")
+
+        with open(tmp_path / "second.stderr", "w") as output:
+            second = subprocess.Popen([sys.executable, "-m", "togglecurrent", "--config", str(config), "--workers",
+                                       "2", "library"], cwd=ROOT, stdin=subprocess.DEVNULL,
+                                      stdout=subprocess.DEVNULL, stderr=output, start_new_session=True)
+        wait_for(lambda: second.poll() is not None, "the refusal of the second build")
+        lines = errors(tmp_path, "second").splitlines()
+        assert second.returncode == 1
+        assert len(lines) == 1 and refusal(config, first.pid, "library").fullmatch(lines[0]), lines
+        assert first.poll() is None
+
+        (work / "finish").write_text("")
+        wait_for(lambda: first.poll() is not None, "the end of the first build")
+        assert first.returncode == 0, errors(tmp_path, "first")
+        wait_for(lambda: lock_is_free(config), "the release of the lock")
+    finally:
+        stop(first, [])
+        if second is not None:
+            stop(second, [])
+
+
+def test_lock_is_free_after_the_holder_is_killed(tmp_path):
+    # the workers hold the lock file too, so the lock is free once the kernel has ended them
+    config = project(tmp_path)
+    work = tmp_path / "work"
+    work.mkdir()
+    command = start(POOL_COMMAND, tmp_path, work, config=config)
+    workers = []
+    try:
+        workers = wait_for_two_tasks(command, tmp_path, work)
+        assert not lock_is_free(config)
+        send(command, "process", signal.SIGKILL)
+        wait_for(lambda: command.poll() is not None, "the end of the command")
+        wait_for(lambda: all(ended(pid) for pid in workers), "the end of both workers")
+        wait_for(lambda: lock_is_free(config), "the release of the lock")
+    finally:
+        stop(command, workers)
+
+    follower = tmp_path / "follower"
+    follower.mkdir()
+    (follower / "finish").write_text("")
+    command = start(HOLD_COMMAND, tmp_path, follower, config=config, name="follower")
+    try:
+        wait_for(lambda: command.poll() is not None, "the end of the next build")
+        assert command.returncode == 0, errors(tmp_path, "follower")
+    finally:
+        stop(command, [])
+
+
 # the handler
 
-def test_command_restores_the_sigterm_handler(monkeypatch, capsys):
+def test_command_restores_the_sigterm_handler(tmp_path, monkeypatch, capsys):
     seen = []
     previous = signal.signal(signal.SIGTERM, lambda number, frame: seen.append(number))
     try:
         handler = signal.getsignal(signal.SIGTERM)
         monkeypatch.setattr(cli, "build_library", lambda config, workers: signal.raise_signal(signal.SIGTERM))
-        assert cli.main(["--config", str(CONFIG), "library"]) == 143
+        assert cli.main(["--config", str(project(tmp_path)), "library"]) == 143
         assert capsys.readouterr().err.splitlines() == [LINE.format("library")]
         assert seen == []
         assert signal.getsignal(signal.SIGTERM) is handler

@@ -1,4 +1,6 @@
 import argparse
+import contextlib
+import shlex
 import signal
 import sys
 
@@ -12,6 +14,7 @@ from .flow import FlowError, build_library, verify
 from .interpolate import TableRangeError
 from .kit import Kit, KitError
 from .liberty import LibertyError, write
+from .lock import LockError, hold
 from .groups import GroupError
 from .logic import LogicError
 from .model import ModelError
@@ -25,7 +28,9 @@ from .timing import RefinementError
 DEFAULT_CONFIG = "config/sg13g2_lowvdd.toml"
 PROJECT_ERRORS = (FlowError, ReportError, RunError, KitError, TableError, TableRangeError, EvaluationError,
                   LibertyError, ConfigError, PendingError, LogicError, StageError, RefinementError, GroupError,
-                  ModelError)
+                  ModelError, LockError)
+# the commands that write under the build folder, of which one at a time may run
+BUILDERS = ("characterise", "library", "verify", "benchmark", "groups")
 
 
 class Terminated(BaseException):
@@ -61,8 +66,12 @@ def main(argv=None):
     # SIGTERM (kill, timeout) takes the clean-up path of an interrupt, which ends the running ngspice
     # processes and evaluation workers; by default it would end this process alone
     previous = signal.signal(signal.SIGTERM, _terminate)
+    held = contextlib.ExitStack()
     try:
         config = configuration.load(arguments.config)
+        if arguments.command in BUILDERS:
+            words = sys.argv[1:] if argv is None else argv
+            held.enter_context(hold(config.build, shlex.join(["togglecurrent", *words])))
         if arguments.command == "pending":
             return show_pending(config)
         if arguments.command == "characterise":
@@ -99,6 +108,7 @@ def main(argv=None):
         print(f"togglecurrent: {arguments.command} terminated; queued runs were cancelled", file=sys.stderr)
         return 143
     finally:
+        held.close()
         signal.signal(signal.SIGTERM, signal.SIG_DFL if previous is None else previous)
     return 0
 
