@@ -15,7 +15,8 @@ import pytest
 from togglecurrent.kit import Kit, KitError
 from togglecurrent.logic import logic_job
 from togglecurrent import runner
-from togglecurrent.runner import Job, Processes, RunError, fill, read_raw, run, run_all, write_lines
+from togglecurrent.runner import (Job, Processes, RunError, bound_to_parent, fill, read_raw, run, run_all,
+                                  write_lines)
 
 CELL = "sg13g2_inv_1"
 
@@ -512,6 +513,59 @@ def assert_gone(pids):
     for pid in pids:
         with pytest.raises(ProcessLookupError):
             os.kill(pid, 0)
+
+
+# parent-death request
+
+# records the parent-death signal that the kernel holds for it and its parent, then writes its raw file
+RECORDER = f"""#!{sys.executable}
+import ctypes
+import os
+from pathlib import Path
+libc = ctypes.CDLL(None, use_errno=True)
+number = ctypes.c_int(-1)
+if libc.prctl(2, ctypes.byref(number), 0, 0, 0) != 0:
+    raise OSError(ctypes.get_errno(), "prctl PR_GET_PDEATHSIG failed")
+Path("request").write_text(f"{{number.value}} {{os.getppid()}}")
+Path("result.raw").write_text({ASCII_RAW!r})
+"""
+
+
+def ended_pid():
+    process = subprocess.Popen([sys.executable, "-c", ""])
+    process.wait()
+    return process.pid
+
+
+def test_ngspice_asks_to_be_killed_with_its_parent(kit, corner, tmp_path, monkeypatch):
+    fake_ngspice(tmp_path, monkeypatch, RECORDER)
+    job = inverter_job(kit, corner, tmp_path / "run", OP)
+    assert run(job, kit)["v(y)"][0] == 0.5
+    assert (job.folder / "request").read_text() == f"{int(signal.SIGKILL)} {os.getpid()}"
+
+
+@pytest.mark.parametrize("parent", ["command", "another"])
+def test_ngspice_starts_only_under_its_command(tmp_path, monkeypatch, parent):
+    # a command that ended before the request leaves its run with another parent, and that run must not start
+    fake_ngspice(tmp_path, monkeypatch, RECORDER)
+    command = bound_to_parent(["ngspice", "-b", "deck.sp"], dict(os.environ))
+    if parent == "another":
+        command[command.index(str(os.getpid()))] = str(ended_pid())
+    folder = tmp_path / "run"
+    folder.mkdir()
+    status = subprocess.run(command, cwd=folder, stdin=subprocess.DEVNULL).returncode
+    assert status == (0 if parent == "command" else 1)
+    assert (folder / "request").exists() == (parent == "command")
+
+
+def test_missing_setpriv_fails(kit, corner, tmp_path, monkeypatch):
+    fake_ngspice(tmp_path, monkeypatch, RECORDER)
+    monkeypatch.setenv("PATH", str(tmp_path / "bin"))
+    job = inverter_job(kit, corner, tmp_path / "run", OP)
+    with pytest.raises(RunError, match=re.escape(f"setpriv (util-linux) is not installed, and ngspice is started "
+                                                 f"under it so that it ends with the command (cell {CELL}")):
+        run(job, kit)
+    assert not (job.folder / "request").exists()
 
 
 # interrupts

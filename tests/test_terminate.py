@@ -44,7 +44,7 @@ cli.build_library = lambda config, workers: flow._pool(workers, writer, list(ran
 sys.exit(cli.main(["--config", sys.argv[2], "--workers", "2", "library"]))
 """
 
-# the command with its characterisation replaced by six runs of a fake ngspice on two threads
+# the command with its characterisation replaced by six runs on two threads of the deck in the file deck
 RUN_COMMAND = """
 import signal
 import sys
@@ -57,8 +57,9 @@ folder = Path(sys.argv[1])
 
 
 def characterise(config, kit, corners, cells, workers):
-    jobs = [runner.Job("sg13g2_inv_1", "A", "typ_0p80V_25C", "fake.sp", "fake run\\n.end\\n", ["v(y)"],
-                       folder / f"run{n}") for n in range(6)]
+    text = (folder / "deck").read_text()
+    jobs = [runner.Job("sg13g2_inv_1", "A", "typ_0p80V_25C", "test.sp", text, ["v(y)"], folder / f"run{n}")
+            for n in range(6)]
     runner.run_all(jobs, kit, workers)
 
 
@@ -67,6 +68,20 @@ sys.exit(cli.main(["--config", sys.argv[2], "--workers", "2", "characterise"]))
 """
 
 SLEEPER = "#!/bin/sh\necho $$ > pid\nexec sleep 30\n"
+
+# each run of this deck takes about a minute of real ngspice
+LONG_DECK = """togglecurrent long run
+vtop top 0 pulse(0 1 0 1p 1p 5n 10n)
+r1 top a 1k
+c1 a 0 1p
+.control
+repeat 100
+tran 1p 100n
+destroy all
+end
+.endc
+.end
+"""
 
 # A pool of two workers under the default start method that the first argument names. Each task gives the
 # parent of its worker.
@@ -256,6 +271,7 @@ def test_sigterm_ends_the_running_ngspice(tmp_path, target):
     env = dict(os.environ, PATH=f"{binary}{os.pathsep}{os.environ['PATH']}")
     work = tmp_path / "work"
     work.mkdir()
+    (work / "deck").write_text("fake run\n.end\n")
     command = start(RUN_COMMAND, tmp_path, work, env)
     runs = []
     try:
@@ -272,6 +288,38 @@ def test_sigterm_ends_the_running_ngspice(tmp_path, target):
     finally:
         # each fake run leads a session of its own
         stop(command, runs, group_of_each=True)
+
+
+def ngspice_processes(work):
+    # real ngspice processes whose run folder lies under work
+    found = []
+    for comm in Path("/proc").glob("[0-9]*/comm"):
+        try:
+            if comm.read_text().strip() == "ngspice" and os.readlink(comm.parent / "cwd").startswith(f"{work}/"):
+                found.append(int(comm.parent.name))
+        except (FileNotFoundError, ProcessLookupError, PermissionError):
+            continue
+    return [pid for pid in found if not ended(pid)]
+
+
+def test_killed_command_takes_its_ngspice_runs_along(tmp_path):
+    # SIGKILL runs no clean-up, so only the request that each run makes before it execs ngspice can end it
+    work = tmp_path / "work"
+    work.mkdir()
+    (work / "deck").write_text(LONG_DECK)
+    command = start(RUN_COMMAND, tmp_path, work)
+    runs = []
+    try:
+        wait_for(lambda: len(ngspice_processes(work)) == 2 or command.poll() is not None, "the start of two runs")
+        assert command.poll() is None, errors(tmp_path)
+        runs = ngspice_processes(work)
+        send(command, "process", signal.SIGKILL)
+        wait_for(lambda: command.poll() is not None, "the end of the command")
+        wait_for(lambda: not ngspice_processes(work), "the end of every ngspice run")
+        assert command.returncode == -signal.SIGKILL
+        assert len(runs) == 2
+    finally:
+        stop(command, runs + ngspice_processes(work), group_of_each=True)
 
 
 # the build folder's lock

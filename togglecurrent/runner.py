@@ -164,6 +164,24 @@ def error_line(text):
     return None
 
 
+# The kernel kills ngspice when the thread that started it ends, so no run outlives a command that is killed
+# outright. setpriv makes that request and execs sh, which execs ngspice only while its parent is still the
+# command, because a command that ended before the request would leave a run that nothing watches.
+GUARD = '[ "$PPID" = "$1" ] || exit 1; shift; exec "$@"'
+
+
+def bound_to_parent(command, env):
+    search = env.get("PATH", os.defpath)
+    program = shutil.which(command[0], path=search)
+    if program is None:
+        raise RunError(f"{command[0]} is not installed")
+    setpriv = shutil.which("setpriv", path=search)
+    if setpriv is None:
+        raise RunError(f"setpriv (util-linux) is not installed, and {command[0]} is started under it so that it "
+                       f"ends with the command")
+    return [setpriv, "--pdeathsig", "KILL", "/bin/sh", "-c", GUARD, "sh", str(os.getpid()), program, *command[1:]]
+
+
 class Processes:
     def __init__(self):
         self.lock = threading.Lock()
@@ -225,14 +243,15 @@ def run(job, kit, processes=None):
         (folder / name).write_text(text)
 
     # run
+    env = kit.environment()
+    try:
+        command = bound_to_parent(["ngspice", "-b", "deck.sp", "-o", "ngspice.log"], env)
+    except RunError as error:
+        raise RunError(f"{error} ({job.where()})") from None
     started = time.monotonic()
     with open(folder / "stdout.log", "w") as output:
-        try:
-            process = processes.start(["ngspice", "-b", "deck.sp", "-o", "ngspice.log"], cwd=folder,
-                                      env=kit.environment(), stdin=subprocess.DEVNULL, stdout=output,
-                                      stderr=subprocess.STDOUT)
-        except FileNotFoundError:
-            raise RunError(f"ngspice is not installed ({job.where()})") from None
+        process = processes.start(command, cwd=folder, env=env, stdin=subprocess.DEVNULL, stdout=output,
+                                  stderr=subprocess.STDOUT)
         if process is None:
             raise RunError(f"ngspice run interrupted before it started ({job.where()})")
         job.cpu_seconds = _reap(process, processes)

@@ -8,7 +8,7 @@ The library holds sg13g2_inv_1, sg13g2_nand2_2, sg13g2_o21ai_1 and sg13g2_a21oi_
 
 ## Set-up and use
 
-A fresh machine needs Python 3.11 or later with `venv`, GNU make, ngspice 45, OpenSTA (`sta`), Yosys, Icarus Verilog, the `signoff` command, and the ihp-sg13g2 kit under `$PDK_ROOT`. The Python packages are installed into `.venv` inside the checkout by the first command that needs them.
+A fresh machine needs Python 3.11 or later with `venv`, GNU make, `setpriv` from util-linux, ngspice 45, OpenSTA (`sta`), Yosys, Icarus Verilog, the `signoff` command, and the ihp-sg13g2 kit under `$PDK_ROOT`. The Python packages are installed into `.venv` inside the checkout by the first command that needs them.
 
 | Command | What it does |
 |---|---|
