@@ -132,7 +132,7 @@ Two commands serve normal use. ``make library`` runs the main job on ``config/sg
    * - ``togglecurrent report``
      - writes ``samples/run_report.md`` and ``samples/sg13g2_nand2_2_typ_0p80V_25C.lib`` from the build of ``make check``
 
-Every command takes ``--config`` (default ``config/sg13g2_lowvdd.toml``) and ``--workers`` (default the number of cores that the process may use, and at least 1). ngspice runs go to a pool of that size, one single-threaded ngspice process for each job, each in its own run folder. Model evaluations go to a pool of processes of that size, each with one BLAS thread.
+Every command takes ``--config`` (default ``config/sg13g2_lowvdd.toml``) and ``--workers`` (default the number of cores that the process may use, and at least 1). ngspice runs go to a pool of that size, one single-threaded ngspice process for each job, each in its own run folder. Model evaluations go to a pool of processes of that size, each with one BLAS thread. The commands that write under ``build/`` (``library``, ``characterise``, ``verify``, ``benchmark`` and ``groups``) hold a lock on the build folder while they run, so only one of them at a time works on one build folder. ``pending`` and ``report`` only read and may run beside them.
 
 Steps and results
 ~~~~~~~~~~~~~~~~~
@@ -276,7 +276,9 @@ Failure handling
 
 Every error stops the command. ``togglecurrent`` prints the error of the table below on one line, with its class, and exits with status 1. Any other error ends it with its traceback and a non-zero status. ``runner.run_all`` runs every job of a batch and then raises one ``RunError`` that lists each failure, so no table of that batch is stored and no library is written. A failed ngspice run is reported with the first error line of its log, such as ``Timestep too small`` or a library section that is not found. A later run of a job starts in a fresh folder. No failed run is replaced by a made-up value.
 
-An interrupt (Ctrl-C) cancels the queued ngspice runs and evaluations, ends the running ngspice processes and evaluation workers, and prints one line before the command exits with status 130. SIGTERM, as ``kill`` and ``timeout`` send it, takes the same path and exits with status 143, whether it is sent to the command's process alone or to its process group. The ngspice processes run in sessions of their own, so a signal to the group does not reach them, and the command ends them itself. Each evaluation worker asks the kernel (``prctl`` with ``PR_SET_PDEATHSIG``) to kill it when the command's process ends, so no worker outlives a command that is killed with SIGKILL. The ngspice processes of such a command have no such request and run to their end. ``togglecurrent library`` removes the libraries of every configured corner before it starts, so a build that fails or is interrupted leaves no library of an earlier build in ``build/lib``.
+An interrupt (Ctrl-C) cancels the queued ngspice runs and evaluations, ends the running ngspice processes and evaluation workers, and prints one line before the command exits with status 130. SIGTERM, as ``kill`` and ``timeout`` send it, takes the same path and exits with status 143, whether it is sent to the command's process alone or to its process group. The ngspice processes run in sessions of their own, so a signal to the group does not reach them, and the command ends them itself. Each evaluation worker asks the kernel (``prctl`` with ``PR_SET_PDEATHSIG``) to kill it when the command's process ends, so no worker outlives a command that is killed with SIGKILL. The workers are forked from the command whatever Python's default start method is, because a worker whose parent is not the command ends itself at once. Each ngspice run makes the same request through ``setpriv --pdeathsig KILL``, which execs ``sh``, and the shell execs ngspice only while its parent is still the command, so a run whose command ended before the request never starts. The request is tied to the thread that started the run, and that thread waits for the run to end. setpriv and the shell run in the process that becomes ngspice, so the benchmark counts their CPU time with the run's. In a trial outside CI at commit 64df74b, whose script was not kept, they added 2.5 ms of CPU time to the median of 400 starts of ``true``, and an ngspice run of one operating point of sg13g2_inv_1 at 0.80 V with the kit's models took a median of 270 ms. ``togglecurrent library`` removes the libraries of every configured corner before it starts, so a build that fails or is interrupted leaves no library of an earlier build in ``build/lib``.
+
+A command that writes under ``build/`` takes an exclusive, non-blocking ``flock`` on ``build/.lock`` before anything else and writes its command line, process id and start time into the file. A second such command on the same build folder is refused at once with ``LockError``, which names the first from that record, and exits with status 1. The lock belongs to the open file, so the kernel releases it when the command and the evaluation workers that it forked have ended, also after SIGKILL, and no stale lock is left. The holder takes the lock before it writes its record, and the kernel frees the lock of a command a moment after the command has ended, so a refused command reads a record that cannot be read or names no running process again, up to 100 times, before it gives up.
 
 .. list-table::
    :header-rows: 1
@@ -288,8 +290,10 @@ An interrupt (Ctrl-C) cancels the queued ngspice runs and evaluations, ends the 
      - ``ConfigError``
    * - ``PDK_ROOT`` unset, a kit other than ihp-sg13g2, a missing kit folder or file, a cell that is not in the kit's netlist or has no ``SIZE`` in its LEF, an unreadable device line, or a shipped Liberty folder that is missing or gives no readable ``nom_voltage``
      - ``KitError``
-   * - a template value missing, ngspice missing, a non-zero exit, a log line that reports a convergence failure, an error, a refused ``write`` or a missing file, a raw file that is missing, unreadable or lacks a vector, a verification load that is negative, or a verification output that does not settle within 2 % of its rail
-     - ``RunError``, which names the cell, arc, supply, deck and run folder of a failed run
+   * - a deck template with an invalid placeholder or a value that is missing or cannot be written, ngspice or ``setpriv`` missing, a non-zero exit, a log line that reports a convergence failure, an error, a refused ``write`` or a missing file, a raw file that is missing, unreadable or lacks a vector, a verification load that is negative, or a verification output that does not settle within 2 % of its rail
+     - ``RunError``, which names the cell, arc, supply, deck and run folder of a failed run, and the deck, line and placeholder of a template
+   * - another command that writes under the same build folder still running
+     - ``LockError``, which names that command, its process id and its start time
    * - an output that is neither a 1 nor a 0 at some input vector, or a cell without exactly one output
      - ``LogicError``
    * - a switching input that reaches other than one output
