@@ -292,7 +292,7 @@ A command that writes under ``build/`` takes an exclusive, non-blocking ``flock`
      - ``KitError``
    * - a deck template with an invalid placeholder or a value that is missing or cannot be written, ngspice or ``setpriv`` missing, a non-zero exit, a log line that reports a convergence failure, an error, a refused ``write`` or a missing file, a raw file that is missing, unreadable or lacks a vector, a verification load that is negative, or a verification output that does not settle within 2 % of its rail
      - ``RunError``, which names the cell, arc, supply, deck and run folder of a failed run, and the deck, line and placeholder of a template
-   * - another command that writes under the same build folder still running
+   * - another command that writes under the same build folder still running, or a build folder in which ``.lock`` cannot be opened
      - ``LockError``, which names that command, its process id and its start time
    * - an output that is neither a 1 nor a 0 at some input vector, or a cell without exactly one output
      - ``LogicError``

@@ -59,6 +59,15 @@ def test_missing_build_folder_is_made(tmp_path):
         assert json.loads(path.read_text())["command"] == "togglecurrent library"
 
 
+def test_build_folder_that_is_a_file_is_refused(tmp_path):
+    build = tmp_path / "build"
+    build.write_text("")
+    with pytest.raises(LockError) as caught:
+        with hold(build, "togglecurrent library"):
+            pytest.fail("a lock was taken in a file")
+    assert str(caught.value) == f"{build / '.lock'} cannot be opened (File exists: {build})"
+
+
 def test_record_left_by_a_killed_command_is_overwritten(tmp_path):
     build = tmp_path / "build"
     build.mkdir()

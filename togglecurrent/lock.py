@@ -55,9 +55,12 @@ def take(descriptor, build, path):
 def hold(build, command):
     # The lock belongs to the open file, so it ends with the last process that holds the file, forked
     # evaluation workers included, and a killed command leaves no stale lock.
-    build.mkdir(parents=True, exist_ok=True)
     path = build / ".lock"
-    descriptor = os.open(path, os.O_RDWR | os.O_CREAT, 0o644)
+    try:
+        build.mkdir(parents=True, exist_ok=True)
+        descriptor = os.open(path, os.O_RDWR | os.O_CREAT, 0o644)
+    except OSError as error:
+        raise LockError(f"{path} cannot be opened ({error.strerror}: {error.filename})") from None
     try:
         take(descriptor, build, path)
         record = json.dumps({"command": command, "pid": os.getpid(), "started": time.strftime("%Y-%m-%d %H:%M:%S")})
