@@ -1,6 +1,7 @@
 import os
 import re
 import signal
+import string
 import subprocess
 import sys
 import threading
@@ -14,7 +15,8 @@ import pytest
 from togglecurrent.kit import Kit, KitError
 from togglecurrent.logic import logic_job
 from togglecurrent import runner
-from togglecurrent.runner import Job, Processes, RunError, fill, read_raw, run, run_all, write_lines
+from togglecurrent.runner import (Job, Processes, RunError, bound_to_parent, fill, read_raw, run, run_all,
+                                  write_lines)
 
 CELL = "sg13g2_inv_1"
 
@@ -315,7 +317,8 @@ def test_write_lines_refuse(vectors):
 
 
 def test_deck_template_needs_vectors(config, corner):
-    with pytest.raises(RunError, match=r"deck logic\.sp needs the value 'write'"):
+    with pytest.raises(RunError, match=r"deck logic\.sp needs the value 'write' at line 10, '\$\{write\}' in "
+                                       r"'\$\{write\}'$"):
         fill("logic.sp", cell=CELL, corner=corner.name, section=config.model_section, netlist="x.spice",
              temp=corner.temp, vdd=corner.vdd, body="")
 
@@ -370,6 +373,68 @@ def test_split_parts_fail(kit, tmp_path, case):
     with pytest.raises(RunError, match=reason) as caught:
         run(plain_job(folder, divider_lines(2), control, node_voltages(2)), kit)
     assert_names_the_job(str(caught.value), folder, "none")
+
+
+# deck templates
+
+def surface_values(config, corner):
+    return dict(terminals="A Y", corner=corner.name, section=config.model_section, temp=corner.temp,
+                vdd=corner.vdd, body="", dc_options=config.grid["dc_options"], sweep="vs_a 0 1 0.1",
+                vectors=["i(vs_y)"])
+
+
+def edited_deck(tmp_path, monkeypatch, name, old, new):
+    decks = tmp_path / "decks"
+    decks.mkdir()
+    text = (runner.DECKS / name).read_text()
+    assert old in text
+    (decks / name).write_text(text.replace(old, new, 1))
+    monkeypatch.setattr(runner, "DECKS", decks)
+
+
+BAD_PLACEHOLDERS = {
+    "unclosed": (".lib cornerMOSlv.lib ${section}", ".lib cornerMOSlv.lib ${section", 2, "${section"),
+    "digit": ("vdd vdd 0 ${vdd}", "vdd vdd 0 $5", 5, "$5"),
+    "space": (".temp ${temp}", ".temp $ ${temp}", 3, "$"),
+    "line end": (".options ${dc_options}", ".options ${dc_options} $", 4, "$"),
+}
+
+
+@pytest.mark.parametrize("case", BAD_PLACEHOLDERS)
+def test_deck_with_a_bad_placeholder_names_its_line(config, corner, tmp_path, monkeypatch, case):
+    old, new, number, placeholder = BAD_PLACEHOLDERS[case]
+    edited_deck(tmp_path, monkeypatch, "dc_surface.sp", old, new)
+    expected = f"deck dc_surface.sp has an invalid placeholder at line {number}, '{placeholder}' in '{new}'"
+    with pytest.raises(RunError) as caught:
+        fill("dc_surface.sp", **surface_values(config, corner))
+    assert str(caught.value) == expected
+
+
+def test_deck_value_that_cannot_be_written_names_its_line(config, corner):
+    class Unprintable:
+        def __str__(self):
+            raise ValueError("no text")
+
+    values = dict(surface_values(config, corner), temp=Unprintable())
+    with pytest.raises(RunError) as caught:
+        fill("dc_surface.sp", **values)
+    assert str(caught.value) == ("deck dc_surface.sp cannot take the value 'temp' at line 3, '${temp}' in "
+                                 "'.temp ${temp}': ValueError: no text")
+
+
+def test_escaped_dollar_is_written_once(config, corner, tmp_path, monkeypatch):
+    edited_deck(tmp_path, monkeypatch, "dc_surface.sp", "vss vss 0 0", "vss vss 0 0\n* $$5 ${temp}")
+    text = fill("dc_surface.sp", **surface_values(config, corner))
+    assert f"\n* $5 {corner.temp}\n" in text
+
+
+@pytest.mark.parametrize("name", sorted(p.name for p in runner.DECKS.glob("*.sp")))
+def test_shipped_deck_fills_as_string_template_does(name):
+    text = (runner.DECKS / name).read_text()
+    template = string.Template(text)
+    assert template.is_valid()
+    values = {key: f"<{key}>" for key in template.get_identifiers()}
+    assert fill(name, **values) == template.substitute(values)
 
 
 # fake ngspice
@@ -448,6 +513,59 @@ def assert_gone(pids):
     for pid in pids:
         with pytest.raises(ProcessLookupError):
             os.kill(pid, 0)
+
+
+# parent-death request
+
+# records the parent-death signal that the kernel holds for it and its parent, then writes its raw file
+RECORDER = f"""#!{sys.executable}
+import ctypes
+import os
+from pathlib import Path
+libc = ctypes.CDLL(None, use_errno=True)
+number = ctypes.c_int(-1)
+if libc.prctl(2, ctypes.byref(number), 0, 0, 0) != 0:
+    raise OSError(ctypes.get_errno(), "prctl PR_GET_PDEATHSIG failed")
+Path("request").write_text(f"{{number.value}} {{os.getppid()}}")
+Path("result.raw").write_text({ASCII_RAW!r})
+"""
+
+
+def ended_pid():
+    process = subprocess.Popen([sys.executable, "-c", ""])
+    process.wait()
+    return process.pid
+
+
+def test_ngspice_asks_to_be_killed_with_its_parent(kit, corner, tmp_path, monkeypatch):
+    fake_ngspice(tmp_path, monkeypatch, RECORDER)
+    job = inverter_job(kit, corner, tmp_path / "run", OP)
+    assert run(job, kit)["v(y)"][0] == 0.5
+    assert (job.folder / "request").read_text() == f"{int(signal.SIGKILL)} {os.getpid()}"
+
+
+@pytest.mark.parametrize("parent", ["command", "another"])
+def test_ngspice_starts_only_under_its_command(tmp_path, monkeypatch, parent):
+    # a command that ended before the request leaves its run with another parent, and that run must not start
+    fake_ngspice(tmp_path, monkeypatch, RECORDER)
+    command = bound_to_parent(["ngspice", "-b", "deck.sp"], dict(os.environ))
+    if parent == "another":
+        command[command.index(str(os.getpid()))] = str(ended_pid())
+    folder = tmp_path / "run"
+    folder.mkdir()
+    status = subprocess.run(command, cwd=folder, stdin=subprocess.DEVNULL).returncode
+    assert status == (0 if parent == "command" else 1)
+    assert (folder / "request").exists() == (parent == "command")
+
+
+def test_missing_setpriv_fails(kit, corner, tmp_path, monkeypatch):
+    fake_ngspice(tmp_path, monkeypatch, RECORDER)
+    monkeypatch.setenv("PATH", str(tmp_path / "bin"))
+    job = inverter_job(kit, corner, tmp_path / "run", OP)
+    with pytest.raises(RunError, match=re.escape(f"setpriv (util-linux) is not installed, and ngspice is started "
+                                                 f"under it so that it ends with the command (cell {CELL}")):
+        run(job, kit)
+    assert not (job.folder / "request").exists()
 
 
 # interrupts

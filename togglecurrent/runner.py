@@ -68,10 +68,27 @@ def fill(template, **values):
     text = (DECKS / template).read_text()
     if "vectors" in values:
         values["write"] = write_lines(values.pop("vectors"))
-    try:
-        return string.Template(text).substitute(**values)
-    except KeyError as error:
-        raise RunError(f"deck {template} needs the value {error}") from None
+
+    # string.Template's own substitution, with the deck, line and placeholder named in every refusal
+    def place(match):
+        if match.group("escaped") is not None:
+            return "$"
+        name = match.group("named") or match.group("braced")
+        number = text.count("\n", 0, match.start()) + 1
+        line = text.splitlines()[number - 1].strip()
+        placeholder = re.match(r"\S*", text[match.start():]).group()
+        where = f"at line {number}, '{placeholder}' in '{line}'"
+        if name is None:
+            raise RunError(f"deck {template} has an invalid placeholder {where}")
+        if name not in values:
+            raise RunError(f"deck {template} needs the value '{name}' {where}")
+        try:
+            return str(values[name])
+        except Exception as error:
+            raise RunError(f"deck {template} cannot take the value '{name}' {where}: "
+                           f"{type(error).__name__}: {error}") from None
+
+    return string.Template.pattern.sub(place, text)
 
 
 def read_raw(path, names, partial=False):
@@ -147,6 +164,24 @@ def error_line(text):
     return None
 
 
+# The kernel kills ngspice when the thread that started it ends, so no run outlives a command that is killed
+# outright. setpriv makes that request and execs sh, which execs ngspice only while its parent is still the
+# command, because a command that ended before the request would leave a run that nothing watches.
+GUARD = '[ "$PPID" = "$1" ] || exit 1; shift; exec "$@"'
+
+
+def bound_to_parent(command, env):
+    search = env.get("PATH", os.defpath)
+    program = shutil.which(command[0], path=search)
+    if program is None:
+        raise RunError(f"{command[0]} is not installed")
+    setpriv = shutil.which("setpriv", path=search)
+    if setpriv is None:
+        raise RunError(f"setpriv (util-linux) is not installed, and {command[0]} is started under it so that it "
+                       f"ends with the command")
+    return [setpriv, "--pdeathsig", "KILL", "/bin/sh", "-c", GUARD, "sh", str(os.getpid()), program, *command[1:]]
+
+
 class Processes:
     def __init__(self):
         self.lock = threading.Lock()
@@ -208,14 +243,15 @@ def run(job, kit, processes=None):
         (folder / name).write_text(text)
 
     # run
+    env = kit.environment()
+    try:
+        command = bound_to_parent(["ngspice", "-b", "deck.sp", "-o", "ngspice.log"], env)
+    except RunError as error:
+        raise RunError(f"{error} ({job.where()})") from None
     started = time.monotonic()
     with open(folder / "stdout.log", "w") as output:
-        try:
-            process = processes.start(["ngspice", "-b", "deck.sp", "-o", "ngspice.log"], cwd=folder,
-                                      env=kit.environment(), stdin=subprocess.DEVNULL, stdout=output,
-                                      stderr=subprocess.STDOUT)
-        except FileNotFoundError:
-            raise RunError(f"ngspice is not installed ({job.where()})") from None
+        process = processes.start(command, cwd=folder, env=env, stdin=subprocess.DEVNULL, stdout=output,
+                                  stderr=subprocess.STDOUT)
         if process is None:
             raise RunError(f"ngspice run interrupted before it started ({job.where()})")
         job.cpu_seconds = _reap(process, processes)
