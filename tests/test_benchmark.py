@@ -12,6 +12,7 @@ from togglecurrent import benchmark as bench
 from togglecurrent import cli
 from togglecurrent.benchmark import (REFUSAL_SHARE, judge, listed_arcs, median, ratio, settle_time,
                                      speed_rows)
+from togglecurrent.characterise import arc_plans, run_logic
 from togglecurrent.evaluate import EvaluationError, Result, Thresholds
 from togglecurrent.flow import FlowError
 from togglecurrent.pending import PendingError, Row, read
@@ -31,10 +32,10 @@ def result(times, *outputs):
 
 def test_settle_time_of_an_exponential_against_a_hand_calculation():
     # v = 0.8 V exp(-t / 100 ps) falls into the band of 1 % of 0.8 V at 100 ps ln(100) = 460.517 ps,
-    # so the first sample after it on a 1 ps grid is 461 ps
+    # so the first sample after it on a 1 ps grid is 461 ps; a neighbouring sample lies 0.2 % away
     times = np.arange(0, 1001) * 1e-12
     output = 0.8 * np.exp(-times / 100e-12)
-    assert settle_time(result(times, output), 0, 0.8, 0.01, 0.0) == pytest.approx(461e-12)
+    assert settle_time(result(times, output), 0, 0.8, 0.01, 0.0) == pytest.approx(461e-12, rel=1e-9, abs=0)
 
 
 def test_settle_time_of_a_rising_entry_among_others():
@@ -42,7 +43,8 @@ def test_settle_time_of_a_rising_entry_among_others():
     falling = 0.8 * np.exp(-times / 100e-12)
     rising = 0.8 * (1 - np.exp(-times / 50e-12))
     # 50 ps ln(100) = 230.259 ps
-    assert settle_time(result(times, falling, rising), 1, 0.8, 0.01, 0.8) == pytest.approx(231e-12)
+    assert settle_time(result(times, falling, rising), 1, 0.8, 0.01, 0.8) == pytest.approx(231e-12, rel=1e-9, abs=0)
+    assert settle_time(result(times, falling, rising), 0, 0.8, 0.01, 0.0) == pytest.approx(461e-12, rel=1e-9, abs=0)
 
 
 def test_settle_time_of_an_output_that_never_leaves_its_rail():
@@ -228,13 +230,27 @@ def test_missing_pending_list_fails(tmp_path):
         speed_rows(tmp_path / "pending", ARCS)
 
 
-def test_committed_rows_name_arcs_of_cells_in_use(config):
-    rows = read(ROOT / "signoff" / "pending")
-    named = {word.strip(",;:.()") for row in rows if row.key.startswith("speed:evaluator-")
-             for word in row.reason.split() if "/" in word}
-    listed = listed_arcs(rows, named)
+@pytest.fixture(scope="module")
+def configured_arcs(config, kit):
+    # the arcs that the logic plans for the cells in use at the budget's corner, from the kit netlist
+    corner = config.corner(config.budget["corner"])
+    logic = run_logic(config, kit, [(corner, cell) for cell in config.cells], 2)
+    return {f"{cell}/{plan.arc}" for cell in config.cells
+            for plan in arc_plans(config, kit, corner, cell, logic[(corner.name, cell)])}
+
+
+def test_committed_rows_name_arcs_of_cells_in_use(configured_arcs):
+    listed = listed_arcs(read(ROOT / "signoff" / "pending"), configured_arcs)
     assert set(listed) == {"entry", "waveform"}
-    assert {name.split("/")[0] for name in named} <= set(config.cells)
+
+
+def test_row_naming_a_pin_that_the_cell_lacks_fails(configured_arcs):
+    assert "sg13g2_inv_1/A" in configured_arcs
+    rows = read(ROOT / "signoff" / "pending")
+    rows = [Row(r.key, r.reason + " and sg13g2_inv_1/B (0.03)") if r.key == "speed:evaluator-entry" else r
+            for r in rows]
+    with pytest.raises(FlowError, match="names sg13g2_inv_1/B, which the benchmark does not measure"):
+        listed_arcs(rows, configured_arcs)
 
 
 # the command
