@@ -10,12 +10,14 @@ import pytest
 
 from togglecurrent import benchmark as bench
 from togglecurrent import cli
-from togglecurrent.benchmark import (REFUSAL_SHARE, judge, listed_arcs, median, ratio, settle_time,
-                                     speed_rows)
+from togglecurrent.benchmark import (REFUSAL_SHARE, check_measured, judge, listed_arcs, means, median, ratio,
+                                     sample, settle_time, speed_rows)
 from togglecurrent.characterise import arc_plans, run_logic
-from togglecurrent.evaluate import EvaluationError, Result, Thresholds
+from togglecurrent.evaluate import EvaluationError, Evaluator, Result, Thresholds, ramp
 from togglecurrent.flow import FlowError
+from togglecurrent.model import ArcModel
 from togglecurrent.pending import PendingError, Row, read
+from togglecurrent.timing import initial_guess
 
 ROOT = Path(__file__).resolve().parent.parent
 CASE_MODEL = ROOT / "tests" / "cases" / "sg13g2_inv_1_A_typ_0p80V_25C.npz"
@@ -108,6 +110,68 @@ def test_ratio_from_known_cpu_seconds():
 def test_ratio_without_ngspice_time_fails():
     with pytest.raises(FlowError, match="no CPU time"):
         ratio([0.1] * 5, [0.0, 0.0, 0.0, 1.0, 1.0])
+
+
+def test_means_of_each_repeat():
+    assert means([[0.3, 0.3, 0.3], [0.6, 0.3, 0.9]], 3) == [pytest.approx(0.3, rel=1e-12, abs=0),
+                                                            pytest.approx(0.6, rel=1e-12, abs=0)]
+
+
+@pytest.mark.parametrize("repeats", [[[0.3, 0.3]], [[0.3, 0.3, 0.3, 0.3]], [[0.3, 0.3, 0.3], []]])
+def test_means_of_a_repeat_with_another_count_fail(repeats):
+    with pytest.raises(FlowError, match="samples 3"):
+        means(repeats, 3)
+
+
+# the sample of a table
+
+def test_sample_of_the_shipped_seven_by_seven_index():
+    # rows of seven loads; the first, middle and last index are 0, 3 and 6 on both axes
+    waveforms, diagonal = sample(7, 7)
+    assert waveforms == [0, 3, 6, 21, 24, 27, 42, 45, 48]
+    assert diagonal == [0, 24, 48]
+
+
+@pytest.mark.parametrize("counts, waveforms, diagonal", [
+    ((7, 5), [0, 2, 4, 15, 17, 19, 30, 32, 34], [0, 17, 34]),
+    ((5, 7), [0, 3, 6, 14, 17, 20, 28, 31, 34], [0, 17, 34]),
+    ((4, 4), [0, 1, 3, 4, 5, 7, 12, 13, 15], [0, 5, 15]),
+    ((2, 2), [0, 1, 2, 3], [0, 3]),
+    ((1, 3), [0, 1, 2], [0, 1, 2]),
+    ((1, 1), [0], [0]),
+])
+def test_sample_of_other_tables(counts, waveforms, diagonal):
+    assert sample(*counts) == (waveforms, diagonal)
+
+
+@pytest.mark.parametrize("counts", [(0, 7), (7, 0)])
+def test_sample_of_an_empty_axis_fails(counts):
+    with pytest.raises(FlowError, match="no entry"):
+        sample(*counts)
+
+
+# the arcs measured
+
+def test_measured_arcs_that_the_build_plans_pass():
+    check_measured(["sg13g2_inv_1/A", "sg13g2_nand2_2/B"], ["sg13g2_nand2_2/B", "sg13g2_inv_1/A"], "typ_0p80V_25C")
+
+
+def test_benchmark_that_measures_no_arc_fails():
+    with pytest.raises(FlowError, match="timed no arc"):
+        check_measured(["sg13g2_inv_1/A"], [], "typ_0p80V_25C")
+    with pytest.raises(FlowError, match="timed no arc"):
+        check_measured([], [], "typ_0p80V_25C")
+
+
+@pytest.mark.parametrize("measured, message", [
+    (["sg13g2_inv_1/A"], "missing sg13g2_nand2_2/B, not planned none"),
+    (["sg13g2_nand2_2/B"], "missing sg13g2_inv_1/A, not planned none"),
+    (["sg13g2_inv_1/A", "sg13g2_nand2_2/A"], "missing sg13g2_nand2_2/B, not planned sg13g2_nand2_2/A"),
+    (["sg13g2_inv_1/A", "sg13g2_nand2_2/B", "sg13g2_inv_1/A"], "timed 3 arcs"),
+])
+def test_benchmark_that_measures_other_arcs_than_planned_fails(measured, message):
+    with pytest.raises(FlowError, match=message):
+        check_measured(["sg13g2_inv_1/A", "sg13g2_nand2_2/B"], measured, "typ_0p80V_25C")
 
 
 # the rule of targets and rows
@@ -263,16 +327,25 @@ def test_command_fails_on_a_failure_of_the_rule(monkeypatch, capsys):
     assert cli.main(["--config", str(ROOT / "config" / "sg13g2_lowvdd.toml"), "benchmark"]) == 0
 
 
-@pytest.fixture
-def small(config, tmp_path, monkeypatch):
-    # the converted first-release model of sg13g2_inv_1 at two entries, with real ngspice runs
-    project = dataclasses.replace(config, root=tmp_path, pending_path=tmp_path / "pending")
-    model = project.build / "models" / "typ_0p80V_25C" / "sg13g2_inv_1" / "A.npz"
-    model.parent.mkdir(parents=True)
-    shutil.copy(CASE_MODEL, model)
-    shipped = {"thresholds": dataclasses.asdict(Thresholds()), "indices": {"sg13g2_inv_1": [[0.05], [0.001, 0.01]]}}
+INDEX = [[0.02, 0.05, 0.1], [0.001, 0.005, 0.01]]
+
+
+def place_model(project, arc="A"):
+    model = ArcModel.load(CASE_MODEL)
+    model.arc = arc
+    path = project.build / "models" / "typ_0p80V_25C" / "sg13g2_inv_1" / f"{arc}.npz"
+    model.save(path)
+    return path
+
+
+def prepare(config, root, monkeypatch):
+    # the converted first-release model of sg13g2_inv_1 on a table of three slews and three loads, with real
+    # ngspice runs
+    project = dataclasses.replace(config, root=root, pending_path=root / "pending")
+    models = [place_model(project)]
+    shipped = {"thresholds": dataclasses.asdict(Thresholds()), "indices": {"sg13g2_inv_1": INDEX}}
     monkeypatch.setattr(bench, "shipped_data", lambda *a: shipped)
-    monkeypatch.setattr(bench, "planned_models", lambda *a: [model])
+    monkeypatch.setattr(bench, "planned_models", lambda *a: list(models))
 
     calls = []
     time_model, run_all = bench._time_model, bench.run_all
@@ -281,46 +354,149 @@ def small(config, tmp_path, monkeypatch):
         calls.append("model")
         return time_model(*arguments)
 
-    def timed_runs(jobs, *arguments):
-        calls.append(f"ngspice {len(jobs)}")
-        return run_all(jobs, *arguments)
+    def timed_runs(jobs, kit, workers):
+        calls.append(f"ngspice {len(jobs)} on {workers}")
+        return run_all(jobs, kit, workers)
 
     monkeypatch.setattr(bench, "_time_model", timed_model)
     monkeypatch.setattr(bench, "run_all", timed_runs)
-    return project, calls
+    return project, calls, models, shipped
 
 
-def test_benchmark_interleaves_five_repeats_and_fails_a_miss(small):
-    project, calls = small
-    (project.pending_path).write_text("todo:plots  not drawn\n")
-    project = dataclasses.replace(project, budget={**project.budget, "entry_ratio": 1e-9})
-    summary = bench.benchmark(project, "typ_0p80V_25C", workers=1, log=lambda line: None)
-    assert calls == ["model", "ngspice 2"] * 5
+def quiet(line):
+    pass
+
+
+@pytest.fixture
+def small(config, tmp_path, monkeypatch):
+    return prepare(config, tmp_path, monkeypatch)
+
+
+@pytest.fixture(scope="module")
+def sampled(config, tmp_path_factory):
+    # one benchmark of the three by three table with an entry target that it misses
+    with pytest.MonkeyPatch.context() as monkeypatch:
+        project, calls, [model_file], _ = prepare(config, tmp_path_factory.mktemp("sampled"), monkeypatch)
+        project.pending_path.write_text("todo:plots  not drawn\n")
+        project = dataclasses.replace(project, budget={**project.budget, "entry_ratio": 1e-9})
+        summary = bench.benchmark(project, "typ_0p80V_25C", workers=1, log=quiet)
+    return project, calls, model_file, summary
+
+
+def test_benchmark_interleaves_five_repeats_of_its_sample_and_fails_a_miss(sampled):
+    project, calls, _, summary = sampled
+    assert calls == ["model", "ngspice 3 on 1"] * 5
     [row] = summary["rows"]
+    assert (row["entries"], row["waveforms"], row["ngspice_runs"]) == (9, 9, 3)
+    assert row["sample"]["ngspice"] == [[INDEX[0][i] * 1e-9, INDEX[1][i] * 1e-12] for i in range(3)]
     assert [len(v) for v in row["repeats"].values()] == [5, 5, 5]
-    assert row["entry_ratio"] == pytest.approx(median(row["repeats"]["model_table_cpu_s"])
-                                               / median(row["repeats"]["ngspice_cpu_s"]))
+    assert {len(v) for v in row["repeats"]["model_waveform_cpu_s"]} == {9}
+    assert {len(v) for v in row["repeats"]["ngspice_cpu_s"]} == {3}
     assert row["entry_state"] == "FAIL"
     assert len(summary["failures"]) == 1 and "sg13g2_inv_1/A misses the entry" in summary["failures"][0]
     written = json.loads((project.build / "report" / "benchmark.json").read_text())
     assert written["failures"] == summary["failures"]
 
 
+def test_benchmark_deck_steps_a_thousandth_of_its_stop_to_the_settle_time_of_its_entry(sampled):
+    project, _, model_file, summary = sampled
+    [row] = summary["rows"]
+
+    # the settle time of each diagonal entry from an evaluation of the whole table, as the benchmark makes it
+    model = ArcModel.load(model_file)
+    entries = [(s * 1e-9, l * 1e-12) for s in INDEX[0] for l in INDEX[1]]
+    waveforms = [ramp(model.vdd, s, True, Thresholds(), start=20e-12) for s, _ in entries]
+    result = Evaluator(model, project.evaluation).run(waveforms, np.array([l for _, l in entries]),
+                                                      initial_guess(model, True, False))
+    settle = [settle_time(result, k, model.vdd, project.evaluation["settle_fraction"], 0.0) for k in (0, 4, 8)]
+    assert row["sample"]["stops_s"] == settle
+
+    for k, stop in zip((0, 4, 8), settle):
+        deck = (project.build / "runs" / "typ_0p80V_25C" / "sg13g2_inv_1" / "A" / f"benchmark_{k}" / "deck.sp")
+        [line] = [line for line in deck.read_text().splitlines() if line.startswith("tran ")]
+        step, end, start, maximum = line.split()[1:]
+        assert (end, start) == (f"{stop:.6g}", "0")
+        assert step == maximum == f"{stop / 1000:.6g}"
+
+
+def test_ratios_are_medians_of_the_mean_of_each_repeat(small, monkeypatch):
+    project, _, _, _ = small
+    project.pending_path.write_text("todo:plots  not drawn\n")
+    # per repeat: 49 entries as one system, nine waveforms alone and three ngspice runs; the means of the
+    # repeats are 0.01, 0.02, 0.01, 0.01 and 0.03 s an entry, 0.1, 0.2, 0.1, 0.3 and 0.1 s a waveform and
+    # 0.3, 0.4, 0.5, 0.4 and 0.3 s a run, while the median of each ngspice entry alone is 0.3 s
+    timed = {"cell": "sg13g2_inv_1", "arc": "A", "blas_threads": [1], "entries": 49, "steps": 100,
+             "waveforms": [[0.0, 0.0]] * 9, "ngspice": [[0.0, 0.0]] * 3, "stops_s": [1e-9] * 3,
+             "model_table_cpu_s": [0.49, 0.98, 0.49, 0.49, 1.47],
+             "model_waveform_cpu_s": [[0.1] * 9, [0.2] * 9, [0.1] * 9, [0.3] * 9, [0.05, 0.15] * 4 + [0.1]],
+             "ngspice_cpu_s": [[0.3, 0.3, 0.3], [0.6, 0.3, 0.3], [0.3, 0.3, 0.9], [0.3, 0.6, 0.3], [0.3, 0.3, 0.3]]}
+    monkeypatch.setattr(bench, "time_arc", lambda task: timed)
+    [row] = bench.benchmark(project, "typ_0p80V_25C", workers=1, log=quiet)["rows"]
+    assert row["model_entry_cpu_s"] == pytest.approx(0.01, rel=1e-12, abs=0)
+    assert row["model_waveform_cpu_s"] == pytest.approx(0.1, rel=1e-12, abs=0)
+    assert row["ngspice_run_cpu_s"] == pytest.approx(0.4, rel=1e-12, abs=0)
+    assert row["entry_ratio"] == pytest.approx(0.025, rel=1e-12, abs=0)
+    assert row["single_ratio"] == pytest.approx(0.25, rel=1e-12, abs=0)
+
+
+def test_benchmark_times_two_arcs_at_once_each_in_its_own_process(small, monkeypatch):
+    project, calls, models, shipped = small
+    project.pending_path.write_text("todo:plots  not drawn\n")
+    models.append(place_model(project, "A_copy"))
+    shipped["indices"]["sg13g2_inv_1"] = [[0.05], [0.001]]
+    pools = []
+    pool = bench._pool
+
+    def counted(workers, function, tasks):
+        pools.append((workers, len(tasks)))
+        return pool(workers, function, tasks)
+
+    monkeypatch.setattr(bench, "_pool", counted)
+    summary = bench.benchmark(project, "typ_0p80V_25C", workers=2, log=quiet)
+    assert pools == [(2, 2)]
+    # the arcs were timed in the processes of the pool, whose calls to the replaced functions stay there
+    assert calls == []
+    assert [(r["cell"], r["arc"], r["ngspice_runs"]) for r in summary["rows"]] == [("sg13g2_inv_1", "A", 1),
+                                                                                   ("sg13g2_inv_1", "A_copy", 1)]
+
+
+def test_benchmark_with_every_cell_of_its_corner_left_out_fails(small):
+    project, calls, _, _ = small
+    project.pending_path.write_text("sg13g2_csm:liberty:sg13g2_inv_1/typ_0p80V_25C/present  left out for this test\n")
+    with pytest.raises(FlowError, match="no arc to time at typ_0p80V_25C"):
+        bench.benchmark(project, "typ_0p80V_25C", workers=1, log=quiet)
+    assert calls == []
+    assert not (project.build / "report" / "benchmark.json").exists()
+
+
+def test_benchmark_that_times_fewer_arcs_than_planned_fails(small, monkeypatch):
+    project, _, models, _ = small
+    project.pending_path.write_text("todo:plots  not drawn\n")
+    models.append(place_model(project, "A_copy"))
+    timed = {"cell": "sg13g2_inv_1", "arc": "A", "blas_threads": [1], "entries": 9, "steps": 100,
+             "waveforms": [[0.0, 0.0]], "ngspice": [[0.0, 0.0]], "stops_s": [1e-9],
+             "model_table_cpu_s": [0.09] * 5, "model_waveform_cpu_s": [[0.1]] * 5, "ngspice_cpu_s": [[0.3]] * 5}
+    monkeypatch.setattr(bench, "_pool", lambda workers, function, tasks: [timed])
+    with pytest.raises(FlowError, match="timed 1 arcs at typ_0p80V_25C where the build plans 2: missing "
+                                        "sg13g2_inv_1/A_copy"):
+        bench.benchmark(project, "typ_0p80V_25C", workers=1, log=quiet)
+
+
 def test_benchmark_refuses_a_garbled_row_before_timing(small):
-    project, calls = small
-    (project.pending_path).write_text("speed:evaluator-entry  sg13g2_nand2_2/B (0.036)\n")
+    project, calls, _, _ = small
+    project.pending_path.write_text("speed:evaluator-entry  sg13g2_nand2_2/B (0.036)\n")
     with pytest.raises(FlowError, match="does not measure"):
-        bench.benchmark(project, "typ_0p80V_25C", workers=1, log=lambda line: None)
+        bench.benchmark(project, "typ_0p80V_25C", workers=1, log=quiet)
     assert calls == []
 
 
 def test_evaluation_that_ends_names_the_slew_and_load_of_its_entries(small):
-    project, calls = small
+    project, calls, _, _ = small
     project.pending_path.write_text("todo:plots  not drawn yet\n")
     project = dataclasses.replace(project, evaluation={**project.evaluation, "max_steps": 2})
     with pytest.raises(EvaluationError) as caught:
-        bench.benchmark(project, "typ_0p80V_25C", workers=1, log=lambda line: None)
+        bench.benchmark(project, "typ_0p80V_25C", workers=1, log=quiet)
     message = str(caught.value)
     assert "sg13g2_inv_1" in message and "typ_0p80V_25C" in message
-    assert "slew 50 ps, load 1 fF" in message and "slew 50 ps, load 10 fF" in message
+    assert "slew 20 ps, load 1 fF" in message and "slew 100 ps, load 10 fF" in message
     assert calls == ["model"]

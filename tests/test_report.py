@@ -157,16 +157,16 @@ def test_supplies_with_two_shipped_limits_fail(project):
         report_lines(project, characterised=dict(CHARACTERISED, supplies=[supply(1.8, 25.0, False, True), other]))
 
 
-BENCH_ROW = {"corner": "typ_0p80V_25C", "cell": "sg13g2_inv_1", "arc": "A", "entries": 49, "model_table_cpu_s": 0.49,
-             "model_single_cpu_s": 4.9, "ngspice_cpu_s": 24.5, "entry_ratio": 0.02, "single_ratio": 0.2,
-             "entry_state": "pass", "waveform_state": "listed"}
+BENCH_ROW = {"corner": "typ_0p80V_25C", "cell": "sg13g2_inv_1", "arc": "A", "entries": 49, "waveforms": 9,
+             "ngspice_runs": 3, "model_entry_cpu_s": 0.01, "model_waveform_cpu_s": 0.1, "ngspice_run_cpu_s": 0.5,
+             "entry_ratio": 0.02, "single_ratio": 0.2, "entry_state": "pass", "waveform_state": "listed"}
 
 
 def test_benchmark_rows_give_the_state_of_each_target_and_the_run_time(project):
     lines = report_lines(project, bench={**BENCHMARK, "rows": [BENCH_ROW]})
     assert row(lines, "| typ_0p80V_25C | sg13g2_inv_1 | A | 49 |") == (
-        "| typ_0p80V_25C | sg13g2_inv_1 | A | 49 | 10.0 | 100.0 | 500 | 0.0200 | 0.200 | pass | listed |")
-    assert row(lines, "| benchmark |") == "| benchmark | 700.0 | 2 | 245 |"
+        "| typ_0p80V_25C | sg13g2_inv_1 | A | 49 | 9 | 3 | 10.0 | 100.0 | 500 | 0.0200 | 0.200 | pass | listed |")
+    assert row(lines, "| benchmark |") == "| benchmark | 700.0 | 2 | 15 |"
 
 
 @pytest.mark.parametrize("key", ["seconds", "repeats"])

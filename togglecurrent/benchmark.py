@@ -10,7 +10,7 @@ from threadpoolctl import threadpool_info, threadpool_limits
 
 from . import pending
 from .evaluate import Evaluator, Thresholds, ramp
-from .flow import FlowError, planned_models, shipped_data
+from .flow import FlowError, _pool, planned_models, shipped_data
 from .kit import Kit
 from .model import ArcModel
 from .reference import Stimulus, transient_job
@@ -19,6 +19,7 @@ from .runner import run_all
 from .timing import edges, initial_guess
 
 REPEATS = 5
+SPICE_STEPS = 1000
 # target name in the pending key and its budget setting
 TARGETS = {"entry": "entry_ratio", "waveform": "waveform_ratio"}
 ROW_PREFIX = "speed:evaluator-"
@@ -121,95 +122,173 @@ def judge(ratios, targets, listed):
     return states, failures
 
 
-def _time_model(model_file, settings, waveforms, loads, slews, guess):
-    # CPU seconds of the whole table as one system, and of each waveform alone from a fresh load, as a user
-    # who asks for one waveform pays the loading and the DC solution too
+def sample(count_1, count_2):
+    # the first, middle and last index of each axis as flat table positions, and the diagonal among them
+    if count_1 < 1 or count_2 < 1:
+        raise FlowError(f"a table of {count_1} by {count_2} index points has no entry to time")
+    picks_1 = [0, (count_1 - 1) // 2, count_1 - 1]
+    picks_2 = [0, (count_2 - 1) // 2, count_2 - 1]
+    waveforms = sorted({i * count_2 + j for i in picks_1 for j in picks_2})
+    diagonal = sorted({i * count_2 + j for i, j in zip(picks_1, picks_2)})
+    return waveforms, diagonal
+
+
+def spice_job(config, kit, corner, subckt, model, waveform, load, input_rising, output_rising, stop, folder):
+    # a plain run of a fixed count of steps to the entry's settle time, so that its cost is nearly flat across
+    # the table; a step set from the edges, as verification sets it, would make the diagonal unlike the mean
+    return transient_job(config, kit, corner, subckt, model.arc, model.pin, model.side,
+                         [Stimulus(waveform, float(load), input_rising, output_rising)], stop, folder,
+                         step=stop / SPICE_STEPS)
+
+
+def _time_model(model_file, settings, waveforms, loads, slews, guess, singles):
+    # CPU seconds of the whole table as one system, and of each sampled waveform alone from a fresh load, as a
+    # user who asks for one waveform pays the loading and the DC solution too
     started = time.process_time()
     model = ArcModel.load(model_file)
     result = Evaluator(model, settings).run(waveforms, loads, guess, slews=slews)
     table = time.process_time() - started
-    single = 0.0
-    for waveform, load, slew in zip(waveforms, loads, slews):
+    single = []
+    for k in singles:
         started = time.process_time()
         model = ArcModel.load(model_file)
-        Evaluator(model, settings).run(waveform, np.array([load]), guess, slews=[slew])
-        single += time.process_time() - started
+        Evaluator(model, settings).run(waveforms[k], np.array([loads[k]]), guess, slews=[slews[k]])
+        single.append(time.process_time() - started)
     return result, table, single
 
 
+def time_arc(task):
+    # all repeats of one arc in one process, whose ngspice runs go one at a time so that the arc keeps one core
+    config, kit, corner, model_file, index_1, index_2, thresholds = task
+    lead = float(config.verification["lead_ps"]) * 1e-12
+    settle = float(config.evaluation["settle_fraction"])
+    with threadpool_limits(limits=1):
+        threads = blas_threads()
+        if threads != [1]:
+            raise FlowError(f"the BLAS libraries run {threads} threads where the benchmark needs one")
+        model = ArcModel.load(model_file)
+        input_rising, output_rising = edges(model.sense)[0]
+        guess = initial_guess(model, input_rising, output_rising)
+        entries = [(s * 1e-9, l * 1e-12) for s in index_1 for l in index_2]
+        slews = [s for s, _ in entries]
+        waveforms = [ramp(model.vdd, s, input_rising, Thresholds(**thresholds), start=lead) for s in slews]
+        loads = np.array([l for _, l in entries])
+        singles, diagonal = sample(len(index_1), len(index_2))
+        subckt = kit.subckt(model.cell)
+        final = model.vdd if output_rising else 0.0
+
+        # each repeat times the model and then ngspice, so that drift of the machine falls on both
+        jobs, stops = [], []
+        table, single, spice = [], [], []
+        for repeat in range(REPEATS):
+            result, table_seconds, single_seconds = _time_model(model_file, config.evaluation, waveforms, loads,
+                                                                slews, guess, singles)
+            table.append(table_seconds)
+            single.append(single_seconds)
+            if not jobs:
+                for k in diagonal:
+                    stop = settle_time(result, k, model.vdd, settle, final)
+                    if stop <= 0:
+                        raise FlowError(f"{model.cell} {model.arc}: the output of entry {k} never leaves its "
+                                        f"final rail")
+                    stops.append(stop)
+                    folder = config.build / "runs" / corner.name / model.cell / model.arc / f"benchmark_{k}"
+                    jobs.append(spice_job(config, kit, corner, subckt, model, waveforms[k], loads[k],
+                                          input_rising, output_rising, stop, folder))
+            # each run's own CPU time is read when its process is reaped
+            run_all(jobs, kit, 1)
+            spice.append([job.cpu_seconds for job in jobs])
+
+    def points(positions):
+        return [[entries[k][0], entries[k][1]] for k in positions]
+
+    return {"cell": model.cell, "arc": model.arc, "blas_threads": threads, "entries": len(entries),
+            "steps": result.steps, "waveforms": points(singles), "ngspice": points(diagonal),
+            "stops_s": stops,
+            "model_table_cpu_s": table, "model_waveform_cpu_s": single, "ngspice_cpu_s": spice}
+
+
+def means(repeats, count):
+    # the mean cost of one waveform or run in each repeat
+    values = []
+    for seconds in repeats:
+        if len(seconds) != count:
+            raise FlowError(f"a repeat timed {len(seconds)} runs where the benchmark samples {count}")
+        values.append(math.fsum(seconds) / count)
+    return values
+
+
+def kept_models(config, corner, rows):
+    # the planned models of the cells that the pending list keeps at the corner
+    models = [m for m in planned_models(config, [corner])
+              if not pending.cell_left_out(rows, m.parent.name, corner.name)]
+    if not models:
+        raise FlowError(f"the benchmark has no arc to time at {corner.name}, because every cell there is listed "
+                        f"as left out while the corner is not")
+    return models
+
+
+def check_measured(expected, measured, corner):
+    # a benchmark that times no arc, or fewer arcs than the build plans and keeps at the corner, cannot pass
+    if not measured:
+        raise FlowError(f"the benchmark timed no arc at {corner}, so nothing can pass")
+    missing = sorted(set(expected) - set(measured))
+    other = sorted(set(measured) - set(expected))
+    if missing or other or len(measured) != len(expected):
+        raise FlowError(f"the benchmark timed {len(measured)} arcs at {corner} where the build plans "
+                        f"{len(expected)}: missing {', '.join(missing) or 'none'}, not planned "
+                        f"{', '.join(other) or 'none'}")
+
+
 def benchmark(config, corner_name, workers=None, log=print):
-    # the model and ngspice on the same table entries, each timed as CPU seconds of one core
+    # the model and ngspice on a sample of each table, each timed as CPU seconds of one core, one arc a worker
     workers = workers or len(os.sched_getaffinity(0))
     started = time.monotonic()
     kit = Kit(config.kit, config.library)
     shipped = shipped_data(config, kit)
-    thresholds = Thresholds(**shipped["thresholds"])
     corner = config.corner(corner_name)
     rows = pending.read(config.pending_path)
     if pending.corner_left_out(rows, corner.name):
         raise FlowError(f"{corner.name} is listed as left out, so it has no models to time")
     targets = {target: float(config.budget[key]) for target, key in TARGETS.items()}
-    lead = float(config.verification["lead_ps"]) * 1e-12
-    settle = float(config.evaluation["settle_fraction"])
-    models = [m for m in planned_models(config, [corner])
-              if not pending.cell_left_out(rows, m.parent.name, corner.name)]
+    models = kept_models(config, corner, rows)
+    expected = [f"{m.parent.name}/{m.stem}" for m in models]
 
     # the rows are read before any timing, so that a garbled row fails at once
-    listed = listed_arcs(rows, {f"{m.parent.name}/{m.stem}" for m in models})
+    listed = listed_arcs(rows, set(expected))
+
+    tasks = []
+    for model_file in models:
+        index_1, index_2 = shipped["indices"][model_file.parent.name]
+        tasks.append((config, kit, corner, str(model_file), index_1, index_2, shipped["thresholds"]))
+    log(f"benchmark: timing {len(tasks)} arcs at {corner.name} on {workers} workers, one arc a worker")
+    timed = _pool(workers, time_arc, tasks)
 
     table = []
     ratios = {}
-    with threadpool_limits(limits=1):
-        threads = blas_threads()
-        if threads != [1]:
-            raise FlowError(f"the BLAS libraries run {threads} threads where the benchmark needs one")
-        for model_file in models:
-            model = ArcModel.load(model_file)
-            index_1, index_2 = shipped["indices"][model.cell]
-            input_rising, output_rising = edges(model.sense)[0]
-            guess = initial_guess(model, input_rising, output_rising)
-            entries = [(s * 1e-9, l * 1e-12) for s in index_1 for l in index_2]
-            waveforms = [ramp(model.vdd, s, input_rising, thresholds, start=lead) for s, _ in entries]
-            loads = np.array([l for _, l in entries])
-            subckt = kit.subckt(model.cell)
-            final = model.vdd if output_rising else 0.0
-
-            # each repeat times the model and then ngspice, so that drift of the machine falls on both
-            jobs = []
-            model_table, model_single, spice = [], [], []
-            for repeat in range(REPEATS):
-                result, table_seconds, single_seconds = _time_model(model_file, config.evaluation, waveforms,
-                                                                    loads, [s for s, _ in entries], guess)
-                model_table.append(table_seconds)
-                model_single.append(single_seconds)
-                if not jobs:
-                    for k, (waveform, load) in enumerate(zip(waveforms, loads)):
-                        stop = settle_time(result, k, model.vdd, settle, final)
-                        if stop <= 0:
-                            raise FlowError(f"{model.cell} {model.arc}: the output of entry {k} never leaves "
-                                            f"its final rail")
-                        folder = config.build / "runs" / corner.name / model.cell / model.arc / f"benchmark_{k}"
-                        # a plain run of a thousand steps to the entry's own settle time
-                        jobs.append(transient_job(config, kit, corner, subckt, model.arc, model.pin, model.side,
-                                                  [Stimulus(waveform, float(load), input_rising, output_rising)],
-                                                  stop, folder, step=stop / 1000))
-                # each run's own CPU time is read when its process is reaped
-                run_all(jobs, kit, workers)
-                spice.append(sum(job.cpu_seconds for job in jobs))
-
-            name = f"{model.cell}/{model.arc}"
-            ratios[name] = {"entry": ratio(model_table, spice), "waveform": ratio(model_single, spice)}
-            count = len(waveforms)
-            table.append({"corner": corner.name, "cell": model.cell, "arc": model.arc, "entries": count,
-                          "model_table_cpu_s": median(model_table), "model_single_cpu_s": median(model_single),
-                          "ngspice_cpu_s": median(spice), "entry_ratio": ratios[name]["entry"],
-                          "single_ratio": ratios[name]["waveform"], "steps": result.steps,
-                          "repeats": {"model_table_cpu_s": model_table, "model_single_cpu_s": model_single,
-                                      "ngspice_cpu_s": spice}})
-            log(f"benchmark: {name}: median of {REPEATS} repeats {median(model_table) / count * 1e3:.1f} ms of "
-                f"CPU a table entry, ngspice {median(spice) / count * 1e3:.0f} ms a run, ratio "
-                f"{ratios[name]['entry']:.4f}; one waveform alone {median(model_single) / count * 1e3:.0f} ms, "
-                f"ratio {ratios[name]['waveform']:.4f}")
+    threads = sorted({t for arc in timed for t in arc["blas_threads"]})
+    for arc in timed:
+        name = f"{arc['cell']}/{arc['arc']}"
+        entry = [seconds / arc["entries"] for seconds in arc["model_table_cpu_s"]]
+        waveform = means(arc["model_waveform_cpu_s"], len(arc["waveforms"]))
+        run = means(arc["ngspice_cpu_s"], len(arc["ngspice"]))
+        ratios[name] = {"entry": ratio(entry, run), "waveform": ratio(waveform, run)}
+        table.append({"corner": corner.name, "cell": arc["cell"], "arc": arc["arc"], "entries": arc["entries"],
+                      "waveforms": len(arc["waveforms"]), "ngspice_runs": len(arc["ngspice"]),
+                      "model_entry_cpu_s": median(entry), "model_waveform_cpu_s": median(waveform),
+                      "ngspice_run_cpu_s": median(run), "entry_ratio": ratios[name]["entry"],
+                      "single_ratio": ratios[name]["waveform"], "steps": arc["steps"],
+                      "sample": {k: arc[k] for k in ("waveforms", "ngspice", "stops_s")},
+                      "repeats": {k: arc[k] for k in ("model_table_cpu_s", "model_waveform_cpu_s",
+                                                      "ngspice_cpu_s")}})
+        log(f"benchmark: {name}: medians of {REPEATS} repeats {median(entry) * 1e3:.1f} ms of CPU a table entry "
+            f"({arc['entries']} entries as one system), {median(waveform) * 1e3:.0f} ms one waveform alone "
+            f"({len(arc['waveforms'])} waveforms), ngspice {median(run) * 1e3:.0f} ms a run "
+            f"({len(arc['ngspice'])} runs), ratios {ratios[name]['entry']:.4f} a table entry and "
+            f"{ratios[name]['waveform']:.4f} a waveform")
+    check_measured(expected, [f"{r['cell']}/{r['arc']}" for r in table], corner.name)
+    if threads != [1]:
+        raise FlowError(f"the BLAS libraries ran {threads} threads where the benchmark needs one")
 
     states, failures = judge(ratios, targets, listed)
     for row in table:

@@ -123,22 +123,25 @@ def run_report(config):
 
     budget = config.budget
     lines += ["", "## Evaluator against ngspice", "",
-              f"Every entry of the shipped index for the first edge of every arc at {bench['corner']}. The model "
-              "integrates all entries as one system, and then each entry alone from a fresh load of its model. "
-              "Each side of an arc is the median of five interleaved repeats. ngspice runs each entry as a "
-              "plain run of a thousand time steps to that entry's own settle time. Both sides are CPU seconds of "
+              f"The first edge of every arc at {bench['corner']}. The model integrates every entry of the "
+              "shipped index as one system, and then the entries at the first, middle and last index of each "
+              "axis alone, each from a fresh load of its model. ngspice runs the three diagonal entries among "
+              "them, each as a plain run of a thousand time steps to that entry's own settle time. Each repeat "
+              "gives the mean cost of an entry, a waveform alone and an ngspice run, and each figure is the "
+              "median of five interleaved repeats. Both sides are CPU seconds of "
               f"one core with {', '.join(str(t) for t in bench['blas_threads'])} BLAS thread, the model's "
               "including the loading of its file and the ngspice side including its start-up. The targets are "
               f"{budget['entry_ratio']:g} of an ngspice run for a table entry and {budget['waveform_ratio']:g} "
               "for one waveform alone.", "",
-              "| Corner | Cell | Arc | Entries | Model per entry (ms) | Model per waveform alone (ms) | "
-              "ngspice per run (ms) | Ratio per entry | Ratio per waveform alone | Entry | Waveform |",
-              "|---|---|---|---|---|---|---|---|---|---|---|"]
+              "| Corner | Cell | Arc | Entries | Waveforms alone | ngspice runs | Model per entry (ms) | "
+              "Model per waveform alone (ms) | ngspice per run (ms) | Ratio per entry | Ratio per waveform alone | "
+              "Entry | Waveform |",
+              "|---|---|---|---|---|---|---|---|---|---|---|---|---|"]
     for b in bench["rows"]:
-        lines.append(f"| {b['corner']} | {b['cell']} | {b['arc']} | {b['entries']} | "
-                     f"{b['model_table_cpu_s'] / b['entries'] * 1e3:.1f} | "
-                     f"{b['model_single_cpu_s'] / b['entries'] * 1e3:.1f} | "
-                     f"{b['ngspice_cpu_s'] / b['entries'] * 1e3:.0f} | {b['entry_ratio']:.4f} | "
+        lines.append(f"| {b['corner']} | {b['cell']} | {b['arc']} | {b['entries']} | {b['waveforms']} | "
+                     f"{b['ngspice_runs']} | {b['model_entry_cpu_s'] * 1e3:.1f} | "
+                     f"{b['model_waveform_cpu_s'] * 1e3:.1f} | "
+                     f"{b['ngspice_run_cpu_s'] * 1e3:.0f} | {b['entry_ratio']:.4f} | "
                      f"{b['single_ratio']:.3f} | {_field(b, 'entry_state', 'benchmark.json')} | "
                      f"{_field(b, 'waveform_state', 'benchmark.json')} |")
     lines += ["", "An arc passes a target, is listed under a `speed:` row of `signoff/pending`, or fails."]
@@ -190,7 +193,7 @@ def run_report(config):
               f"| verify | {verified['seconds']:.1f} | {verified['workers']} | {verified['runs']} |",
               f"| benchmark | {_field(bench, 'seconds', 'benchmark.json'):.1f} | "
               f"{_field(bench, 'workers', 'benchmark.json')} | "
-              f"{sum(b['entries'] for b in bench['rows']) * _field(bench, 'repeats', 'benchmark.json')} |"]
+              f"{sum(b['ngspice_runs'] for b in bench['rows']) * _field(bench, 'repeats', 'benchmark.json')} |"]
     for name in ("liberty", "logic", "arcs", "reference", "faults"):
         if name in checks:
             lines.append(f"| signoff {name} | {_seconds(name, checks[name])} | | |")
