@@ -126,7 +126,7 @@ Two commands serve normal use. ``make library`` runs the main job on ``config/sg
    * - ``togglecurrent pending``
      - prints ``signoff/pending``, exit status 1 when a row is of an unknown kind, can match an accuracy check or has a reason of fewer than three words
    * - ``togglecurrent benchmark``
-     - times the evaluator against plain ngspice runs on every entry of the shipped index of every arc, both as CPU seconds of one core and each the median of five repeats, exit status 1 when an arc misses a target without a ``speed:`` row or a ``speed:`` row is refused (``make benchmark``, part of ``make check``)
+     - times the evaluator against plain ngspice runs on a sample of the shipped index of every arc at the budget's corner, both as CPU seconds of one core and each the median of five repeats, exit status 1 when an arc misses a target without a ``speed:`` row, a ``speed:`` row is refused or an arc that the build plans and keeps is not timed (``make benchmark``, part of ``make check``)
    * - ``togglecurrent groups``
      - runs the logic of the seven cells of the specification at the budget's corner and prints the state nodes, fixed and cut-off nodes and device groups of every arc and side state, with DC points and ramps
    * - ``togglecurrent report``
@@ -382,9 +382,9 @@ The specification's bounds are read from ``signoff/sg13g2_csm.limits.toml``. sig
 Benchmark
 ~~~~~~~~~
 
-``togglecurrent benchmark`` times the evaluator against ngspice at the budget's corner on the same entries, every slew and load of the shipped index of each arc for its first edge. The model integrates all entries as one system and then each entry alone. Each of these runs loads the model file anew, so the figure for one waveform includes the loading, the interpolation set-up and the DC solution that a user who asks for one waveform pays. ngspice runs each entry as a plain run of a thousand time steps to that entry's own settle time, taken from the model's first evaluation. Both sides are CPU seconds. The model's count is the process time of its loading and integration, with the BLAS libraries held to one thread (``threadpoolctl``). The ngspice count is the user and system time of each ngspice process alone, start-up included, read when the process is reaped (``Job.cpu_seconds``).
+``togglecurrent benchmark`` times the evaluator against ngspice at the budget's corner on the first edge of every arc that the last characterisation planned (``build/report/characterise.json``) and the pending list keeps. The model integrates every entry of the shipped index (every slew and load) as one system, as the library build does. It then evaluates nine entries alone, those at the first, middle and last index of each axis, where the middle of an axis of ``n`` points is index ``(n - 1) // 2``. Each of these runs loads the model file anew, so the figure for one waveform includes the loading, the interpolation set-up and the DC solution that a user who asks for one waveform pays. ngspice runs the three diagonal entries among the nine (first slew with first load, middle with middle, last with last), each as a plain run of the kit's subcircuit to that entry's own settle time, taken from the model's first evaluation of the table. The step and maximum step of each run are its stop over 1000, so that the cost of a run changes little across the table and three entries can stand for it. The direct runs of verification set their step from the edges instead, so their step count changes with the slew and load of the entry (*togglecurrent architecture*, section Evaluation). When a cell is first built, its ratios from the sample are compared once, outside CI, with those of a benchmark over every entry, and *Design review* records the difference. Both sides are CPU seconds. The model's count is the process time of its loading and integration, with the BLAS libraries held to one thread (``threadpoolctl``). The ngspice count is the user and system time of each ngspice process alone, start-up included, read when the process is reaped (``Job.cpu_seconds``).
 
-Twelve ngspice runs of one deck spread by 10.7 % in CPU time (*Design review of the architecture*, finding DR-19), so every arc is timed in five repeats. Each repeat times the model on all entries and then ngspice on all entries, before the next repeat starts, so that a drift of the machine falls on both sides. Each side of an arc is the median of its five repeats, and the ratio is the model's median over ngspice's, once for the whole table and once for the waveforms run alone.
+Twelve ngspice runs of one deck spread by 10.7 % in CPU time (*Design review of the architecture*, finding DR-19), so every arc is timed in five repeats. Each repeat times the model (the table, then the nine waveforms) and then the three ngspice runs, before the next repeat starts, so that a drift of the machine falls on both sides. Each repeat gives three means, the table's time over its number of entries, the nine waveforms' total time over nine and the three runs' total time over three. Each of these is taken as the median of its five repeats, and each ratio is the quotient of two such medians.
 
 .. list-table::
    :header-rows: 1
@@ -394,15 +394,19 @@ Twelve ngspice runs of one deck spread by 10.7 % in CPU time (*Design review of 
      - Ratio
      - Setting
    * - ``entry``
-     - model time of the whole table over ngspice time of its entries
+     - median model time a table entry over median ngspice time a run
      - ``budget.entry_ratio``
    * - ``waveform``
-     - model time of the entries run alone over ngspice time of the same entries
+     - median model time of one waveform alone over median ngspice time a run
      - ``budget.waveform_ratio``
+
+The arcs are handed to a pool of processes, one for each worker (``--workers``), and each process times one arc at a time with all its repeats. The ngspice runs of an arc go one at a time from its own process, so with two workers on two cores two arcs are timed at once and each keeps one core.
+
+The benchmark fails with an error, before any timing, when the pending list leaves out every cell of its corner while the corner itself is not left out, because it would then time no arc. It also fails when the arcs that it timed are not exactly those that the build plans and the pending list keeps at that corner.
 
 An arc misses a target when its ratio lies above it. A miss is held by the row ``speed:evaluator-entry`` or ``speed:evaluator-waveform`` of ``signoff/pending``. The reason of such a row names each arc that it holds as ``CELL/ARC``, with the arc names of ``build/models`` (for example ``sg13g2_o21ai_1/B1_A11_A20``), and every word of the reason that contains a slash must be such a name. A row is refused when every arc that it names lies below 0.9 of the target, so a ratio near its target keeps its row and cannot make the benchmark pass and fail by turns. The benchmark fails, with exit status 1 and one line for each cause, when an arc misses a target that its row does not hold or when a row is refused. It reads the rows before any timing and stops with an error when a ``speed:evaluator-`` row names another target, stands twice, names no arc, or names an arc that it does not measure at that corner. The rows ``speed:characterisation-projection`` and ``speed:ci-projection`` are not the benchmark's.
 
-The medians, the five repeats of each side, the ratios and the state of each arc against each target go to ``build/report/benchmark.json``, and the ratios to the run report.
+The medians, the five repeats of each timed run, the sampled entries with the stop of each ngspice run, the ratios and the state of each arc against each target go to ``build/report/benchmark.json``, and the medians and ratios to the run report.
 
 Planted faults
 --------------

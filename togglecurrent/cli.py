@@ -47,8 +47,9 @@ def main(argv=None):
     commands.add_parser("library", help="tables, models and Liberty")
     commands.add_parser("verify", help="arc models against direct transistor runs")
     commands.add_parser("pending", help="print the pending list and refuse accuracy gates on it")
-    bench = commands.add_parser("benchmark", help="evaluator against ngspice on every table entry of every arc, the "
-                                "median of five repeats, judged against the budget's targets and the speed rows "
+    bench = commands.add_parser("benchmark", help="evaluator against ngspice at one corner, the whole table of each "
+                                "arc as one system, nine waveforms alone and three ngspice runs, the median of five "
+                                "repeats, one arc a worker, judged against the budget's targets and the speed rows "
                                 "of the pending list")
     bench.add_argument("--corner", default=None, help="the budget's corner unless given")
     commands.add_parser("report", help="write the run report and the Liberty sample into samples/")
