@@ -134,8 +134,8 @@ def sample(count_1, count_2):
 
 
 def spice_job(config, kit, corner, subckt, model, waveform, load, input_rising, output_rising, stop, folder):
-    # a plain run of a fixed count of steps to the entry's settle time, so that its cost is nearly flat across
-    # the table; a step set from the edges, as verification sets it, would make the diagonal unlike the mean
+    # A fixed count of steps to the entry's settle time keeps the cost of a run nearly flat across the table.
+    # A step set from the edges, as verification sets it, would make the diagonal entries unlike the mean.
     return transient_job(config, kit, corner, subckt, model.arc, model.pin, model.side,
                          [Stimulus(waveform, float(load), input_rising, output_rising)], stop, folder,
                          step=stop / SPICE_STEPS)
