@@ -367,6 +367,12 @@ def quiet(line):
     pass
 
 
+# the timing of one arc with one waveform and one ngspice run, for tests that need no real timing
+TIMED = {"cell": "sg13g2_inv_1", "arc": "A", "blas_threads": [1], "entries": 9, "steps": 100,
+         "waveforms": [[0.0, 0.0]], "ngspice": [[0.0, 0.0]], "stops_s": [1e-9],
+         "model_table_cpu_s": [0.09] * 5, "model_waveform_cpu_s": [[0.1]] * 5, "ngspice_cpu_s": [[0.3]] * 5}
+
+
 @pytest.fixture
 def small(config, tmp_path, monkeypatch):
     return prepare(config, tmp_path, monkeypatch)
@@ -439,6 +445,21 @@ def test_ratios_are_medians_of_the_mean_of_each_repeat(small, monkeypatch):
     assert row["single_ratio"] == pytest.approx(0.25, rel=1e-12, abs=0)
 
 
+def test_benchmark_names_the_commit_that_it_started_at(small, monkeypatch):
+    project, _, _, _ = small
+    project.pending_path.write_text("todo:plots  not drawn\n")
+    commit = {"head": "1111111"}
+
+    def committed_meanwhile(task):
+        commit["head"] = "2222222"
+        return TIMED
+
+    monkeypatch.setattr(bench, "provenance", lambda root: commit["head"])
+    monkeypatch.setattr(bench, "time_arc", committed_meanwhile)
+    bench.benchmark(project, "typ_0p80V_25C", workers=1, log=quiet)
+    assert json.loads((project.build / "report" / "benchmark.json").read_text())["commit"] == "1111111"
+
+
 def test_benchmark_times_two_arcs_at_once_each_in_its_own_process(small, monkeypatch):
     project, calls, models, shipped = small
     project.pending_path.write_text("todo:plots  not drawn\n")
@@ -473,10 +494,7 @@ def test_benchmark_that_times_fewer_arcs_than_planned_fails(small, monkeypatch):
     project, _, models, _ = small
     project.pending_path.write_text("todo:plots  not drawn\n")
     models.append(place_model(project, "A_copy"))
-    timed = {"cell": "sg13g2_inv_1", "arc": "A", "blas_threads": [1], "entries": 9, "steps": 100,
-             "waveforms": [[0.0, 0.0]], "ngspice": [[0.0, 0.0]], "stops_s": [1e-9],
-             "model_table_cpu_s": [0.09] * 5, "model_waveform_cpu_s": [[0.1]] * 5, "ngspice_cpu_s": [[0.3]] * 5}
-    monkeypatch.setattr(bench, "_pool", lambda workers, function, tasks: [timed])
+    monkeypatch.setattr(bench, "_pool", lambda workers, function, tasks: [TIMED])
     with pytest.raises(FlowError, match="timed 1 arcs at typ_0p80V_25C where the build plans 2: missing "
                                         "sg13g2_inv_1/A_copy"):
         bench.benchmark(project, "typ_0p80V_25C", workers=1, log=quiet)

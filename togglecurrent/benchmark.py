@@ -244,6 +244,8 @@ def benchmark(config, corner_name, workers=None, log=print):
     # the model and ngspice on a sample of each table, each timed as CPU seconds of one core, one arc a worker
     workers = workers or len(os.sched_getaffinity(0))
     started = time.monotonic()
+    # the commit is read before the timing, which takes minutes, so that a commit made meanwhile is not named
+    commit = provenance(config.root)
     kit = Kit(config.kit, config.library)
     shipped = shipped_data(config, kit)
     corner = config.corner(corner_name)
@@ -298,7 +300,7 @@ def benchmark(config, corner_name, workers=None, log=print):
     seconds = time.monotonic() - started
     out = config.build / "report" / "benchmark.json"
     out.parent.mkdir(parents=True, exist_ok=True)
-    out.write_text(json.dumps({"commit": provenance(config.root), "corner": corner.name, "blas_threads": threads,
+    out.write_text(json.dumps({"commit": commit, "corner": corner.name, "blas_threads": threads,
                                "workers": workers, "repeats": REPEATS, "targets": targets,
                                "listed": {t: sorted(n) for t, n in listed.items()}, "seconds": seconds,
                                "failures": failures, "rows": table}, indent=1))
