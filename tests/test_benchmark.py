@@ -319,7 +319,9 @@ def test_row_naming_a_pin_that_the_cell_lacks_fails(configured_arcs):
 
 # the command
 
-def test_command_fails_on_a_failure_of_the_rule(monkeypatch, capsys):
+def test_command_fails_on_a_failure_of_the_rule(monkeypatch, capsys, config):
+    # the command locks its build folder, so it runs on the session's temporary root
+    monkeypatch.setattr(cli.configuration, "load", lambda *args, **kwargs: config)
     monkeypatch.setattr(cli, "benchmark", lambda *a: {"rows": [], "failures": ["sg13g2_inv_1/A misses"]})
     assert cli.main(["--config", str(ROOT / "config" / "sg13g2_lowvdd.toml"), "benchmark"]) == 1
     assert "benchmark: sg13g2_inv_1/A misses" in capsys.readouterr().err
@@ -383,7 +385,7 @@ def sampled(config, tmp_path_factory):
     # one benchmark of the three by three table with an entry target that it misses
     with pytest.MonkeyPatch.context() as monkeypatch:
         project, calls, [model_file], _ = prepare(config, tmp_path_factory.mktemp("sampled"), monkeypatch)
-        project.pending_path.write_text("todo:plots  not drawn\n")
+        project.pending_path.write_text("todo:plots  not drawn yet\n")
         project = dataclasses.replace(project, budget={**project.budget, "entry_ratio": 1e-9})
         summary = bench.benchmark(project, "typ_0p80V_25C", workers=1, log=quiet)
     return project, calls, model_file, summary
@@ -427,7 +429,7 @@ def test_benchmark_deck_steps_a_thousandth_of_its_stop_to_the_settle_time_of_its
 
 def test_ratios_are_medians_of_the_mean_of_each_repeat(small, monkeypatch):
     project, _, _, _ = small
-    project.pending_path.write_text("todo:plots  not drawn\n")
+    project.pending_path.write_text("todo:plots  not drawn yet\n")
     # per repeat: 49 entries as one system, nine waveforms alone and three ngspice runs; the means of the
     # repeats are 0.01, 0.02, 0.01, 0.01 and 0.03 s an entry, 0.1, 0.2, 0.1, 0.3 and 0.1 s a waveform and
     # 0.3, 0.4, 0.5, 0.4 and 0.3 s a run, while the median of each ngspice entry alone is 0.3 s
@@ -447,7 +449,7 @@ def test_ratios_are_medians_of_the_mean_of_each_repeat(small, monkeypatch):
 
 def test_benchmark_names_the_commit_that_it_started_at(small, monkeypatch):
     project, _, _, _ = small
-    project.pending_path.write_text("todo:plots  not drawn\n")
+    project.pending_path.write_text("todo:plots  not drawn yet\n")
     commit = {"head": "1111111"}
 
     def committed_meanwhile(task):
@@ -462,7 +464,7 @@ def test_benchmark_names_the_commit_that_it_started_at(small, monkeypatch):
 
 def test_benchmark_times_two_arcs_at_once_each_in_its_own_process(small, monkeypatch):
     project, calls, models, shipped = small
-    project.pending_path.write_text("todo:plots  not drawn\n")
+    project.pending_path.write_text("todo:plots  not drawn yet\n")
     models.append(place_model(project, "A_copy"))
     shipped["indices"]["sg13g2_inv_1"] = [[0.05], [0.001]]
     pools = []
@@ -483,6 +485,8 @@ def test_benchmark_times_two_arcs_at_once_each_in_its_own_process(small, monkeyp
 
 def test_benchmark_with_every_cell_of_its_corner_left_out_fails(small):
     project, calls, _, _ = small
+    # the build refuses a prerequisite left out at a corner that is not, so the cell is no prerequisite here
+    project = dataclasses.replace(project, prerequisites=[])
     project.pending_path.write_text("sg13g2_csm:liberty:sg13g2_inv_1/typ_0p80V_25C/present  left out for this test\n")
     with pytest.raises(FlowError, match="no arc to time at typ_0p80V_25C"):
         bench.benchmark(project, "typ_0p80V_25C", workers=1, log=quiet)
@@ -492,7 +496,7 @@ def test_benchmark_with_every_cell_of_its_corner_left_out_fails(small):
 
 def test_benchmark_that_times_fewer_arcs_than_planned_fails(small, monkeypatch):
     project, _, models, _ = small
-    project.pending_path.write_text("todo:plots  not drawn\n")
+    project.pending_path.write_text("todo:plots  not drawn yet\n")
     models.append(place_model(project, "A_copy"))
     monkeypatch.setattr(bench, "_pool", lambda workers, function, tasks: [TIMED])
     with pytest.raises(FlowError, match="timed 1 arcs at typ_0p80V_25C where the build plans 2: missing "
@@ -502,7 +506,7 @@ def test_benchmark_that_times_fewer_arcs_than_planned_fails(small, monkeypatch):
 
 def test_benchmark_refuses_a_garbled_row_before_timing(small):
     project, calls, _, _ = small
-    project.pending_path.write_text("speed:evaluator-entry  sg13g2_nand2_2/B (0.036)\n")
+    project.pending_path.write_text("speed:evaluator-entry  costs more on sg13g2_nand2_2/B (0.036)\n")
     with pytest.raises(FlowError, match="does not measure"):
         bench.benchmark(project, "typ_0p80V_25C", workers=1, log=quiet)
     assert calls == []
@@ -518,3 +522,11 @@ def test_evaluation_that_ends_names_the_slew_and_load_of_its_entries(small):
     assert "sg13g2_inv_1" in message and "typ_0p80V_25C" in message
     assert "slew 20 ps, load 1 fF" in message and "slew 100 ps, load 10 fF" in message
     assert calls == ["model"]
+
+
+def test_benchmark_refuses_a_row_that_the_build_refuses(small):
+    project, calls, _, _ = small
+    project.pending_path.write_text("sg13g2_csm:liberty:sg13g2_inv1/typ_0p80V_25C/present  misspelt for this test\n")
+    with pytest.raises(FlowError, match="sg13g2_inv1"):
+        bench.benchmark(project, "typ_0p80V_25C", workers=1, log=quiet)
+    assert calls == []

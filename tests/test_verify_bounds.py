@@ -123,12 +123,20 @@ def test_judgement_of_nothing_fails():
         judge([])
 
 
+
+@pytest.fixture
+def temporary_root(monkeypatch, config):
+    # the command takes a lock on its build folder, so it runs on the session's temporary root and not on
+    # the checkout's build, which a build may hold
+    monkeypatch.setattr(cli.configuration, "load", lambda *args, **kwargs: config)
+
+
 def summary(failed=0, failed_load_limits=0, unconditional_misses=()):
     return {"failed": failed, "failed_load_limits": failed_load_limits,
             "unconditional_misses": list(unconditional_misses)}
 
 
-def test_verify_command_exits_one_on_a_miss(monkeypatch):
+def test_verify_command_exits_one_on_a_miss(monkeypatch, temporary_root):
     monkeypatch.setattr(cli, "verify", lambda config, workers: summary(failed=1))
     assert cli.main(["verify"]) == 1
     monkeypatch.setattr(cli, "verify", lambda config, workers: summary(failed_load_limits=1))
@@ -137,7 +145,7 @@ def test_verify_command_exits_one_on_a_miss(monkeypatch):
     assert cli.main(["verify"]) == 0
 
 
-def test_verify_command_exits_one_on_an_unconditional_miss_alone(monkeypatch, capsys):
+def test_verify_command_exits_one_on_an_unconditional_miss_alone(monkeypatch, capsys, temporary_root):
     miss = ("typ_1p20V_25C sg13g2_o21ai_1 pin B1: the unconditional cell_rise is not the largest over its states "
             "at 3 entries")
     monkeypatch.setattr(cli, "verify", lambda config, workers: summary(unconditional_misses=[miss]))
@@ -145,7 +153,7 @@ def test_verify_command_exits_one_on_an_unconditional_miss_alone(monkeypatch, ca
     assert "0 arcs miss the bound, 0 cells miss their load limit and 1 unconditional tables" in capsys.readouterr().err
 
 
-def test_verify_command_exits_zero_without_an_unconditional_miss(monkeypatch, capsys):
+def test_verify_command_exits_zero_without_an_unconditional_miss(monkeypatch, capsys, temporary_root):
     monkeypatch.setattr(cli, "verify", lambda config, workers: summary(unconditional_misses=[]))
     assert cli.main(["verify"]) == 0
     assert capsys.readouterr().err == ""
@@ -153,7 +161,7 @@ def test_verify_command_exits_zero_without_an_unconditional_miss(monkeypatch, ca
 
 @pytest.mark.parametrize("key", ["failed", "failed_load_limits", "unconditional_misses"])
 @pytest.mark.parametrize("garble", ["missing", "none", "text"])
-def test_verify_command_exits_one_on_a_summary_without_a_verdict(monkeypatch, key, garble):
+def test_verify_command_exits_one_on_a_summary_without_a_verdict(monkeypatch, key, garble, temporary_root):
     broken = summary()
     if garble == "missing":
         del broken[key]

@@ -10,7 +10,7 @@ from threadpoolctl import threadpool_info, threadpool_limits
 
 from . import pending
 from .evaluate import Evaluator, Thresholds, ramp
-from .flow import FlowError, _pool, planned_models, shipped_data
+from .flow import FlowError, _pool, active_corners, planned_models, shipped_data
 from .kit import Kit
 from .model import ArcModel
 from .reference import Stimulus, transient_job
@@ -250,6 +250,8 @@ def benchmark(config, corner_name, workers=None, log=print):
     shipped = shipped_data(config, kit)
     corner = config.corner(corner_name)
     rows = pending.read(config.pending_path)
+    # the rows that the build refuses stop the benchmark too
+    active_corners(config, rows)
     if pending.corner_left_out(rows, corner.name):
         raise FlowError(f"{corner.name} is listed as left out, so it has no models to time")
     targets = {target: float(config.budget[key]) for target, key in TARGETS.items()}
