@@ -10,6 +10,7 @@ from togglecurrent.kit import Kit
 
 ROOT = Path(__file__).resolve().parent.parent
 CORNER = "typ_0p80V_25C"
+NOMINAL_CORNER = "typ_1p20V_25C"
 CELL = "sg13g2_inv_1"
 
 
@@ -33,6 +34,12 @@ def corner(config):
 @pytest.fixture(scope="session")
 def inverter(config, kit, corner):
     plans, _ = characterise(config, kit, [corner], [CELL])
+    return plans
+
+
+@pytest.fixture(scope="session")
+def nominal_inverter(config, kit):
+    plans, _ = characterise(config, kit, [config.corner(NOMINAL_CORNER)], [CELL])
     return plans
 
 

@@ -2,7 +2,7 @@ import numpy as np
 import pytest
 
 from togglecurrent.characterise import model_path
-from togglecurrent.evaluate import Evaluator, Thresholds, measure, ramp
+from togglecurrent.evaluate import Evaluator, Thresholds, measure, ramp, settled_time
 from togglecurrent.flow import shipped_data
 from togglecurrent.model import ArcModel
 from togglecurrent.reference import Stimulus, measure_transient, transient_job
@@ -10,6 +10,9 @@ from togglecurrent.runner import run
 from togglecurrent.timing import arc_timing, edges, initial_guess
 
 CELL = "sg13g2_inv_1"
+CORNERS = ["typ_0p80V_25C", "typ_1p20V_25C"]
+# the slew index at which the output of the inverter settles well before its input ends at both supplies
+EARLY_SLEW_INDEX = 4
 
 
 @pytest.fixture(scope="module")
@@ -23,10 +26,19 @@ def thresholds(shipped):
 
 
 @pytest.fixture(scope="module")
-def model_file(config, inverter):
-    plan, = inverter
-    assert (plan.cell, plan.arc, plan.sense) == (CELL, "A", "negative_unate")
-    return model_path(config, plan.corner.name, plan.cell, plan.arc)
+def model_files(config, inverter, nominal_inverter):
+    files = {}
+    for plans in (inverter, nominal_inverter):
+        plan, = plans
+        assert (plan.cell, plan.arc, plan.sense) == (CELL, "A", "negative_unate")
+        files[plan.corner.name] = model_path(config, plan.corner.name, plan.cell, plan.arc)
+    assert sorted(files) == sorted(CORNERS)
+    return files
+
+
+@pytest.fixture(scope="module")
+def model_file(model_files, corner):
+    return model_files[corner.name]
 
 
 @pytest.fixture(scope="module")
@@ -64,11 +76,6 @@ def spice(config, kit, corner, thresholds, point, slow_point, tmp_path_factory):
                for s, l in ((slew, load), slow_point) for rising in (True, False)]
     job = transient_job(config, kit, corner, kit.subckt(CELL), "A", "A", {}, stimuli, 6e-9,
                         tmp_path_factory.mktemp("spice") / "run")
-    currents = [f"i(vin{copy})" for copy in range(len(stimuli))]
-    saved = " ".join(job.vectors)
-    assert saved in job.text
-    job.text = job.text.replace(saved, " ".join(job.vectors + currents))
-    job.vectors += currents
     return job, stimuli, run(job, kit)
 
 
@@ -95,18 +102,124 @@ def test_first_entry_stays_inside_tables(config, shipped, thresholds, model_file
         assert result.output.min() < -0.1 * model.vdd
 
 
-# Liberty figures against a direct transistor run
+# input capacitance against a direct transistor run
 
-@pytest.mark.parametrize("copy, edge", [(0, "rise"), (1, "fall")])
-def test_input_capacitance_against_spice(corner, liberty_arc, spice, copy, edge):
-    # both edges of this cell draw the same charge over a full swing, so this cannot tell them apart; the
-    # hand calculation on the Miller copies below can
-    job, stimuli, arrays = spice
-    swing = corner.vdd if stimuli[copy].input_rising else -corner.vdd
+CAPACITANCE_COPIES = {("capacitance", "rise"): 0, ("capacitance", "fall"): 1, ("early", "rise"): 2,
+                      ("early", "fall"): 3}
+
+
+def capacitance_points(config, shipped):
+    # the capacitance point of the library, and the early point at its load
+    slews, loads = shipped["indices"][CELL]
+    load = loads[int(config.liberty["capacitance_load_index"])]
+    return {"capacitance": (slews[int(config.liberty["capacitance_slew_index"])], load),
+            "early": (slews[EARLY_SLEW_INDEX], load)}
+
+
+@pytest.fixture(scope="module")
+def capacitance_spice(config, kit, shipped, thresholds, tmp_path_factory):
+    # one transient of the kit netlist for each supply, with the current of every input source saved
+    points = capacitance_points(config, shipped)
+    runs = {}
+    for name in CORNERS:
+        corner = config.corner(name)
+        stimuli = [None] * len(CAPACITANCE_COPIES)
+        for (point, edge), copy in CAPACITANCE_COPIES.items():
+            slew, load = points[point]
+            rising = edge == "rise"
+            stimuli[copy] = Stimulus(ramp(corner.vdd, slew * 1e-9, rising, thresholds), load * 1e-12, rising,
+                                     not rising)
+        job = transient_job(config, kit, corner, kit.subckt(CELL), "A", "A", {}, stimuli, 4e-9,
+                            tmp_path_factory.mktemp("capacitance") / name)
+        currents = [f"i(vin{copy})" for copy in range(len(stimuli))]
+        saved = " ".join(job.vectors)
+        assert saved in job.text
+        job.text = job.text.replace(saved, " ".join(job.vectors + currents))
+        job.vectors += currents
+        runs[name] = (corner, stimuli, run(job, kit))
+    return runs
+
+
+@pytest.fixture(scope="module")
+def capacitance_timing(config, shipped, model_files, tmp_path_factory):
+    # the Liberty flow's figures, each from an index of the one point, which the capacitance indices then name
+    liberty = {**config.liberty, "capacitance_slew_index": 0, "capacitance_load_index": 0}
+    settings = {"evaluation": config.evaluation, "liberty": liberty}
+    timing = {}
+    for name in CORNERS:
+        for point, (slew, load) in capacitance_points(config, shipped).items():
+            folder = tmp_path_factory.mktemp(f"{name}-{point}")
+            task = (str(model_files[name]), str(folder / "A.json"), [slew], [load], shipped["thresholds"],
+                    shipped["max_transition"], settings)
+            timing[(name, point)] = arc_timing(task)
+    return timing
+
+
+def spice_charge_time(arrays, copy, stimulus, vdd, settle_fraction):
+    # the later of the end of the input ramp and where the output enters for good the settle band about its
+    # value at the end of the run, which must lie in the band about its rail
+    time = arrays["time"]
+    output = arrays[f"v(out{copy})"]
+    band = settle_fraction * vdd
+    final = output[-1]
+    rail = vdd if stimulus.output_rising else 0.0
+    assert abs(final - rail) <= band
+    outside = np.flatnonzero(np.abs(output - final) > band)
+    settled = time[0]
+    if len(outside):
+        last = outside[-1]
+        level = final - band if stimulus.output_rising else final + band
+        share = (level - output[last]) / (output[last + 1] - output[last])
+        settled = time[last] + share * (time[last + 1] - time[last])
+    read = max(settled, stimulus.waveform.times[-1])
+    assert read < time[-1]
+    return read, settled
+
+
+def spice_capacitance(arrays, copy, stimulus, vdd, settle_fraction):
+    read, _ = spice_charge_time(arrays, copy, stimulus, vdd, settle_fraction)
+    time = arrays["time"]
+    current = arrays[f"i(vin{copy})"]
+    assert np.all(np.isfinite(current))
     # the current of a source flows into its positive terminal, so the charge into the cell is its negative integral
-    charge = -np.trapezoid(arrays[f"i(vin{copy})"], arrays["time"])
+    drawn = -np.concatenate(([0.0], np.cumsum(0.5 * (current[1:] + current[:-1]) * np.diff(time))))
+    return np.interp(read, time, drawn) / (vdd if stimulus.input_rising else -vdd)
+
+
+@pytest.mark.parametrize("edge", ["rise", "fall"])
+@pytest.mark.parametrize("point", ["capacitance", "early"])
+@pytest.mark.parametrize("corner_name", CORNERS)
+def test_input_capacitance_against_spice(config, capacitance_spice, capacitance_timing, corner_name, point, edge):
+    corner, stimuli, arrays = capacitance_spice[corner_name]
+    copy = CAPACITANCE_COPIES[(point, edge)]
+    expected = spice_capacitance(arrays, copy, stimuli[copy], corner.vdd, config.evaluation["settle_fraction"])
+    written = capacitance_timing[(corner_name, point)][f"{edge}_capacitance"]
     # in femtofarads, because pytest.approx also passes anything within its default absolute 1e-12
-    assert liberty_arc[f"{edge}_capacitance"] * 1e3 == pytest.approx(charge / swing * 1e15, rel=0.05)
+    assert written * 1e3 == pytest.approx(expected * 1e15, rel=config.grid["check_tolerance_pct"] / 100)
+
+
+@pytest.mark.parametrize("edge", ["rise", "fall"])
+@pytest.mark.parametrize("corner_name", CORNERS)
+def test_output_settles_before_the_input_ends_at_the_early_point(config, thresholds, model_files, capacitance_spice,
+                                                                 capacitance_timing, corner_name, edge):
+    # The model's output and the cell's both settle before the input ends, and the charge of the model where
+    # its output settles lies more than the bound below the written value, so a charge read at the settling
+    # fails the comparison above.
+    model = ArcModel.load(model_files[corner_name])
+    rising = edge == "rise"
+    corner, stimuli, arrays = capacitance_spice[corner_name]
+    copy = CAPACITANCE_COPIES[("early", edge)]
+    waveform = stimuli[copy].waveform
+    result = Evaluator(model, config.evaluation).run(waveform, [stimuli[copy].load],
+                                                     initial_guess(model, rising, not rising))
+    settled = settled_time(result, 0, not rising, lambda t: result.at(t)[0])
+    assert settled < waveform.times[-1]
+    _, spice_settled = spice_charge_time(arrays, copy, stimuli[copy], corner.vdd,
+                                         config.evaluation["settle_fraction"])
+    assert spice_settled < waveform.times[-1]
+    early = float(result.at(settled)[1]) * 1e-15 / (model.vdd if rising else -model.vdd)
+    written = capacitance_timing[(corner_name, "early")][f"{edge}_capacitance"] * 1e-12
+    assert early < written * (1 - config.grid["check_tolerance_pct"] / 100)
 
 
 # input capacitance against a hand calculation
@@ -114,35 +227,39 @@ def test_input_capacitance_against_spice(corner, liberty_arc, spice, copy, edge)
 HAND_TOLERANCE = 0.005
 
 
-@pytest.fixture(scope="module", params=["kit", "miller-up", "miller-down"])
-def capacitance_case(request, config, shipped, point, model_file, tmp_path_factory):
+@pytest.fixture(scope="module", params=[(name, variant) for name in CORNERS
+                                        for variant in ("kit", "miller-up", "miller-down")],
+                ids=lambda param: "-".join(param))
+def capacitance_case(request, config, shipped, point, model_files, tmp_path_factory):
     # The kit's model, and two copies whose Miller term C_uy is scaled from 1 to 2 along the input axis, up or
     # down. An input at its high rail then sees a larger or a smaller Miller term than one at its low rail, so
     # the rise and fall capacitances differ, which the cell itself never shows because the charge of its
     # input node depends only on the settled end states.
-    model = ArcModel.load(model_file)
-    if request.param != "kit":
+    name, variant = request.param
+    model = ArcModel.load(model_files[name])
+    if variant != "kit":
         group, = model.groups
         assert group.terminals == ["A", "Y"]
         steps = group.capacitance.shape[0]
         scale = 1 + np.arange(steps) / (steps - 1)
-        if request.param == "miller-down":
+        if variant == "miller-down":
             scale = scale[::-1]
         group.capacitance = group.capacitance.copy()
         group.capacitance[:, :, 0, 1] *= scale[:, None]
-    folder = tmp_path_factory.mktemp(request.param)
+    folder = tmp_path_factory.mktemp(f"{name}-{variant}")
     model.save(folder / "A.npz")
     slews, loads = shipped["indices"][CELL]
     slew_index, load_index, _, _ = point
     settings = {"evaluation": config.evaluation, "liberty": config.liberty}
     task = (str(folder / "A.npz"), str(folder / "A.json"), slews[:slew_index + 1], loads[:load_index + 1],
             shipped["thresholds"], shipped["max_transition"], settings)
-    return request.param, model, arc_timing(task)
+    return variant, model, arc_timing(task)
 
 
 def capacitance_by_hand(model, thresholds, settings, slew, load, input_rising):
-    # the model's own C_uu and C_uy summed by the trapezoid rule along the waveform that it evaluates to, up to
-    # where the output enters the settle band about its final rail, found by linear interpolation of the steps
+    # The model's own C_uu and C_uy summed by the trapezoid rule along the waveform that it evaluates to, up to
+    # the later of the end of the input ramp and where the output enters the settle band about its final rail.
+    # That time and the states there are found by linear interpolation of the steps.
     output_rising = dict(edges(model.sense))[input_rising]
     waveform = ramp(model.vdd, slew, input_rising, thresholds)
     result = Evaluator(model, settings).run(waveform, [load], initial_guess(model, input_rising, output_rising))
@@ -152,9 +269,11 @@ def capacitance_by_hand(model, thresholds, settings, slew, load, input_rising):
     last = np.flatnonzero(outside)[-1]
     share = (level - output[last]) / (output[last + 1] - output[last])
     settled = result.times[last] + share * (result.times[last + 1] - result.times[last])
-    times = np.append(result.times[:last + 1], settled)
-    states = np.vstack((result.states[:last + 1, 0, :],
-                        result.states[last, 0, :] + share * (result.states[last + 1, 0, :] - result.states[last, 0, :])))
+    read = max(settled, waveform.times[-1])
+    before = result.times < read
+    times = np.append(result.times[before], read)
+    states = np.vstack((result.states[before, 0, :],
+                        [np.interp(read, result.times, node) for node in result.states[:, 0, :].T]))
     points = np.column_stack((np.interp(times, waveform.times, waveform.volts), states))
     row = model.capacitances(points)[:, 0, :]
     charge = (0.5 * (row[1:] + row[:-1]) * np.diff(points, axis=0)).sum()

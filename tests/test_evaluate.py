@@ -8,7 +8,8 @@ from scipy.integrate import BDF, solve_ivp
 from scipy.integrate._ivp.bdf import BdfDenseOutput
 
 from togglecurrent.evaluate import (EvaluationError, Evaluator, Thresholds, Waveform, _BlockSolver, _Entries,
-                                    _Entry, _inverse, _invert_small, last_crossing, measure, ramp, settled_time)
+                                    _Entry, _inverse, _invert_small, edge_end, last_crossing, measure, ramp,
+                                    settled_time)
 from togglecurrent.flow import evaluate_points
 from togglecurrent.interpolate import TableRangeError
 from togglecurrent.model import ArcModel, DeviceGroup
@@ -801,3 +802,98 @@ def test_settled_time_is_where_the_rc_output_enters_its_band(input_rising):
     expected = crossing_after_ramp(ramp_time, level)
     found = settled_time(result, 0, not input_rising, lambda t: result.at(t)[0])
     assert found * 1e12 == pytest.approx(expected * 1e12, rel=2e-3)
+
+
+MILLER = 1e-15
+BAND = SETTINGS["settle_fraction"] * VDD
+
+
+def miller_output(ramp_time, t):
+    # The falling output of the RC inverter with a Miller capacitance under a rising input ramp, exact. With
+    # C = OUTPUT_CAPACITANCE + MILLER + LOAD and tau = C / g, VDD - u - y obeys z' = -z / tau - a on the ramp,
+    # where a = VDD / ramp_time * (1 + MILLER / C), and y decays with tau after it.
+    mass = OUTPUT_CAPACITANCE + MILLER + LOAD
+    tau = mass / CONDUCTANCE
+    rate = VDD / ramp_time * (1 + MILLER / mass)
+    if t <= ramp_time:
+        return VDD - VDD * t / ramp_time + rate * tau * (1 - math.exp(-t / tau))
+    return miller_output(ramp_time, ramp_time) * math.exp(-(t - ramp_time) / tau)
+
+
+def ramp_time_for(share):
+    # the ramp at whose end the output lies at this share of the settle band
+    from scipy.optimize import brentq
+    return brentq(lambda r: miller_output(r, r) - share * BAND, 1e-12, 1e-6, xtol=1e-20)
+
+
+def miller_charge_by_hand(ramp_time):
+    # q = (C_in + C_m) u - C_m (y - VDD) from the start, because the capacitances are constant
+    from scipy.optimize import brentq
+    at_end = miller_output(ramp_time, ramp_time)
+    if at_end > BAND:
+        settled = ramp_time + (OUTPUT_CAPACITANCE + MILLER + LOAD) / CONDUCTANCE * math.log(at_end / BAND)
+    else:
+        settled = brentq(lambda t: miller_output(ramp_time, t) - BAND, 0.0, ramp_time, xtol=1e-20)
+    read = max(settled, ramp_time)
+    charge = (INPUT_CAPACITANCE + MILLER) * VDD - MILLER * (miller_output(ramp_time, read) - VDD)
+    early = ((INPUT_CAPACITANCE + MILLER) * VDD * min(settled / ramp_time, 1.0)
+             - MILLER * (miller_output(ramp_time, settled) - VDD))
+    return charge, settled, early
+
+
+@pytest.mark.parametrize("input_rising", [True, False])
+@pytest.mark.parametrize("share", [0.5, 0.98, 1.02, None], ids=["well-before", "just-before", "just-after", "after"])
+def test_charge_is_read_at_the_later_of_the_input_end_and_the_settling(share, input_rising):
+    # The output enters its band well before the input ends, just before, just after, and well after (a fast
+    # ramp). The falling input is the mirror of the rising one, with its own slew shares, and draws the
+    # opposite charge.
+    ramp_time = 30e-12 if share is None else ramp_time_for(share)
+    slew = ramp_time * THRESHOLDS.slew_share(input_rising) / THRESHOLDS.derate
+    waveform = ramp(VDD, slew, input_rising, THRESHOLDS)
+    assert waveform.times[-1] == pytest.approx(ramp_time, rel=1e-12)
+    evaluator = Evaluator(inverter_model(miller=MILLER), {**SETTINGS, "rtol": 1e-7, "atol_volts": 1e-8})
+    result = evaluator.run(waveform, [LOAD], np.array([VDD if input_rising else 0.0]))
+    measured = measure(result, waveform, VDD, THRESHOLDS, input_rising, not input_rising, 0)
+    charge, settled, early = miller_charge_by_hand(ramp_time)
+    sign = 1 if input_rising else -1
+    assert (settled < ramp_time) == (share is not None and share < 1)
+    assert measured.charge * 1e15 == pytest.approx(sign * charge * 1e15, rel=1e-6)
+    # where the output settles first, the charge at its settling lies outside that bound
+    if settled < ramp_time:
+        assert abs(early - charge) > 1e-4 * charge
+
+
+@pytest.mark.parametrize("input_rising", [True, False])
+def test_charge_of_a_waveform_with_a_flat_tail_is_read_at_its_edge(input_rising):
+    # the drifting node moves the charge at the end of the tail, which the edge's own end does not see
+    evaluator = Evaluator(drifting_node_model(), SETTINGS)
+    guess = np.array([VDD if input_rising else 0.0, VDD / 2])
+    edge = ramp(VDD, 20e-12, input_rising, THRESHOLDS)
+    tailed = Waveform(np.append(edge.times, 5e-9), np.append(edge.volts, edge.volts[-1]))
+    plain = evaluator.run(edge, [LOAD], guess)
+    long = evaluator.run(tailed, [LOAD], guess)
+    first = measure(plain, edge, VDD, THRESHOLDS, input_rising, not input_rising, 0)
+    second = measure(long, tailed, VDD, THRESHOLDS, input_rising, not input_rising, 0)
+    assert long.times[-1] >= 5e-9
+    assert abs(long.charge[-1, 0] - second.charge * 1e15) > 0.02 * abs(second.charge * 1e15)
+    assert second.charge * 1e15 == pytest.approx(first.charge * 1e15, rel=1e-3)
+
+
+@pytest.mark.parametrize("times, volts, end", [([0.0, 1.0, 2.0], [0.0, 1.0, 1.0], 1.0),
+                                               ([0.0, 1.0, 2.0, 3.0], [0.0, 1.2, 1.0, 1.0], 2.0),
+                                               ([0.0, 1.0, 2.0], [0.0, 0.0, 1.0], 2.0),
+                                               ([0.0, 1.0], [0.5, 0.5], 0.0)],
+                         ids=["tail", "overshoot", "delayed", "flat"])
+def test_edge_end_is_where_the_input_last_moves(times, volts, end):
+    assert edge_end(Waveform(times, volts)) == end
+
+
+def test_charge_read_after_the_evaluation_fails_naming_the_entry():
+    # a waveform that ends after the run that it is measured on cannot give its charge
+    evaluator = Evaluator(inverter_model(), SETTINGS)
+    result = evaluator.run(ramp(VDD, 20e-12, True, THRESHOLDS), [LOAD], np.array([VDD]), slews=[20e-12])
+    late = ramp(VDD, 20e-12, True, THRESHOLDS, start=result.times[-1])
+    with pytest.raises(EvaluationError) as caught:
+        measure(result, late, VDD, THRESHOLDS, True, False, 0)
+    assert "outside the evaluation" in str(caught.value)
+    assert names_entry(str(caught.value), "sg13g2_inv_1", 20e-12, LOAD)

@@ -589,16 +589,25 @@ def measure(result, waveform, vdd, thresholds, input_rising, output_rising, load
         t_out = last_crossing(result.times, column, level_out, output_rising, dense)
         t_lower = last_crossing(result.times, column, lower, output_rising, dense)
         t_upper = last_crossing(result.times, column, upper, output_rising, dense)
-        t_settled = settled_time(result, load_index, output_rising, dense)
+        # The charge is read at the later of the end of the input edge and the settling of the entry's own
+        # output. The end of the run would add the drift of a cut-off stack node until the slowest entry of the
+        # batch settles, and an earlier read would miss the charge of the rest of the input edge.
+        t_charge = max(edge_end(waveform), settled_time(result, load_index, output_rising, dense))
+        charge = float(result.at(t_charge)[load_index * stride + states]) * 1e-15
     except (EvaluationError, ValueError) as error:
         if result.names is None:
             raise
         raise EvaluationError(f"{result.names[load_index]}: {error}") from None
     transition = abs(t_upper - t_lower) / thresholds.derate
-    # The charge is read where the entry's own output settles, not at the end of the run, because a stack node
-    # that is cut off still drifts there and the run ends where the slowest entry of its batch settles.
-    charge = float(result.at(t_settled)[load_index * stride + states]) * 1e-15
     return Measurement(t_out - t_in, transition, charge)
+
+
+def edge_end(waveform):
+    # where the input reaches its final voltage, which a flat tail of the waveform does not move
+    moving = np.flatnonzero(np.diff(waveform.volts) != 0)
+    if len(moving) == 0:
+        return float(waveform.times[0])
+    return float(waveform.times[moving[-1] + 1])
 
 
 def settled_time(result, entry, output_rising, dense):
