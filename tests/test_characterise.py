@@ -1,7 +1,9 @@
+import dataclasses
+
 import numpy as np
 import pytest
 
-from togglecurrent.characterise import model_path
+from togglecurrent.characterise import characterise, model_path
 from togglecurrent.evaluate import Evaluator, Thresholds, measure, ramp, settled_time
 from togglecurrent.flow import shipped_data
 from togglecurrent.model import ArcModel
@@ -13,6 +15,7 @@ CELL = "sg13g2_inv_1"
 CORNERS = ["typ_0p80V_25C", "typ_1p20V_25C"]
 # the slew index at which the output of the inverter settles well before its input ends at both supplies
 EARLY_SLEW_INDEX = 4
+STACK_CELL = "sg13g2_nand2_2"
 
 
 @pytest.fixture(scope="module")
@@ -176,14 +179,19 @@ def spice_charge_time(arrays, copy, stimulus, vdd, settle_fraction):
     return read, settled
 
 
-def spice_capacitance(arrays, copy, stimulus, vdd, settle_fraction):
-    read, _ = spice_charge_time(arrays, copy, stimulus, vdd, settle_fraction)
+def drawn_charge(arrays, copy, times):
     time = arrays["time"]
     current = arrays[f"i(vin{copy})"]
     assert np.all(np.isfinite(current))
+    assert np.max(times) <= time[-1]
     # the current of a source flows into its positive terminal, so the charge into the cell is its negative integral
     drawn = -np.concatenate(([0.0], np.cumsum(0.5 * (current[1:] + current[:-1]) * np.diff(time))))
-    return np.interp(read, time, drawn) / (vdd if stimulus.input_rising else -vdd)
+    return np.interp(times, time, drawn)
+
+
+def spice_capacitance(arrays, copy, stimulus, vdd, settle_fraction):
+    read, _ = spice_charge_time(arrays, copy, stimulus, vdd, settle_fraction)
+    return drawn_charge(arrays, copy, read) / (vdd if stimulus.input_rising else -vdd)
 
 
 @pytest.mark.parametrize("edge", ["rise", "fall"])
@@ -220,6 +228,55 @@ def test_output_settles_before_the_input_ends_at_the_early_point(config, thresho
     early = float(result.at(settled)[1]) * 1e-15 / (model.vdd if rising else -model.vdd)
     written = capacitance_timing[(corner_name, "early")][f"{edge}_capacitance"] * 1e-12
     assert early < written * (1 - config.grid["check_tolerance_pct"] / 100)
+
+
+@pytest.fixture(scope="module")
+def stack_pin(config, kit, corner, shipped, thresholds, tmp_path_factory):
+    # Pin B of sg13g2_nand2_2 at 0.80 V, whose stack node is cut off once the input has fallen, characterised in
+    # a root of its own and run in ngspice on both edges at the capacitance point until 5.5 ns.
+    own = dataclasses.replace(config, root=tmp_path_factory.mktemp("stack"))
+    plans, _ = characterise(own, kit, [corner], [STACK_CELL])
+    plan, = [p for p in plans if p.arc == "B"]
+    model_file = model_path(own, corner.name, STACK_CELL, plan.arc)
+    model = ArcModel.load(model_file)
+    assert model.states == ["Y", "net1"]
+    slews, loads = shipped["indices"][STACK_CELL]
+    slew_index = int(config.liberty["capacitance_slew_index"])
+    load_index = int(config.liberty["capacitance_load_index"])
+    task = (str(model_file), str(own.root / "B.json"), slews[:slew_index + 1], loads[:load_index + 1],
+            shipped["thresholds"], shipped["max_transition"], {"evaluation": config.evaluation,
+                                                               "liberty": config.liberty})
+    timing = arc_timing(task)
+    stimuli = [Stimulus(ramp(corner.vdd, slews[slew_index] * 1e-9, rising, thresholds), loads[load_index] * 1e-12,
+                        rising, not rising) for rising in (True, False)]
+    job = transient_job(config, kit, corner, kit.subckt(STACK_CELL), plan.arc, model.pin, model.side, stimuli,
+                        5.5e-9, own.root / "spice")
+    currents = [f"i(vin{copy})" for copy in range(len(stimuli))]
+    saved = " ".join(job.vectors)
+    assert saved in job.text
+    job.text = job.text.replace(saved, " ".join(job.vectors + currents))
+    job.vectors += currents
+    return timing, stimuli, run(job, kit)
+
+
+@pytest.mark.parametrize("copy, edge", [(0, "rise"), (1, "fall")])
+def test_stack_node_capacitance_against_spice(config, corner, stack_pin, copy, edge):
+    timing, stimuli, arrays = stack_pin
+    expected = spice_capacitance(arrays, copy, stimuli[copy], corner.vdd, config.evaluation["settle_fraction"])
+    assert timing[f"{edge}_capacitance"] * 1e3 == pytest.approx(expected * 1e15,
+                                                                 rel=config.grid["check_tolerance_pct"] / 100)
+
+
+def test_stack_node_drift_after_the_output_settles_is_not_counted(config, corner, stack_pin):
+    # the cut-off stack node goes on drawing charge through leakage after the output of the falling input has
+    # settled, and by 5 ns the charge lies more than the bound above the written value
+    timing, stimuli, arrays = stack_pin
+    stimulus = stimuli[1]
+    read, _ = spice_charge_time(arrays, 1, stimulus, corner.vdd, config.evaluation["settle_fraction"])
+    at_read, at_half, at_five = drawn_charge(arrays, 1, [read, 0.5e-9, 5e-9]) / -corner.vdd
+    assert read < 0.5e-9
+    assert at_read < at_half < at_five
+    assert at_five > timing["fall_capacitance"] * 1e-12 * (1 + config.grid["check_tolerance_pct"] / 100)
 
 
 # input capacitance against a hand calculation
