@@ -102,7 +102,30 @@ The entries are independent and no derivative depends on the drawn charge, so th
    * - ``test_block_solver_inverts_a_singular_block_as_not_finite_on_both_paths``
      - ``_invert`` and ``_apply`` on a singular block of three states, with one entry and with three
 
-The thresholds, the slew derate, the units and the slew limit are read from the header of the shipped typical 1.20 V Liberty (``sg13g2_stdcell_typ_1p20V_25C``) and used unchanged at every supply. ``Thresholds.input_level`` and ``Thresholds.output_levels`` give the levels of one edge, and every measurement and ramp takes them from there. The delay runs from the last input crossing to the last output crossing, so a non-monotonic edge is measured in its final direction. The transition is the time between the last crossings of the lower and upper slew thresholds, divided by the slew derate. The charge drawn from the driver is integrated with the states and read where the entry's own output enters the settle band about its final value for good (``evaluate.settled_time``). Reading it at the end of the run would make it depend on the other entries of the batch, because the run ends where its slowest entry settles and a cut-off stack node still drifts until then (sg13g2_nand2_2 pin B at 0.80 V, falling input: 6.030 fF in the batch of the 2-core CI run at commit 4e74c12 against 5.894 fF evaluated alone).
+The thresholds, the slew derate, the units and the slew limit are read from the header of the shipped typical 1.20 V Liberty (``sg13g2_stdcell_typ_1p20V_25C``) and used unchanged at every supply. ``Thresholds.input_level`` and ``Thresholds.output_levels`` give the levels of one edge, and every measurement and ramp takes them from there. The delay runs from the last input crossing to the last output crossing, so a non-monotonic edge is measured in its final direction. The transition is the time between the last crossings of the lower and upper slew thresholds, divided by the slew derate.
+
+The charge drawn from the driver is integrated with the states. It is read at the later of two times, the end of the input edge (``evaluate.edge_end``, where the input reaches its final voltage) and the time where the entry's own output enters the settle band about its final value for good (``evaluate.settled_time``). A slow input can still be moving after the output has settled, and the charge of the rest of its edge belongs to the pin. In an ngspice transient of the kit netlist of sg13g2_inv_1 at 1.20 V, with a rising input at the capacitance point, the output settles at 148.3 ps and the input ends at 161.0 ps, and the charge over the swing is 3.532 fF at the first time and 3.739 fF at the second. The library of a run of ``togglecurrent --workers 2 library`` at commit 483a0be, outside CI, writes 3.741 fF. The ngspice figures of this and the next paragraph come from transients of one copy made by ``reference.transient_job`` with the input source's current saved, run outside CI at the same commit.
+
+Charge drawn after that time is not counted, although a cut-off stack node goes on drawing some through leakage for nanoseconds. The drift goes on for as long as a run lasts, so any later read point would be an arbitrary window, and it comes after the output edge whose delay the capacitance serves. The model follows the drift as closely as ngspice does (table below), so it is left out by choice and not for lack of accuracy. Reading at the end of the run would also make the figure depend on the other entries of the batch, because the run ends where its slowest entry settles (6.030 fF in the batch of the 2-core CI run at commit 4e74c12 against 5.894 fF evaluated alone, both read at the end of the run). The table gives sg13g2_nand2_2 pin B at 0.80 V with a falling input at the capacitance point, whose output settles at 221.9 ps, after its input has ended at 161.0 ps. Its transient was stopped at 5.5 ns, and the model was evaluated with its input held after the edge until 5 ns. The library of the run above writes 5.840 fF.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Charge over swing read at
+     - ngspice (fF)
+     - model (fF)
+   * - settling of the output, where the rule reads it
+     - 5.833
+     - 5.838
+   * - 0.5 ns
+     - 5.917
+     - 5.921
+   * - 5 ns
+     - 5.992
+     - 5.996
+
+``tests/test_characterise.py`` compares the written capacitance with a transient of the kit netlist read by the same rule, within the cross-check's bound (``grid.check_tolerance_pct``). It does so for sg13g2_inv_1 at 1.20 V and 0.80 V on both edges, at the capacitance point and at a slew where the output settles before the input ends (``test_input_capacitance_against_spice``), and for pin B of sg13g2_nand2_2 at 0.80 V on both edges at the capacitance point (``test_stack_node_capacitance_against_spice``). ``test_stack_node_drift_after_the_output_settles_is_not_counted`` checks that the charge of that pin at 5 ns lies above the written value by more than the bound.
 
 Every error that ends an evaluation names the cell, the arc and the corner, with the slew and load of each entry that it concerns. A table exit, a missing DC solution and a failed measurement name their own entries. A solver failure or the step limit cannot be traced to one entry, so it names every entry of the run. The slews come from the callers that drive ramps (the ``slews`` argument of ``Evaluator.run``), and an entry without one is named by the point count and length of its input.
 
