@@ -1,3 +1,4 @@
+import hashlib
 import json
 import os
 import time
@@ -47,19 +48,35 @@ def run_logic(config, kit, pairs, workers):
     return logic
 
 
+def arc_plan(config, corner, subckt, name, pin, side, sense):
+    nodes, groups = arc_groups(subckt, arc_nodes(subckt, pin, side))
+    folder = config.build / "runs" / corner.name / subckt.name / name
+    plan = ArcPlan(subckt.name, name, corner, subckt, nodes, sense, folder)
+    plan.groups = [GroupPlan(plan, number, g.terminals, g.devices) for number, g in enumerate(groups)]
+    return plan
+
+
 def arc_plans(config, kit, corner, cell, cell_logic):
     subckt = kit.subckt(cell)
     plans = []
     for pin in cell_logic.inputs:
         states = cell_logic.side_states(pin)
         for side in states:
-            name = arc_name(pin, side, len(states) == 1)
-            nodes, groups = arc_groups(subckt, arc_nodes(subckt, pin, side))
-            plan = ArcPlan(cell, name, corner, subckt, nodes, cell_logic.sense(pin, side),
-                           config.build / "runs" / corner.name / cell / name)
-            plan.groups = [GroupPlan(plan, number, g.terminals, g.devices) for number, g in enumerate(groups)]
-            plans.append(plan)
+            plans.append(arc_plan(config, corner, subckt, arc_name(pin, side, len(states) == 1), pin, side,
+                                  cell_logic.sense(pin, side)))
     return plans
+
+
+def arc_tables_key(config, kit, plan):
+    # the key of the arc's cross-check as characterisation forms it, from the deck texts alone
+    group_keys = [tables.group_key(tables.group_jobs(config, group), kit.device_models) for group in plan.groups]
+    return tables.check_key(tables.check_job(config, plan), group_keys, kit.device_models)
+
+
+def model_inputs(config, plan):
+    # what made the model besides its corner and its tables, for verify to compare with the configuration
+    return {"model_section": config.model_section, "grid": json.loads(json.dumps(config.grid)),
+            "subckt": hashlib.sha256("\n".join(plan.subckt.lines).encode()).hexdigest()}
 
 
 def group_path(config, corner, key):
@@ -112,6 +129,7 @@ def model_from_tables(config, plan, group_paths, check_path):
     with np.load(check_path) as data:
         info = {"capacitance_check_error": float(data["capacitance_check_error"]), "tables_key": str(data["key"]),
                 "current_floor": current_floor(config)}
+    info["inputs"] = model_inputs(config, plan)
     return plain_model(config, plan, groups, info)
 
 
@@ -172,7 +190,7 @@ def characterise(config, kit, corners, cells, workers=None, log=print):
     checks = []
     for plan in plans:
         job = tables.check_job(config, plan)
-        key = tables.cache_key([job.deck + "\n" + job.text] + group_keys[id(plan)], kit.device_models)
+        key = tables.check_key(job, group_keys[id(plan)], kit.device_models)
         path = tables_path(config, plan.corner.name, plan.cell, plan.arc)
         stored, reason = tables.read_cached(path, key, limit, check_shapes(config, plan))
         if stored is None and path.is_file():

@@ -228,6 +228,10 @@ def group_key(jobs, models):
     return cache_key([job.deck + "\n" + job.text for job, _ in jobs], models)
 
 
+def check_key(job, group_keys, models):
+    return cache_key([job.deck + "\n" + job.text] + list(group_keys), models)
+
+
 def _match(found, expected, what, job):
     if found.shape != expected.shape or not np.allclose(found, expected, atol=1e-6, rtol=0):
         raise TableError(f"{what} of {job.where()} does not match the grid")
