@@ -306,7 +306,7 @@ An interrupt (Ctrl-C) cancels the queued ngspice runs and evaluations, ends the 
      - ``LibertyError``
    * - a model file that is missing or cannot be read, lacks an array or a meta entry, or holds a table that does not fit its terminals, members and step counts or has values that are not finite
      - ``ModelError``, which names the file and says that ``make library`` makes it again
-   * - a prerequisite cell left out at a corner that is not left out, a missing, unreadable or empty list of verification cases, a case with a slew of 0 or less or a negative load, a characterisation report that is missing or plans no arc of a cell in use, or a planned arc whose model is missing or was made from other tables
+   * - a prerequisite cell left out at a corner that is not left out, a missing, unreadable or empty list of verification cases, a case with a slew of 0 or less or a negative load, a characterisation report that is missing or plans no arc of a cell in use, a planned arc whose model is missing or was made from other tables, or a planned arc without a readable pin, side or sense
      - ``FlowError``
    * - a missing pending list or a row without a reason
      - ``PendingError``
@@ -370,6 +370,9 @@ The specification's bounds are read from ``signoff/sg13g2_csm.limits.toml``. sig
    * - ``togglecurrent verify``, unconditional groups
      - every entry of the unconditional group of a pin with several states, read back from the written library, against the largest entry of its conditional groups
      - equal within 1e-5 relative, the rounding of the written values
+   * - ``togglecurrent verify``, states
+     - the timing groups of every planned pin in the written library against the side states that the characterisation planned for it
+     - one group without ``when`` for a pin of one state, and for a pin of several states one ``when`` group for each state and one group without ``when``
    * - ``togglecurrent verify``, load limits
      - each cell's worst transition at its written ``max_capacitance``, both edges and every index slew, by a second evaluation
      - within the slew limit, and within ``max_capacitance_search_pct`` below it where the load is below the last index
@@ -378,6 +381,8 @@ The specification's bounds are read from ``signoff/sg13g2_csm.limits.toml``. sig
      - 2 % of the larger diagonal entry of the entry's row and column (``check_tolerance_pct``), and entries that no group touches zero on both sides
 
 ``togglecurrent verify`` evaluates every arc that the last characterisation planned (``build/report/characterise.json``) at the corners and with the cells in use, and refuses to start when a planned model is missing or was made from other tables than the planned ones. It runs one transient for each arc and input edge with one copy for each point. The arc's worst point is the one nearest its bound or furthest past it. A miss of an arc whose cell is listed in ``signoff/pending`` is reported as a listed miss and does not fail. The cross-check runs when an arc's tables are made and stops the build when it fails.
+
+The state check reads the side states that the characterisation planned for every pin of every cell at each corner and compares them with the written library (``flow.state_misses``, ``liberty.state_misses``). A pin with one planned state must have exactly one timing group, without ``when``. A pin with several states must have exactly one group without ``when`` and one ``when`` group for each state, whose ``when`` is the text that the writer forms from the side (``liberty.condition``, for example ``!A1&A2``) and whose ``sdf_cond`` is the one formed from the same side. The conditions are compared as a set, so the order of the groups does not matter, but a missing, extra or repeated state, a ``when`` of another state or with its terms in another order, a planned pin that is not written as an input pin, timing groups from a pin without a planned state, a timing group without ``related_pin``, a cell written twice, and a written cell that is not planned each count as a miss. A planned cell that is missing from the written library is a miss unless ``signoff/pending`` lists the cell or the corner as left out. A cell that is listed and written all the same is judged. This check also covers what the check of the unconditional group cannot see. A pin whose ``when`` groups are dropped and whose one plain group holds the smallest values of its states has no conditional group to compare with, so only the state check fails it. Each miss is printed with its corner and counted in ``state_misses`` of ``build/report/verify.json``. The command fails when any arc misses its bound, a cell misses its load limit, an unconditional table is not the largest over its states or a pin does not hold its planned states, and also when the summary lacks any of these counts (``cli.verify_verdict``).
 
 Benchmark
 ~~~~~~~~~

@@ -7,11 +7,13 @@ import pytest
 from liberty.parser import parse_liberty
 from liberty.types import Attribute, EscapedString
 
-from togglecurrent import liberty
+from togglecurrent import flow, liberty
 from togglecurrent.config import Corner
 from togglecurrent.evaluate import Measurement, Thresholds
+from togglecurrent.flow import FlowError
 from togglecurrent.liberty import LibertyError, cell_group, largest_entries, library_group
 from togglecurrent.logic import CellLogic
+from togglecurrent.pending import Row, cell_key, corner_key
 from togglecurrent.timing import ArcTables, RefinementError, edges, refine_together
 
 INDEX_1 = [0.0186, 0.174, 1.263]
@@ -595,3 +597,226 @@ def test_check_fails_a_pin_of_two_unconditional_groups_and_no_states():
               .get_groups("pin") if p.get("direction") == "output"][0]
     output.groups = output.groups + output.get_groups("timing")
     assert liberty.unconditional_misses(library) == ["sg13g2_inv_1 pin A has 2 unconditional and 0 conditional groups"]
+
+
+# timing groups of a written library against the planned states of each pin
+
+def planned_states(cells=CELLS):
+    return {cell: {pin: cell_logic(cell).side_states(pin) for pin in CELLS[cell][0]} for cell in cells}
+
+
+def named_cell(library, cell):
+    return [c for c in library.get_groups("cell") if text(c.args[0]) == cell][0]
+
+
+def pin_groups(library, cell, pin):
+    return [t for t in output_pin(named_cell(library, cell)).get_groups("timing") if text(t.get("related_pin")) == pin]
+
+
+def test_written_states_pass():
+    assert liberty.state_misses(written_library(), planned_states()) == []
+
+
+def test_written_states_pass_in_another_group_order():
+    library = written_library()
+    for cell in library.get_groups("cell"):
+        output_pin(cell).groups.reverse()
+    assert liberty.state_misses(library, planned_states()) == []
+
+
+def test_dropped_states_with_the_smallest_values_fail():
+    # the writer drops the when groups of B1 and writes the smallest value of each table in one plain group,
+    # which the check of the unconditional group alone passes
+    library = written_library()
+    output = output_pin(named_cell(library, "sg13g2_a21oi_1"))
+    groups = pin_groups(library, "sg13g2_a21oi_1", "B1")
+    conditional = [t for t in groups if t.get("when") is not None]
+    plain, = [t for t in groups if t.get("when") is None]
+    for name in TABLES:
+        smallest = np.min([np.asarray(t.get_groups(name)[0].get_array("values"), dtype=float) for t in conditional],
+                          axis=0)
+        rewrite(plain.get_groups(name)[0], "values", [", ".join(f"{v:.6g}" for v in row) for row in smallest])
+    output.groups = [g for g in output.groups if not any(g is t for t in conditional)]
+    assert liberty.unconditional_misses(library) == []
+    assert liberty.state_misses(library, planned_states()) == [
+        "sg13g2_a21oi_1 pin B1 has no when group for its planned states !A1&!A2, !A1&A2, A1&!A2"]
+
+
+@pytest.mark.parametrize("when", ["!A1&!A2", "!A1&A2", "A1&!A2"])
+def test_missing_state_fails(when):
+    library = written_library()
+    output = output_pin(named_cell(library, "sg13g2_a21oi_1"))
+    output.groups = [g for g in output.groups if g.group_name != "timing" or g.get("when") is None
+                     or text(g.get("when")) != when]
+    assert liberty.state_misses(library, planned_states()) == [
+        f"sg13g2_a21oi_1 pin B1 has no when group for its planned states {when}"]
+
+
+def set_text(group, name, value):
+    group.attributes = [a for a in group.attributes if a.name != name]
+    group.attributes.append(Attribute(name, EscapedString(value)))
+
+
+def copied_group(group, when, sdf_cond):
+    copy = parse_liberty(f"library (copy) {{ {group} }}").get_groups("timing")[0]
+    set_text(copy, "when", when)
+    set_text(copy, "sdf_cond", sdf_cond)
+    return copy
+
+
+def test_extra_state_fails():
+    library = written_library()
+    output = output_pin(named_cell(library, "sg13g2_a21oi_1"))
+    first = [t for t in pin_groups(library, "sg13g2_a21oi_1", "B1") if t.get("when") is not None][0]
+    output.groups.append(copied_group(first, "A1&A2", "A1 == 1'b1 && A2 == 1'b1"))
+    assert liberty.state_misses(library, planned_states()) == [
+        "sg13g2_a21oi_1 pin B1 has when groups A1&A2, which are no planned state"]
+
+
+def test_state_written_twice_fails():
+    library = written_library()
+    output = output_pin(named_cell(library, "sg13g2_a21oi_1"))
+    first = [t for t in pin_groups(library, "sg13g2_a21oi_1", "B1") if text(t.get("when")) == "!A1&A2"][0]
+    output.groups.append(copied_group(first, "!A1&A2", "A1 == 1'b0 && A2 == 1'b1"))
+    assert liberty.state_misses(library, planned_states()) == [
+        "sg13g2_a21oi_1 pin B1 has more than one when group for !A1&A2"]
+
+
+@pytest.mark.parametrize("written, missing", [("A1&A2", "!A1&A2"), ("A2&!A1", "!A1&A2"), ("!A1&!A2", "!A1&A2")])
+def test_when_of_another_state_fails(written, missing):
+    # another state, the same state with its terms in another order than the writer's, and a repeated state
+    library = written_library()
+    group = [t for t in pin_groups(library, "sg13g2_a21oi_1", "B1") if text(t.get("when")) == missing][0]
+    set_text(group, "when", written)
+    misses = liberty.state_misses(library, planned_states())
+    assert misses[0] == f"sg13g2_a21oi_1 pin B1 has no when group for its planned states {missing}"
+    if written == "!A1&!A2":
+        assert misses[1:] == ["sg13g2_a21oi_1 pin B1 has more than one when group for !A1&!A2",
+                              "sg13g2_a21oi_1 pin B1 has the sdf_cond \"A1 == 1'b0 && A2 == 1'b1\" in its when group "
+                              "!A1&!A2, where \"A1 == 1'b0 && A2 == 1'b0\" is formed from the state"]
+    else:
+        assert misses[1] == f"sg13g2_a21oi_1 pin B1 has when groups {written}, which are no planned state"
+        assert len(misses) == 2
+
+
+def test_wrong_sdf_cond_fails():
+    library = written_library()
+    group = [t for t in pin_groups(library, "sg13g2_a21oi_1", "B1") if text(t.get("when")) == "A1&!A2"][0]
+    set_text(group, "sdf_cond", "A1 == 1'b0 && A2 == 1'b1")
+    assert liberty.state_misses(library, planned_states()) == [
+        "sg13g2_a21oi_1 pin B1 has the sdf_cond \"A1 == 1'b0 && A2 == 1'b1\" in its when group A1&!A2, where "
+        "\"A1 == 1'b1 && A2 == 1'b0\" is formed from the state"]
+
+
+@pytest.mark.parametrize("count", [0, 2])
+def test_states_without_one_unconditional_group_fail(count):
+    library = written_library()
+    output = output_pin(named_cell(library, "sg13g2_a21oi_1"))
+    plain, = [t for t in pin_groups(library, "sg13g2_a21oi_1", "B1") if t.get("when") is None]
+    output.groups = [g for g in output.groups if g is not plain] + [plain] * count
+    assert liberty.state_misses(library, planned_states()) == [
+        f"sg13g2_a21oi_1 pin B1 has {count} unconditional groups, where its 3 planned states need one"]
+
+
+@pytest.mark.parametrize("keep", [True, False])
+def test_one_state_that_gains_a_when_group_fails(keep):
+    # nand2_2 pin A has one state, B at 1; its group gains a when, or a when group is added beside it
+    library = written_library()
+    output = output_pin(named_cell(library, "sg13g2_nand2_2"))
+    plain, = pin_groups(library, "sg13g2_nand2_2", "A")
+    conditional = copied_group(plain, "B", "B == 1'b1")
+    output.groups = [g for g in output.groups if g is not plain or keep] + [conditional]
+    assert liberty.state_misses(library, planned_states()) == [
+        f"sg13g2_nand2_2 pin A has {int(keep)} unconditional and 1 conditional groups, where its one planned state "
+        f"needs one unconditional group"]
+
+
+def test_missing_cell_fails_unless_left_out():
+    library = written_library()
+    library.groups = [g for g in library.groups if g.group_name != "cell" or text(g.args[0]) != "sg13g2_xor2_1"]
+    assert liberty.state_misses(library, planned_states()) == ["sg13g2_xor2_1 is missing from the written library"]
+    assert liberty.state_misses(library, planned_states(), {"sg13g2_xor2_1"}) == []
+
+
+def test_left_out_cell_that_is_written_is_judged():
+    library = written_library()
+    group = [t for t in pin_groups(library, "sg13g2_xor2_1", "A") if text(t.get("when")) == "B"][0]
+    set_text(group, "when", "!B")
+    assert liberty.state_misses(library, planned_states(), {"sg13g2_xor2_1"}) == [
+        "sg13g2_xor2_1 pin A has no when group for its planned states B",
+        "sg13g2_xor2_1 pin A has more than one when group for !B",
+        "sg13g2_xor2_1 pin A has the sdf_cond \"B == 1'b1\" in its when group !B, where \"B == 1'b0\" is formed "
+        "from the state"]
+
+
+def test_cell_written_twice_or_unplanned_fails():
+    library = written_library()
+    library.groups.append(named_cell(library, "sg13g2_inv_1"))
+    planned = planned_states([c for c in CELLS if c != "sg13g2_nand2_2"])
+    assert liberty.state_misses(library, planned) == ["sg13g2_nand2_2 is written but not planned",
+                                                      "sg13g2_inv_1 is written 2 times"]
+
+
+def test_missing_pin_fails():
+    library = written_library()
+    cell = named_cell(library, "sg13g2_a21oi_1")
+    cell.groups = [g for g in cell.groups if g.group_name != "pin" or text(g.args[0]) != "A2"]
+    output = output_pin(cell)
+    output.groups = [g for g in output.groups if g.group_name != "timing" or text(g.get("related_pin")) != "A2"]
+    assert liberty.state_misses(library, planned_states()) == [
+        "sg13g2_a21oi_1 pin A2 is not written as an input pin",
+        "sg13g2_a21oi_1 pin A2 has 0 unconditional and 0 conditional groups, where its one planned state needs one "
+        "unconditional group"]
+
+
+def test_timing_groups_from_an_unplanned_pin_fail():
+    library = written_library()
+    plain, = pin_groups(library, "sg13g2_inv_1", "A")
+    extra = parse_liberty(f"library (copy) {{ {plain} }}").get_groups("timing")[0]
+    set_text(extra, "related_pin", "B")
+    output_pin(named_cell(library, "sg13g2_inv_1")).groups.append(extra)
+    assert liberty.state_misses(library, planned_states()) == [
+        "sg13g2_inv_1 pin B has timing groups but no planned state"]
+
+
+def test_timing_group_without_related_pin_fails():
+    library = written_library()
+    plain, = pin_groups(library, "sg13g2_inv_1", "A")
+    plain.attributes = [a for a in plain.attributes if a.name != "related_pin"]
+    assert liberty.state_misses(library, planned_states()) == [
+        "sg13g2_inv_1: 1 timing groups have no related_pin",
+        "sg13g2_inv_1 pin A has 0 unconditional and 0 conditional groups, where its one planned state needs one "
+        "unconditional group"]
+
+
+def planned_arcs(cells=CELLS):
+    return [{"corner": CORNER.name, "cell": cell, "arc": pin, "pin": pin, "side": side,
+             "sense": cell_logic(cell).sense(pin, side)}
+            for cell, pins in planned_states(cells).items() for pin, sides in pins.items() for side in sides]
+
+
+def test_verify_judges_the_states_of_each_corner():
+    library = written_library()
+    output = output_pin(named_cell(library, "sg13g2_a21oi_1"))
+    output.groups = [g for g in output.groups if g.group_name != "timing" or g.get("when") is None]
+    assert flow.state_misses([CORNER], planned_arcs(), {CORNER.name: written_library()}, []) == []
+    assert flow.state_misses([CORNER], planned_arcs(), {CORNER.name: library}, []) == [
+        "typ_0p80V_25C sg13g2_a21oi_1 pin B1 has no when group for its planned states !A1&!A2, !A1&A2, A1&!A2"]
+
+
+@pytest.mark.parametrize("key", [cell_key("sg13g2_xor2_1", CORNER.name), corner_key(CORNER.name), None])
+def test_verify_excuses_a_cell_left_out(key):
+    library = written_library()
+    library.groups = [g for g in library.groups if g.group_name != "cell" or text(g.args[0]) != "sg13g2_xor2_1"]
+    rows = [Row(key, "left out in this test")] if key else []
+    misses = flow.state_misses([CORNER], planned_arcs(), {CORNER.name: library}, rows)
+    assert misses == ([] if key else ["typ_0p80V_25C sg13g2_xor2_1 is missing from the written library"])
+
+
+@pytest.mark.parametrize("garble", [{"side": None}, {"side": {"B": 2}}, {"side": {"B": True}}, {"side": {"A": 1}},
+                                    {"pin": None}, {"sense": 1}])
+def test_verify_refuses_a_garbled_plan(garble):
+    planned = planned_arcs()
+    planned[1] = dict(planned[1], **garble)
+    with pytest.raises(FlowError, match="which are no input, held levels and sense"):
+        flow.state_misses([CORNER], planned, {CORNER.name: written_library()}, [])

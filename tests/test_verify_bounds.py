@@ -123,9 +123,9 @@ def test_judgement_of_nothing_fails():
         judge([])
 
 
-def summary(failed=0, failed_load_limits=0, unconditional_misses=()):
+def summary(failed=0, failed_load_limits=0, unconditional_misses=(), state_misses=()):
     return {"failed": failed, "failed_load_limits": failed_load_limits,
-            "unconditional_misses": list(unconditional_misses)}
+            "unconditional_misses": list(unconditional_misses), "state_misses": list(state_misses)}
 
 
 def test_verify_command_exits_one_on_a_miss(monkeypatch):
@@ -142,7 +142,15 @@ def test_verify_command_exits_one_on_an_unconditional_miss_alone(monkeypatch, ca
             "at 3 entries")
     monkeypatch.setattr(cli, "verify", lambda config, workers: summary(unconditional_misses=[miss]))
     assert cli.main(["verify"]) == 1
-    assert "0 arcs miss the bound, 0 cells miss their load limit and 1 unconditional tables" in capsys.readouterr().err
+    assert "0 arcs miss the bound, 0 cells miss their load limit, 1 unconditional tables" in capsys.readouterr().err
+
+
+def test_verify_command_exits_one_on_a_state_miss_alone(monkeypatch, capsys):
+    miss = "typ_1p20V_25C sg13g2_a21oi_1 pin B1 has no when group for its planned states !A1&!A2, !A1&A2, A1&!A2"
+    monkeypatch.setattr(cli, "verify", lambda config, workers: summary(state_misses=[miss]))
+    assert cli.main(["verify"]) == 1
+    assert "0 unconditional tables are not the largest over their states and 1 written cells or pins do not hold " \
+           "their planned states" in capsys.readouterr().err
 
 
 def test_verify_command_exits_zero_without_an_unconditional_miss(monkeypatch, capsys):
@@ -151,7 +159,7 @@ def test_verify_command_exits_zero_without_an_unconditional_miss(monkeypatch, ca
     assert capsys.readouterr().err == ""
 
 
-@pytest.mark.parametrize("key", ["failed", "failed_load_limits", "unconditional_misses"])
+@pytest.mark.parametrize("key", ["failed", "failed_load_limits", "unconditional_misses", "state_misses"])
 @pytest.mark.parametrize("garble", ["missing", "none", "text"])
 def test_verify_command_exits_one_on_a_summary_without_a_verdict(monkeypatch, key, garble):
     broken = summary()

@@ -105,13 +105,15 @@ def main(argv=None):
 
 def verify_verdict(summary):
     # a count or list that the summary lacks fails, so a verification that skipped a check cannot pass
-    arcs, limits, misses = (summary.get(k) for k in ("failed", "failed_load_limits", "unconditional_misses"))
-    if not (type(arcs) is int and type(limits) is int and isinstance(misses, list)):
-        return 1, ("verify: the summary lacks the count of failed arcs, of failed load limits or the list of "
-                   "unconditional misses, so it cannot pass")
-    if arcs or limits or misses:
-        return 1, (f"verify: {arcs} arcs miss the bound, {limits} cells miss their load limit and {len(misses)} "
-                   f"unconditional tables are not the largest over their states")
+    arcs, limits = summary.get("failed"), summary.get("failed_load_limits")
+    misses, states = summary.get("unconditional_misses"), summary.get("state_misses")
+    if not (type(arcs) is int and type(limits) is int and isinstance(misses, list) and isinstance(states, list)):
+        return 1, ("verify: the summary lacks the count of failed arcs, of failed load limits, the list of "
+                   "unconditional misses or the list of state misses, so it cannot pass")
+    if arcs or limits or misses or states:
+        return 1, (f"verify: {arcs} arcs miss the bound, {limits} cells miss their load limit, {len(misses)} "
+                   f"unconditional tables are not the largest over their states and {len(states)} written cells "
+                   f"or pins do not hold their planned states")
     return 0, None
 
 

@@ -261,22 +261,27 @@ def judge(records):
     return worst, failed
 
 
-def planned_models(config, corners):
-    # every arc that the last characterisation planned must have its model, made from the same tables
+def planned_arcs(config, corners):
+    # every arc that the last characterisation planned at the corners and with the cells in use
     report = config.build / "report" / "characterise.json"
     if not report.is_file():
         raise FlowError(f"{report.relative_to(config.root)} is missing; run the library first")
     try:
         arcs = json.loads(report.read_text())["arcs"]
+        names = {c.name for c in corners}
+        planned = [a for a in arcs if a["corner"] in names and a["cell"] in config.cells]
     except (json.JSONDecodeError, KeyError, TypeError) as error:
         raise FlowError(f"{report.relative_to(config.root)} cannot be read: {error}") from None
-    names = {c.name for c in corners}
-    planned = [a for a in arcs if a["corner"] in names and a["cell"] in config.cells]
     for corner in corners:
         for cell in config.cells:
             if not any(a["corner"] == corner.name and a["cell"] == cell for a in planned):
                 raise FlowError(f"{report.relative_to(config.root)} plans no arc of {cell} at {corner.name}; "
                                 f"run the library first")
+    return planned
+
+
+def model_files(config, planned):
+    # every planned arc must have its model, made from the same tables
     models = []
     for a in planned:
         path = model_path(config, a["corner"], a["cell"], a["arc"])
@@ -287,6 +292,41 @@ def planned_models(config, corners):
                             f"of the last characterisation ({path})")
         models.append(path)
     return models
+
+
+def planned_models(config, corners):
+    return model_files(config, planned_arcs(config, corners))
+
+
+def _planned_state(a):
+    # the pin, side and sense of a planned arc, or FlowError when the report garbles them
+    pin, side, sense = a.get("pin"), a.get("side"), a.get("sense")
+    if not (isinstance(pin, str) and pin and isinstance(side, dict) and isinstance(sense, str)
+            and all(isinstance(p, str) and type(v) is int and v in (0, 1) for p, v in side.items())
+            and pin not in side):
+        raise FlowError(f"build/report/characterise.json gives {a.get('cell')} {a.get('arc')} at {a.get('corner')} the pin {pin!r}, "
+                        f"side {side!r} and sense {sense!r}, which are no input, held levels and sense")
+    return pin, side, sense
+
+
+def planned_states(planned):
+    # the planned sides of each pin: {corner: {cell: {pin: [side, ...]}}}
+    states = {}
+    for a in planned:
+        pin, side, _ = _planned_state(a)
+        states.setdefault(a["corner"], {}).setdefault(a["cell"], {}).setdefault(pin, []).append(side)
+    return states
+
+
+def state_misses(corners, planned, libraries, rows):
+    # each written library against the planned states of its pins; a cell listed as left out may be absent
+    states = planned_states(planned)
+    misses = []
+    for corner in corners:
+        cells = states.get(corner.name, {})
+        left_out = {cell for cell in cells if pending.cell_left_out(rows, cell, corner.name)}
+        misses += [f"{corner.name} {m}" for m in liberty.state_misses(libraries[corner.name], cells, left_out)]
+    return misses
 
 
 def evaluate_points(model_file, points, thresholds, settings, lead=0.0):
@@ -412,8 +452,10 @@ def verify(config, workers=None, log=print):
     shipped = shipped_data(config, kit)
     lead = float(config.verification["lead_ps"]) * 1e-12
 
-    models = planned_models(config, corners)
+    planned = planned_arcs(config, corners)
+    models = model_files(config, planned)
     libraries = {corner.name: written_library(config, corner.name) for corner in corners}
+    states = state_misses(corners, planned, libraries, rows)
     tasks = [(str(m), cases, shipped["thresholds"], config.evaluation, lead) for m in models]
     evaluations = _pool(workers, verify_task, tasks)
 
@@ -466,7 +508,7 @@ def verify(config, workers=None, log=print):
         unconditional += [f"{corner.name} {m}" for m in liberty.unconditional_misses(libraries[corner.name])]
 
     summary = {"seconds": time.monotonic() - started, "cases": len(cases), "records": records,
-               "unconditional_misses": unconditional,
+               "unconditional_misses": unconditional, "state_misses": states,
                "workers": workers, "runs": len(jobs), "commit": provenance(config.root),
                "worst": list(worst.values()), "failed": len(failed), "load_limits": limits,
                "failed_load_limits": len(missed_limits)}
@@ -488,7 +530,7 @@ def verify(config, workers=None, log=print):
         log(f"verify: {r['corner']} {r['cell']}: max_capacitance {r['max_capacitance']:.6g} pF gives a worst "
             f"transition of {r['transition_ns']:.6g} ns against the slew limit of {shipped['max_transition']:g} ns"
             f"{band}: {state}")
-    for miss in unconditional:
+    for miss in unconditional + states:
         log(f"verify: {miss}: FAIL")
     log(f"verify: done in {summary['seconds']:.1f} s")
     return summary

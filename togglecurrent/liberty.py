@@ -298,6 +298,74 @@ def unconditional_misses(library, relative=1e-5):
     return misses
 
 
+def _name(group):
+    return str(group.args[0]).strip('"') if group.args else ""
+
+
+def state_misses(library, planned, left_out=()):
+    # every planned pin of a written cell has its timing groups as the writer forms them from its planned sides:
+    # one group without when for a single state, else one when group for each state and one without;
+    # planned is {cell: {pin: [side, ...]}}, and a cell in left_out may be absent
+    misses = []
+    written = {}
+    for cell in library.get_groups("cell"):
+        written.setdefault(_name(cell), []).append(cell)
+    for name in sorted(set(written) - set(planned)):
+        misses.append(f"{name} is written but not planned")
+    for name in sorted(planned):
+        cells = written.get(name, [])
+        if not cells:
+            if name not in left_out:
+                misses.append(f"{name} is missing from the written library")
+            continue
+        if len(cells) > 1:
+            misses.append(f"{name} is written {len(cells)} times")
+            continue
+        inputs = {_name(p) for p in cells[0].get_groups("pin") if str(p.get("direction")).strip('"') == "input"}
+        by_pin = {}
+        for pin in cells[0].get_groups("pin"):
+            for timing in pin.get_groups("timing"):
+                related = timing.get("related_pin")
+                by_pin.setdefault(None if related is None else str(related).strip('"'), []).append(timing)
+        if None in by_pin:
+            misses.append(f"{name}: {len(by_pin.pop(None))} timing groups have no related_pin")
+        for pin in sorted(set(by_pin) - set(planned[name])):
+            misses.append(f"{name} pin {pin} has timing groups but no planned state")
+        for pin in sorted(planned[name]):
+            misses += _pin_misses(f"{name} pin {pin}", planned[name][pin], by_pin.get(pin, []), pin in inputs)
+    return misses
+
+
+def _pin_misses(where, sides, groups, written):
+    misses = [] if written else [f"{where} is not written as an input pin"]
+    plain = [g for g in groups if g.get("when") is None]
+    conditional = [g for g in groups if g.get("when") is not None]
+    if len(sides) == 1:
+        if len(plain) != 1 or conditional:
+            misses.append(f"{where} has {len(plain)} unconditional and {len(conditional)} conditional groups, where "
+                          f"its one planned state needs one unconditional group")
+        return misses
+    if len(plain) != 1:
+        misses.append(f"{where} has {len(plain)} unconditional groups, where its {len(sides)} planned states need one")
+    expected = {condition(side): side for side in sides}
+    found = [str(g.get("when")).strip('"') for g in conditional]
+    missing = sorted(set(expected) - set(found))
+    extra = sorted(set(found) - set(expected))
+    twice = sorted({w for w in found if found.count(w) > 1})
+    if missing:
+        misses.append(f"{where} has no when group for its planned states {', '.join(missing)}")
+    if extra:
+        misses.append(f"{where} has when groups {', '.join(extra)}, which are no planned state")
+    if twice:
+        misses.append(f"{where} has more than one when group for {', '.join(twice)}")
+    for group, when in zip(conditional, found):
+        sdf = group.get("sdf_cond")
+        if when in expected and (sdf is None or str(sdf).strip('"') != _sdf_cond(expected[when])):
+            misses.append(f"{where} has the sdf_cond {sdf} in its when group {when}, where "
+                          f"\"{_sdf_cond(expected[when])}\" is formed from the state")
+    return misses
+
+
 def write(path, library):
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
