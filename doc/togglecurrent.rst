@@ -306,7 +306,7 @@ An interrupt (Ctrl-C) cancels the queued ngspice runs and evaluations, ends the 
      - ``LibertyError``
    * - a model file that is missing or cannot be read, lacks an array or a meta entry, or holds a table that does not fit its terminals, members and step counts or has values that are not finite
      - ``ModelError``, which names the file and says that ``make library`` makes it again
-   * - a prerequisite cell left out at a corner that is not left out, a missing, unreadable or empty list of verification cases, a case with a slew of 0 or less or a negative load, a characterisation report that is missing or plans no arc of a cell in use, a planned arc whose model is missing or was made from other tables, or a planned arc without a readable pin, side or sense
+   * - a prerequisite cell left out at a corner that is not left out, a missing, unreadable or empty list of verification cases, a case with a slew of 0 or less or a negative load, a characterisation report that is missing or plans no arc of a cell in use, a planned arc whose model is missing or was made from other tables, a planned arc without a readable pin, side or sense, or a model whose supply, temperature, stated inputs or tables key differ from those that the configuration and the kit give
      - ``FlowError``
    * - a missing pending list or a row without a reason
      - ``PendingError``
@@ -381,6 +381,8 @@ The specification's bounds are read from ``signoff/sg13g2_csm.limits.toml``. sig
      - 2 % of the larger diagonal entry of the entry's row and column (``check_tolerance_pct``), and entries that no group touches zero on both sides
 
 ``togglecurrent verify`` evaluates every arc that the last characterisation planned (``build/report/characterise.json``) at the corners and with the cells in use, and refuses to start when a planned model is missing or was made from other tables than the planned ones. It runs one transient for each arc and input edge with one copy for each point. The arc's worst point is the one nearest its bound or furthest past it. A miss of an arc whose cell is listed in ``signoff/pending`` is reported as a listed miss and does not fail. The cross-check runs when an arc's tables are made and stops the build when it fails.
+
+Before any evaluation or ngspice run, ``flow.stale_models`` compares every planned model with the configuration and the kit as they are now. Each model states its supply, its temperature and, in its ``info``, the inputs that made it (``characterise.model_inputs``): the model section, the whole ``[grid]`` table and a SHA-256 digest of the cell's ``.subckt`` text in the kit's netlist. The model also keeps the key of its tables, which covers the filled text of every deck of its groups and its cross-check and the kit's device models (see Caching). verify forms the arc's plan again from the pin, side and sense in the characterisation report (``characterise.arc_plan``) and its tables key from the deck texts (``characterise.arc_tables_key``), which runs no ngspice. A supply, temperature, stated input or tables key that differs from the configured one, a model that states no inputs, and a garbled pin, side or sense stop the command with a ``FlowError``. The error names the model, the field, the stored value and the configured value, for the first 20 differences. A changed temperature, supply, model section, grid setting or DC option is therefore refused until ``make library`` makes the models again, and so is a changed cell netlist, deck template or device model file. The settings of ``[evaluation]`` and ``[liberty]`` are not among the inputs of a model, because verify evaluates the models with the configured ones.
 
 The state check reads the side states that the characterisation planned for every pin of every cell at each corner and compares them with the written library (``flow.state_misses``, ``liberty.state_misses``). A pin with one planned state must have exactly one timing group, without ``when``. A pin with several states must have exactly one group without ``when`` and one ``when`` group for each state, whose ``when`` is the text that the writer forms from the side (``liberty.condition``, for example ``!A1&A2``) and whose ``sdf_cond`` is the one formed from the same side. The conditions are compared as a set, so the order of the groups does not matter, but a missing, extra or repeated state, a ``when`` of another state or with its terms in another order, a planned pin that is not written as an input pin, timing groups from a pin without a planned state, a timing group without ``related_pin``, a cell written twice, and a written cell that is not planned each count as a miss. A planned cell that is missing from the written library is a miss unless ``signoff/pending`` lists the cell or the corner as left out. A cell that is listed and written all the same is judged. This check also covers what the check of the unconditional group cannot see. A pin whose ``when`` groups are dropped and whose one plain group holds the smallest values of its states has no conditional group to compare with, so only the state check fails it. Each miss is printed with its corner and counted in ``state_misses`` of ``build/report/verify.json``. The command fails when any arc misses its bound, a cell misses its load limit, an unconditional table is not the largest over its states or a pin does not hold its planned states, and also when the summary lacks any of these counts (``cli.verify_verdict``).
 

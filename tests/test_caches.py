@@ -1,6 +1,7 @@
 import dataclasses
 import json
 import os
+import shutil
 import signal
 import threading
 import time
@@ -9,14 +10,17 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from togglecurrent import flow, tables
-from togglecurrent.characterise import group_path, group_shapes, model_path, tables_path
+from togglecurrent import cli, flow, tables
+from togglecurrent import config as configuration
+from togglecurrent.characterise import characterise, group_path, group_shapes, model_path, tables_path
+from togglecurrent.kit import parse_subckt
 from togglecurrent.flow import FlowError, library_path, planned_models, shipped_data
 from togglecurrent.model import ArcModel
 from togglecurrent.runner import Job
 from togglecurrent.tables import TableError, read_cached
 from togglecurrent.timing import content_digest, read_stored
 
+ROOT = Path(__file__).resolve().parent.parent
 CELL = "sg13g2_inv_1"
 
 
@@ -224,3 +228,153 @@ def test_interrupt_cancels_the_evaluation_queue(tmp_path, interrupt_handler):
     for pid in started:
         with pytest.raises(ProcessLookupError):
             os.kill(pid, 0)
+
+
+# a build against the configuration that verifies it
+
+@pytest.fixture()
+def built(config, kit, inverter, tmp_path):
+    # a characterisation of the inverter at 0.80 V in a project of its own, from the session's stored tables
+    plan, = inverter
+    local = dataclasses.replace(config, root=tmp_path, cells=[CELL], corners=[plan.corner])
+    for folder in ("groups", "tables"):
+        shutil.copytree(config.build / folder, local.build / folder)
+    characterise(local, kit, local.corners, local.cells, 1, log=lambda text: None)
+    return local, flow.planned_arcs(local, local.corners)
+
+
+def changed(local, **settings):
+    grid = dict(local.grid, **settings.pop("grid", {}))
+    corner = dataclasses.replace(local.corners[0], **settings.pop("corner", {}))
+    return dataclasses.replace(local, grid=grid, corners=[corner], **settings)
+
+
+def stored_key(local):
+    model = ArcModel.load(model_path(local, "typ_0p80V_25C", CELL, "A"))
+    return model.info["tables_key"]
+
+
+def test_unchanged_configuration_matches_the_build(built, kit):
+    local, planned = built
+    assert flow.stale_models(local, kit, planned) == []
+
+
+@pytest.mark.parametrize("settings, field, stored, configured", [
+    ({"corner": {"temp": 27.0}}, "temp", "25.0", "27.0"),
+    ({"corner": {"temp": 25.000001}}, "temp", "25.0", "25.000001"),
+    ({"corner": {"vdd": 0.81}}, "vdd", "0.8", "0.81"),
+    ({"corner": {"vdd": 0.8000000001}}, "vdd", "0.8", "0.8000000001"),
+    ({"model_section": "mos_ss"}, "inputs.model_section", "mos_tt", "mos_ss"),
+    ({"grid": {"current_steps": {"2": 123, "3": 49}}}, "inputs.grid.current_steps.2", "121", "123"),
+    ({"grid": {"span": [-0.35, 1.4]}}, "inputs.grid.span", "[-0.35, 1.35]", "[-0.35, 1.4]"),
+    ({"grid": {"dc_options": "abstol=1e-12 gmin=1e-13"}}, "inputs.grid.dc_options", "abstol=1e-12 gmin=1e-12",
+     "abstol=1e-12 gmin=1e-13"),
+], ids=["temperature", "temperature-just-past", "supply", "supply-just-past", "section", "current-steps", "span",
+        "dc-options"])
+def test_changed_configuration_is_refused(built, kit, settings, field, stored, configured):
+    local, planned = built
+    differences = flow.stale_models(changed(local, **settings), kit, planned)
+    assert differences[0] == (f"typ_0p80V_25C {CELL} A: {field} is {stored} in the model and {configured} in the "
+                              f"configuration")
+    assert len(differences) == 2
+    assert differences[1].startswith(f"typ_0p80V_25C {CELL} A: tables_key is {stored_key(local)} in the model and ")
+
+
+def test_changed_tolerance_is_refused_with_the_same_tables(built, kit):
+    # the tolerance of the cross-check makes no deck, so only the stated input differs
+    local, planned = built
+    assert flow.stale_models(changed(local, grid={"check_tolerance_pct": 1.0}), kit, planned) == [
+        f"typ_0p80V_25C {CELL} A: inputs.grid.check_tolerance_pct is 2.0 in the model and 1.0 in the configuration"]
+
+
+class WidenedKit:
+    # the kit with the inverter's NMOS widened, as a changed netlist would give it
+    def __init__(self, kit):
+        self.device_models = kit.device_models
+        self.kit = kit
+
+    def subckt(self, cell):
+        text = "\n".join(self.kit.subckt(cell).lines)
+        assert text.count("w=740.00n") == 1
+        return parse_subckt(text.replace("w=740.00n", "w=750.00n"), cell)
+
+
+def test_changed_kit_netlist_is_refused(built, kit):
+    local, planned = built
+    differences = flow.stale_models(local, WidenedKit(kit), planned)
+    assert [d.split(" is ")[0] for d in differences] == [f"typ_0p80V_25C {CELL} A: inputs.subckt",
+                                                         f"typ_0p80V_25C {CELL} A: tables_key"]
+
+
+def edited_model(local, change):
+    path = model_path(local, "typ_0p80V_25C", CELL, "A")
+    model = ArcModel.load(path)
+    change(model.info)
+    model.save(path)
+
+
+def test_model_without_its_inputs_is_refused(built, kit):
+    local, planned = built
+    edited_model(local, lambda info: info.pop("inputs"))
+    assert flow.stale_models(local, kit, planned) == [
+        f"typ_0p80V_25C {CELL} A: the model does not state the inputs that made it"]
+
+
+def test_model_with_garbled_inputs_is_refused(built, kit):
+    local, planned = built
+    edited_model(local, lambda info: info.update(inputs="mos_tt"))
+    differences = flow.stale_models(local, kit, planned)
+    assert f"typ_0p80V_25C {CELL} A: inputs.model_section is not stated in the model and mos_tt in the " \
+           f"configuration" in differences
+    assert differences[-1] == f"typ_0p80V_25C {CELL} A: inputs is mos_tt in the model and not stated in the configuration"
+
+
+def test_model_without_its_tables_key_is_refused(built, kit):
+    local, planned = built
+    edited_model(local, lambda info: info.pop("tables_key"))
+    differences = flow.stale_models(local, kit, planned)
+    assert len(differences) == 1
+    assert differences[0].startswith(f"typ_0p80V_25C {CELL} A: tables_key is not stated in the model and ")
+
+
+@pytest.mark.parametrize("garble", [{"side": None}, {"side": {"B": 2}}, {"side": {"A": 1}}, {"pin": ""},
+                                    {"sense": None}])
+def test_garbled_plan_is_refused(built, kit, garble):
+    local, planned = built
+    with pytest.raises(FlowError, match="which are no input, held levels and sense"):
+        flow.stale_models(local, kit, [dict(planned[0], **garble)])
+
+
+@pytest.fixture()
+def verified(built, monkeypatch):
+    # the verify command on the built project, with no run or evaluation allowed
+    local, _ = built
+    cases = local.root / local.verification["cases"]
+    cases.parent.mkdir(parents=True)
+    shutil.copyfile(ROOT / local.verification["cases"], cases)
+
+    def no_run(*arguments, **options):
+        raise AssertionError("verify started a run or an evaluation")
+
+    monkeypatch.setattr(flow, "run_all", no_run)
+    monkeypatch.setattr(flow, "_pool", no_run)
+    return local
+
+
+def test_verify_refuses_the_build_at_another_temperature(verified, monkeypatch, capsys):
+    warmer = changed(verified, corner={"temp": 27.0})
+    monkeypatch.setattr(configuration, "load", lambda path: warmer)
+    assert cli.main(["--workers", "1", "verify"]) == 1
+    lines = capsys.readouterr().err.splitlines()
+    assert lines[0] == ("togglecurrent: FlowError: the build does not match sg13g2_lowvdd.toml, so it is not "
+                        "verified; make library makes it again:")
+    assert lines[1] == f"  typ_0p80V_25C {CELL} A: temp is 25.0 in the model and 27.0 in the configuration"
+    assert lines[2].startswith(f"  typ_0p80V_25C {CELL} A: tables_key is ")
+    assert len(lines) == 3
+
+
+def test_verify_takes_the_build_at_its_own_temperature_on_to_the_library(verified, monkeypatch, capsys):
+    monkeypatch.setattr(configuration, "load", lambda path: verified)
+    assert cli.main(["--workers", "1", "verify"]) == 1
+    assert capsys.readouterr().err.splitlines() == [
+        "togglecurrent: FlowError: build/lib/sg13g2_csm_typ_0p80V_25C.lib is missing; run the library first"]

@@ -14,7 +14,7 @@ import numpy as np
 from threadpoolctl import threadpool_limits
 
 from . import liberty, pending
-from .characterise import characterise, logic_path, model_path
+from .characterise import arc_plan, arc_tables_key, characterise, logic_path, model_inputs, model_path
 from .evaluate import Evaluator, Thresholds, measure, ramp
 from .kit import Kit
 from .model import ArcModel
@@ -329,6 +329,50 @@ def state_misses(corners, planned, libraries, rows):
     return misses
 
 
+def _flat(prefix, value):
+    if isinstance(value, dict) and value:
+        return {k: v for key in sorted(value) for k, v in _flat(f"{prefix}.{key}", value[key]).items()}
+    return {prefix: value}
+
+
+NOT_STATED = "not stated"
+# differences shown in the refusal of a stale build; a changed corner differs in every model of the corner
+STALE_LINES = 20
+
+
+def stale_models(config, kit, planned):
+    # Each planned model's supply, temperature and inputs against what the configuration and the kit give now.
+    # The tables key is formed again from the deck texts, which runs no ngspice.
+    differences = []
+    for a in planned:
+        corner = config.corner(a["corner"])
+        pin, side, sense = _planned_state(a)
+        model = ArcModel.load(model_path(config, a["corner"], a["cell"], a["arc"]))
+        plan = arc_plan(config, corner, kit.subckt(a["cell"]), a["arc"], pin, side, sense)
+        where = f"{a['corner']} {a['cell']} {a['arc']}"
+        configured = {"vdd": corner.vdd, "temp": corner.temp}
+        stored = {"vdd": model.vdd, "temp": model.temp}
+        if "inputs" in model.info:
+            configured.update(_flat("inputs", model_inputs(config, plan)))
+            stored.update(_flat("inputs", model.info["inputs"]))
+        else:
+            differences.append(f"{where}: the model does not state the inputs that made it")
+        configured["tables_key"] = arc_tables_key(config, kit, plan)
+        stored["tables_key"] = model.info.get("tables_key", NOT_STATED)
+        for field in configured:
+            if stored.get(field, NOT_STATED) != configured[field]:
+                differences.append(f"{where}: {field} is {_shown(stored.get(field, NOT_STATED))} in the model and "
+                                   f"{_shown(configured[field])} in the configuration")
+        for field in sorted(set(stored) - set(configured)):
+            differences.append(f"{where}: {field} is {_shown(stored[field])} in the model and {NOT_STATED} in the "
+                               f"configuration")
+    return differences
+
+
+def _shown(value):
+    return value if isinstance(value, str) else json.dumps(value)
+
+
 def evaluate_points(model_file, points, thresholds, settings, lead=0.0):
     # every (slew, load) point on both edges of the arc, each edge as one system
     model = ArcModel.load(model_file)
@@ -454,6 +498,11 @@ def verify(config, workers=None, log=print):
 
     planned = planned_arcs(config, corners)
     models = model_files(config, planned)
+    stale = stale_models(config, kit, planned)
+    if stale:
+        shown = stale[:STALE_LINES] + ([f"and {len(stale) - STALE_LINES} more"] if len(stale) > STALE_LINES else [])
+        raise FlowError(f"the build does not match {config.path.name}, so it is not verified; make library makes "
+                        f"it again:\n  " + "\n  ".join(shown))
     libraries = {corner.name: written_library(config, corner.name) for corner in corners}
     states = state_misses(corners, planned, libraries, rows)
     tasks = [(str(m), cases, shipped["thresholds"], config.evaluation, lead) for m in models]
