@@ -68,13 +68,13 @@ def arc_plans(config, kit, corner, cell, cell_logic):
 
 
 def arc_tables_key(config, kit, plan):
-    # the key of the arc's cross-check as characterisation forms it, from the deck texts alone
+    # the key of the arc's cross-check from its deck texts alone
     group_keys = [tables.group_key(tables.group_jobs(config, group), kit.device_models) for group in plan.groups]
     return tables.check_key(tables.check_job(config, plan), group_keys, kit.device_models)
 
 
 def model_inputs(config, plan):
-    # what made the model besides its corner and its tables, for verify to compare with the configuration
+    # what made the model besides its corner and its tables
     return {"model_section": config.model_section, "grid": json.loads(json.dumps(config.grid)),
             "subckt": hashlib.sha256("\n".join(plan.subckt.lines).encode()).hexdigest()}
 

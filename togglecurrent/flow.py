@@ -319,7 +319,7 @@ def planned_states(planned):
 
 
 def state_misses(corners, planned, libraries, rows):
-    # each written library against the planned states of its pins; a cell listed as left out may be absent
+    # a cell listed as left out may be absent
     states = planned_states(planned)
     misses = []
     for corner in corners:
@@ -336,13 +336,12 @@ def _flat(prefix, value):
 
 
 NOT_STATED = "not stated"
-# differences shown in the refusal of a stale build; a changed corner differs in every model of the corner
+# a changed corner differs in every one of its models, so a refusal shows only the first differences
 STALE_LINES = 20
 
 
 def stale_models(config, kit, planned):
-    # Each planned model's supply, temperature and inputs against what the configuration and the kit give now.
-    # The tables key is formed again from the deck texts, which runs no ngspice.
+    # the tables key is formed again from the deck texts, which runs no ngspice
     differences = []
     for a in planned:
         corner = config.corner(a["corner"])

@@ -303,8 +303,6 @@ def _name(group):
 
 
 def state_misses(library, planned, left_out=()):
-    # every planned pin of a written cell has its timing groups as the writer forms them from its planned sides:
-    # one group without when for a single state, else one when group for each state and one without;
     # planned is {cell: {pin: [side, ...]}}, and a cell in left_out may be absent
     misses = []
     written = {}
