@@ -10,7 +10,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from togglecurrent import cli, flow, tables
+from togglecurrent import cli, flow, runner, tables
 from togglecurrent import config as configuration
 from togglecurrent.characterise import characterise, group_path, group_shapes, model_path, tables_path
 from togglecurrent.kit import parse_subckt
@@ -304,6 +304,32 @@ def test_changed_kit_netlist_is_refused(built, kit):
     differences = flow.stale_models(local, WidenedKit(kit), planned)
     assert [d.split(" is ")[0] for d in differences] == [f"typ_0p80V_25C {CELL} A: inputs.subckt",
                                                          f"typ_0p80V_25C {CELL} A: tables_key"]
+
+
+class RemodelledKit:
+    # the kit with other bytes in its device model files
+    def __init__(self, kit):
+        self.device_models = kit.device_models + b"*"
+        self.subckt = kit.subckt
+
+
+def test_changed_device_models_are_refused(built, kit):
+    local, planned = built
+    differences = flow.stale_models(local, RemodelledKit(kit), planned)
+    assert [d.split(" is ")[0] for d in differences] == [f"typ_0p80V_25C {CELL} A: tables_key"]
+
+
+@pytest.mark.parametrize("template", ["dc_surface.sp", "cap_sweep.sp", "cap_check.sp"])
+def test_changed_deck_template_is_refused(built, kit, tmp_path, monkeypatch, template):
+    local, planned = built
+    decks = tmp_path / "decks"
+    shutil.copytree(runner.DECKS, decks)
+    text = (decks / template).read_text()
+    (decks / template).write_text(text.replace(".temp ${temp}\n", ".temp ${temp}\n.options savecurrents\n", 1))
+    assert (decks / template).read_text() != text
+    monkeypatch.setattr(runner, "DECKS", decks)
+    differences = flow.stale_models(local, kit, planned)
+    assert [d.split(" is ")[0] for d in differences] == [f"typ_0p80V_25C {CELL} A: tables_key"]
 
 
 def edited_model(local, change):
