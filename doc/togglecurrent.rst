@@ -274,7 +274,7 @@ The triangular ramp starts one grid step below the first grid point, ends one st
 Failure handling
 ----------------
 
-Every error stops the command. ``togglecurrent`` prints the error of the table below on one line, with its class, and exits with status 1. Any other error ends it with its traceback and a non-zero status. ``runner.run_all`` runs every job of a batch and then raises one ``RunError`` that lists each failure, so no table of that batch is stored and no library is written. A failed ngspice run is reported with the first error line of its log, such as ``Timestep too small`` or a library section that is not found. A later run of a job starts in a fresh folder. No failed run is replaced by a made-up value.
+Every error stops the command. ``togglecurrent`` prints the error of the table below on one line, with its class, and exits with status 1. Any other error ends it with its traceback and a non-zero status. ``runner.run_all`` runs every job of a batch and then raises one ``RunError`` that lists each failure, so no table of that batch is stored and no library is written. A failed ngspice run is reported with the first error line of its log, such as ``Timestep too small`` or a library section that is not found. A later run of a job starts in a fresh folder. No failed run is replaced by a made-up value. ``togglecurrent verify`` stops with a ``FlowError`` before any run when a model differs from the configured corner in its supply, temperature or inputs (see Verification), so a build that is older than its configuration is not judged.
 
 An interrupt (Ctrl-C) cancels the queued ngspice runs and evaluations, ends the running ngspice processes and evaluation workers, and prints one line before the command exits with status 130. SIGTERM, as ``kill`` and ``timeout`` send it, takes the same path and exits with status 143, whether it is sent to the command's process alone or to its process group. The ngspice processes run in sessions of their own, so a signal to the group does not reach them, and the command ends them itself. Each evaluation worker asks the kernel (``prctl`` with ``PR_SET_PDEATHSIG``) to kill it when the command's process ends, so no worker outlives a command that is killed with SIGKILL. The ngspice processes of such a command have no such request and run to their end. ``togglecurrent library`` removes the libraries of every configured corner before it starts, so a build that fails or is interrupted leaves no library of an earlier build in ``build/lib``.
 
@@ -382,9 +382,9 @@ The specification's bounds are read from ``signoff/sg13g2_csm.limits.toml``. sig
 
 ``togglecurrent verify`` evaluates every arc that the last characterisation planned (``build/report/characterise.json``) at the corners and with the cells in use, and refuses to start when a planned model is missing or was made from other tables than the planned ones. It runs one transient for each arc and input edge with one copy for each point. The arc's worst point is the one nearest its bound or furthest past it. A miss of an arc whose cell is listed in ``signoff/pending`` is reported as a listed miss and does not fail. The cross-check runs when an arc's tables are made and stops the build when it fails.
 
-Before any evaluation or ngspice run, ``flow.stale_models`` compares every planned model with the configuration and the kit as they are now. Each model states its supply, its temperature and, in its ``info``, the inputs that made it (``characterise.model_inputs``): the model section, the whole ``[grid]`` table and a SHA-256 digest of the cell's ``.subckt`` text in the kit's netlist. The model also keeps the key of its tables, which covers the filled text of every deck of its groups and its cross-check and the kit's device models (see Caching). verify forms the arc's plan again from the pin, side and sense in the characterisation report (``characterise.arc_plan``) and its tables key from the deck texts (``characterise.arc_tables_key``), which runs no ngspice. A supply, temperature, stated input or tables key that differs from the configured one, a model that states no inputs, and a garbled pin, side or sense stop the command with a ``FlowError``. The error names the model, the field, the stored value and the configured value, for the first 20 differences. A changed temperature, supply, model section, grid setting or DC option is therefore refused until ``make library`` makes the models again, and so is a changed cell netlist, deck template or device model file. The settings of ``[evaluation]`` and ``[liberty]`` are not among the inputs of a model, because verify evaluates the models with the configured ones.
-
 The state check reads the side states that the characterisation planned for every pin of every cell at each corner and compares them with the written library (``flow.state_misses``, ``liberty.state_misses``). A pin with one planned state must have exactly one timing group, without ``when``. A pin with several states must have exactly one group without ``when`` and one ``when`` group for each state, whose ``when`` is the text that the writer forms from the side (``liberty.condition``, for example ``!A1&A2``) and whose ``sdf_cond`` is the one formed from the same side. The conditions are compared as a set, so the order of the groups does not matter, but a missing, extra or repeated state, a ``when`` of another state or with its terms in another order, a planned pin that is not written as an input pin, timing groups from a pin without a planned state, a timing group without ``related_pin``, a cell written twice, and a written cell that is not planned each count as a miss. A planned cell that is missing from the written library is a miss unless ``signoff/pending`` lists the cell or the corner as left out. A cell that is listed and written all the same is judged. This check also covers what the check of the unconditional group cannot see. A pin whose ``when`` groups are dropped and whose one plain group holds the smallest values of its states has no conditional group to compare with, so only the state check fails it. Each miss is printed with its corner and counted in ``state_misses`` of ``build/report/verify.json``. The command fails when any arc misses its bound, a cell misses its load limit, an unconditional table is not the largest over its states or a pin does not hold its planned states, and also when the summary lacks any of these counts (``cli.verify_verdict``).
+
+Before any evaluation or ngspice run, ``flow.stale_models`` compares every planned model with the configuration and the kit as they are now. Each model states its supply, its temperature and, in its ``info``, the inputs that made it (``characterise.model_inputs``): the model section, the whole ``[grid]`` table and a SHA-256 digest of the cell's ``.subckt`` text in the kit's netlist. The model also keeps the key of its tables, which covers the filled text of every deck of its groups and its cross-check and the kit's device models (see Caching). verify forms the arc's plan again from the pin, side and sense in the characterisation report (``characterise.arc_plan``) and its tables key from the deck texts (``characterise.arc_tables_key``), which runs no ngspice. A supply, temperature, stated input or tables key that differs from the configured one, a model that states no inputs, and a garbled pin, side or sense stop the command with a ``FlowError``. The error names the model, the field, the stored value and the configured value, for the first 20 differences. A changed temperature, supply, model section, grid setting or DC option is therefore refused until ``make library`` makes the models again, and so is a changed cell netlist, template of a table deck or device model file. The settings of ``[evaluation]`` and ``[liberty]`` make no model and are not compared. verify evaluates the models with the configured ones, but it does not compare the written libraries, which those settings made, with them.
 
 Benchmark
 ~~~~~~~~~
