@@ -299,7 +299,7 @@ The triangular ramp starts one grid step below the first grid point, ends one st
 Failure handling
 ----------------
 
-Every error stops the command. ``togglecurrent`` prints the error of the table below on one line, with its class, and exits with status 1. Any other error ends it with its traceback and a non-zero status. ``runner.run_all`` runs every job of a batch and then raises one ``RunError`` that lists each failure, so no table of that batch is stored and no library is written. A failed ngspice run is reported with the first error line of its log, such as ``Timestep too small`` or a library section that is not found. A later run of a job starts in a fresh folder. No failed run is replaced by a made-up value.
+Every error stops the command. ``togglecurrent`` prints the error of the table below on one line, with its class, and exits with status 1. Any other error ends it with its traceback and a non-zero status. ``runner.run_all`` runs every job of a batch and then raises one ``RunError`` that lists each failure, so no table of that batch is stored and no library is written. A failed ngspice run is reported with the first error line of its log, such as ``Timestep too small`` or a library section that is not found. A later run of a job starts in a fresh folder. No failed run is replaced by a made-up value. ``togglecurrent verify`` stops with a ``FlowError`` before any run when a model differs from the configured corner in its supply, temperature or inputs (see Verification), so a build that is older than its configuration is not judged.
 
 An interrupt (Ctrl-C) cancels the queued ngspice runs and evaluations, ends the running ngspice processes and evaluation workers, and prints one line before the command exits with status 130. SIGTERM, as ``kill`` and ``timeout`` send it, takes the same path and exits with status 143, whether it is sent to the command's process alone or to its process group. The ngspice processes run in sessions of their own, so a signal to the group does not reach them, and the command ends them itself. Each evaluation worker asks the kernel (``prctl`` with ``PR_SET_PDEATHSIG``) to kill it when the command's process ends, so no worker outlives a command that is killed with SIGKILL. The workers are forked from the command whatever Python's default start method is, because a worker whose parent is not the command ends itself at once. Each ngspice run makes the same request through ``setpriv --pdeathsig KILL``, which execs ``sh``, and the shell execs ngspice only while its parent is still the command, so a run whose command ended before the request never starts. The request is tied to the thread that started the run, and that thread waits for the run to end. setpriv and the shell run in the process that becomes ngspice, so the benchmark counts their CPU time with the run's. In a trial outside CI at commit 64df74b, whose script was not kept, they added 2.5 ms of CPU time to the median of 400 starts of ``true``, and an ngspice run of one operating point of sg13g2_inv_1 at 0.80 V with the kit's models took a median of 270 ms. ``togglecurrent library`` removes the libraries of every configured corner before it starts, so a build that fails or is interrupted leaves no library of an earlier build in ``build/lib``.
 
@@ -335,7 +335,7 @@ A command that writes under ``build/`` takes an exclusive, non-blocking ``flock`
      - ``LibertyError``
    * - a model file that is missing or cannot be read, lacks an array or a meta entry, or holds a table that does not fit its terminals, members and step counts or has values that are not finite
      - ``ModelError``, which names the file and says that ``make library`` makes it again
-   * - a row that the pending list may not hold, a prerequisite cell left out at a corner that is not left out, a missing, unreadable or empty list of verification cases, a case with a slew of 0 or less or a negative load, a characterisation report that is missing or plans no arc of a cell in use, or a planned arc whose model is missing or was made from other tables
+   * - a row that the pending list may not hold, a prerequisite cell left out at a corner that is not left out, a missing, unreadable or empty list of verification cases, a case with a slew of 0 or less or a negative load, a characterisation report that is missing or plans no arc of a cell in use, a planned arc whose model is missing or was made from other tables, a planned arc without a readable pin, side or sense, or a model whose supply, temperature, stated inputs or tables key differ from those that the configuration and the kit give
      - ``FlowError``
    * - a missing pending list, a list that is not UTF-8 or holds a byte-order mark, a row without a reason, or a key that stands twice
      - ``PendingError``, which names the file and line
@@ -399,6 +399,9 @@ The specification's bounds are read from ``signoff/sg13g2_csm.limits.toml``. sig
    * - ``togglecurrent verify``, unconditional groups
      - every entry of the unconditional group of a pin with several states, read back from the written library, against the largest entry of its conditional groups
      - equal within 1e-5 relative, the rounding of the written values
+   * - ``togglecurrent verify``, states
+     - the timing groups of every planned pin in the written library against the side states that the characterisation planned for it
+     - one group without ``when`` for a pin of one state, and for a pin of several states one ``when`` group for each state and one group without ``when``
    * - ``togglecurrent verify``, load limits
      - each cell's worst transition at its written ``max_capacitance``, both edges and every index slew, by a second evaluation
      - within the slew limit, and within ``max_capacitance_search_pct`` below it where the load is below the last index
@@ -407,6 +410,10 @@ The specification's bounds are read from ``signoff/sg13g2_csm.limits.toml``. sig
      - 2 % of the larger diagonal entry of the entry's row and column (``check_tolerance_pct``), and entries that no group touches zero on both sides
 
 ``togglecurrent verify`` evaluates every arc that the last characterisation planned (``build/report/characterise.json``) at the corners and with the cells in use, and refuses to start when a planned model is missing or was made from other tables than the planned ones. It runs one transient for each arc and input edge with one copy for each point. The arc's worst point is the one nearest its bound or furthest past it. A miss of an arc whose cell is listed in ``signoff/pending`` is reported as a listed miss and does not fail. The cross-check runs when an arc's tables are made and stops the build when it fails.
+
+The state check reads the side states that the characterisation planned for every pin of every cell at each corner and compares them with the written library (``flow.state_misses``, ``liberty.state_misses``). A pin with one planned state must have exactly one timing group, without ``when``. A pin with several states must have exactly one group without ``when`` and one ``when`` group for each state, whose ``when`` is the text that the writer forms from the side (``liberty.condition``, for example ``!A1&A2``) and whose ``sdf_cond`` is the one formed from the same side. The conditions are compared as a set, so the order of the groups does not matter, but a missing, extra or repeated state, a ``when`` of another state or with its terms in another order, a planned pin that is not written as an input pin, timing groups from a pin without a planned state, a timing group without ``related_pin``, a cell written twice, and a written cell that is not planned each count as a miss. A planned cell that is missing from the written library is a miss unless ``signoff/pending`` lists the cell or the corner as left out. A cell that is listed and written all the same is judged. This check also covers what the check of the unconditional group cannot see. A pin whose ``when`` groups are dropped and whose one plain group holds the smallest values of its states has no conditional group to compare with, so only the state check fails it. Each miss is printed with its corner and counted in ``state_misses`` of ``build/report/verify.json``. The command fails when any arc misses its bound, a cell misses its load limit, an unconditional table is not the largest over its states or a pin does not hold its planned states, and also when the summary lacks any of these counts (``cli.verify_verdict``).
+
+Before any evaluation or ngspice run, ``flow.stale_models`` compares every planned model with the configuration and the kit as they are now. Each model states its supply, its temperature and, in its ``info``, the inputs that made it (``characterise.model_inputs``): the model section, the whole ``[grid]`` table and a SHA-256 digest of the cell's ``.subckt`` text in the kit's netlist. The model also keeps the key of its tables, which covers the filled text of every deck of its groups and its cross-check and the kit's device models (see Caching). verify forms the arc's plan again from the pin, side and sense in the characterisation report (``characterise.arc_plan``) and its tables key from the deck texts (``characterise.arc_tables_key``), which runs no ngspice. A supply, temperature, stated input or tables key that differs from the configured one, a model that states no inputs, and a garbled pin, side or sense stop the command with a ``FlowError``. The error names the model, the field, the stored value and the configured value, for the first 20 differences. A changed temperature, supply, model section, grid setting or DC option is therefore refused until ``make library`` makes the models again, and so is a changed cell netlist, template of a table deck or device model file. The settings of ``[evaluation]`` and ``[liberty]`` make no model and are not compared. verify evaluates the models with the configured ones, but it does not compare the written libraries, which those settings made, with them.
 
 Benchmark
 ~~~~~~~~~
