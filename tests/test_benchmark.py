@@ -347,7 +347,7 @@ def prepare(config, root, monkeypatch):
     models = [place_model(project)]
     shipped = {"thresholds": dataclasses.asdict(Thresholds()), "indices": {"sg13g2_inv_1": INDEX}}
     monkeypatch.setattr(bench, "shipped_data", lambda *a: shipped)
-    monkeypatch.setattr(bench, "planned_models", lambda *a: list(models))
+    monkeypatch.setattr(bench, "current_models", lambda *a: ([], list(models)))
 
     calls = []
     time_model, run_all = bench._time_model, bench.run_all

@@ -10,7 +10,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from togglecurrent import cli, flow, runner, tables
+from togglecurrent import benchmark, cli, flow, runner, tables
 from togglecurrent import config as configuration
 from togglecurrent.characterise import characterise, group_path, group_shapes, model_path, tables_path
 from togglecurrent.kit import parse_subckt
@@ -236,7 +236,10 @@ def test_interrupt_cancels_the_evaluation_queue(tmp_path, interrupt_handler):
 def built(config, kit, inverter, tmp_path):
     # a characterisation of the inverter at 0.80 V in a project of its own, from the session's stored tables
     plan, = inverter
-    local = dataclasses.replace(config, root=tmp_path, cells=[CELL], corners=[plan.corner])
+    local = dataclasses.replace(config, root=tmp_path, cells=[CELL], corners=[plan.corner],
+                                pending_path=tmp_path / "pending")
+    # the project's own list names corners that this project does not have, which the commands refuse
+    local.pending_path.write_text("todo:plots  not drawn yet\n")
     for folder in ("groups", "tables"):
         shutil.copytree(config.build / folder, local.build / folder)
     characterise(local, kit, local.corners, local.cells, 1, log=lambda text: None)
@@ -397,6 +400,17 @@ def test_verify_refuses_the_build_at_another_temperature(verified, monkeypatch, 
     assert lines[1] == f"  typ_0p80V_25C {CELL} A: temp is 25.0 in the model and 27.0 in the configuration"
     assert lines[2].startswith(f"  typ_0p80V_25C {CELL} A: tables_key is ")
     assert len(lines) == 3
+
+
+def test_benchmark_refuses_the_build_at_another_temperature(verified, monkeypatch, capsys):
+    warmer = changed(verified, corner={"temp": 27.0})
+    monkeypatch.setattr(configuration, "load", lambda path: warmer)
+    monkeypatch.setattr(benchmark, "_pool", lambda *arguments: pytest.fail("the benchmark timed a stale build"))
+    assert cli.main(["--workers", "1", "benchmark", "--corner", "typ_0p80V_25C"]) == 1
+    lines = capsys.readouterr().err.splitlines()
+    assert lines[0] == ("togglecurrent: FlowError: the build does not match sg13g2_lowvdd.toml, so it is not "
+                        "timed; make library makes it again:")
+    assert lines[1] == f"  typ_0p80V_25C {CELL} A: temp is 25.0 in the model and 27.0 in the configuration"
 
 
 def test_verify_takes_the_build_at_its_own_temperature_on_to_the_library(verified, monkeypatch, capsys):

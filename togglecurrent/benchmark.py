@@ -10,7 +10,7 @@ from threadpoolctl import threadpool_info, threadpool_limits
 
 from . import pending
 from .evaluate import Evaluator, Thresholds, ramp
-from .flow import FlowError, _pool, active_corners, planned_models, shipped_data
+from .flow import FlowError, _pool, active_corners, current_models, shipped_data
 from .kit import Kit
 from .model import ArcModel
 from .reference import Stimulus, transient_job
@@ -218,10 +218,10 @@ def means(repeats, count):
     return values
 
 
-def kept_models(config, corner, rows):
+def kept_models(config, kit, corner, rows):
     # the planned models of the cells that the pending list keeps at the corner
-    models = [m for m in planned_models(config, [corner])
-              if not pending.cell_left_out(rows, m.parent.name, corner.name)]
+    _, models = current_models(config, kit, [corner], "timed")
+    models = [m for m in models if not pending.cell_left_out(rows, m.parent.name, corner.name)]
     if not models:
         raise FlowError(f"the benchmark has no arc to time at {corner.name}, because every cell there is listed "
                         f"as left out while the corner is not")
@@ -255,7 +255,7 @@ def benchmark(config, corner_name, workers=None, log=print):
     if pending.corner_left_out(rows, corner.name):
         raise FlowError(f"{corner.name} is listed as left out, so it has no models to time")
     targets = {target: float(config.budget[key]) for target, key in TARGETS.items()}
-    models = kept_models(config, corner, rows)
+    models = kept_models(config, kit, corner, rows)
     expected = [f"{m.parent.name}/{m.stem}" for m in models]
 
     # the rows are read before any timing, so that a garbled row fails at once

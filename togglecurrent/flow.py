@@ -488,6 +488,18 @@ def verify_task(task):
     return evaluate_points(model_file, cases, thresholds, settings, lead)
 
 
+def current_models(config, kit, corners, purpose):
+    # the planned arcs and their model files, refused before any run where the configuration no longer makes them
+    planned = planned_arcs(config, corners)
+    models = model_files(config, planned)
+    stale = stale_models(config, kit, planned)
+    if stale:
+        shown = stale[:STALE_LINES] + ([f"and {len(stale) - STALE_LINES} more"] if len(stale) > STALE_LINES else [])
+        raise FlowError(f"the build does not match {config.path.name}, so it is not {purpose}; make library makes "
+                        f"it again:\n  " + "\n  ".join(shown))
+    return planned, models
+
+
 def verify(config, workers=None, log=print):
     workers = workers or len(os.sched_getaffinity(0))
     started = time.monotonic()
@@ -498,13 +510,7 @@ def verify(config, workers=None, log=print):
     shipped = shipped_data(config, kit)
     lead = float(config.verification["lead_ps"]) * 1e-12
 
-    planned = planned_arcs(config, corners)
-    models = model_files(config, planned)
-    stale = stale_models(config, kit, planned)
-    if stale:
-        shown = stale[:STALE_LINES] + ([f"and {len(stale) - STALE_LINES} more"] if len(stale) > STALE_LINES else [])
-        raise FlowError(f"the build does not match {config.path.name}, so it is not verified; make library makes "
-                        f"it again:\n  " + "\n  ".join(shown))
+    planned, models = current_models(config, kit, corners, "verified")
     libraries = {corner.name: written_library(config, corner.name) for corner in corners}
     states = state_misses(corners, planned, libraries, rows)
     tasks = [(str(m), cases, shipped["thresholds"], config.evaluation, lead) for m in models]
