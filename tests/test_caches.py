@@ -11,6 +11,7 @@ import numpy as np
 import pytest
 
 from togglecurrent import benchmark, cli, flow, runner, tables
+from togglecurrent import characterise as characterise_module
 from togglecurrent import config as configuration
 from togglecurrent.characterise import characterise, group_path, group_shapes, model_path, tables_path
 from togglecurrent.kit import parse_subckt
@@ -244,6 +245,17 @@ def built(config, kit, inverter, tmp_path):
         shutil.copytree(config.build / folder, local.build / folder)
     characterise(local, kit, local.corners, local.cells, 1, log=lambda text: None)
     return local, flow.planned_arcs(local, local.corners)
+
+
+def test_characterisation_names_the_commit_that_it_started_at(config, kit, inverter, tmp_path, monkeypatch):
+    plan, = inverter
+    local = dataclasses.replace(config, root=tmp_path, cells=[CELL], corners=[plan.corner])
+    for folder in ("groups", "tables"):
+        shutil.copytree(config.build / folder, local.build / folder)
+    commits = iter(["1111111", "2222222"])
+    monkeypatch.setattr(characterise_module, "provenance", lambda root: next(commits))
+    characterise(local, kit, local.corners, local.cells, 1, log=lambda text: None)
+    assert json.loads((local.build / "report" / "characterise.json").read_text())["commit"] == "1111111"
 
 
 def changed(local, **settings):

@@ -163,6 +163,8 @@ def supplies(config, kit, corners, log=print):
 def characterise(config, kit, corners, cells, workers=None, log=print):
     workers = workers or len(os.sched_getaffinity(0))
     started = time.monotonic()
+    # read before the runs, so that a commit made meanwhile is not named for code that did not run
+    commit = provenance(config.root)
     supplied = supplies(config, kit, corners, log)
     limit = float(config.grid["max_table_megabytes"])
     pairs = [(corner, cell) for corner in corners for cell in cells]
@@ -262,7 +264,7 @@ def characterise(config, kit, corners, cells, workers=None, log=print):
         })
     elapsed = time.monotonic() - started
     summary = {"supplies": supplied, "arcs": report, "ngspice_runs": runs + len(pairs), "seconds": elapsed,
-               "workers": workers, "commit": provenance(config.root)}
+               "workers": workers, "commit": commit}
     out = config.build / "report" / "characterise.json"
     out.parent.mkdir(parents=True, exist_ok=True)
     out.write_text(json.dumps(summary, indent=1))

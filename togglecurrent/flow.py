@@ -125,6 +125,8 @@ def _pool(workers, function, tasks):
 def build_library(config, workers=None, log=print):
     workers = workers or len(os.sched_getaffinity(0))
     started = time.monotonic()
+    # read before the runs, so that a commit made meanwhile is not named for code that did not run
+    commit = provenance(config.root)
     kit = Kit(config.kit, config.library)
     rows = pending.read(config.pending_path)
     corners = active_corners(config, rows)
@@ -170,7 +172,7 @@ def build_library(config, workers=None, log=print):
                "max_transition": shipped["max_transition"], "slowest": slowest,
                "largest_child_megabytes": resource.getrusage(resource.RUSAGE_CHILDREN).ru_maxrss / 1024,
                "main_process_megabytes": resource.getrusage(resource.RUSAGE_SELF).ru_maxrss / 1024,
-               "commit": provenance(config.root),
+               "commit": commit,
                "arcs": [{k: r[k] for k in ("corner", "cell", "arc", "index_1", "index_2", "midpoint_error_pct",
                                            "runs", "seconds", "rise_capacitance", "fall_capacitance",
                                            "max_capacitance")}
@@ -503,6 +505,8 @@ def current_models(config, kit, corners, purpose):
 def verify(config, workers=None, log=print):
     workers = workers or len(os.sched_getaffinity(0))
     started = time.monotonic()
+    # read before the runs, so that a commit made meanwhile is not named for code that did not run
+    commit = provenance(config.root)
     kit = Kit(config.kit, config.library)
     rows = pending.read(config.pending_path)
     corners = active_corners(config, rows)
@@ -566,7 +570,7 @@ def verify(config, workers=None, log=print):
 
     summary = {"seconds": time.monotonic() - started, "cases": len(cases), "records": records,
                "unconditional_misses": unconditional, "state_misses": states,
-               "workers": workers, "runs": len(jobs), "commit": provenance(config.root),
+               "workers": workers, "runs": len(jobs), "commit": commit,
                "worst": list(worst.values()), "failed": len(failed), "load_limits": limits,
                "failed_load_limits": len(missed_limits)}
     out = config.build / "report" / "verify.json"
