@@ -252,8 +252,16 @@ def test_characterisation_names_the_commit_that_it_started_at(config, kit, inver
     local = dataclasses.replace(config, root=tmp_path, cells=[CELL], corners=[plan.corner])
     for folder in ("groups", "tables"):
         shutil.copytree(config.build / folder, local.build / folder)
-    commits = iter(["1111111", "2222222"])
-    monkeypatch.setattr(characterise_module, "provenance", lambda root: next(commits))
+    # a commit lands while the logic runs
+    head = {"commit": "1111111"}
+    run_all = characterise_module.run_all
+
+    def runs_and_commit(*arguments):
+        head["commit"] = "2222222"
+        return run_all(*arguments)
+
+    monkeypatch.setattr(characterise_module, "provenance", lambda root: head["commit"])
+    monkeypatch.setattr(characterise_module, "run_all", runs_and_commit)
     characterise(local, kit, local.corners, local.cells, 1, log=lambda text: None)
     assert json.loads((local.build / "report" / "characterise.json").read_text())["commit"] == "1111111"
 
