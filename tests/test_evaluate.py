@@ -592,7 +592,7 @@ def test_missing_dc_solution_names_the_entries():
     waveform = ramp(VDD, 6e-12, True, THRESHOLDS)
     message = evaluation_error(flat_current_model(1.01e-12, {"current_floor": 1e-12}), waveform, [LOAD, 2 * LOAD],
                                [6e-12, 6e-12], np.array([VDD]))
-    # the transposed fault of signoff's faults check is caught by this start of the message
+    # the reason comes before the entries, which are many in a table run
     assert message.startswith("sg13g2_inv_1 A at typ_1p20V_25C: no DC solution of the model at input")
     assert names_entry(message, "sg13g2_inv_1", 6e-12, LOAD)
     assert names_entry(message, "sg13g2_inv_1", 6e-12, 2 * LOAD)

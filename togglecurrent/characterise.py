@@ -4,7 +4,7 @@ import time
 
 import numpy as np
 
-from . import tables
+from . import tables, transfer
 from .groups import group_cost
 from .logic import logic_job, truth_table
 from .model import ArcModel, DeviceGroup
@@ -20,6 +20,10 @@ def logic_path(config, corner, cell):
 
 def tables_path(config, corner, cell, arc):
     return config.build / "tables" / corner / cell / f"{arc}.npz"
+
+
+def transfer_path(config, corner, cell, arc):
+    return config.build / "tables" / corner / cell / f"{arc}.transfer.npz"
 
 
 def model_path(config, corner, cell, arc):
@@ -81,6 +85,10 @@ def check_shapes(config, plan):
     matrices = (len(tables.check_points(config, nodes)), nodes, nodes)
     return {"key": (), "groups": (len(plan.groups),), "capacitance_check": matrices,
             "capacitance_summed": matrices, "capacitance_check_error": (), "ngspice_cpu_seconds": ()}
+
+
+TRANSFER_SHAPES = {"key": (), "input": (transfer.STEPS + 1,), "output": (transfer.STEPS + 1,),
+                   "ngspice_cpu_seconds": ()}
 
 
 def current_floor(config):
@@ -180,10 +188,23 @@ def characterise(config, kit, corners, cells, workers=None, log=print):
         checks.append((plan, job, key, path, stored))
     check_jobs = [c for c in checks if c[4] is None]
 
-    runs = sum(len(jobs) for _, jobs, _, _ in to_make) + len(check_jobs)
+    # the .dc transfer of every arc on the kit's own subcircuit
+    transfers = []
+    for plan in plans:
+        job = transfer.transfer_job(config, kit, plan)
+        key = tables.cache_key([job.deck + "\n" + job.text, "\n".join(plan.subckt.lines)], kit.device_models)
+        path = transfer_path(config, plan.corner.name, plan.cell, plan.arc)
+        stored, reason = tables.read_cached(path, key, limit, TRANSFER_SHAPES)
+        if stored is None and path.is_file():
+            log(f"characterise: {path.relative_to(config.root)} {reason}, so it is made again")
+        transfers.append((plan, job, key, path, stored))
+    transfer_jobs = [t for t in transfers if t[4] is None]
+
+    runs = sum(len(jobs) for _, jobs, _, _ in to_make) + len(check_jobs) + len(transfer_jobs)
     log(f"characterise: {len(plans)} arcs of {len(unique)} distinct groups, {runs} ngspice runs to make "
         f"({len(unique) - len(to_make)} groups found in build/groups)")
-    flat = [job for _, jobs, _, _ in to_make for job, _ in jobs] + [c[1] for c in check_jobs]
+    flat = ([job for _, jobs, _, _ in to_make for job, _ in jobs] + [c[1] for c in check_jobs]
+            + [t[1] for t in transfer_jobs])
     results = run_all(flat, kit, workers)
     position = 0
     for group, jobs, key, path in to_make:
@@ -193,8 +214,15 @@ def characterise(config, kit, corners, cells, workers=None, log=print):
         seconds = sum(job.cpu_seconds for job, _ in jobs)
         tables.save_group(path, key, group, current, caps, seconds, limit)
     made = {}
-    for (plan, job, key, path, _), arrays in zip(check_jobs, results[position:]):
+    for (plan, job, key, path, _), arrays in zip(check_jobs, results[position:position + len(check_jobs)]):
         made[id(plan)] = (tables.ac_matrices(config, plan, arrays), job.cpu_seconds)
+    position += len(check_jobs)
+    curves = {id(plan): (stored["input"], stored["output"], float(stored["ngspice_cpu_seconds"]))
+              for plan, _, _, _, stored in transfers if stored is not None}
+    for (plan, job, key, path, _), arrays in zip(transfer_jobs, results[position:]):
+        inputs, outputs = transfer.transfer_curve(plan, job, arrays)
+        tables.save_transfer(path, key, inputs, outputs, job.cpu_seconds)
+        curves[id(plan)] = (inputs, outputs, job.cpu_seconds)
 
     report = []
     for plan, job, key, path, stored in checks:
@@ -212,6 +240,11 @@ def characterise(config, kit, corners, cells, workers=None, log=print):
             tables.save_check(path, key, group_keys[id(plan)], check, summed, worst, seconds)
 
         model = model_from_tables(config, plan, paths, path)
+        inputs, cell_outputs, transfer_seconds = curves[id(plan)]
+        started_transfer = time.process_time()
+        transferred = transfer.check_transfer(config, plan, inputs, cell_outputs,
+                                              transfer.model_transfer(model, config.evaluation, inputs))
+        model_seconds = time.process_time() - started_transfer
         model.save(model_path(config, plan.corner.name, plan.cell, plan.arc))
         entries = []
         for group, group_file, group_key in zip(plan.groups, paths, group_keys[id(plan)]):
@@ -232,8 +265,13 @@ def characterise(config, kit, corners, cells, workers=None, log=print):
             "states": plan.nodes.states, "fixed": plan.nodes.fixed, "cut_off": plan.nodes.cut_off,
             "groups": entries, "capacitance_check_error_pct": 100 * worst,
             "check_cpu_seconds": seconds, "tables_key": model.info["tables_key"],
-            "ngspice_cpu_seconds": seconds + sum(e["ngspice_cpu_seconds"] for e in entries),
-            "ngspice_runs": 1 + sum(e["ngspice_runs"] for e in entries),
+            "dc_transfer_error_pct": 100 * transferred.worst,
+            "dc_transfer_threshold_error_pct": 100 * transferred.threshold_error,
+            "dc_transfer_level_error_pct": 100 * transferred.level_error,
+            "dc_transfer_switching_input": transferred.switching_input,
+            "dc_transfer_cpu_seconds": transfer_seconds, "dc_transfer_model_cpu_seconds": model_seconds,
+            "ngspice_cpu_seconds": seconds + transfer_seconds + sum(e["ngspice_cpu_seconds"] for e in entries),
+            "ngspice_runs": 2 + sum(e["ngspice_runs"] for e in entries),
         })
     elapsed = time.monotonic() - started
     summary = {"supplies": supplied, "arcs": report, "ngspice_runs": runs + len(pairs), "seconds": elapsed,

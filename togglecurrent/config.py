@@ -287,6 +287,7 @@ GRID = {
     "dc_options": _options,
     "check_frequency_hz": _positive,
     "check_tolerance_pct": _positive,
+    "transfer_tolerance_pct": _positive,
     "max_table_megabytes": _positive,
 }
 EVALUATION = {

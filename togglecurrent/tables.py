@@ -381,6 +381,13 @@ def save_check(path, key, group_keys, check, summed, worst, seconds):
                         ngspice_cpu_seconds=np.array(seconds))
 
 
+def save_transfer(path, key, inputs, outputs, seconds):
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    np.savez_compressed(path, key=np.array(key), input=np.asarray(inputs, dtype=float),
+                        output=np.asarray(outputs, dtype=float), ngspice_cpu_seconds=np.array(seconds))
+
+
 def _size_check(arrays, limit, what):
     megabytes = sum(a.nbytes for a in arrays.values()) / 2 ** 20
     if megabytes > limit:
