@@ -17,7 +17,9 @@ CHARACTERISED = {
                   "above_shipped": False, "highest_shipped_vdd": 1.65, "marks": []}],
     "arcs": [dict(ARC, sense="negative_unate", states=["Y"], fixed={}, cut_off=[],
                   groups=[{"terminals": ["A", "Y"], "devices": ["XN0", "XP0"], "dc_points": 14641, "ramps": 26}],
-                  capacitance_check_error_pct=0.1, ngspice_cpu_seconds=2.0, ngspice_runs=3)],
+                  capacitance_check_error_pct=0.1, dc_transfer_switching_input=0.4099,
+                  dc_transfer_threshold_error_pct=0.0107, dc_transfer_level_error_pct=0.053, dc_transfer_error_pct=0.053,
+                  ngspice_cpu_seconds=2.0, ngspice_runs=4)],
 }
 LIBRARY = {
     "seconds": 20.0, "workers": 1, "max_transition": 2.5074, "largest_child_megabytes": 100.0,
@@ -125,6 +127,22 @@ def test_slowest_section_states_the_rule_of_the_unconditional_group(project):
     assert "at which its delay is the largest" in paragraph
     assert row(lines, "| typ_0p80V_25C | sg13g2_a21oi_1 | B1 |") == \
         "| typ_0p80V_25C | sg13g2_a21oi_1 | B1 | A1&!A2 | 30 of 98 | !A1&!A2 28, !A1&A2 40, A1&!A2 30 |"
+
+
+def test_dc_transfer_of_each_arc_with_its_bound(project):
+    lines = report_lines(project)
+    start = lines.index("## DC transfer")
+    assert "the bound is 0.2 %" in lines[start + 2]
+    assert row(lines, "| typ_0p80V_25C | sg13g2_inv_1 | A | 0.4099 |") == \
+        "| typ_0p80V_25C | sg13g2_inv_1 | A | 0.4099 | 0.0107 | 0.0530 |"
+
+
+@pytest.mark.parametrize("key", ["dc_transfer_switching_input", "dc_transfer_threshold_error_pct",
+                                 "dc_transfer_level_error_pct"])
+def test_arc_without_its_dc_transfer_fails(project, key):
+    arc = {k: v for k, v in CHARACTERISED["arcs"][0].items() if k != key}
+    with pytest.raises(ReportError, match=key):
+        report_lines(project, characterised=dict(CHARACTERISED, arcs=[arc]))
 
 
 def supply(vdd, temp, extrapolated, above):

@@ -81,6 +81,21 @@ def run_report(config):
                      f"{fixed} | {', '.join(a['cut_off']) or 'none'} | {groups} | "
                      f"{a['capacitance_check_error_pct']:.3f} |")
 
+    lines += ["", "## DC transfer", "",
+              "The model's DC output along a `.dc` sweep of the input from 0 to VDD, against the same sweep of the "
+              "kit's subcircuit with the side inputs at their rails. The threshold error is the largest difference "
+              "of the input at which the output crosses 10 %, 50 % and 90 % of the supply. The level error is the "
+              "largest difference of the output wherever the cell's transfer has a slope of at most one. Both are "
+              f"shares of the supply, and the bound is {config.grid['transfer_tolerance_pct']:g} %. The switching "
+              "input is the cell's input at 50 % of the supply.", "",
+              "| Corner | Cell | Arc | Switching input (V) | Threshold error (%) | Level error (%) |",
+              "|---|---|---|---|---|---|"]
+    for a in characterised["arcs"]:
+        fields = [_field(a, key, "characterise.json") for key in
+                  ("dc_transfer_switching_input", "dc_transfer_threshold_error_pct", "dc_transfer_level_error_pct")]
+        lines.append(f"| {a['corner']} | {a['cell']} | {a['arc']} | {fields[0]:.4f} | {fields[1]:.4f} | "
+                     f"{fields[2]:.4f} |")
+
     lines += ["", "## Liberty tables", "",
               "| Corner | Cell | Arc | Index points | Worst midpoint error (%) | Solver runs | Rise cap (fF) | Fall cap (fF) |",
               "|---|---|---|---|---|---|---|---|"]
