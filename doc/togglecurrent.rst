@@ -150,10 +150,10 @@ In the paths below ``ARC`` is the pin name when the pin has one sensitising stat
      - ``.op`` at every input vector, output counted as 1 above 0.9 VDD and 0 below 0.1 VDD, function as a sum of products, sensitising side states and timing sense
      - ``runs/CORNER/CELL/logic/``, ``logic/CORNER/CELL.json``
    * - Stages and tables
-     - state nodes and device groups of every arc, group current tables by nested ``.dc``, group capacitance tables by triangular-ramp ``.tran``, capacitance cross-check of every arc by ``.ac``
-     - ``runs/CORNER/CELL/ARC/``, ``groups/CORNER/KEY.npz``, ``tables/CORNER/CELL/ARC.npz`` (the cross-check)
+     - state nodes and device groups of every arc, group current tables by nested ``.dc``, group capacitance tables by triangular-ramp ``.tran``, capacitance cross-check of every arc by ``.ac``, and a ``.dc`` sweep of the kit subcircuit for the DC transfer check of every arc
+     - ``runs/CORNER/CELL/ARC/``, ``groups/CORNER/KEY.npz``, ``tables/CORNER/CELL/ARC.npz`` (the cross-check), ``tables/CORNER/CELL/ARC.transfer.npz`` (the ``.dc`` sweep)
    * - Arc models
-     - models assembled from the stored tables on every run
+     - models assembled from the stored tables on every run, each saved once its DC transfer check has passed
      - ``models/CORNER/CELL/ARC.npz``, ``report/characterise.json``
    * - Shipped header
      - thresholds, derate, units, slew limit and each cell's index values from the shipped typical 1.20 V Liberty
@@ -173,7 +173,7 @@ In the paths below ``ARC`` is the pin name when the pin has one sensitising stat
 
 A run folder holds the ``.spiceinit``, the deck, the probe netlist where the deck uses one, the ngspice log and its console output. The raw files are deleted once their arrays are read.
 
-``samples/run_report.md``, written by ``togglecurrent report``, gives the measured figures of the run that it names by commit and core count. It lists the supplies and temperatures that were run with the mark of each (see Configuration), the state nodes, fixed and cut-off nodes and device groups of every arc, the capacitance cross-check errors, the index points and midpoint errors, the load limit of each cell and supply, the count of entries at which each state of a pin is the slowest, the worst arc errors, the benchmark ratios, signoff's verdict and kit median, the groups, DC points, ramps, ngspice runs and CPU seconds of each arc and supply, and the wall time of each step. Where signoff's report gives no time or no items for a check, the run report writes "not given" or "no items" in its place, never a zero, and a time or list of items that cannot be read stops it with ``ReportError``.
+``samples/run_report.md``, written by ``togglecurrent report``, gives the measured figures of the run that it names by commit and core count. It lists the supplies and temperatures that were run with the mark of each (see Configuration), the state nodes, fixed and cut-off nodes and device groups of every arc, the capacitance cross-check errors, the DC transfer errors, the index points and midpoint errors, the load limit of each cell and supply, the count of entries at which each state of a pin is the slowest, the worst arc errors, the benchmark ratios, signoff's verdict and kit median, the groups, DC points, ramps, ngspice runs and CPU seconds of each arc and supply, and the wall time of each step. Where signoff's report gives no time or no items for a check, the run report writes "not given" or "no items" in its place, never a zero, and a time or list of items that cannot be read stops it with ``ReportError``.
 
 Configuration
 ~~~~~~~~~~~~~
@@ -208,6 +208,8 @@ Configuration
      - ``.options`` of the capacitance ramps, and of the DC and ``.ac`` decks (``abstol`` and ``gmin``, stated so that the current floor of the tables is known)
    * - ``grid.check_frequency_hz``, ``grid.check_tolerance_pct``
      - frequency of the ``.ac`` cross-check (1 MHz) and its bound (see Verification)
+   * - ``grid.transfer_tolerance_pct``
+     - bound of the DC transfer check as a share of the supply (see Verification)
    * - ``grid.max_table_megabytes``
      - size limit of the tables of one arc at one supply
    * - ``evaluation.max_steps``, ``rtol``, ``atol_volts``
@@ -264,12 +266,18 @@ Decks are SPICE templates under ``decks/``, filled by ``string.Template``. Every
      - one probe copy of the whole cell for each node and each of two bias points, with the AC source on that node
      - ``.ac``
      - ``C_kj`` from the imaginary part of the currents
+   * - ``dc_transfer.sp``
+     - one copy of the kit subcircuit with the switching input on a source, the side inputs at their rails and the output unloaded
+     - ``.dc``
+     - output voltage at every input from 0 to VDD
    * - ``arc_transient.sp``
      - one copy of the kit subcircuit for each verification point, with a PWL input, the side inputs at their rails and a load capacitor
      - ``.tran``
      - input and output waveform of every copy
 
 The triangular ramp starts one grid step below the first grid point, ends one step above the last, and goes up and down at the same rate. At each grid voltage the difference of the rising and falling currents is ``2 C |dv/dt|``, so the DC current cancels and no interpolation is needed. The ramp takes 40 ps from one grid point to the next, because a node that a group ties to a rail through a device in its linear region lags a faster ramp at 0.80 V (*Design review*, section Capacitance ramps of sg13g2_a21oi_1). A cut-off node inside a group keeps the charge that the start of the ramp leaves on it, so its group's swept capacitance can differ from the ``.ac`` value at the operating point. The largest such error of the built cells is that of sg13g2_a21oi_1 pin B1 with A1 and A2 at 0, at 1.20 V, which the run report lists with the other cross-check errors.
+
+The DC transfer sweep steps the input from 0 to VDD in 240 steps, 5.0 mV at 1.20 V and 3.3 mV at 0.80 V, and its stop lies half a step past VDD, so that rounding in ngspice neither drops nor adds the last point. In a trial outside CI, ``togglecurrent --workers 2 characterise`` on a copy of commit 0a203b4 with 1,200 steps, the narrowest switching region of the built arcs, between the inputs at which the output crosses 90 % and 10 % of the supply, was 2.6 % of the supply wide (sg13g2_o21ai_1 A1 at 0.80 V). 240 steps therefore put six points into it and more than three into every input interval of the 121-point current tables. The worst error of no arc in that trial differed by more than 0.021 % of the supply from the run with 240 steps that the DC transfer check names (see Verification).
 
 Failure handling
 ----------------
@@ -294,7 +302,7 @@ An interrupt (Ctrl-C) cancels the queued ngspice runs and evaluations, ends the 
      - ``LogicError``
    * - a switching input that reaches other than one output
      - ``StageError``
-   * - ``.dc`` rows or sweep values that differ from the grid, a capacitance ramp that ends before its period, a gap in a table, a swept capacitance off its AC value by more than the bound, tables over the size limit, stored ones included, or DC options without ``abstol``
+   * - ``.dc`` rows or sweep values that differ from the grid, a capacitance ramp that ends before its period, a gap in a table, a swept capacitance off its AC value by more than the bound, a DC transfer sweep of the cell that differs from its inputs, is not finite or crosses a level other than once, a model's DC transfer off the sweep by more than its bound, a model without a DC solution at an input of the sweep, tables over the size limit, stored ones included, or DC options without ``abstol``
      - ``TableError``
    * - an input or state outside its table
      - ``TableRangeError``, naming node, voltage and time
@@ -318,7 +326,7 @@ An interrupt (Ctrl-C) cancels the queued ngspice runs and evaluations, ends the 
 Caching
 -------
 
-Tables and evaluations are reused when their inputs are unchanged. The key of a group's tables (``tables.group_key``) is a hash of a format tag and of the template name and filled deck text of every job of the group. The deck text holds the supply, temperature, model section, grid values, options, copy counts and the group's device lines with their held inputs, so a change to any of these or to the cell's netlist gives a new key. The key also covers the kit's MOS model files, the PSP OSDI files and the kit's ``.spiceinit``. The key of an arc's cross-check covers its AC deck and probe netlist and the keys of its groups. A file under ``build/groups`` or ``build/tables`` whose stored key matches is used without running ngspice when every member reads back whole, every array has the shape that the key stands for and holds finite values, and the file is within ``max_table_megabytes``, and every arc's stored cross-check is judged again against the configured bound. The shapes of a group's tables follow from its terminals, members and grid steps (``characterise.group_shapes``), and those of an arc's cross-check from its nodes, groups and check points (``characterise.check_shapes``). A file that cannot be read, lacks an array or holds one of another shape is made again with a log line that names it and the reason. A stored file over the size limit stops the build, as a new one does.
+Tables and evaluations are reused when their inputs are unchanged. The key of a group's tables (``tables.group_key``) is a hash of a format tag and of the template name and filled deck text of every job of the group. The deck text holds the supply, temperature, model section, grid values, options, copy counts and the group's device lines with their held inputs, so a change to any of these or to the cell's netlist gives a new key. The key also covers the kit's MOS model files, the PSP OSDI files and the kit's ``.spiceinit``. The key of an arc's cross-check covers its AC deck and probe netlist and the keys of its groups. The key of an arc's DC transfer sweep covers its deck, which names the kit netlist, and the lines of the cell's subcircuit. The model side of the DC transfer check is never cached, because it judges the model that the run assembles. A file under ``build/groups`` or ``build/tables`` whose stored key matches is used without running ngspice when every member reads back whole, every array has the shape that the key stands for and holds finite values, and the file is within ``max_table_megabytes``, and every arc's stored cross-check is judged again against the configured bound. The shapes of a group's tables follow from its terminals, members and grid steps (``characterise.group_shapes``), and those of an arc's cross-check from its nodes, groups and check points (``characterise.check_shapes``). A file that cannot be read, lacks an array or holds one of another shape is made again with a log line that names it and the reason. A stored file over the size limit stops the build, as a new one does.
 
 Arc models are assembled from the stored tables on every run. A model file states the step counts of its tables, and ``ArcModel.load`` reads every array and checks it against the model's nodes and each group's terminals, members and step counts. ``togglecurrent verify`` and ``togglecurrent benchmark`` load every planned model in the command's own process before any evaluation worker starts, so a damaged model stops them with a ``ModelError``. The key of an arc's evaluations (``timing.cache_key``) is a hash of the model file, the index values, the thresholds, the slew limit, the evaluation and Liberty settings, and the source of ``evaluate.py``, ``interpolate.py``, ``model.py`` and ``timing.py``. A file under ``build/timing`` is used only when its key matches and the digest that it stores of its own values still holds, so a value edited by hand is evaluated again. The header and indices of the shipped Liberty (``build/liberty/shipped.json``) are keyed by the content of the shipped file, the source of ``liberty.py`` and the cells, and are always handed on as read back from the stored JSON, so a cached and a clean build write the same bytes. The logic runs, arc verification and signoff are never cached.
 
@@ -376,8 +384,20 @@ The specification's bounds are read from ``signoff/sg13g2_csm.limits.toml``. sig
    * - capacitance cross-check
      - every entry of the summed group capacitances of an arc against ``.ac`` on the whole probe cell at two bias points, every node at a different voltage of the grid points that 13- and 9-point axes share, so that a device lost or doubled in the grouping, a factor of two, a lost sign and a swapped index show
      - 2 % of the larger diagonal entry of the entry's row and column (``check_tolerance_pct``), and entries that no group touches zero on both sides
+   * - DC transfer check
+     - the model's DC output at every input of a ``.dc`` sweep from 0 to VDD against ``dc_transfer.sp`` on the kit subcircuit, as the input at which the output crosses 10 %, 50 % and 90 % of the supply and as the output wherever the cell's transfer has a slope of at most one
+     - 0.2 % of the supply (``transfer_tolerance_pct``)
 
 ``togglecurrent verify`` evaluates every arc that the last characterisation planned (``build/report/characterise.json``) at the corners and with the cells in use, and refuses to start when a planned model is missing or was made from other tables than the planned ones. It runs one transient for each arc and input edge with one copy for each point. The arc's worst point is the one nearest its bound or furthest past it. A miss of an arc whose cell is listed in ``signoff/pending`` is reported as a listed miss and does not fail. The cross-check runs when an arc's tables are made and stops the build when it fails.
+
+DC transfer check
+~~~~~~~~~~~~~~~~~
+
+The DC transfer check (``transfer.check_transfer``) runs on every arc of every build once the arc's model is assembled. The model is saved only when it passes, and a failure stops the build with a ``TableError`` that names the cell, arc and corner. The model's DC solution at each input of the sweep is found by ``Evaluator.dc_state``, starting from the solution at the input before. A plain difference of output voltage is large wherever the gain is high, and the trial with 1,200 steps (see Deck templates) found a slope of 96 (sg13g2_o21ai_1 A1 at 0.80 V), so the check compares two things. The first is the input at which the output crosses 10 %, 50 % and 90 % of the supply, the levels of a 0 and a 1 in the logic step and the delay threshold. The second is the output itself, but only where the cell's transfer has a slope of at most one on both sides of the point, beyond its unity-gain inputs. Both errors are shares of the supply.
+
+The model's transfer is that of its current tables interpolated between grid points 1.42 % of the supply apart, so it differs slightly from the cell's, and the same tables give the same error on every run. In a run of ``togglecurrent --workers 2 library`` at commit 0a203b4 on this branch, outside CI, the worst threshold error over the 52 arcs of the four built cells at the four supplies was 0.026 % (sg13g2_o21ai_1 A1 at 1.20 V) and the worst output level error 0.058 % (sg13g2_o21ai_1 A2 at 0.90 V). The bound leaves about three times that for other arcs on the same grids. In runs of ``make library`` on copies of the same commit with a fault patch applied, the mirror moved the output of sg13g2_nand2_2 A at 1.20 V by 2.89 % of the supply and the transposed table that of sg13g2_inv_1 A by 49.27 % (see Planted faults).
+
+An error past the bound fails with its size and the input or level where it lies. A model whose output never crosses one of the levels fails with that level. A model without a DC solution at some inputs of the sweep fails with their count and the first of them, unless its solved inputs already miss the bound. A ``.dc`` sweep whose output crosses a level other than once cannot be compared, and fails too. The worst error of each arc goes to ``build/report/characterise.json`` and the run report. In the same run the model side took 14.9 core-seconds for the 52 arcs, 0.21 to 0.45 an arc, which every build pays, and the 52 ``.dc`` runs 19.4 core-seconds, which the cache keeps.
 
 Benchmark
 ~~~~~~~~~
@@ -407,7 +427,7 @@ The medians, the five repeats of each side, the ratios and the state of each arc
 Planted faults
 --------------
 
-Each fault is a patch under ``tests/faults/`` whose first line says that it is a deliberate test bug. Each ``[[fault]]`` entry of ``signoff/sg13g2_csm.toml`` names its patch, the command that builds the copy (``make library``), and the signoff item that must fail or the message that the command must print. Three patches edit the assembly of arc models in ``characterise.model_from_tables``, so the stored tables stay valid, and one edits the Liberty writer. signoff's arcs check passes an unconditional group anywhere within the range of its states, so the fastest-state fault is caught by the project's own check of the written libraries, and the gap stands in ``signoff/pending`` as ``tool:unconditional-slowest``.
+Each fault is a patch under ``tests/faults/`` whose first line says that it is a deliberate test bug. Each ``[[fault]]`` entry of ``signoff/sg13g2_csm.toml`` names its patch, the command that builds the copy (``make library``), and the signoff item that must fail or the message that the command must print. Three patches edit the assembly of arc models in ``characterise.model_from_tables``, so the stored tables stay valid, and one edits the Liberty writer. The transposed table and the mirror move the DC transfer of their arcs, so the DC transfer check stops their builds on the first arc that each changes. signoff's arcs check passes an unconditional group anywhere within the range of its states, so the fastest-state fault is caught by the project's own check of the written libraries, and the gap stands in ``signoff/pending`` as ``tool:unconditional-slowest``.
 
 .. list-table::
    :header-rows: 1
@@ -418,7 +438,7 @@ Each fault is a patch under ``tests/faults/`` whose first line says that it is a
      - Must fail
    * - ``transposed.patch``
      - the two axes of every current table of sg13g2_inv_1 are swapped at every supply, so ``I(u, y)`` is read as ``I(y, u)``
-     - ``make library``, which must stop and print "sg13g2_inv_1 A at typ_1p20V_25C: no DC solution of the model", naming the first arc that it meets
+     - ``make library``, which must stop and print "sg13g2_inv_1 A at typ_1p20V_25C: the model's DC transfer misses the .dc sweep of the cell"
    * - ``miller.patch``
      - the capacitances between input and output (``C_yu`` and ``C_uy``) of every sg13g2_nand2_2 model at 1.20 V are set to zero
      - signoff item ``arcs:sg13g2_nand2_2/typ_1p20V_25C/delay/A-Y/rise/between``
@@ -427,9 +447,9 @@ Each fault is a patch under ``tests/faults/`` whose first line says that it is a
      - ``make verify``, which must print "sg13g2_o21ai_1 pin B1: the unconditional cell_rise is not the largest over its states"
    * - ``mirror.patch``
      - every sg13g2_nand2_2 model at 1.20 V is replaced by its mirror ``I'(u, x) = -I(VDD - u, VDD - x)``, with the capacitances mirrored alike
-     - signoff item ``arcs:sg13g2_nand2_2/typ_1p20V_25C/delay/A-Y/fall``
+     - ``make library``, which must stop and print "sg13g2_nand2_2 A at typ_1p20V_25C: the model's DC transfer misses the .dc sweep of the cell"
 
-A plain sign change of the current would make every equilibrium unstable, so the model would leave its table and the build would stop, which is no catch. The mirror exchanges the pull-up and pull-down currents instead, and it is applied to sg13g2_nand2_2, whose rise and fall delays differ clearly (*Design review of the architecture*, finding DR-8). The grid is symmetric about VDD/2, so the mirror flips every voltage axis of the tables and negates the currents.
+A plain sign change of the current would make every equilibrium unstable, so the model would leave its table and the build would stop, which is no catch. The mirror exchanges the pull-up and pull-down currents instead, and it is applied to sg13g2_nand2_2, whose rise and fall delays differ clearly (*Design review of the architecture*, finding DR-8). The grid is symmetric about VDD/2, so the mirror flips every voltage axis of the tables and negates the currents. In the run that the DC transfer check names, the cell's input at 50 % of the output swing is 0.615 V at 1.20 V, away from VDD/2, so the mirror also moves its DC transfer, and the DC transfer check stops the build before signoff's arcs check would see the delays.
 
 Budgets
 -------
