@@ -267,12 +267,22 @@ def test_inverter_sweep_against_operating_points(config, kit, corner, inverter_t
         assert float(arrays[f"v(y{copy})"][0]) == pytest.approx(outputs[k], abs=1e-4)
 
 
-def test_inverter_model_passes_and_is_reported(config, inverter, inverter_transfer):
+def copied_build(config, tmp_path):
+    # a project with the stored tables of the session's build, whose characterisation runs no ngspice but the logic
+    local = dataclasses.replace(config, root=tmp_path)
+    for folder in ("groups", "tables"):
+        shutil.copytree(config.build / folder, local.build / folder)
+    return local
+
+
+def test_inverter_model_passes_and_is_reported(config, kit, inverter, inverter_transfer, tmp_path):
     plan, inputs, outputs = inverter_transfer
     model = ArcModel.load(model_path(config, plan.corner.name, plan.cell, plan.arc))
     result = check_transfer(config, plan, inputs, outputs, model_transfer(model, config.evaluation, inputs))
     assert 0 < result.worst < bound(config)
-    report = json.loads((config.build / "report" / "characterise.json").read_text())
+    local = copied_build(config, tmp_path)
+    characterise.characterise(local, kit, [plan.corner], [plan.cell], 1, log=lambda text: None)
+    report = json.loads((local.build / "report" / "characterise.json").read_text())
     arc, = report["arcs"]
     assert arc["dc_transfer_error_pct"] == pytest.approx(100 * result.worst)
     assert arc["dc_transfer_switching_input"] == pytest.approx(result.switching_input)
@@ -299,9 +309,7 @@ def test_garbled_raw_result_fails(tmp_path):
 
 def test_characterisation_stops_at_a_transposed_table(config, kit, inverter, tmp_path, monkeypatch):
     plan, = inverter
-    local = dataclasses.replace(config, root=tmp_path)
-    for folder in ("groups", "tables"):
-        shutil.copytree(config.build / folder, local.build / folder)
+    local = copied_build(config, tmp_path)
     assembled = characterise.model_from_tables
 
     def transposed(config, plan, group_paths, check_path):
