@@ -18,7 +18,8 @@ CHARACTERISED = {
     "arcs": [dict(ARC, sense="negative_unate", states=["Y"], fixed={}, cut_off=[],
                   groups=[{"terminals": ["A", "Y"], "devices": ["XN0", "XP0"], "dc_points": 14641, "ramps": 26}],
                   capacitance_check_error_pct=0.1, dc_transfer_switching_input=0.4099,
-                  dc_transfer_threshold_error_pct=0.0107, dc_transfer_level_error_pct=0.053, dc_transfer_error_pct=0.053,
+                  dc_transfer_threshold_error_pct=0.0107, dc_transfer_level_error_pct=0.053,
+                  dc_transfer_error_pct=0.053,
                   ngspice_cpu_seconds=2.0, ngspice_runs=4)],
 }
 LIBRARY = {
