@@ -420,7 +420,7 @@ The specification's bounds are read from ``signoff/sg13g2_csm.limits.toml``. sig
      - the model's DC output at every input of a ``.dc`` sweep from 0 to VDD against ``dc_transfer.sp`` on the kit subcircuit, as the input at which the output crosses 10 %, 50 % and 90 % of the supply and as the output wherever the cell's transfer has a slope of at most one
      - 0.2 % of the supply (``transfer_tolerance_pct``)
 
-``togglecurrent verify`` evaluates every arc that the last characterisation planned (``build/report/characterise.json``) at the corners and with the cells in use, and refuses to start when a planned model is missing or was made from other tables than the planned ones. It runs one transient for each arc and input edge with one copy for each point. The arc's worst point is the one nearest its bound or furthest past it. A miss of an arc whose cell is listed in ``signoff/pending`` is reported as a listed miss and does not fail. The cross-check runs when an arc's tables are made and stops the build when it fails.
+``togglecurrent verify`` evaluates every arc that the last characterisation planned (``build/report/characterise.json``) at the corners and with the cells in use, and refuses to start when a planned model is missing or was made from other tables than the planned ones. It runs one transient for each arc and input edge with one copy for each point. The arc's worst point is the one nearest its bound or furthest past it. A miss of an arc whose cell is listed in ``signoff/pending`` is reported as a listed miss and does not fail. The cross-check runs in every characterisation, on a stored check as on a new one, and stops the build when it fails.
 
 The state check reads the side states that the characterisation planned for every pin of every cell at each corner and compares them with the written library (``flow.state_misses``, ``liberty.state_misses``). A pin with one planned state must have exactly one timing group, without ``when``. A pin with several states must have exactly one group without ``when`` and one ``when`` group for each state, whose ``when`` is the text that the writer forms from the side (``liberty.condition``, for example ``!A1&A2``) and whose ``sdf_cond`` is the one formed from the same side. The conditions are compared as a set, so the order of the groups does not matter, but a missing, extra or repeated state, a ``when`` of another state or with its terms in another order, a planned pin that is not written as an input pin, timing groups from a pin without a planned state, a timing group without ``related_pin``, a cell written twice, and a written cell that is not planned each count as a miss. A planned cell that is missing from the written library is a miss unless ``signoff/pending`` lists the cell or the corner as left out. A cell that is listed and written all the same is judged. This check also covers what the check of the unconditional group cannot see. A pin whose ``when`` groups are dropped and whose one plain group holds the smallest values of its states has no conditional group to compare with, so only the state check fails it. Each miss is printed with its corner and counted in ``state_misses`` of ``build/report/verify.json``. The command fails when any arc misses its bound, a cell misses its load limit, an unconditional table is not the largest over its states or a pin does not hold its planned states, and also when the summary lacks any of these counts (``cli.verify_verdict``).
 

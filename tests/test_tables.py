@@ -1,5 +1,6 @@
 import itertools
 import re
+from pathlib import Path
 from types import SimpleNamespace
 
 import numpy as np
@@ -9,8 +10,8 @@ from togglecurrent.characterise import (arc_plans, group_path, plain_model, read
                                         tables_path)
 from togglecurrent.logic import CellLogic
 from togglecurrent.runner import Job, run, run_all
-from togglecurrent.tables import (TableError, check_capacitance, check_points, current_jobs, device_lines, grid,
-                                  place_currents, touched_pairs)
+from togglecurrent.tables import (TableError, check_capacitance, check_key, check_points, current_jobs, device_lines,
+                                  grid, place_currents, touched_pairs)
 
 ENTRIES = list(itertools.product(range(2), range(2)))
 
@@ -266,3 +267,12 @@ def test_stack_groups_against_operating_point(config, kit, corner, tmp_path):
     low, _ = model.currents(np.array([[b, y, stack[0]]]))
     high, _ = model.currents(np.array([[b, y, stack[1]]]))
     assert low[0, 1] > 1e-6 and high[0, 1] < -1e-6
+
+
+def test_check_key_covers_the_probe_netlist():
+    job = Job("sg13g2_inv_1", "A", "typ_0p80V_25C", "cap_check.sp", "deck text", ["i(vb_a_0)"], Path("run"),
+              {"probe.sp": ".subckt probe A Y VDD VSS\n.ends\n"})
+    edited = Job(job.cell, job.arc, job.corner, job.deck, job.text, job.vectors, job.folder,
+                 {"probe.sp": ".subckt probe A Y net1 VDD VSS\n.ends\n"})
+    assert check_key(job, ["group"], b"models") != check_key(edited, ["group"], b"models")
+    assert check_key(job, ["group"], b"models") == check_key(job, ["group"], b"models")

@@ -229,7 +229,9 @@ def group_key(jobs, models):
 
 
 def check_key(job, group_keys, models):
-    return cache_key([job.deck + "\n" + job.text] + list(group_keys), models)
+    # the probe netlist is a file of the run folder, not of the deck text, so it is hashed too
+    files = [f"{name}\n{text}" for name, text in sorted(job.files.items())]
+    return cache_key([job.deck + "\n" + job.text] + files + list(group_keys), models)
 
 
 def _match(found, expected, what, job):
