@@ -8,7 +8,8 @@ from scipy.integrate import BDF, solve_ivp
 from scipy.integrate._ivp.bdf import BdfDenseOutput
 
 from togglecurrent.evaluate import (EvaluationError, Evaluator, Thresholds, Waveform, _BlockSolver, _Entries,
-                                    _Entry, _inverse, _invert_small, last_crossing, measure, ramp, settled_time)
+                                    _Entry, _Inversions, _inverse, _invert_small, last_crossing, measure, ramp,
+                                    settled_time)
 from togglecurrent.flow import evaluate_points
 from togglecurrent.interpolate import TableRangeError
 from togglecurrent.model import ArcModel, DeviceGroup
@@ -485,14 +486,61 @@ SINGULAR = [[1.0, 2.0, 3.0], [2.0, 4.0, 6.0], [1.0, 0.0, 1.0]]
 OTHER = [[0.0, 1.0, 2.0], [1.0, 0.0, 3.0], [2.0, 3.0, 0.5]]
 
 
+BY_SIZE = {1: ([[2.0]], [[-0.5]], [[0.0]]),
+           2: ([[2.0, -0.3], [-0.2, 1.5]], [[0.0, 1.0], [1.0, 0.0]], [[1.0, 2.0], [2.0, 4.0]]),
+           3: (REGULAR, OTHER, SINGULAR)}
+
+
+@pytest.mark.parametrize("size", [1, 2, 3])
 @pytest.mark.parametrize("position", [0, 1, 2])
-def test_singular_block_in_a_stack_spares_the_others(position):
-    regular = [REGULAR, OTHER]
-    matrices = regular[:position] + [SINGULAR] + regular[position:]
-    inverse = np.moveaxis(_inverse(stack(matrices)), -1, 0)
-    assert not np.all(np.isfinite(inverse[position]))
+def test_singular_block_in_a_stack_spares_the_others_and_is_named(position, size):
+    first, second, singular = BY_SIZE[size]
+    regular = [first, second]
+    matrices = stack(regular[:position] + [singular] + regular[position:])
+    inverse = _inverse(matrices)
     others = [k for k in range(3) if k != position]
-    assert inverse[others] == pytest.approx(np.linalg.inv(np.array(regular)), rel=1e-12)
+    assert not np.all(np.isfinite(inverse[:, :, position]))
+    assert np.moveaxis(inverse, -1, 0)[others] == pytest.approx(np.linalg.inv(np.array(regular)), rel=1e-12)
+    inversions = _Inversions()
+    inversions.kept.append(("Newton matrix", matrices, inverse))
+    assert inversions.singular() == {position: "Newton matrix"}
+
+
+@pytest.mark.parametrize("size", [1, 2, 3])
+def test_singular_small_matrix_is_named_as_entry_zero(size):
+    regular, _, singular = BY_SIZE[size]
+    inversions = _Inversions()
+    inversions.kept.append(("Newton matrix", regular, _invert_small(regular)))
+    assert inversions.singular() == {}
+    inversions.kept.append(("Newton matrix", singular, _invert_small(singular)))
+    assert inversions.singular() == {0: "Newton matrix"}
+
+
+@pytest.mark.parametrize("size", [1, 2, 3])
+def test_matrix_that_is_not_finite_is_not_called_singular(size):
+    # such a block comes from a mass matrix that was singular, and that one is named instead
+    first, second, singular = BY_SIZE[size]
+    garbled = np.array(singular, dtype=float)
+    garbled[-1, 0] = np.nan
+    matrices = stack([first, garbled.tolist(), second])
+    inverse = _inverse(matrices)
+    assert not np.all(np.isfinite(inverse[:, :, 1]))
+    inversions = _Inversions()
+    inversions.kept += [("Newton matrix", matrices, inverse),
+                        ("Newton matrix", garbled.tolist(), _invert_small(garbled.tolist()))]
+    assert inversions.singular() == {}
+
+
+@pytest.mark.parametrize("mass_first", [True, False], ids=["mass-first", "newton-first"])
+def test_each_singular_entry_is_named_with_the_block_that_broke_first(mass_first):
+    mass = stack([[[0.0, 0.0], [0.0, 1.0]], [[2.0, 0.5], [0.5, 1.0]], [[1.0, 0.0], [0.0, 1.0]]])
+    newton = stack([[[0.0, 1.0], [0.0, 1.0]], [[1.0, 0.0], [0.0, 1.0]], [[2.0, 4.0], [1.0, 2.0]]])
+    kept = [("capacitance matrix of the state nodes", mass, _inverse(mass)),
+            ("Newton matrix", newton, _inverse(newton))]
+    inversions = _Inversions()
+    inversions.kept += kept if mass_first else kept[::-1]
+    first = "capacitance matrix of the state nodes" if mass_first else "Newton matrix"
+    assert inversions.singular() == {0: first, 2: "Newton matrix"}
 
 
 class NoCheck:
@@ -523,6 +571,21 @@ def test_block_solver_inverts_a_singular_block_as_not_finite_on_both_paths(count
     for e in range(1, count):
         assert solved[:, e] == pytest.approx(np.linalg.solve(matrix[:, :, e], vector.reshape(4, count)[:, e]),
                                              rel=1e-12)
+    assert entries.inversions.singular() == {0: "Newton matrix"}
+
+
+def test_singular_blocks_are_forgotten_at_an_accepted_step():
+    model = three_state_model()
+    entries = _Entries(model, np.array([LOAD, 2 * LOAD]))
+    entries.segment(0.0, np.zeros(2), np.zeros(2))
+    y0 = np.concatenate((np.full(6, VDD), np.zeros(2)))
+    solver = _BlockSolver(entries, 0.0, y0, 1e-12, entries.jacobian, (4, 2), 10, NoCheck(), rtol=1e-4, atol=1e-5,
+                          first_step=1e-13)
+    entries.inversions.kept.append(("Newton matrix", [[0.0]], [[math.inf]]))
+    assert entries.inversions.singular() == {0: "Newton matrix"}
+    solver.step()
+    assert solver.status != "failed"
+    assert entries.inversions.kept == [] and entries.inversions.singular() == {}
 
 
 def evaluation_error(model, waveforms, loads, slews, guess, settings=SETTINGS):
@@ -536,15 +599,97 @@ def names_entry(message, cell, slew, load):
             and f"(slew {slew * 1e12:.6g} ps, load {load * 1e15:.6g} fF)" in message)
 
 
-@pytest.mark.parametrize("count", [1, 2])
-def test_singular_block_ends_the_evaluation_naming_every_entry(count):
-    slews, loads = [30e-12, 60e-12][:count], [LOAD, 2 * LOAD][:count]
-    waveforms = [ramp(VDD, s, True, THRESHOLDS, start=20e-12) for s in slews]
+def batch(points):
+    slews, loads = [p[0] for p in points], [p[1] for p in points]
+    return [ramp(VDD, s, True, THRESHOLDS, start=20e-12) for s in slews], loads, slews
+
+
+# the 30 ps ramp passes mid-table first, where the collapsing model's net2 loses its capacitance
+SLOWER = [(60e-12, LOAD), (90e-12, 2 * LOAD), (120e-12, 0.5 * LOAD), (150e-12, 3 * LOAD), (180e-12, LOAD),
+          (210e-12, 2 * LOAD), (240e-12, 4 * LOAD)]
+
+
+def named_alone(message, points, named):
+    # each named entry stands in the message once, and no other entry stands in it
+    for k, (slew, load) in enumerate(points):
+        text = f"{k} (slew {slew * 1e12:.6g} ps, load {load * 1e15:.6g} fF)"
+        if message.count(text) != (1 if k in named else 0):
+            return False
+    return True
+
+
+@pytest.mark.parametrize("position", [None, 0, 3, 7], ids=["single-entry", "first", "middle", "last"])
+def test_singular_mass_matrix_names_its_entry_alone(position):
+    points = [(30e-12, LOAD)] if position is None else SLOWER[:position] + [(30e-12, LOAD)] + SLOWER[position:]
+    entry = position or 0
+    waveforms, loads, slews = batch(points)
     message = evaluation_error(three_state_model(collapsing=True), waveforms, loads, slews,
                                np.array([VDD, VDD / 2, VDD / 2]))
-    assert "step size" in message
-    for slew, load in zip(slews, loads):
-        assert names_entry(message, "sg13g2_nand3_1", slew, load)
+    assert message.startswith(f"sg13g2_nand3_1 A at typ_1p20V_25C, entry {entry} (slew 30 ps, load 4 fF): ")
+    assert named_alone(message, points, [entry])
+    assert f"capacitance matrix of the state nodes of entry {entry} is singular" in message
+    assert "step size" not in message
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)], ids=["light-first", "light-last"])
+def test_two_singular_entries_are_each_named_once_in_either_order(order):
+    fast = [(30e-12, LOAD), (30e-12, 3 * LOAD)]
+    points = [fast[order[0]]] + SLOWER[:4] + [fast[order[1]]]
+    waveforms, loads, slews = batch(points)
+    message = evaluation_error(three_state_model(collapsing=True), waveforms, loads, slews,
+                               np.array([VDD, VDD / 2, VDD / 2]))
+    assert named_alone(message, points, [0, 5])
+    assert ("capacitance matrix of the state nodes of entry 0 and the capacitance matrix of the state nodes of "
+            "entry 5 are singular") in message
+
+
+def singular_newton_block(entry, after):
+    # A deliberate test fault: the Newton block of one entry is zeroed, and so made singular, once the solver
+    # has passed a time.
+    invert = _BlockSolver._invert
+
+    def planted(self, matrix):
+        if self.t > after:
+            matrix = matrix.copy()
+            matrix[:-1, :-1, entry] = 0.0
+        return invert(self, matrix)
+
+    return planted
+
+
+@pytest.mark.parametrize("case", [0, 1], ids=["one-state", "three-states"])
+@pytest.mark.parametrize("position", [None, 2], ids=["single-entry", "batch"])
+def test_singular_newton_matrix_names_its_entry_alone(monkeypatch, case, position):
+    model, start = one_and_three_states()[case]
+    points = [(30e-12, LOAD)] if position is None else SLOWER[:position] + [(30e-12, LOAD)] + SLOWER[position:5]
+    entry = position or 0
+    monkeypatch.setattr(_BlockSolver, "_invert", singular_newton_block(entry, 40e-12))
+    waveforms, loads, slews = batch(points)
+    message = evaluation_error(model, waveforms, loads, slews, np.asarray(start))
+    assert named_alone(message, points, [entry])
+    assert f"the Newton matrix of entry {entry} is singular" in message
+    found = re.search(r"the solver step after ([0-9.]+) ps failed", message)
+    assert found is not None and float(found.group(1)) >= 40.0
+
+
+def derivative_not_finite_after(after):
+    # a deliberate test fault: the right-hand side gives numbers that are not finite once the time has passed
+    def planted(self, t, y):
+        derivative = self.evaluate(t, y)[0]
+        return derivative * np.nan if t > after else derivative
+
+    return planted
+
+
+@pytest.mark.parametrize("count", [1, 3])
+def test_failure_that_no_singular_block_explains_names_every_entry(monkeypatch, count):
+    monkeypatch.setattr(_Entries, "__call__", derivative_not_finite_after(40e-12))
+    monkeypatch.setattr(_Entry, "__call__", derivative_not_finite_after(40e-12))
+    points = [(30e-12, LOAD)] + SLOWER[:count - 1]
+    waveforms, loads, slews = batch(points)
+    message = evaluation_error(three_state_model(), waveforms, loads, slews, np.array([VDD, VDD / 2, VDD / 2]))
+    assert named_alone(message, points, range(count))
+    assert message.endswith("Required step size is less than spacing between numbers.")
 
 
 def test_regular_three_state_model_runs_where_the_collapsing_one_ends():

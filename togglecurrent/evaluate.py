@@ -117,6 +117,8 @@ class _BlockSolver(BDF):
         self.blocks = blocks
         self.limit = limit
         self.check = check
+        self.inversions = fun.inversions
+        self.failed_on = {}
         super().__init__(fun, t0, y0, t_bound, jac=jacobian, **options)
         self.I = np.eye(blocks[0])[:, :, None]
         self.lu = self._invert
@@ -134,8 +136,14 @@ class _BlockSolver(BDF):
         states = self.blocks[0] - 1
         if self.blocks[1] == 1:
             rows = matrix[:, :, 0].tolist()
-            return _invert_small([row[:states] for row in rows[:states]]), rows[states][:states]
-        return _inverse(matrix[:states, :states]), matrix[states, :states]
+            block = [row[:states] for row in rows[:states]]
+            inverse = _invert_small(block)
+            self.inversions.kept.append(("Newton matrix", block, inverse))
+            return inverse, rows[states][:states]
+        block = matrix[:states, :states]
+        inverse = _inverse(block)
+        self.inversions.kept.append(("Newton matrix", block, inverse))
+        return inverse, matrix[states, :states]
 
     def _apply(self, factors, vector):
         inverse, row = factors
@@ -156,7 +164,10 @@ class _BlockSolver(BDF):
             return False, f"the step limit of {self.limit} solver steps was reached"
         success, message = super()._step_impl()
         if success:
+            self.inversions.kept.clear()
             self.check(self.t, self.y)
+        else:
+            self.failed_on = self.inversions.singular()
         return success, message
 
     def record(self):
@@ -217,6 +228,25 @@ def _invert_small(matrix):
     return [row[size:] for row in rows]
 
 
+class _Inversions:
+    # The mass matrices and Newton blocks inverted since the last accepted step, each with its inverse, so that a
+    # failed step can tell which were singular without a test at every inversion.
+    def __init__(self):
+        self.kept = []
+
+    def singular(self):
+        # entry -> the first block whose inverse is not finite where the block itself was
+        found = {}
+        for block, matrix, inverse in self.kept:
+            matrix, inverse = np.asarray(matrix, dtype=float), np.asarray(inverse, dtype=float)
+            if matrix.ndim == 2:
+                matrix, inverse = matrix[:, :, None], inverse[:, :, None]
+            broken = np.isfinite(matrix).all(axis=(0, 1)) & ~np.isfinite(inverse).all(axis=(0, 1))
+            for entry in np.flatnonzero(broken):
+                found.setdefault(int(entry), block)
+        return found
+
+
 class _RangeCheck:
     def __init__(self, model, loads, named):
         self.model = model
@@ -261,6 +291,7 @@ class _Entries(_Equation):
         self.low, self.high = model.span[0] * model.vdd, model.span[1] * model.vdd
         self.points = np.empty((self.states + 1, self.count))
         self.loads = loads
+        self.inversions = _Inversions()
         self.kept = None
 
     def segment(self, base, origin, slope):
@@ -279,6 +310,7 @@ class _Entries(_Equation):
         mass = c[1:, 1:]
         mass[0, 0] += self.loads
         inverse = _inverse(mass)
+        self.inversions.kept.append(("capacitance matrix of the state nodes", mass, inverse))
         drive = current - c[1:, 0] * self.slope
         if states == 1:
             dx = inverse[0] * drive
@@ -307,6 +339,7 @@ class _Entry(_Equation):
         self.states = len(model.states)
         self.load = float(load)
         self.low, self.high = model.span[0] * model.vdd, model.span[1] * model.vdd
+        self.inversions = _Inversions()
         self.kept = None
 
     def segment(self, base, origin, slope):
@@ -321,6 +354,7 @@ class _Entry(_Equation):
         mass = [row[1:] for row in c[1:]]
         mass[0][0] += self.load
         inverse = _invert_small(mass)
+        self.inversions.kept.append(("capacitance matrix of the state nodes", mass, inverse))
         drive = [current[i] - c[i + 1][0] * rate for i in range(states)]
         dx = [sum(a * b for a, b in zip(line, drive)) for line in inverse]
         dq = (c[0][0] * rate + sum(a * b for a, b in zip(c[0][1:], dx))) * 1e15
@@ -416,6 +450,16 @@ class Evaluator:
         def named(indices):
             return f"{where}, {listed(indices)}"
 
+        def failure(integrator, message):
+            # a failed step names the entries whose blocks were singular in it, or else every entry
+            found = integrator.failed_on
+            if not found:
+                return f"{named(range(count))}: {message}"
+            blocks = [f"the {block} of entry {entry}" for entry, block in sorted(found.items())]
+            blocks = blocks[0] if len(blocks) == 1 else ", ".join(blocks[:-1]) + " and " + blocks[-1]
+            return (f"{named(sorted(found))}: the solver step after {integrator.t * 1e12:.3f} ps failed because "
+                    f"{blocks} {'is' if len(found) == 1 else 'are'} singular")
+
         bad = np.flatnonzero(~np.isfinite(loads) | (loads < 0))
         if len(bad):
             raise EvaluationError(f"{named(bad[:1])}: load {loads[bad[0]]} F of entry {bad[0]} is not a finite "
@@ -479,7 +523,7 @@ class Evaluator:
             while integrator.status == "running":
                 message = integrator.step()
                 if integrator.status == "failed":
-                    raise EvaluationError(f"{named(range(count))}: {message}")
+                    raise EvaluationError(failure(integrator, message))
                 steps.append(integrator.record())
                 reached.append(integrator.y)
             if steps:
