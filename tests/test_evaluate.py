@@ -1,6 +1,7 @@
 import math
 import re
 from dataclasses import asdict, replace
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -8,8 +9,8 @@ from scipy.integrate import BDF, solve_ivp
 from scipy.integrate._ivp.bdf import BdfDenseOutput
 
 from togglecurrent.evaluate import (EvaluationError, Evaluator, Thresholds, Waveform, _BlockSolver, _Entries,
-                                    _Entry, _Inversions, _inverse, _invert_small, last_crossing, measure, ramp,
-                                    settled_time)
+                                    _Entry, _indefinite, _Inversions, _inverse, _invert_small, _proven, _StepCheck,
+                                    dominance, last_crossing, measure, ramp, settled_time)
 from togglecurrent.flow import evaluate_points
 from togglecurrent.interpolate import TableRangeError
 from togglecurrent.model import ArcModel, DeviceGroup
@@ -449,6 +450,185 @@ def test_state_capacitance_must_be_positive_where_entries_start(output_capacitan
             with pytest.raises(EvaluationError, match=rf"entry {len(loads) - 1} \(.*load {load * 1e15:.6g} fF\): "
                                                       rf".*not positive definite where the entry starts"):
                 evaluator.run(waveform, loads, np.array([VDD]))
+
+
+CASE_MODEL = Path(__file__).resolve().parent / "cases" / "sg13g2_inv_1_A_typ_0p80V_25C.npz"
+CASE_VDD = 0.8
+
+
+def coupled_case_model(drop):
+    # The committed sg13g2_inv_1 model with C_YY made to depend on the input alone, 2 fF up to the fifth point of
+    # its grid and falling by drop to the ninth, and a made-up node N of 4 fF that leaks to Y through 1 uS and
+    # couples to it through 2 fF and -2 fF. The determinant of the mass matrix is then 4 fF times
+    # (C_YY + load + 1 fF), so the matrix stays regular while C_YY + load turns negative.
+    model = ArcModel.load(CASE_MODEL)
+    low, high = model.span[0] * model.vdd, model.span[1] * model.vdd
+    group = model.groups[0]
+    grid = np.linspace(low, high, group.capacitance.shape[0])
+    group.capacitance = group.capacitance.copy()
+    group.capacitance[..., 1, 1] = (2e-15 - drop * falling_share(grid, grid))[:, None]
+    points = np.linspace(low, high, 5)
+    y, n = np.meshgrid(points, points, indexing="ij")
+    leak = 1e-6 * (n - y)
+    coupling = np.zeros((2, 2, 2, 2))
+    coupling[..., 0, 1] = 2e-15
+    coupling[..., 1, 0] = -2e-15
+    coupling[..., 1, 1] = 4e-15
+    model.nodes = ["A", "Y", "N"]
+    model.groups.append(DeviceGroup(["Y", "N"], ["Y", "N"], np.stack((leak, -leak), axis=-1), coupling))
+    return model
+
+
+def falling_share(u, grid):
+    return np.clip((u - grid[4]) / (grid[8] - grid[4]), 0.0, 1.0)
+
+
+def case_output_capacitance(model, drop, u):
+    grid = np.linspace(model.span[0] * CASE_VDD, model.span[1] * CASE_VDD, model.groups[0].capacitance.shape[0])
+    return 2e-15 - drop * falling_share(u, grid)
+
+
+LIGHT, HEAVY, HEAVIER = 1e-15, 10e-15, 20e-15
+
+
+@pytest.mark.parametrize("loads", [[LIGHT], [LIGHT, HEAVY, HEAVIER], [HEAVY, HEAVIER, LIGHT]],
+                         ids=["single-entry", "light-first", "light-last"])
+def test_mass_matrix_that_turns_indefinite_is_caught_at_its_step(monkeypatch, loads):
+    drop = 3.5e-15
+    model = coupled_case_model(drop)
+    assert not _proven(model)
+    times = []
+    check = _StepCheck.__call__
+    monkeypatch.setattr(_StepCheck, "__call__", lambda self, t, y: times.append(t) or check(self, t, y))
+    slew = 40e-12
+    waveform = ramp(CASE_VDD, slew, True, THRESHOLDS, start=20e-12)
+    with pytest.raises(EvaluationError) as caught:
+        Evaluator(model, SETTINGS).run(waveform, loads, np.array([CASE_VDD, CASE_VDD / 2]),
+                                       slews=[slew] * len(loads))
+    message = str(caught.value)
+    entry = loads.index(LIGHT)
+    # C_YY + load of the light entry by hand at every accepted step, positive at each but the last
+    light = case_output_capacitance(model, drop, waveform.value(np.array(times))) + LIGHT
+    assert np.all(light[:-1] > 0) and light[-1] <= 0
+    u = waveform.value(times[-1])
+    assert message.startswith(f"sg13g2_inv_1 A at typ_0p80V_25C, entry {entry} (slew 40 ps, load 1 fF): the "
+                              f"capacitance matrix of the state nodes is not positive definite at "
+                              f"{times[-1] * 1e12:.3f} ps, with A at {u:.4f} V, Y at ")
+    assert "load 10 fF" not in message and "load 20 fF" not in message
+
+
+@pytest.mark.parametrize("loads", [[LIGHT], [LIGHT, HEAVY, HEAVIER]], ids=["single-entry", "batch"])
+def test_mass_matrix_kept_positive_definite_passes_with_a_check_at_every_step(monkeypatch, loads):
+    model = coupled_case_model(1e-15)
+    assert not _proven(model)
+    calls = []
+    for equation in (_Entry, _Entries):
+        method = equation.indefinite
+        monkeypatch.setattr(equation, "indefinite", lambda self, t, y, method=method: calls.append(t) or
+                            method(self, t, y))
+    waveform = ramp(CASE_VDD, 40e-12, True, THRESHOLDS, start=20e-12)
+    result = Evaluator(model, SETTINGS).run(waveform, loads, np.array([CASE_VDD, CASE_VDD / 2]))
+    assert np.all(np.abs(result.output[-1]) <= 0.01 * CASE_VDD)
+    assert len(calls) == result.steps
+
+
+def test_model_whose_tables_give_the_proof_is_not_looked_up_again(monkeypatch):
+    def refused(self, t, y):
+        raise AssertionError("the mass matrix was looked up again")
+
+    monkeypatch.setattr(_Entry, "indefinite", refused)
+    monkeypatch.setattr(_Entries, "indefinite", refused)
+    model = ArcModel.load(CASE_MODEL)
+    assert _proven(model)
+    waveform = ramp(CASE_VDD, 40e-12, True, THRESHOLDS, start=20e-12)
+    for loads in ([LIGHT], [LIGHT, HEAVY]):
+        assert Evaluator(model, SETTINGS).run(waveform, loads, np.array([CASE_VDD])).steps > 0
+
+
+def test_dominance_of_the_committed_inverter_is_its_least_output_capacitance():
+    model = ArcModel.load(CASE_MODEL)
+    least = model.groups[0].capacitance[..., 1, 1].min()
+    rows, columns = dominance(model)
+    assert rows.tolist() == [least] and columns.tolist() == [least]
+
+
+def two_state_model(output, coupled):
+    # Made-up model of the inverter and a node N. The group (A, Y) holds output as C_YY in fF over a grid of two
+    # points an axis, with a Miller term that no margin counts, and the group (Y, N) holds the matrices coupled
+    # in fF at the points of its grid of two points an axis.
+    model = inverter_model()
+    capacitance = np.zeros((2, 2, 2, 2))
+    capacitance[..., 0, 0] = INPUT_CAPACITANCE
+    capacitance[..., 0, 1] = capacitance[..., 1, 0] = -5e-15
+    capacitance[..., 1, 1] = np.array(output) * 1e-15
+    model.groups[0].capacitance = capacitance
+    grid = np.linspace(SPAN[0] * VDD, SPAN[1] * VDD, 5)
+    y, n = np.meshgrid(grid, grid, indexing="ij")
+    leak = 1e-6 * (n - y)
+    coupling = np.broadcast_to(np.array(coupled, dtype=float) * 1e-15, (2, 2, 2, 2)).copy()
+    model.nodes = ["A", "Y", "N"]
+    model.groups.append(DeviceGroup(["Y", "N"], ["Y", "N"], np.stack((leak, -leak), axis=-1), coupling))
+    return model
+
+
+HAND_OUTPUT = [[3.0, 2.5], [4.0, 2.8]]
+HAND_COUPLED = [[[[1.0, -0.5], [0.2, 2.0]], [[0.8, 0.1], [-0.6, 1.5]]],
+                [[[1.2, -0.9], [0.3, 1.8]], [[0.9, 0.2], [-0.1, 2.2]]]]
+
+
+@pytest.mark.parametrize("flipped", [False, True], ids=["as-written", "grid-reversed"])
+def test_dominance_against_hand_calculation(flipped):
+    # By hand: the least C_YY is 2.5 fF. The row margins of the (Y, N) matrices are 0.5, 0.7, 0.3, 0.7 for Y and
+    # 1.8, 0.9, 1.5, 2.1 for N, their column margins 0.8, 0.2, 0.9, 0.8 for Y and 1.5, 1.4, 0.9, 2.0 for N.
+    output, coupled = np.array(HAND_OUTPUT), np.array(HAND_COUPLED)
+    if flipped:
+        output, coupled = output[::-1, ::-1], coupled[::-1, ::-1]
+    rows, columns = dominance(two_state_model(output, coupled))
+    assert rows * 1e15 == pytest.approx([2.8, 0.9], rel=1e-12)
+    assert columns * 1e15 == pytest.approx([2.7, 0.9], rel=1e-12)
+
+
+@pytest.mark.parametrize("diagonal, proven", [(1.0 - 1e-6, False), (1.0 + 1e-6, True)],
+                         ids=["just-past", "just-inside"])
+def test_proof_needs_every_margin_above_zero(diagonal, proven):
+    model = two_state_model(np.zeros((2, 2)), [[diagonal, -1.0], [-1.0, 3.0]])
+    rows, columns = dominance(model)
+    assert rows[0] * 1e15 == pytest.approx(diagonal - 1.0, rel=1e-6)
+    assert _proven(model) is proven
+
+
+@pytest.mark.parametrize("coupled, proven", [([[2.0, -1.5], [-0.2, 1.0]], True), ([[2.0, -0.2], [-1.5, 1.0]], True),
+                                             ([[1.0, -1.5], [-0.2, 1.0]], False)],
+                         ids=["rows-only", "columns-only", "neither"])
+def test_rows_or_columns_alone_give_the_proof(coupled, proven):
+    # the last matrix is positive definite with no dominance either way, so its model is checked at every step
+    assert _proven(two_state_model(np.zeros((2, 2)), coupled)) is proven
+
+
+def test_table_that_is_not_finite_or_absent_gives_no_proof():
+    garbled = two_state_model(HAND_OUTPUT, HAND_COUPLED)
+    garbled.groups[1].capacitance[1, 0, 1, 1] = np.nan
+    assert not _proven(garbled)
+    lost = two_state_model(HAND_OUTPUT, HAND_COUPLED)
+    lost.groups[1].capacitance[..., 1, :] = 0.0
+    lost.groups[1].capacitance[..., :, 1] = 0.0
+    assert not _proven(lost)
+
+
+def test_dominant_tables_keep_every_leading_minor_positive():
+    # C_YY as low as -0.29 fF leaves Y a row margin of 0.01 fF and a column margin below zero
+    output = [[-0.29, 0.5], [0.2, -0.28]]
+    model = two_state_model(output, HAND_COUPLED)
+    rows, columns = dominance(model)
+    assert rows[0] * 1e15 == pytest.approx(0.01, rel=1e-9) and columns[0] < 0
+    assert _proven(model)
+    generator = np.random.default_rng(7)
+    points = generator.uniform(SPAN[0] * VDD, SPAN[1] * VDD, (20000, 3))
+    loads = generator.uniform(0.0, 5e-15, 20000)
+    loads[:10000] = 0.0
+    mass = np.moveaxis(model.capacitances(points)[:, 1:, 1:], 0, -1)
+    mass[0, 0] += loads
+    assert len(_indefinite(mass)) == 0
 
 
 def three_state_model(collapsing=False):

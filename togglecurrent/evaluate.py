@@ -228,6 +228,60 @@ def _invert_small(matrix):
     return [row[size:] for row in rows]
 
 
+def _indefinite(mass):
+    # Entries, on the last axis, whose matrix has a leading principal minor that is not positive. Elimination
+    # without row exchanges has the ratios of successive leading minors as its pivots, so every minor is
+    # positive exactly when every pivot is.
+    size = mass.shape[0]
+    good = np.ones(mass.shape[2:], dtype=bool)
+    rows = mass
+    for k in range(size):
+        pivot = rows[0, 0]
+        good &= pivot > 0
+        if k + 1 < size:
+            rows = rows[1:, 1:] - rows[1:, :1] * (rows[:1, 1:] / np.where(good, pivot, 1.0))
+    return np.flatnonzero(~good)
+
+
+def _indefinite_small(mass):
+    # the same for one matrix given as lists
+    rows = mass
+    while rows:
+        pivot = rows[0][0]
+        if not pivot > 0:
+            return True
+        rows = [[a - row[0] * b / pivot for a, b in zip(row[1:], rows[0][1:])] for row in rows[1:]]
+    return False
+
+
+def dominance(model):
+    # Lower bounds of the row and column margins (diagonal entry less the magnitudes of the others) of the
+    # capacitance matrix of the state nodes over the whole table, one for each state node. A margin cannot
+    # fall below its least value at the grid points of a group's table, and the margins of the groups add up.
+    nodes = model.nodes
+    rows, columns = np.zeros(len(nodes) - 1), np.zeros(len(nodes) - 1)
+    for group in model.groups:
+        kept = [k for k, terminal in enumerate(group.terminals) if terminal != nodes[0]]
+        if not kept:
+            continue
+        capacitance = np.asarray(group.capacitance, dtype=float)
+        matrices = capacitance.reshape((-1,) + capacitance.shape[-2:])[:, kept][:, :, kept]
+        diagonal = np.diagonal(matrices, axis1=1, axis2=2)
+        magnitude = np.abs(matrices)
+        index = [nodes.index(group.terminals[k]) - 1 for k in kept]
+        rows[index] += (diagonal + np.abs(diagonal) - magnitude.sum(axis=2)).min(axis=0)
+        columns[index] += (diagonal + np.abs(diagonal) - magnitude.sum(axis=1)).min(axis=0)
+    return rows, columns
+
+
+def _proven(model):
+    # Where every row, or every column, has a positive margin, so does every leading block of the matrix. Its
+    # eigenvalues then lie in Gershgorin discs right of zero, so its determinant is positive. A load only adds
+    # to a margin.
+    rows, columns = dominance(model)
+    return bool(np.all(rows > 0) or np.all(columns > 0))
+
+
 class _Inversions:
     # The mass matrices and Newton blocks inverted since the last accepted step, each with its inverse, so that a
     # failed step can tell which were singular without a test at every inversion.
@@ -247,25 +301,36 @@ class _Inversions:
         return found
 
 
-class _RangeCheck:
-    def __init__(self, model, loads, named):
+class _StepCheck:
+    # after every accepted step, each state on its table and the mass matrix of each entry positive definite
+    def __init__(self, model, equation, named):
         self.model = model
-        self.loads = loads
+        self.equation = equation
+        self.count = equation.count
         self.named = named
         self.steps = 0
         self.axis = model.axis("state", 2)
+        # the mass matrix is looked up again only where the tables do not show it positive definite throughout
+        self.proven = _proven(model)
 
     def __call__(self, t, y):
-        x = y[:len(self.model.states) * self.loads]
-        if x.min() >= self.axis.low and x.max() <= self.axis.high:
+        x = y[:len(self.model.states) * self.count]
+        if not (x.min() >= self.axis.low and x.max() <= self.axis.high):
+            x = x.reshape(-1, self.count).T
+            outside = ~self.axis.contains(x)
+            if np.any(outside):
+                entry, k = np.argwhere(outside)[0]
+                node = self.model.states[k]
+                raise TableRangeError(node, float(x[entry, k]), self.axis.low, self.axis.high,
+                                      f" at {t * 1e12:.3f} ps in {self.named([entry])}")
+        if self.proven:
             return
-        x = x.reshape(-1, self.loads).T
-        outside = ~self.axis.contains(x)
-        if np.any(outside):
-            entry, k = np.argwhere(outside)[0]
-            node = self.model.states[k]
-            raise TableRangeError(node, float(x[entry, k]), self.axis.low, self.axis.high,
-                                  f" at {t * 1e12:.3f} ps in {self.named([entry])}")
+        found = self.equation.indefinite(t, y)
+        if found is not None:
+            entry, point = found
+            voltages = ", ".join(f"{node} at {v:.4f} V" for node, v in zip(self.model.nodes, point))
+            raise EvaluationError(f"{self.named([entry])}: the capacitance matrix of the state nodes is not "
+                                  f"positive definite at {t * 1e12:.3f} ps, with {voltages}")
 
 
 class _Equation:
@@ -286,6 +351,7 @@ class _Entries(_Equation):
     # that evaluation is kept.
     def __init__(self, model, loads):
         self.lookup = model._lookup()
+        self.capacitances = model._lookup(currents=False)
         self.count = len(loads)
         self.states = len(model.states)
         self.low, self.high = model.span[0] * model.vdd, model.span[1] * model.vdd
@@ -320,6 +386,21 @@ class _Entries(_Equation):
         dq = (c[0, 0] * self.slope + (c[0, 1:] * dx).sum(axis=0)) * 1e15
         return np.concatenate((dx.ravel(), dq)), inverse, slope, c
 
+    def indefinite(self, t, y):
+        # the first entry whose mass matrix is not positive definite at an accepted point, with its node voltages
+        count, states = self.count, self.states
+        points = np.empty_like(self.points)
+        np.multiply(self.slope, t - self.base, out=points[0])
+        points[0] += self.origin
+        # an accepted state may lie past its table edge by the slack of the range check
+        np.clip(y[:states * count].reshape(states, count), self.low, self.high, out=points[1:])
+        mass = self.capacitances(points)[2][1:, 1:]
+        mass[0, 0] += self.loads
+        bad = _indefinite(mass)
+        if len(bad):
+            return int(bad[0]), points[:, bad[0]].tolist()
+        return None
+
     def jacobian(self, t, y):
         derivative, inverse, slope, c = self.evaluate(t, y)
         self.kept = (t, y.copy(), derivative)
@@ -336,6 +417,8 @@ class _Entry(_Equation):
     # values cost more than the arithmetic itself. It gives the same results as _Entries.
     def __init__(self, model, load):
         self.lookup = model._lookup()
+        self.capacitances = model._lookup(currents=False)
+        self.count = 1
         self.states = len(model.states)
         self.load = float(load)
         self.low, self.high = model.span[0] * model.vdd, model.span[1] * model.vdd
@@ -359,6 +442,15 @@ class _Entry(_Equation):
         dx = [sum(a * b for a, b in zip(line, drive)) for line in inverse]
         dq = (c[0][0] * rate + sum(a * b for a, b in zip(c[0][1:], dx))) * 1e15
         return np.array(dx + [dq]), inverse, slope, c
+
+    def indefinite(self, t, y):
+        low, high = self.low, self.high
+        point = [self.origin + self.slope * (t - self.base)] + [min(high, max(low, v))
+                                                                for v in y[:self.states].tolist()]
+        c = self.capacitances.point(point)[2]
+        mass = [row[1:] for row in c[1:]]
+        mass[0][0] += self.load
+        return (0, point) if _indefinite_small(mass) else None
 
     def jacobian(self, t, y):
         derivative, inverse, slope, c = self.evaluate(t, y)
@@ -498,16 +590,15 @@ class Evaluator:
 
         # the capacitance matrix of the state nodes must be positive definite where every entry starts
         start_points = np.column_stack((np.array([w.volts[0] for w in waveforms]), start))
-        mass = model.capacitances(start_points)[:, 1:, 1:]
-        mass[:, 0, 0] += loads
-        for k in range(1, states + 1):
-            bad = np.flatnonzero(~(np.linalg.det(mass[:, :k, :k]) > 0))
-            if len(bad):
-                raise EvaluationError(f"{named(bad[:1])}: the capacitance matrix of the state nodes is not "
-                                      f"positive definite where the entry starts")
+        mass = np.moveaxis(model.capacitances(start_points)[:, 1:, 1:], 0, -1)
+        mass[0, 0] += loads
+        bad = _indefinite(mass)
+        if len(bad):
+            raise EvaluationError(f"{named(bad[:1])}: the capacitance matrix of the state nodes is not "
+                                  f"positive definite where the entry starts")
 
         entries = _Entry(model, loads[0]) if count == 1 else _Entries(model, loads)
-        check = _RangeCheck(model, count, named)
+        check = _StepCheck(model, entries, named)
         times = [np.array([0.0])]
         values = [y0[None, :]]
         segments = []

@@ -56,17 +56,19 @@ class ArcModel:
             cache[(node, count)] = UniformAxis(low * self.vdd, high * self.vdd, count, name=node)
         return cache[(node, count)]
 
-    def _lookup(self):
-        # the group tables prepared for lookups, made again when a group or table is replaced
-        cache = self.__dict__.get("_lookup_cache")
+    def _lookup(self, currents=True):
+        # the group tables prepared for lookups, made again when a group or table is replaced; without currents
+        # the lookup gives the capacitance matrix alone, from each table on its own grid
+        caches = self.__dict__.setdefault("_lookup_cache", {})
+        cache = caches.get(currents)
         held = [(g, g.current, g.capacitance) for g in self.groups]
         names = (list(self.nodes), list(self.span), self.vdd,
                  [(list(g.terminals), list(g.members)) for g in self.groups])
         if cache is None or cache[1] != names or len(cache[0]) != len(held) or any(
                 a is not b for old, new in zip(cache[0], held) for a, b in zip(old, new)):
             low, high = self.span
-            cache = (held, names, _Lookup(self.nodes, self.groups, low * self.vdd, high * self.vdd))
-            self.__dict__["_lookup_cache"] = cache
+            cache = (held, names, _Lookup(self.nodes, self.groups, low * self.vdd, high * self.vdd, currents))
+            caches[currents] = cache
         return cache[2]
 
     def _inside(self, points):
@@ -210,7 +212,7 @@ class _Lookup:
     # Groups whose tables share a grid are looked up together, and matrices of ones add their columns into
     # the state currents, their slopes and the capacitance matrix. A capacitance table on a grid that nests
     # in a small current grid is resampled onto it, so that one lookup gives both.
-    def __init__(self, node_names, groups, low, high):
+    def __init__(self, node_names, groups, low, high, currents=True):
         nodes = len(node_names)
         states = nodes - 1
         self.nodes = nodes
@@ -235,6 +237,8 @@ class _Lookup:
                 raise ValueError(f"group {name}: current table {current.shape} or "
                                  f"capacitance table {capacitance.shape} does not fit {dims} terminals and "
                                  f"{len(rows)} members")
+            if not currents:
+                rows = []
             flat = capacitance.reshape((-1, dims * dims))
             if np.all(flat == flat[0]):
                 constant[np.ix_(columns, columns)] += flat[0].reshape(dims, dims)
