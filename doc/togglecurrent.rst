@@ -83,7 +83,13 @@ Evaluation
 
 ``Evaluator.run`` integrates the state equation with a subclass of scipy's ``BDF`` class (``evaluate._BlockSolver``), which it steps itself without ``scipy.integrate.solve_ivp``, and with a Jacobian from the table gradients. Many table entries, each with its own piecewise-linear input and load, are integrated together as one system. The integration runs between the breakpoints of the inputs and then, in doubling spans, until every output lies within ``settle_fraction`` of the supply of the model's DC solution at the final input. The initial state is the model's DC solution at the first input voltage. The model's DC solution is accepted when no node current exceeds the ``abstol`` of the DC decks (``grid.dc_options``), which is the floor below which a table current is solver noise. An evaluation is limited by a count of solver steps, never by seconds. Loads must be finite and zero or more, and waveforms finite. Solver trial points are clamped to the table, while every accepted step is checked against it.
 
-The entries are independent and no derivative depends on the drawn charge, so the Newton matrix falls apart into one small block for each entry. ``_BlockSolver`` inverts the blocks of all entries together in closed form instead of factoring the whole matrix, and keeps what the dense output of each step needs, so that the dense output is made only where a measurement asks for it. A block that is singular gives numbers that are not finite for its own entry, with one entry or many, and the solver then shrinks its step. The subclass relies on internals of the ``BDF`` class of scipy 1.17 that are not part of scipy's interface. It replaces the Jacobian check ``_validate_jac``, the identity ``I`` and the factoring functions ``lu`` and ``solve_lu``, wraps ``_step_impl``, and builds ``BdfDenseOutput`` from the difference array ``D``, ``order``, ``h_abs`` and ``t_old``. The package therefore pins scipy to 1.17.1, and another scipy is taken only once the tests below pass with it.
+The mass matrix of an entry is the capacitance matrix of its state nodes with the load added to the output's own entry, and it is inverted at every evaluation of the state equation. It must be positive definite. The matrix is not symmetric, so this is taken to mean that every leading principal minor is positive, which ``evaluate._indefinite`` judges by the pivots of elimination without row exchanges. The matrix is checked where every entry starts and at every accepted step, and an evaluation ends where it is not positive definite.
+
+A check after every step would need a second lookup of the capacitance tables, so each evaluation first looks for a proof in the model's tables that covers every point of the table and every load (``evaluate.dominance``). The row margin of a state node is its diagonal entry less the magnitudes of the other state-node entries of its row. For each group the least row margin over the grid points of its table is taken, and these are summed over the groups. The same is done for columns. Multilinear interpolation weights the corner matrices of a cell with shares that are positive and add up to one, and a margin is concave in the matrix, so no point of the table has a margin below that sum. A load only adds to the margin of the output. Where every row margin, or every column margin, is positive, the same holds for every leading block of the mass matrix at every point and load. The eigenvalues of such a block then lie in Gershgorin discs to the right of zero, so its determinant is positive, and no symmetry is needed for this. The mass matrix of such a model can never be singular either. A model whose margins give no proof has its mass matrix looked up again and judged after every accepted step (``evaluate._StepCheck``).
+
+All 52 models of a run of ``togglecurrent --workers 2 library`` at commit 28d14d4 on this branch, outside CI, give the proof. The least margin is 0.98 fF by rows and 1.21 fF by columns, both at net1 of sg13g2_a21oi_1 pin A2 at 1.20 V. In a timing outside CI at the same commit, on one core with one BLAS thread and as the median of five repeats of ``Evaluator.run`` on those models, the proof took 0.42 to 0.52 ms of each evaluation. With the proof taken away, the lookup after every step took 13.2 % of the evaluation of the whole table of sg13g2_a21oi_1 pin A2 at 0.80 V and 14.9 % of that of sg13g2_nand2_2 pin B, and 8.2 % and 8.8 % of one waveform of each.
+
+The entries are independent and no derivative depends on the drawn charge, so the Newton matrix falls apart into one small block for each entry. ``_BlockSolver`` inverts the blocks of all entries together in closed form instead of factoring the whole matrix, and keeps what the dense output of each step needs, so that the dense output is made only where a measurement asks for it. A block that is singular gives numbers that are not finite for its own entry, with one entry or many, and the solver then shrinks its step. Every mass matrix and Newton block inverted since the last accepted step is kept with its inverse (``evaluate._Inversions``), and only when a step fails are they searched for a block that was finite while its inverse was not. A block that holds numbers that are not finite is not counted, because it comes from a mass matrix that was singular and is counted itself. The normal path therefore pays one append to a list for each inversion and no test. The subclass relies on internals of the ``BDF`` class of scipy 1.17 that are not part of scipy's interface. It replaces the Jacobian check ``_validate_jac``, the identity ``I`` and the factoring functions ``lu`` and ``solve_lu``, wraps ``_step_impl``, and builds ``BdfDenseOutput`` from the difference array ``D``, ``order``, ``h_abs`` and ``t_old``. The package therefore pins scipy to 1.17.1, and another scipy is taken only once the tests below pass with it.
 
 .. list-table::
    :header-rows: 1
@@ -100,11 +106,13 @@ The entries are independent and no derivative depends on the drawn charge, so th
    * - ``test_dense_output_cut_to_first_order_is_caught`` and ``test_evaluation_with_dense_output_cut_to_first_order_is_caught``
      - that the two comparisons above fail when the dense output is cut to first order, planted by the test as a replacement of ``_BlockSolver.record``
    * - ``test_block_solver_inverts_a_singular_block_as_not_finite_on_both_paths``
-     - ``_invert`` and ``_apply`` on a singular block of three states, with one entry and with three
+     - ``_invert`` and ``_apply`` on a singular block of three states, with one entry and with three, and the block kept as the Newton matrix of its entry
+   * - ``test_singular_blocks_are_forgotten_at_an_accepted_step``
+     - the kept inversions, cleared after each step that the wrapped ``_step_impl`` accepts
 
 The thresholds, the slew derate, the units and the slew limit are read from the header of the shipped typical 1.20 V Liberty (``sg13g2_stdcell_typ_1p20V_25C``) and used unchanged at every supply. ``Thresholds.input_level`` and ``Thresholds.output_levels`` give the levels of one edge, and every measurement and ramp takes them from there. The delay runs from the last input crossing to the last output crossing, so a non-monotonic edge is measured in its final direction. The transition is the time between the last crossings of the lower and upper slew thresholds, divided by the slew derate. The charge drawn from the driver is integrated with the states and read where the entry's own output enters the settle band about its final value for good (``evaluate.settled_time``). Reading it at the end of the run would make it depend on the other entries of the batch, because the run ends where its slowest entry settles and a cut-off stack node still drifts until then (sg13g2_nand2_2 pin B at 0.80 V, falling input: 6.030 fF in the batch of the 2-core CI run at commit 4e74c12 against 5.894 fF evaluated alone).
 
-Every error that ends an evaluation names the cell, the arc and the corner, with the slew and load of each entry that it concerns. A table exit, a missing DC solution and a failed measurement name their own entries. A solver failure or the step limit cannot be traced to one entry, so it names every entry of the run. The slews come from the callers that drive ramps (the ``slews`` argument of ``Evaluator.run``), and an entry without one is named by the point count and length of its input.
+Every error that ends an evaluation names the cell, the arc and the corner, with the slew and load of each entry that it concerns. A table exit, a missing DC solution, a mass matrix that is not positive definite and a failed measurement name their own entries. The mass matrix check after a step also gives the time and the voltage of the input and of every state node. A solver step that fails names the entries whose mass matrix or Newton matrix was singular in that step, each once, with the block and the time of the last accepted step. A failed step in which no block was singular, and the step limit, cannot be traced to one entry, so they name every entry of the run with the solver's own message. A mass matrix that becomes singular between two trial points, but at neither of them, gives such a failure, and only a model without the proof above can have one. The slews come from the callers that drive ramps (the ``slews`` argument of ``Evaluator.run``), and an entry without one is named by the point count and length of its input.
 
 Normal operation
 ----------------
