@@ -350,8 +350,10 @@ class _Entries(_Equation):
     # The state equation of every entry. The Jacobian is asked for at the point of the next evaluation, so
     # that evaluation is kept.
     def __init__(self, model, loads):
+        self.model = model
         self.lookup = model._lookup()
-        self.capacitances = model._lookup(currents=False)
+        # the capacitance tables alone, made at the first check that needs them
+        self.capacitances = None
         self.count = len(loads)
         self.states = len(model.states)
         self.low, self.high = model.span[0] * model.vdd, model.span[1] * model.vdd
@@ -394,6 +396,8 @@ class _Entries(_Equation):
         points[0] += self.origin
         # an accepted state may lie past its table edge by the slack of the range check
         np.clip(y[:states * count].reshape(states, count), self.low, self.high, out=points[1:])
+        if self.capacitances is None:
+            self.capacitances = self.model._lookup(currents=False)
         mass = self.capacitances(points)[2][1:, 1:]
         mass[0, 0] += self.loads
         bad = _indefinite(mass)
@@ -416,8 +420,10 @@ class _Entry(_Equation):
     # The state equation of a single entry, worked with plain numbers because array operations on a few
     # values cost more than the arithmetic itself. It gives the same results as _Entries.
     def __init__(self, model, load):
+        self.model = model
         self.lookup = model._lookup()
-        self.capacitances = model._lookup(currents=False)
+        # the capacitance tables alone, made at the first check that needs them
+        self.capacitances = None
         self.count = 1
         self.states = len(model.states)
         self.load = float(load)
@@ -447,6 +453,8 @@ class _Entry(_Equation):
         low, high = self.low, self.high
         point = [self.origin + self.slope * (t - self.base)] + [min(high, max(low, v))
                                                                 for v in y[:self.states].tolist()]
+        if self.capacitances is None:
+            self.capacitances = self.model._lookup(currents=False)
         c = self.capacitances.point(point)[2]
         mass = [row[1:] for row in c[1:]]
         mass[0][0] += self.load
