@@ -673,7 +673,7 @@ BY_SIZE = {1: ([[2.0]], [[-0.5]], [[0.0]]),
 
 @pytest.mark.parametrize("size", [1, 2, 3])
 @pytest.mark.parametrize("position", [0, 1, 2])
-def test_singular_block_in_a_stack_spares_the_others_and_is_named(position, size):
+def test_singular_block_in_a_stack_spares_the_others(position, size):
     first, second, singular = BY_SIZE[size]
     regular = [first, second]
     matrices = stack(regular[:position] + [singular] + regular[position:])
