@@ -87,7 +87,7 @@ The mass matrix of an entry is the capacitance matrix of its state nodes with th
 
 A check after every step would need a second lookup of the capacitance tables, so each evaluation first looks for a proof in the model's tables that covers every point of the table and every load (``evaluate.dominance``). The row margin of a state node is its diagonal entry less the magnitudes of the other state-node entries of its row. For each group the least row margin over the grid points of its table is taken, and these are summed over the groups. The same is done for columns. Multilinear interpolation weights the corner matrices of a cell with shares that are positive and add up to one, and a margin is concave in the matrix, so no point of the table has a margin below that sum. A load only adds to the margin of the output. Where every row margin, or every column margin, is positive, the same holds for every leading block of the mass matrix at every point and load. The eigenvalues of such a block then lie in Gershgorin discs to the right of zero, so its determinant is positive, and no symmetry is needed for this. The mass matrix of such a model can never be singular either. A model whose margins give no proof has its mass matrix looked up again and judged after every accepted step (``evaluate._StepCheck``).
 
-All 52 models of a run of ``togglecurrent --workers 2 library`` at commit 28d14d4 on this branch, outside CI, give the proof. The least margin is 0.98 fF by rows and 1.21 fF by columns, both at net1 of sg13g2_a21oi_1 pin A2 at 1.20 V. In a timing outside CI at the same commit, on one core with one BLAS thread and as the median of five repeats of ``Evaluator.run`` on those models, the proof took 0.42 to 0.52 ms of each evaluation. With the proof taken away, the lookup after every step took 13.2 % of the evaluation of the whole table of sg13g2_a21oi_1 pin A2 at 0.80 V and 14.9 % of that of sg13g2_nand2_2 pin B, and 8.2 % and 8.8 % of one waveform of each.
+All 52 models of a run of ``togglecurrent --workers 2 library`` at commit 4c0c3e3 on this branch, outside CI, give the proof. The least margin is 0.98 fF by rows and 1.21 fF by columns, both at net1 of sg13g2_a21oi_1 pin A2 at 1.20 V. In a timing outside CI at the same commit, on one core with one BLAS thread and as the median of five repeats of ``Evaluator.run`` on those models, the proof took 0.37 to 0.52 ms of each evaluation. With the proof taken away, the lookup after every step took 13.4 % of the evaluation of the whole table of sg13g2_a21oi_1 pin A2 at 0.80 V and 15.4 % of that of sg13g2_nand2_2 pin B, and 8.1 % and 9.6 % of one waveform of each.
 
 The entries are independent and no derivative depends on the drawn charge, so the Newton matrix falls apart into one small block for each entry. ``_BlockSolver`` inverts the blocks of all entries together in closed form instead of factoring the whole matrix, and keeps what the dense output of each step needs, so that the dense output is made only where a measurement asks for it. A block that is singular gives numbers that are not finite for its own entry, with one entry or many, and the solver then shrinks its step. Every mass matrix and Newton block inverted since the last accepted step is kept with its inverse (``evaluate._Inversions``), and only when a step fails are they searched for a block that was finite while its inverse was not. A block that holds numbers that are not finite is not counted, because it comes from a mass matrix that was singular and is counted itself. The normal path therefore pays one append to a list for each inversion and no test. The subclass relies on internals of the ``BDF`` class of scipy 1.17 that are not part of scipy's interface. It replaces the Jacobian check ``_validate_jac``, the identity ``I`` and the factoring functions ``lu`` and ``solve_lu``, wraps ``_step_impl``, and builds ``BdfDenseOutput`` from the difference array ``D``, ``order``, ``h_abs`` and ``t_old``. The package therefore pins scipy to 1.17.1, and another scipy is taken only once the tests below pass with it.
 
