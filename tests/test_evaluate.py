@@ -9,8 +9,8 @@ from scipy.integrate import BDF, solve_ivp
 from scipy.integrate._ivp.bdf import BdfDenseOutput
 
 from togglecurrent.evaluate import (EvaluationError, Evaluator, Thresholds, Waveform, _BlockSolver, _Entries,
-                                    _Entry, _indefinite, _Inversions, _inverse, _invert_small, _proven, _StepCheck,
-                                    dominance, last_crossing, measure, ramp, settled_time)
+                                    _Entry, _indefinite, _indefinite_small, _Inversions, _inverse, _invert_small,
+                                    _proven, _StepCheck, dominance, last_crossing, measure, ramp, settled_time)
 from togglecurrent.flow import evaluate_points
 from togglecurrent.interpolate import TableRangeError
 from togglecurrent.model import ArcModel, DeviceGroup
@@ -543,6 +543,29 @@ def test_model_whose_tables_give_the_proof_is_not_looked_up_again(monkeypatch):
     waveform = ramp(CASE_VDD, 40e-12, True, THRESHOLDS, start=20e-12)
     for loads in ([LIGHT], [LIGHT, HEAVY]):
         assert Evaluator(model, SETTINGS).run(waveform, loads, np.array([CASE_VDD])).steps > 0
+
+
+EPSILON = 1e-9
+# (matrix, positive definite): every leading minor of the first is positive (2, 1.5 and 1.38), the next two have
+# a second minor of -1e-9 and +1e-9, the third has a first minor below zero while its determinant is 3, the
+# fourth is far from symmetric with minors of 1, and the last holds a number that is not finite
+MINORS = [([[2.0, 1.0, 0.0], [0.5, 1.0, 0.3], [0.0, 0.2, 1.0]], True),
+          ([[1.0, 1.0, 0.0], [1.0 + EPSILON, 1.0, 0.0], [0.0, 0.0, 1.0]], False),
+          ([[1.0, 1.0, 0.0], [1.0 - EPSILON, 1.0, 0.0], [0.0, 0.0, 1.0]], True),
+          ([[-1.0, 2.0], [-2.0, 1.0]], False),
+          ([[1.0, 10.0], [0.0, 1.0]], True),
+          ([[1.0, 0.0], [0.0, math.nan]], False)]
+
+
+@pytest.mark.parametrize("position", [0, 2], ids=["first", "last"])
+@pytest.mark.parametrize("case", range(len(MINORS)))
+def test_leading_minors_just_past_and_inside_zero(case, position):
+    matrix, positive = MINORS[case]
+    assert _indefinite_small(matrix) is not positive
+    regular = np.eye(len(matrix)) * 2.0
+    matrices = [regular, regular]
+    matrices.insert(position, matrix)
+    assert _indefinite(stack(matrices)).tolist() == ([] if positive else [position])
 
 
 def test_dominance_of_the_committed_inverter_is_its_least_output_capacitance():
