@@ -1,6 +1,7 @@
 import math
 import re
 from dataclasses import asdict, replace
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -8,7 +9,8 @@ from scipy.integrate import BDF, solve_ivp
 from scipy.integrate._ivp.bdf import BdfDenseOutput
 
 from togglecurrent.evaluate import (EvaluationError, Evaluator, Thresholds, Waveform, _BlockSolver, _Entries,
-                                    _Entry, _inverse, _invert_small, edge_end, last_crossing, measure, ramp,
+                                    _Entry, _indefinite, _indefinite_small, _Inversions, _inverse, _invert_small,
+                                    _proven, _StepCheck, dominance, edge_end, last_crossing, measure, ramp,
                                     settled_time)
 from togglecurrent.flow import evaluate_points
 from togglecurrent.interpolate import TableRangeError
@@ -451,6 +453,208 @@ def test_state_capacitance_must_be_positive_where_entries_start(output_capacitan
                 evaluator.run(waveform, loads, np.array([VDD]))
 
 
+CASE_MODEL = Path(__file__).resolve().parent / "cases" / "sg13g2_inv_1_A_typ_0p80V_25C.npz"
+CASE_VDD = 0.8
+
+
+def coupled_case_model(drop):
+    # The committed sg13g2_inv_1 model with C_YY made to depend on the input alone, 2 fF up to the fifth point of
+    # its grid and falling by drop to the ninth, and a made-up node N of 4 fF that leaks to Y through 1 uS and
+    # couples to it through 2 fF and -2 fF. The determinant of the mass matrix is then 4 fF times
+    # (C_YY + load + 1 fF), so the matrix stays regular while C_YY + load turns negative.
+    model = ArcModel.load(CASE_MODEL)
+    low, high = model.span[0] * model.vdd, model.span[1] * model.vdd
+    group = model.groups[0]
+    grid = np.linspace(low, high, group.capacitance.shape[0])
+    group.capacitance = group.capacitance.copy()
+    group.capacitance[..., 1, 1] = (2e-15 - drop * falling_share(grid, grid))[:, None]
+    points = np.linspace(low, high, 5)
+    y, n = np.meshgrid(points, points, indexing="ij")
+    leak = 1e-6 * (n - y)
+    coupling = np.zeros((2, 2, 2, 2))
+    coupling[..., 0, 1] = 2e-15
+    coupling[..., 1, 0] = -2e-15
+    coupling[..., 1, 1] = 4e-15
+    model.nodes = ["A", "Y", "N"]
+    model.groups.append(DeviceGroup(["Y", "N"], ["Y", "N"], np.stack((leak, -leak), axis=-1), coupling))
+    return model
+
+
+def falling_share(u, grid):
+    return np.clip((u - grid[4]) / (grid[8] - grid[4]), 0.0, 1.0)
+
+
+def case_output_capacitance(model, drop, u):
+    grid = np.linspace(model.span[0] * CASE_VDD, model.span[1] * CASE_VDD, model.groups[0].capacitance.shape[0])
+    return 2e-15 - drop * falling_share(u, grid)
+
+
+LIGHT, HEAVY, HEAVIER = 1e-15, 10e-15, 20e-15
+
+
+@pytest.mark.parametrize("loads", [[LIGHT], [LIGHT, HEAVY, HEAVIER], [HEAVY, HEAVIER, LIGHT]],
+                         ids=["single-entry", "light-first", "light-last"])
+def test_mass_matrix_that_turns_indefinite_is_caught_at_its_step(monkeypatch, loads):
+    drop = 3.5e-15
+    model = coupled_case_model(drop)
+    assert not _proven(model)
+    times = []
+    check = _StepCheck.__call__
+    monkeypatch.setattr(_StepCheck, "__call__", lambda self, t, y: times.append(t) or check(self, t, y))
+    slew = 40e-12
+    waveform = ramp(CASE_VDD, slew, True, THRESHOLDS, start=20e-12)
+    with pytest.raises(EvaluationError) as caught:
+        Evaluator(model, SETTINGS).run(waveform, loads, np.array([CASE_VDD, CASE_VDD / 2]),
+                                       slews=[slew] * len(loads))
+    message = str(caught.value)
+    entry = loads.index(LIGHT)
+    # C_YY + load of the light entry by hand at every accepted step, positive at each but the last
+    light = case_output_capacitance(model, drop, waveform.value(np.array(times))) + LIGHT
+    assert np.all(light[:-1] > 0) and light[-1] <= 0
+    u = waveform.value(times[-1])
+    assert message.startswith(f"sg13g2_inv_1 A at typ_0p80V_25C, entry {entry} (slew 40 ps, load 1 fF): the "
+                              f"capacitance matrix of the state nodes is not positive definite at "
+                              f"{times[-1] * 1e12:.3f} ps, with A at {u:.4f} V, Y at ")
+    assert "load 10 fF" not in message and "load 20 fF" not in message
+
+
+@pytest.mark.parametrize("loads", [[LIGHT], [LIGHT, HEAVY, HEAVIER]], ids=["single-entry", "batch"])
+def test_mass_matrix_kept_positive_definite_passes_with_a_check_at_every_step(monkeypatch, loads):
+    model = coupled_case_model(1e-15)
+    assert not _proven(model)
+    calls = []
+    for equation in (_Entry, _Entries):
+        method = equation.indefinite
+        monkeypatch.setattr(equation, "indefinite", lambda self, t, y, method=method: calls.append(t) or
+                            method(self, t, y))
+    waveform = ramp(CASE_VDD, 40e-12, True, THRESHOLDS, start=20e-12)
+    result = Evaluator(model, SETTINGS).run(waveform, loads, np.array([CASE_VDD, CASE_VDD / 2]))
+    assert np.all(np.abs(result.output[-1]) <= 0.01 * CASE_VDD)
+    assert len(calls) == result.steps
+
+
+def test_model_whose_tables_give_the_proof_is_not_looked_up_again(monkeypatch):
+    def refused(self, t, y):
+        raise AssertionError("the mass matrix was looked up again")
+
+    monkeypatch.setattr(_Entry, "indefinite", refused)
+    monkeypatch.setattr(_Entries, "indefinite", refused)
+    model = ArcModel.load(CASE_MODEL)
+    assert _proven(model)
+    waveform = ramp(CASE_VDD, 40e-12, True, THRESHOLDS, start=20e-12)
+    for loads in ([LIGHT], [LIGHT, HEAVY]):
+        assert Evaluator(model, SETTINGS).run(waveform, loads, np.array([CASE_VDD])).steps > 0
+
+
+EPSILON = 1e-9
+# (matrix, positive definite): every leading minor of the first is positive (2, 1.5 and 1.38), the next two have
+# a second minor of -1e-9 and +1e-9, the third has a first minor below zero while its determinant is 3, the
+# fourth is far from symmetric with minors of 1, and the last holds a number that is not finite
+MINORS = [([[2.0, 1.0, 0.0], [0.5, 1.0, 0.3], [0.0, 0.2, 1.0]], True),
+          ([[1.0, 1.0, 0.0], [1.0 + EPSILON, 1.0, 0.0], [0.0, 0.0, 1.0]], False),
+          ([[1.0, 1.0, 0.0], [1.0 - EPSILON, 1.0, 0.0], [0.0, 0.0, 1.0]], True),
+          ([[-1.0, 2.0], [-2.0, 1.0]], False),
+          ([[1.0, 10.0], [0.0, 1.0]], True),
+          ([[1.0, 0.0], [0.0, math.nan]], False)]
+
+
+@pytest.mark.parametrize("position", [0, 2], ids=["first", "last"])
+@pytest.mark.parametrize("case", range(len(MINORS)))
+def test_leading_minors_just_past_and_inside_zero(case, position):
+    matrix, positive = MINORS[case]
+    assert _indefinite_small(matrix) is not positive
+    regular = np.eye(len(matrix)) * 2.0
+    matrices = [regular, regular]
+    matrices.insert(position, matrix)
+    assert _indefinite(stack(matrices)).tolist() == ([] if positive else [position])
+
+
+def test_dominance_of_the_committed_inverter_is_its_least_output_capacitance():
+    model = ArcModel.load(CASE_MODEL)
+    least = model.groups[0].capacitance[..., 1, 1].min()
+    rows, columns = dominance(model)
+    assert rows.tolist() == [least] and columns.tolist() == [least]
+
+
+def two_state_model(output, coupled):
+    # Made-up model of the inverter and a node N. The group (A, Y) holds output as C_YY in fF over a grid of two
+    # points an axis, with a Miller term that no margin counts, and the group (Y, N) holds the matrices coupled
+    # in fF at the points of its grid of two points an axis.
+    model = inverter_model()
+    capacitance = np.zeros((2, 2, 2, 2))
+    capacitance[..., 0, 0] = INPUT_CAPACITANCE
+    capacitance[..., 0, 1] = capacitance[..., 1, 0] = -5e-15
+    capacitance[..., 1, 1] = np.array(output) * 1e-15
+    model.groups[0].capacitance = capacitance
+    grid = np.linspace(SPAN[0] * VDD, SPAN[1] * VDD, 5)
+    y, n = np.meshgrid(grid, grid, indexing="ij")
+    leak = 1e-6 * (n - y)
+    coupling = np.broadcast_to(np.array(coupled, dtype=float) * 1e-15, (2, 2, 2, 2)).copy()
+    model.nodes = ["A", "Y", "N"]
+    model.groups.append(DeviceGroup(["Y", "N"], ["Y", "N"], np.stack((leak, -leak), axis=-1), coupling))
+    return model
+
+
+HAND_OUTPUT = [[3.0, 2.5], [4.0, 2.8]]
+HAND_COUPLED = [[[[1.0, -0.5], [0.2, 2.0]], [[0.8, 0.1], [-0.6, 1.5]]],
+                [[[1.2, -0.9], [0.3, 1.8]], [[0.9, 0.2], [-0.1, 2.2]]]]
+
+
+@pytest.mark.parametrize("flipped", [False, True], ids=["as-written", "grid-reversed"])
+def test_dominance_against_hand_calculation(flipped):
+    # By hand: the least C_YY is 2.5 fF. The row margins of the (Y, N) matrices are 0.5, 0.7, 0.3, 0.7 for Y and
+    # 1.8, 0.9, 1.5, 2.1 for N, their column margins 0.8, 0.2, 0.9, 0.8 for Y and 1.5, 1.4, 0.9, 2.0 for N.
+    output, coupled = np.array(HAND_OUTPUT), np.array(HAND_COUPLED)
+    if flipped:
+        output, coupled = output[::-1, ::-1], coupled[::-1, ::-1]
+    rows, columns = dominance(two_state_model(output, coupled))
+    assert rows * 1e15 == pytest.approx([2.8, 0.9], rel=1e-12)
+    assert columns * 1e15 == pytest.approx([2.7, 0.9], rel=1e-12)
+
+
+@pytest.mark.parametrize("diagonal, proven", [(1.0 - 1e-6, False), (1.0 + 1e-6, True)],
+                         ids=["just-past", "just-inside"])
+def test_proof_needs_every_margin_above_zero(diagonal, proven):
+    model = two_state_model(np.zeros((2, 2)), [[diagonal, -1.0], [-1.0, 3.0]])
+    rows, columns = dominance(model)
+    assert rows[0] * 1e15 == pytest.approx(diagonal - 1.0, rel=1e-6)
+    assert _proven(model) is proven
+
+
+@pytest.mark.parametrize("coupled, proven", [([[2.0, -1.5], [-0.2, 1.0]], True), ([[2.0, -0.2], [-1.5, 1.0]], True),
+                                             ([[1.0, -1.5], [-0.2, 1.0]], False)],
+                         ids=["rows-only", "columns-only", "neither"])
+def test_rows_or_columns_alone_give_the_proof(coupled, proven):
+    # the last matrix is positive definite with no dominance either way, so its model is checked at every step
+    assert _proven(two_state_model(np.zeros((2, 2)), coupled)) is proven
+
+
+def test_table_that_is_not_finite_or_absent_gives_no_proof():
+    garbled = two_state_model(HAND_OUTPUT, HAND_COUPLED)
+    garbled.groups[1].capacitance[1, 0, 1, 1] = np.nan
+    assert not _proven(garbled)
+    lost = two_state_model(HAND_OUTPUT, HAND_COUPLED)
+    lost.groups[1].capacitance[..., 1, :] = 0.0
+    lost.groups[1].capacitance[..., :, 1] = 0.0
+    assert not _proven(lost)
+
+
+def test_dominant_tables_keep_every_leading_minor_positive():
+    # C_YY as low as -0.29 fF leaves Y a row margin of 0.01 fF and a column margin below zero
+    output = [[-0.29, 0.5], [0.2, -0.28]]
+    model = two_state_model(output, HAND_COUPLED)
+    rows, columns = dominance(model)
+    assert rows[0] * 1e15 == pytest.approx(0.01, rel=1e-9) and columns[0] < 0
+    assert _proven(model)
+    generator = np.random.default_rng(7)
+    points = generator.uniform(SPAN[0] * VDD, SPAN[1] * VDD, (20000, 3))
+    loads = generator.uniform(0.0, 5e-15, 20000)
+    loads[:10000] = 0.0
+    mass = np.moveaxis(model.capacitances(points)[:, 1:, 1:], 0, -1)
+    mass[0, 0] += loads
+    assert len(_indefinite(mass)) == 0
+
+
 def three_state_model(collapsing=False):
     # A stack of three state nodes Y, net1 and net2 behind the input. With collapsing set, the capacitance of
     # net2 falls to exactly zero once the input passes mid-table, so its block of the mass matrix is singular.
@@ -486,14 +690,61 @@ SINGULAR = [[1.0, 2.0, 3.0], [2.0, 4.0, 6.0], [1.0, 0.0, 1.0]]
 OTHER = [[0.0, 1.0, 2.0], [1.0, 0.0, 3.0], [2.0, 3.0, 0.5]]
 
 
+BY_SIZE = {1: ([[2.0]], [[-0.5]], [[0.0]]),
+           2: ([[2.0, -0.3], [-0.2, 1.5]], [[0.0, 1.0], [1.0, 0.0]], [[1.0, 2.0], [2.0, 4.0]]),
+           3: (REGULAR, OTHER, SINGULAR)}
+
+
+@pytest.mark.parametrize("size", [1, 2, 3])
 @pytest.mark.parametrize("position", [0, 1, 2])
-def test_singular_block_in_a_stack_spares_the_others(position):
-    regular = [REGULAR, OTHER]
-    matrices = regular[:position] + [SINGULAR] + regular[position:]
-    inverse = np.moveaxis(_inverse(stack(matrices)), -1, 0)
-    assert not np.all(np.isfinite(inverse[position]))
+def test_singular_block_in_a_stack_spares_the_others(position, size):
+    first, second, singular = BY_SIZE[size]
+    regular = [first, second]
+    matrices = stack(regular[:position] + [singular] + regular[position:])
+    inverse = _inverse(matrices)
     others = [k for k in range(3) if k != position]
-    assert inverse[others] == pytest.approx(np.linalg.inv(np.array(regular)), rel=1e-12)
+    assert not np.all(np.isfinite(inverse[:, :, position]))
+    assert np.moveaxis(inverse, -1, 0)[others] == pytest.approx(np.linalg.inv(np.array(regular)), rel=1e-12)
+    inversions = _Inversions()
+    inversions.kept.append(("Newton matrix", matrices, inverse))
+    assert inversions.singular() == {position: "Newton matrix"}
+
+
+@pytest.mark.parametrize("size", [1, 2, 3])
+def test_singular_small_matrix_is_named_as_entry_zero(size):
+    regular, _, singular = BY_SIZE[size]
+    inversions = _Inversions()
+    inversions.kept.append(("Newton matrix", regular, _invert_small(regular)))
+    assert inversions.singular() == {}
+    inversions.kept.append(("Newton matrix", singular, _invert_small(singular)))
+    assert inversions.singular() == {0: "Newton matrix"}
+
+
+@pytest.mark.parametrize("size", [1, 2, 3])
+def test_matrix_that_is_not_finite_is_not_called_singular(size):
+    # such a block comes from a mass matrix that was singular, and that one is named instead
+    first, second, singular = BY_SIZE[size]
+    garbled = np.array(singular, dtype=float)
+    garbled[-1, 0] = np.nan
+    matrices = stack([first, garbled.tolist(), second])
+    inverse = _inverse(matrices)
+    assert not np.all(np.isfinite(inverse[:, :, 1]))
+    inversions = _Inversions()
+    inversions.kept += [("Newton matrix", matrices, inverse),
+                        ("Newton matrix", garbled.tolist(), _invert_small(garbled.tolist()))]
+    assert inversions.singular() == {}
+
+
+@pytest.mark.parametrize("mass_first", [True, False], ids=["mass-first", "newton-first"])
+def test_each_singular_entry_is_named_with_the_block_that_broke_first(mass_first):
+    mass = stack([[[0.0, 0.0], [0.0, 1.0]], [[2.0, 0.5], [0.5, 1.0]], [[1.0, 0.0], [0.0, 1.0]]])
+    newton = stack([[[0.0, 1.0], [0.0, 1.0]], [[1.0, 0.0], [0.0, 1.0]], [[2.0, 4.0], [1.0, 2.0]]])
+    kept = [("capacitance matrix of the state nodes", mass, _inverse(mass)),
+            ("Newton matrix", newton, _inverse(newton))]
+    inversions = _Inversions()
+    inversions.kept += kept if mass_first else kept[::-1]
+    first = "capacitance matrix of the state nodes" if mass_first else "Newton matrix"
+    assert inversions.singular() == {0: first, 2: "Newton matrix"}
 
 
 class NoCheck:
@@ -524,6 +775,21 @@ def test_block_solver_inverts_a_singular_block_as_not_finite_on_both_paths(count
     for e in range(1, count):
         assert solved[:, e] == pytest.approx(np.linalg.solve(matrix[:, :, e], vector.reshape(4, count)[:, e]),
                                              rel=1e-12)
+    assert entries.inversions.singular() == {0: "Newton matrix"}
+
+
+def test_singular_blocks_are_forgotten_at_an_accepted_step():
+    model = three_state_model()
+    entries = _Entries(model, np.array([LOAD, 2 * LOAD]))
+    entries.segment(0.0, np.zeros(2), np.zeros(2))
+    y0 = np.concatenate((np.full(6, VDD), np.zeros(2)))
+    solver = _BlockSolver(entries, 0.0, y0, 1e-12, entries.jacobian, (4, 2), 10, NoCheck(), rtol=1e-4, atol=1e-5,
+                          first_step=1e-13)
+    entries.inversions.kept.append(("Newton matrix", [[0.0]], [[math.inf]]))
+    assert entries.inversions.singular() == {0: "Newton matrix"}
+    solver.step()
+    assert solver.status != "failed"
+    assert entries.inversions.kept == [] and entries.inversions.singular() == {}
 
 
 def evaluation_error(model, waveforms, loads, slews, guess, settings=SETTINGS):
@@ -537,15 +803,97 @@ def names_entry(message, cell, slew, load):
             and f"(slew {slew * 1e12:.6g} ps, load {load * 1e15:.6g} fF)" in message)
 
 
-@pytest.mark.parametrize("count", [1, 2])
-def test_singular_block_ends_the_evaluation_naming_every_entry(count):
-    slews, loads = [30e-12, 60e-12][:count], [LOAD, 2 * LOAD][:count]
-    waveforms = [ramp(VDD, s, True, THRESHOLDS, start=20e-12) for s in slews]
+def batch(points):
+    slews, loads = [p[0] for p in points], [p[1] for p in points]
+    return [ramp(VDD, s, True, THRESHOLDS, start=20e-12) for s in slews], loads, slews
+
+
+# the 30 ps ramp passes mid-table first, where the collapsing model's net2 loses its capacitance
+SLOWER = [(60e-12, LOAD), (90e-12, 2 * LOAD), (120e-12, 0.5 * LOAD), (150e-12, 3 * LOAD), (180e-12, LOAD),
+          (210e-12, 2 * LOAD), (240e-12, 4 * LOAD)]
+
+
+def named_alone(message, points, named):
+    # each named entry stands in the message once, and no other entry stands in it
+    for k, (slew, load) in enumerate(points):
+        text = f"{k} (slew {slew * 1e12:.6g} ps, load {load * 1e15:.6g} fF)"
+        if message.count(text) != (1 if k in named else 0):
+            return False
+    return True
+
+
+@pytest.mark.parametrize("position", [None, 0, 3, 7], ids=["single-entry", "first", "middle", "last"])
+def test_singular_mass_matrix_names_its_entry_alone(position):
+    points = [(30e-12, LOAD)] if position is None else SLOWER[:position] + [(30e-12, LOAD)] + SLOWER[position:]
+    entry = position or 0
+    waveforms, loads, slews = batch(points)
     message = evaluation_error(three_state_model(collapsing=True), waveforms, loads, slews,
                                np.array([VDD, VDD / 2, VDD / 2]))
-    assert "step size" in message
-    for slew, load in zip(slews, loads):
-        assert names_entry(message, "sg13g2_nand3_1", slew, load)
+    assert message.startswith(f"sg13g2_nand3_1 A at typ_1p20V_25C, entry {entry} (slew 30 ps, load 4 fF): ")
+    assert named_alone(message, points, [entry])
+    assert f"capacitance matrix of the state nodes of entry {entry} is singular" in message
+    assert "step size" not in message
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)], ids=["light-first", "light-last"])
+def test_two_singular_entries_are_each_named_once_in_either_order(order):
+    fast = [(30e-12, LOAD), (30e-12, 3 * LOAD)]
+    points = [fast[order[0]]] + SLOWER[:4] + [fast[order[1]]]
+    waveforms, loads, slews = batch(points)
+    message = evaluation_error(three_state_model(collapsing=True), waveforms, loads, slews,
+                               np.array([VDD, VDD / 2, VDD / 2]))
+    assert named_alone(message, points, [0, 5])
+    assert ("capacitance matrix of the state nodes of entry 0 and the capacitance matrix of the state nodes of "
+            "entry 5 are singular") in message
+
+
+def singular_newton_block(entry, after):
+    # A deliberate test fault: the Newton block of one entry is zeroed, and so made singular, once the solver
+    # has passed a time.
+    invert = _BlockSolver._invert
+
+    def planted(self, matrix):
+        if self.t > after:
+            matrix = matrix.copy()
+            matrix[:-1, :-1, entry] = 0.0
+        return invert(self, matrix)
+
+    return planted
+
+
+@pytest.mark.parametrize("case", [0, 1], ids=["one-state", "three-states"])
+@pytest.mark.parametrize("position", [None, 2], ids=["single-entry", "batch"])
+def test_singular_newton_matrix_names_its_entry_alone(monkeypatch, case, position):
+    model, start = one_and_three_states()[case]
+    points = [(30e-12, LOAD)] if position is None else SLOWER[:position] + [(30e-12, LOAD)] + SLOWER[position:5]
+    entry = position or 0
+    monkeypatch.setattr(_BlockSolver, "_invert", singular_newton_block(entry, 40e-12))
+    waveforms, loads, slews = batch(points)
+    message = evaluation_error(model, waveforms, loads, slews, np.asarray(start))
+    assert named_alone(message, points, [entry])
+    assert f"the Newton matrix of entry {entry} is singular" in message
+    found = re.search(r"the solver step after ([0-9.]+) ps failed", message)
+    assert found is not None and float(found.group(1)) >= 40.0
+
+
+def derivative_not_finite_after(after):
+    # a deliberate test fault: the right-hand side gives numbers that are not finite once the time has passed
+    def planted(self, t, y):
+        derivative = self.evaluate(t, y)[0]
+        return derivative * np.nan if t > after else derivative
+
+    return planted
+
+
+@pytest.mark.parametrize("count", [1, 3])
+def test_failure_that_no_singular_block_explains_names_every_entry(monkeypatch, count):
+    monkeypatch.setattr(_Entries, "__call__", derivative_not_finite_after(40e-12))
+    monkeypatch.setattr(_Entry, "__call__", derivative_not_finite_after(40e-12))
+    points = [(30e-12, LOAD)] + SLOWER[:count - 1]
+    waveforms, loads, slews = batch(points)
+    message = evaluation_error(three_state_model(), waveforms, loads, slews, np.array([VDD, VDD / 2, VDD / 2]))
+    assert named_alone(message, points, range(count))
+    assert message.endswith("Required step size is less than spacing between numbers.")
 
 
 def test_regular_three_state_model_runs_where_the_collapsing_one_ends():
