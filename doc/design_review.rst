@@ -64,7 +64,7 @@ Findings of the design review
      - The ten-fold speed target against ngspice for one waveform that the plan first set leaves the five-state sg13g2_mux2_1 arc fewer table lookups than ngspice itself needs Newton iterations.
      - medium
      - ``Evaluator.run`` integrates many table entries as one vectorised system. ``ArcTables.ensure`` in ``timing.py`` puts up to ``entries_per_run`` entries of one edge into each system. The targets are set per table entry and for one waveform alone, as shares of an ngspice run (``budget.entry_ratio`` and ``budget.waveform_ratio``).
-     - ``tests/test_evaluate.py`` compares entries run together with single runs. ``togglecurrent benchmark`` (``make benchmark``) times every entry of the shipped index of every arc against plain ngspice runs on one core, each side the median of five interleaved repeats, and fails when an arc misses a target that no ``speed:evaluator-entry`` or ``speed:evaluator-waveform`` row of ``signoff/pending`` holds, or when such a row is refused (finding DR-19 of *Design review of the architecture*). ``tests/test_benchmark.py`` tests the rule at both edges of the band in which a row is kept, and the median, the ratio and ``settle_time`` by hand calculation. The arcs that miss stand in the two rows with their measured ratios and the run that measured them.
+     - ``tests/test_evaluate.py`` compares entries run together with single runs. ``togglecurrent benchmark`` (``make benchmark``) times the whole table of every arc as one system, nine entries alone and three plain ngspice runs on one core each, each side the median of five interleaved repeats (see DR-21 to DR-25), and fails when an arc misses a target that no ``speed:evaluator-entry`` or ``speed:evaluator-waveform`` row of ``signoff/pending`` holds, or when such a row is refused (finding DR-19 of *Design review of the architecture*). ``tests/test_benchmark.py`` tests the rule at both edges of the band in which a row is kept, and the median, the ratio and ``settle_time`` by hand calculation. The arcs that miss stand in the two rows with their measured ratios and the run that measured them.
    * - DR-11
      - Linear interpolation on the kit's slew index misses the model at the midpoint of sg13g2_nand2_2 pin A at 1.20 V by more than both arc bounds.
      - medium
@@ -296,8 +296,8 @@ A review of the project with four cells found the faults below. Each row names t
      - ``tests/test_characterise.py``: ``test_input_capacitance_against_hand_calculation``, ``test_only_the_miller_copies_separate_the_edges``.
    * - 5
      - A singular block of three or more states ended in a numpy error, and an error that ended an evaluation named no slew or load.
-     - ``evaluate._inverse`` inverts the blocks of a refused stack one by one and gives numbers that are not finite for a singular one, as the single-entry path does. Every error that ends an evaluation names the cell, arc and corner and the slew and load of each entry concerned, every entry of the run where the solver fails.
-     - ``tests/test_evaluate.py``: ``test_singular_block_in_a_stack_spares_the_others``, ``test_block_solver_inverts_a_singular_block_as_not_finite_on_both_paths``, ``test_singular_block_ends_the_evaluation_naming_every_entry``, ``test_step_limit_names_every_entry``, ``test_table_exit_names_the_entry_that_left``.
+     - ``evaluate._inverse`` inverts the blocks of a refused stack one by one and gives numbers that are not finite for a singular one, as the single-entry path does. Every error that ends an evaluation names the cell, arc and corner and the slew and load of each entry concerned. Since item 10 of the repairs after the review of the fault and benchmark work, a failed step names the entries whose block was singular, and every entry of the run only where no singular block explains the failure.
+     - ``tests/test_evaluate.py``: ``test_singular_block_in_a_stack_spares_the_others``, ``test_block_solver_inverts_a_singular_block_as_not_finite_on_both_paths``, ``test_step_limit_names_every_entry``, ``test_table_exit_names_the_entry_that_left``. The test ``test_singular_block_ends_the_evaluation_naming_every_entry`` asserted the old message and was replaced by the tests of item 10.
    * - 6
      - Three interrupt tests failed where SIGINT was ignored on entry.
      - The fixture ``interrupt_handler`` sets the default handler for the test and restores the old one.
@@ -360,8 +360,8 @@ A review of the project with four cells found the faults below. Each row names t
      - ``tests/test_config.py``: ``test_same_conditions_under_two_names_name_both``.
    * - 21
      - The input capacitance of an entry depended on its batch, because the charge was read where the slowest entry of the run settled while a cut-off stack node still drifted (sg13g2_nand2_2 pin B at 0.80 V, falling input: 6.030 fF in the library of the 2-core CI run at commit 4e74c12, 5.894 fF when the same model evaluates the entry alone).
-     - ``evaluate.measure`` reads the charge where the entry's own output enters its settle band for good. The library of the 2-core CI run at commit 1eba644 gives 5.840 fF for that entry.
-     - ``tests/test_evaluate.py``: ``test_charge_is_read_where_its_own_output_settles``, on a made-up model whose extra node drifts for nanoseconds.
+     - ``evaluate.measure`` reads the charge where the entry's own output enters its settle band for good, and since item 1 of the repairs after the review of the fault and benchmark work no earlier than the end of the input edge. The library of the 2-core CI run at commit 1eba644 gives 5.840 fF for that entry, as does a run of ``togglecurrent --workers 2 library`` at commit 483a0be outside CI. A transient of the kit netlist read by the same rule, run outside CI at that commit, gives 5.833 fF where the output settles, 5.917 fF at 0.5 ns and 5.992 fF at 5 ns, and the model 5.838, 5.921 and 5.996 fF at the same times.
+     - ``tests/test_evaluate.py``: ``test_charge_is_read_where_its_own_output_settles``, on a made-up model whose extra node drifts for nanoseconds. ``tests/test_characterise.py``: ``test_stack_node_capacitance_against_spice`` and ``test_stack_node_drift_after_the_output_settles_is_not_counted`` compare that entry with ngspice. They were not run on the code before this repair.
    * - 22
      - With the written ``max_capacitance`` judged, ``verify`` on the build of the 2-core CI run at commit 4e74c12 failed sg13g2_a21oi_1 at 1.00 V. Its search had stopped 0.016 % inside the band below the slew limit, and the written value, rounded to a millionth of a pF, gave 2.494809 ns against the band's edge of 2.494863 ns.
      - ``ArcTables.max_load`` stops in the middle half of the band, so that the jitter of the solver's steps cannot move a second evaluation across either edge.

@@ -343,7 +343,7 @@ A command that writes under ``build/`` takes an exclusive, non-blocking ``flock`
      - ``TableError``
    * - an input or state outside its table
      - ``TableRangeError``, naming node, voltage and time
-   * - no DC solution of the model, the solver step limit reached, a solver failure, a load that is negative or not finite, a waveform with a time or voltage that is not finite, a model that does not state its current floor, or a waveform that never crosses a threshold
+   * - no DC solution of the model, the solver step limit reached, a solver failure (naming the entries whose block was singular where one was), a capacitance matrix of the state nodes that is not positive definite where an entry starts or at an accepted step, a load that is negative or not finite, a waveform with a time or voltage that is not finite, a model that does not state its current floor, or a waveform that never crosses a threshold
      - ``EvaluationError``
    * - an index that needs more points than ``max_index_points``, a worst transition at the smallest load of the index above a quarter of the search band below the slew limit, or a load-limit search that finds no load within its band in 40 evaluations
      - ``RefinementError``
@@ -446,7 +446,7 @@ An error past the bound fails with its size and the input or level where it lies
 Benchmark
 ~~~~~~~~~
 
-``togglecurrent benchmark`` times the evaluator against ngspice at the budget's corner on the first edge of every arc that the last characterisation planned (``build/report/characterise.json``) and the pending list keeps. The model integrates every entry of the shipped index (every slew and load) as one system, as the library build does. It then evaluates nine entries alone, those at the first, middle and last index of each axis, where the middle of an axis of ``n`` points is index ``(n - 1) // 2``. Each of these runs loads the model file anew, so the figure for one waveform includes the loading, the interpolation set-up and the DC solution that a user who asks for one waveform pays. ngspice runs the three diagonal entries among the nine (first slew with first load, middle with middle, last with last), each as a plain run of the kit's subcircuit to that entry's own settle time, taken from the model's first evaluation of the table. The step and maximum step of each run are its stop over 1000, so that the cost of a run changes little across the table and three entries can stand for it. The direct runs of verification set their step from the edges instead, so their step count changes with the slew and load of the entry (*togglecurrent architecture*, section Evaluation). When a cell is first built, its ratios from the sample are compared once, outside CI, with those of a benchmark over every entry, and *Design review* records the difference. Both sides are CPU seconds. The model's count is the process time of its loading and integration, with the BLAS libraries held to one thread (``threadpoolctl``). The ngspice count is the user and system time of each ngspice process alone, start-up included, read when the process is reaped (``Job.cpu_seconds``).
+``togglecurrent benchmark`` times the evaluator against ngspice at the budget's corner on the first edge of every arc that the last characterisation planned (``build/report/characterise.json``) and the pending list keeps. The model integrates every entry of the shipped index (every slew and load) as one system, as the library build does. It then evaluates nine entries alone, those at the first, middle and last index of each axis, where the middle of an axis of ``n`` points is index ``(n - 1) // 2``. Each of these runs loads the model file anew, so the figure for one waveform includes the loading, the interpolation set-up and the DC solution that a user who asks for one waveform pays. ngspice runs the three diagonal entries among the nine (first slew with first load, middle with middle, last with last), each as a plain run of the kit's subcircuit to that entry's own settle time, taken from the model's first evaluation of the table. The step and maximum step of each run are its stop over 1000, so that the cost of a run changes little across the table and three entries can stand for it. The direct runs of verification set their step from the edges instead, so their step count changes with the slew and load of the entry (*togglecurrent architecture*, section Evaluation). When a cell is first built, its ratios from the sample are compared once, outside CI, with those of a benchmark over every entry, and *Design review* records the difference. Both sides are CPU seconds. The model's count is the process time of its loading and integration, with the BLAS libraries held to one thread (``threadpoolctl``). The ngspice count is the user and system time of each ngspice process alone, start-up included, read when the process is reaped (``Job.cpu_seconds``). That process starts as ``setpriv`` and ``sh``, which exec ngspice (see Failure handling), so the count includes the 2.5 ms of CPU time that they took in a trial outside CI, about 0.6 % of a thousand-step run of sg13g2_nand2_2 B, which leans each ratio that much in the model's favour.
 
 Twelve ngspice runs of one deck spread by 10.7 % in CPU time (*Design review of the architecture*, finding DR-19), so every arc is timed in five repeats. Each repeat times the model (the table, then the nine waveforms) and then the three ngspice runs, before the next repeat starts, so that a drift of the machine falls on both sides. Each repeat gives three means, the table's time over its number of entries, the nine waveforms' total time over nine and the three runs' total time over three. Each of these is taken as the median of its five repeats, and each ratio is the quotient of two such medians.
 
@@ -466,7 +466,7 @@ Twelve ngspice runs of one deck spread by 10.7 % in CPU time (*Design review of 
 
 The arcs are handed to a pool of processes, one for each worker (``--workers``), and each process times one arc at a time with all its repeats. The ngspice runs of an arc go one at a time from its own process, so with two workers on two cores two arcs are timed at once and each keeps one core.
 
-The benchmark fails with an error, before any timing, when the pending list leaves out every cell of its corner while the corner itself is not left out, because it would then time no arc. It also fails when the arcs that it timed are not exactly those that the build plans and the pending list keeps at that corner.
+The benchmark refuses, before any timing, the pending rows that the build refuses (see Pending list) and a build that the configuration no longer makes (see Verification), as ``verify`` does. It fails with an error, before any timing, when the pending list leaves out every cell of its corner while the corner itself is not left out, because it would then time no arc. It also fails when the arcs that it timed are not exactly those that the build plans and the pending list keeps at that corner.
 
 An arc misses a target when its ratio lies above it. A miss is held by the row ``speed:evaluator-entry`` or ``speed:evaluator-waveform`` of ``signoff/pending``. The reason of such a row names each arc that it holds as ``CELL/ARC``, with the arc names of ``build/models`` (for example ``sg13g2_o21ai_1/B1_A11_A20``), and every word of the reason that contains a slash must be such a name. A row is refused when every arc that it names lies below 0.9 of the target, so a ratio near its target keeps its row and cannot make the benchmark pass and fail by turns. The benchmark fails, with exit status 1 and one line for each cause, when an arc misses a target that its row does not hold or when a row is refused. It reads the rows before any timing and stops with an error when a ``speed:evaluator-`` row names another target, stands twice, names no arc, or names an arc that it does not measure at that corner. The rows ``speed:characterisation-projection`` and ``speed:ci-projection`` are not the benchmark's.
 
