@@ -377,3 +377,12 @@ def test_transposed_table_with_dc_solutions_fails(config, a21oi_arc):
                                          r"the \.dc sweep of the cell by \d+\.\d\d % of the supply"):
         check_transfer(config, plan, inputs, outputs, solved)
 
+
+
+def test_deck_refuses_a_port_that_is_no_rail_input_or_output(config, kit):
+    subckt = SimpleNamespace(name="cell", ports=["A", "Y", "Z", "VDD", "VSS"], power="VDD", ground="VSS")
+    plan = SimpleNamespace(cell="cell", arc="A", subckt=subckt, folder=None,
+                           corner=SimpleNamespace(name="typ_0p80V_25C", vdd=VDD, temp=25.0),
+                           nodes=SimpleNamespace(pin="A", side={}, nodes=["A", "Y"]))
+    with pytest.raises(TableError, match="port Z of the kit subcircuit is neither a rail, an input nor the output Y"):
+        transfer_job(config, kit, plan)

@@ -15,6 +15,26 @@ class Stimulus:
     output_rising: bool
 
 
+def port_nets(subckt, pin, side, input_net, output_net, output=None):
+    # the deck nets of the kit subcircuit's ports, the side inputs at their rails; with an output named, any
+    # other port is refused with a KeyError that names it
+    nets = []
+    for port in subckt.ports:
+        if port == subckt.power:
+            nets.append("vdd")
+        elif port == subckt.ground:
+            nets.append("vss")
+        elif port == pin:
+            nets.append(input_net)
+        elif port in side:
+            nets.append("vdd" if side[port] else "vss")
+        elif output is None or port == output:
+            nets.append(output_net)
+        else:
+            raise KeyError(port)
+    return nets
+
+
 def transient_job(config, kit, corner, subckt, arc, pin, side, stimuli, stop, folder, step=None):
     body = []
     vectors = ["time"]
@@ -24,18 +44,7 @@ def transient_job(config, kit, corner, subckt, arc, pin, side, stimuli, stop, fo
                            f"a finite capacitance of zero or more")
         points = " ".join(f"{t:.6g} {v:.6g}" for t, v in zip(stimulus.waveform.times, stimulus.waveform.volts))
         body.append(f"vin{copy} in{copy} 0 pwl({points})")
-        nets = []
-        for port in subckt.ports:
-            if port == subckt.power:
-                nets.append("vdd")
-            elif port == subckt.ground:
-                nets.append("vss")
-            elif port == pin:
-                nets.append(f"in{copy}")
-            elif port in side:
-                nets.append("vdd" if side[port] else "vss")
-            else:
-                nets.append(f"out{copy}")
+        nets = port_nets(subckt, pin, side, f"in{copy}", f"out{copy}")
         body.append(f"x{copy} {' '.join(nets)} {subckt.name}")
         body.append(f"cl{copy} out{copy} 0 {stimulus.load:.6g}")
         vectors += [f"v(in{copy})", f"v(out{copy})"]

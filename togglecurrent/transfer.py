@@ -4,6 +4,7 @@ from dataclasses import dataclass
 import numpy as np
 
 from .evaluate import EvaluationError, Evaluator
+from .reference import port_nets
 from .runner import Job, fill
 from .tables import TableError
 
@@ -33,21 +34,11 @@ def sweep_inputs(vdd):
 
 def transfer_job(config, kit, plan):
     subckt = plan.subckt
-    nets = []
-    for port in subckt.ports:
-        if port == subckt.power:
-            nets.append("vdd")
-        elif port == subckt.ground:
-            nets.append("vss")
-        elif port == plan.nodes.pin:
-            nets.append("in")
-        elif port in plan.nodes.side:
-            nets.append("vdd" if plan.nodes.side[port] else "vss")
-        elif port == plan.nodes.nodes[1]:
-            nets.append("out")
-        else:
-            raise TableError(f"{plan.cell} {plan.arc} at {plan.corner.name}: port {port} of the kit subcircuit is "
-                             f"neither a rail, an input nor the output {plan.nodes.nodes[1]}")
+    try:
+        nets = port_nets(subckt, plan.nodes.pin, plan.nodes.side, "in", "out", plan.nodes.nodes[1])
+    except KeyError as error:
+        raise TableError(f"{plan.cell} {plan.arc} at {plan.corner.name}: port {error.args[0]} of the kit subcircuit "
+                         f"is neither a rail, an input nor the output {plan.nodes.nodes[1]}") from None
     vdd = plan.corner.vdd
     step = vdd / STEPS
     vectors = ["v(in)", "v(out)"]
