@@ -144,6 +144,153 @@ These findings come from the review of *Design review of the architecture*, sect
      - Not built yet. A slow node is to stay free only while the model's input charge over the edge also lies within 2 % of the direct run's. sg13g2_xor2_1, the cell that has one, stands in ``signoff/pending`` with ``todo:xor2-capacitance-check``.
      - Not built yet.
 
+Findings of the review of the benchmark's cost
+----------------------------------------------
+
+These findings come from *Design review of the architecture*, section Review of the benchmark's cost, whose figures are given there. All five are built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 27 7 36 25
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix as built
+     - Test or run
+   * - DR-21
+     - The benchmark had no line in the table of CI steps, and five repeats of every entry on both sides made it the largest step of a 2-core CI run.
+     - high
+     - ``togglecurrent benchmark`` evaluates the whole table of each arc as one system, nine entries alone (the first, middle and last index of each axis) and ngspice on the three diagonal entries, five interleaved repeats each (``benchmark.sample``, ``benchmark.time_arc``).
+     - ``tests/test_benchmark.py``: ``test_sample_of_the_shipped_seven_by_seven_index``, ``test_sample_of_other_tables``, ``test_benchmark_interleaves_five_repeats_of_its_sample_and_fails_a_miss``. The benchmark took 108.3 s of the 2-core CI run at commit c1551d5 for 13 arcs, against 639 s in the 2-core CI run at commit 250b4ff that the review reported.
+   * - DR-22
+     - Nine ngspice entries an arc were still too many, and the second core idled while the model was timed.
+     - high
+     - Three diagonal entries on the ngspice side, run one at a time inside the process that times the arc, while the other worker of the pool times another arc.
+     - ``test_benchmark_times_two_arcs_at_once_each_in_its_own_process``.
+   * - DR-23
+     - Three minutes of spare time covered only a machine 5 % slower.
+     - high
+     - The table of CI steps in *togglecurrent architecture*, section Budgets, keeps six minutes free and gives the benchmark 4 minutes. The manual's Budgets section compares each step with it.
+     - The 2-core CI time by step in the manual's Budgets section.
+   * - DR-24
+     - The sample was justified by steps set from the edges, while the benchmark's runs take a fixed thousand steps.
+     - medium
+     - ``benchmark.spice_job`` sets the step and the maximum step of each run to its stop over 1000, the stop being the entry's settle time from the model's evaluation of the table. The manual says why this differs from verification.
+     - ``test_benchmark_deck_steps_a_thousandth_of_its_stop_to_the_settle_time_of_its_entry``.
+   * - DR-25
+     - A one-time comparison of the sample with the full table covers only the cells built at the time.
+     - low
+     - The comparison is made once for each cell when it is first built, outside CI. For sg13g2_inv_1, sg13g2_nand2_2, sg13g2_o21ai_1 and sg13g2_a21oi_1 it is in the table below.
+     - The three runs named below the table.
+
+The table compares the sample with a benchmark over every entry of the same build, the library of commit 250b4ff at typ_0p80V_25C. The benchmark over every entry is that of commit 250b4ff, five interleaved repeats of every entry of the shipped index on both sides, and it took 1,515.6 s. Samples 1 and 2 are the sample benchmark at commits 6b69825 and 6f405b4 of the benchmark repair, which took 100.2 s and 140.4 s. Each ran as ``togglecurrent --workers 2 benchmark`` on two cores kept for it, outside CI, while other work ran on the other cores of the machine.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 12 12 12 12 12 12
+
+   * - Arc
+     - Entry, every entry
+     - Entry, sample 1
+     - Entry, sample 2
+     - Waveform, every entry
+     - Waveform, sample 1
+     - Waveform, sample 2
+   * - sg13g2_inv_1 A
+     - 0.0279
+     - 0.0295
+     - 0.0284
+     - 0.149
+     - 0.175
+     - 0.160
+   * - sg13g2_nand2_2 A
+     - 0.0201
+     - 0.0198
+     - 0.0193
+     - 0.142
+     - 0.144
+     - 0.142
+   * - sg13g2_nand2_2 B
+     - 0.0403
+     - 0.0403
+     - 0.0406
+     - 0.340
+     - 0.345
+     - 0.322
+   * - sg13g2_o21ai_1 A1
+     - 0.0438
+     - 0.0496
+     - 0.0439
+     - 0.425
+     - 0.387
+     - 0.379
+   * - sg13g2_o21ai_1 A2
+     - 0.0323
+     - 0.0298
+     - 0.0315
+     - 0.289
+     - 0.272
+     - 0.284
+   * - sg13g2_o21ai_1 B1_A10_A21
+     - 0.0159
+     - 0.0187
+     - 0.0151
+     - 0.118
+     - 0.162
+     - 0.120
+   * - sg13g2_o21ai_1 B1_A11_A20
+     - 0.0202
+     - 0.0217
+     - 0.0219
+     - 0.170
+     - 0.201
+     - 0.186
+   * - sg13g2_o21ai_1 B1_A11_A21
+     - 0.0163
+     - 0.0186
+     - 0.0188
+     - 0.107
+     - 0.136
+     - 0.124
+   * - sg13g2_a21oi_1 A1
+     - 0.0200
+     - 0.0249
+     - 0.0230
+     - 0.193
+     - 0.241
+     - 0.213
+   * - sg13g2_a21oi_1 A2
+     - 0.0459
+     - 0.0423
+     - 0.0436
+     - 0.412
+     - 0.398
+     - 0.370
+   * - sg13g2_a21oi_1 B1_A10_A20
+     - 0.0166
+     - 0.0170
+     - 0.0196
+     - 0.109
+     - 0.116
+     - 0.112
+   * - sg13g2_a21oi_1 B1_A10_A21
+     - 0.0198
+     - 0.0166
+     - 0.0173
+     - 0.116
+     - 0.107
+     - 0.105
+   * - sg13g2_a21oi_1 B1_A11_A20
+     - 0.0449
+     - 0.0397
+     - 0.0443
+     - 0.193
+     - 0.194
+     - 0.222
+
+The sample and the full table differ by up to 25 % per entry (sg13g2_a21oi_1 A1) and 37 % per waveform (sg13g2_o21ai_1 B1_A10_A21), and the two sample runs differ from each other by as much (sg13g2_o21ai_1 B1_A10_A21, 0.162 and 0.120 per waveform). A trial outside CI timed the benchmark's own thousand-step deck on every entry of two arcs twice, on one core, at commit 6b69825, with a script that was not kept. Single runs took either about 0.28 s or about 0.6 s, in blocks of consecutive runs that moved between the two passes, so the spread follows the machine over time and not the entry. On this machine the comparison cannot tell the sample's own error apart from that spread, which is far wider than the 10.7 % of DR-19. The speed rows of ``signoff/pending`` therefore name every arc that reached 0.85 of a target in any of four runs of the sample benchmark, the 2-core CI run at commit c1551d5 among them.
+
 Cases from the second review
 ----------------------------
 
@@ -370,3 +517,105 @@ A review of the project with four cells found the faults below. Each row names t
      - Evaluator and verify-bound tests compared seconds, coulombs and farads with ``pytest.approx``'s absolute default of 1e-12, which passed any charge and a few percent of a delay.
      - Those comparisons have no absolute slack.
      - The same tests in ``tests/test_evaluate.py`` and ``tests/test_verify_bounds.py``.
+
+Repairs after the review of the fault and benchmark work
+--------------------------------------------------------
+
+A review of the work that landed at commit 250b4ff and a probe of 41 cases of bad configuration, damaged files, interrupts, kills and repeated runs found the faults below. Each row names the repair and the test that fails on the code before it, which was shown for each test by taking out only the repair and running it, except in items 3, 8, 13 and 19, whose rows say how they are covered. The last four rows are faults that the work on these items found.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 37 28
+
+   * - Item
+     - Fault
+     - Repair
+     - Test
+   * - 1
+     - The input charge was read where the output settles, which can come before the input ramp ends. For sg13g2_inv_1 at 1.20 V with a rising input at the capacitance point (96.6 ps, 1 fF), the output settles at 148.3 ps and the input ends at 161.0 ps, and a transient of the kit netlist gives 3.532 fF at the first time and 3.739 fF at the second, against 3.537 fF written.
+     - ``evaluate.measure`` reads the charge at the later of the end of the input edge (``evaluate.edge_end``) and the settling of the entry's own output. A run of ``togglecurrent --workers 2 library`` at commit 483a0be, outside CI, writes 3.741 fF, and every written capacitance of sg13g2_inv_1 and sg13g2_nand2_2 at 1.20 V and 0.80 V lies within 0.17 % of ngspice read by the same rule. No other value of the four libraries changed. The manual says why the later drift of a cut-off node is not counted.
+     - ``tests/test_evaluate.py``: ``test_charge_is_read_at_the_later_of_the_input_end_and_the_settling``, ``test_charge_read_after_the_evaluation_fails_naming_the_entry``.
+   * - 2
+     - The hand calculation of the capacitance test stopped its sum where the code did, and the ngspice comparison ran only at 0.80 V with 5 % slack.
+     - The hand calculation sums to the later of the ramp's end and its own settle time, found from the steps, at both supplies. The ngspice comparison runs at typ_1p20V_25C and typ_0p80V_25C, on both edges, at the capacitance point and at a slew where the output settles before the input ends, within ``grid.check_tolerance_pct``.
+     - ``tests/test_characterise.py``: ``test_input_capacitance_against_spice`` (5 of 8 cases fail on the code before), ``test_output_settles_before_the_input_ends_at_the_early_point``, ``test_input_capacitance_against_hand_calculation`` (now also at 1.20 V).
+   * - 3
+     - The manual and item 21 of the repairs after the review of four cells gave 5.840 fF without an ngspice figure.
+     - Item 21 and the manual's section Evaluation give the ngspice and model figures at the settling, at 0.5 ns and at 5 ns, with the run that made them.
+     - ``tests/test_characterise.py``: ``test_stack_node_capacitance_against_spice``, ``test_stack_node_drift_after_the_output_settles_is_not_counted``. Both pass on the code before, where the output of that entry settles after its input ends.
+   * - 4
+     - ``liberty.unconditional_misses`` skipped every pin with one group without ``when``, so a writer that dropped the ``when`` groups of sg13g2_a21oi_1 B1 and wrote the smallest value of each table in one plain group passed verify, and signoff's arcs check passes it too (``tool:unconditional-slowest``).
+     - verify reads the planned side states of every pin at every corner from the characterisation report (``flow.planned_states``). ``liberty.state_misses`` requires one plain group for a pin of one state, and one plain group and one ``when`` group for each state, with the writer's ``when`` and ``sdf_cond``, for a pin of several. A planned cell missing from the written library fails unless ``signoff/pending`` lists it or its corner. ``cli.verify_verdict`` fails a summary without the misses.
+     - ``tests/test_liberty_writer.py``: ``test_dropped_states_with_the_smallest_values_fail``, ``test_missing_state_fails``, ``test_extra_state_fails``, ``test_when_of_another_state_fails``, ``test_one_state_that_gains_a_when_group_fails``, ``test_missing_cell_fails_unless_left_out``. ``tests/test_verify_bounds.py``: ``test_verify_command_exits_one_on_a_state_miss_alone``.
+   * - 5
+     - The transposed fault was caught only because the transposed model of sg13g2_inv_1 has no DC solution. A transposed table whose model still has one (the (A1, Y) table of sg13g2_a21oi_1 A1 at 0.80 V) passed the build.
+     - ``transfer.check_transfer`` compares every arc model with a ``.dc`` sweep of the kit subcircuit with the side inputs held (``dc_transfer.sp``), in the input at which the output crosses 10, 50 and 90 % of the supply and in the output where the cell's slope is at most one, within ``grid.transfer_tolerance_pct`` (0.2 % of the supply). It runs in every build, and the transposed and mirror faults now stop at it on their own arcs. The manual gives the bound's measured reason.
+     - ``tests/test_transfer.py``: ``test_transposed_table_with_dc_solutions_fails``, ``test_characterisation_stops_at_a_transposed_table``, ``test_threshold_off_by_its_bound``, ``test_output_level_off_by_its_bound``, ``test_worst_threshold_in_both_orders``, ``test_worst_output_level_in_both_orders``, ``test_inverter_sweep_against_operating_points``. signoff's faults check.
+   * - 6
+     - Five repeats of every entry on both sides took 1,515.6 s for 13 arcs on 2 cores, far over the benchmark's 4 minutes.
+     - The sample of the architecture (DR-21 to DR-25 above). Each repeat's three means are taken, the table's time over its entries, the nine waveforms' over nine and the three runs' over three, each side is the median of its five repeat means, and each ratio is the quotient of two medians.
+     - ``tests/test_benchmark.py``: the tests named at DR-21, DR-22 and DR-24, and ``test_ratios_are_medians_of_the_mean_of_each_repeat``.
+   * - 7
+     - With every cell of its corner left out the benchmark timed nothing and passed. The ``settle_time`` tests had one sample step of absolute slack. The test of committed speed rows built its set of arcs from the rows, so ``sg13g2_inv_1/B`` passed.
+     - ``benchmark.kept_models`` and ``benchmark.check_measured`` fail a benchmark that times no arc or other arcs than the build plans and keeps. The ``settle_time`` tests compare with no absolute slack. The arcs of the committed rows are judged against those that the logic step plans for the configuration's cells on the kit netlist.
+     - ``tests/test_benchmark.py``: ``test_benchmark_with_every_cell_of_its_corner_left_out_fails``, ``test_benchmark_that_times_fewer_arcs_than_planned_fails``, ``test_benchmark_that_measures_no_arc_fails``, ``test_settle_time_of_an_exponential_against_a_hand_calculation``, ``test_settle_time_of_a_rising_entry_among_others``, ``test_row_naming_a_pin_that_the_cell_lacks_fails``.
+   * - 8
+     - The refusal of a table whose smallest-load transition lies past the search's ceiling was tested only at 50 ps against about 134 ps, and the second evaluation at the load limit was allowed 1 % below the limit where verify's band is 0.5 %.
+     - Tests only. The rule is unchanged. A transition between the ceiling and the slew limit at the smallest load is refused, because writing that load would give up the margin that keeps a second evaluation inside verify's band.
+     - ``tests/test_liberty_writer.py``: ``test_smallest_load_either_side_of_the_ceiling_and_the_limit`` (1e-6 either side of the ceiling and of the limit, each edge the slower). ``tests/test_load_limits.py``: ``test_second_evaluation_at_the_load_limit_meets_the_slew_limit``, in the band of ``max_capacitance_search_pct``. There is no repair to take out, so these were shown only to fail on a changed rule and a wider search.
+   * - 9
+     - Python 3.14 starts pool workers from a forkserver by default. Their parent is then the server, so ``flow._quiet_worker`` would kill every worker and every pool would break on a Python that ``requires-python`` allows.
+     - ``flow._pool`` passes ``multiprocessing.get_context("fork")`` as ``mp_context``.
+     - ``tests/test_terminate.py``: ``test_pool_forks_its_workers_whatever_the_default`` (the forkserver case fails on the code before).
+   * - 10
+     - A solver failure on a singular block read as scipy's step-size message and named every entry of its batch, up to the 64 of a table run.
+     - Every mass matrix and Newton block inverted since the last accepted step is kept with its inverse (``evaluate._Inversions``), one list append for each inversion. A failed step names the entries whose block was finite while its inverse was not, each once, with the block and the time of the last accepted step. A failure that no singular block explains, and the step limit, still name every entry with the solver's message.
+     - ``tests/test_evaluate.py``: ``test_singular_mass_matrix_names_its_entry_alone``, ``test_two_singular_entries_are_each_named_once_in_either_order``, ``test_singular_newton_matrix_names_its_entry_alone``, ``test_each_singular_entry_is_named_with_the_block_that_broke_first``, ``test_singular_blocks_are_forgotten_at_an_accepted_step``.
+   * - 11
+     - The capacitance matrix of the state nodes was checked positive definite only where an entry starts. A made-up model whose output capacitance falls below zero during the edge was integrated to its end without an error.
+     - ``evaluate.dominance`` sums over the groups the least row and column margins of each group's table at its grid points. Where every row margin or every column margin is positive, no point and no load can make a leading minor zero or negative, because multilinear interpolation mixes the corners of a cell with positive weights, the margin is concave, and Gershgorin's discs then lie right of zero. Other models have the matrix looked up after every accepted step (``evaluate._StepCheck``). All 52 models of a run of ``togglecurrent --workers 2 library`` at commit 4c0c3e3, outside CI, give the proof (least margin 0.98 fF, at net1 of sg13g2_a21oi_1 A2 at 1.20 V). With the proof taken away, the lookup after every step cost 13.4 % and 15.4 % of the table evaluation of sg13g2_a21oi_1 A2 and sg13g2_nand2_2 B at 0.80 V.
+     - ``tests/test_evaluate.py``: ``test_mass_matrix_that_turns_indefinite_is_caught_at_its_step``, ``test_mass_matrix_kept_positive_definite_passes_with_a_check_at_every_step``, ``test_model_whose_tables_give_the_proof_is_not_looked_up_again``, ``test_dominance_against_hand_calculation``, ``test_proof_needs_every_margin_above_zero``, ``test_dominant_tables_keep_every_leading_minor_positive``.
+   * - 12
+     - SIGKILL to the command left its ngspice runs going to their end.
+     - ``runner.bound_to_parent`` starts each run under ``setpriv --pdeathsig KILL`` and a shell that execs ngspice only while its parent is still the command. ``.ci/run`` installs util-linux where setpriv is missing.
+     - ``tests/test_terminate.py``: ``test_killed_command_takes_its_ngspice_runs_along``. ``tests/test_runner.py``: ``test_ngspice_asks_to_be_killed_with_its_parent``, ``test_missing_setpriv_fails``.
+   * - 13
+     - ``samples/`` came from the CI run at commit 0f07c9e, and the manual's Budgets section was that run's.
+     - ``togglecurrent report`` wrote ``samples/`` from the build of the 2-core CI run at commit c1551d5, and the Budgets section gives that run's time of each step.
+     - Reading of the documents.
+   * - 14
+     - A deck template with an invalid placeholder (``${section`` in ``decks/dc_surface.sp``) stopped with a bare ``ValueError``.
+     - ``runner.fill`` refuses an invalid placeholder, a missing value and a value that cannot be written with a ``RunError`` naming the deck, line and placeholder.
+     - ``tests/test_runner.py``: ``test_deck_with_a_bad_placeholder_names_its_line``, ``test_deck_value_that_cannot_be_written_names_its_line``, ``test_deck_template_needs_vectors``.
+   * - 15
+     - Two ``make library`` in one checkout cleared each other's run folders, and one ended in a traceback that named only ``ngspice.log``.
+     - ``lock.hold`` takes a non-blocking ``flock`` on ``build/.lock`` for every command that writes under ``build/``, and a second one is refused at once with a ``LockError`` that names the first.
+     - ``tests/test_terminate.py``: ``test_second_build_is_refused_naming_the_first``, ``test_lock_is_free_after_the_holder_is_killed``. ``tests/test_lock.py``: ``test_every_build_command_is_refused_while_another_holds_the_folder``.
+   * - 16
+     - With the temperature of typ_0p80V_25C changed to 27 C and no new build, ``make verify`` exited 0, the models at 25 C and the verify decks at 27 C.
+     - Each model states the model section, the ``[grid]`` table and a digest of the cell's ``.subckt`` (``characterise.model_inputs``). ``flow.current_models`` compares every planned model's supply, temperature, those inputs and its tables key, formed again from the deck texts without a run, with the configuration and the kit, and verify and the benchmark stop before any run with a ``FlowError`` that names the model, the field, the stored and the configured value.
+     - ``tests/test_caches.py``: ``test_verify_refuses_the_build_at_another_temperature``, ``test_benchmark_refuses_the_build_at_another_temperature``, ``test_changed_configuration_is_refused``, ``test_changed_kit_netlist_is_refused``, ``test_changed_device_models_are_refused``, ``test_changed_deck_template_is_refused``, ``test_model_without_its_inputs_is_refused``.
+   * - 17
+     - ``togglecurrent pending`` accepted a key given twice, a ``speed:`` row of no speed figure, a liberty row whose cell or corner matches nothing configured (``sg13g2_inv1``) and a ``tool:`` row of no signoff check, and a byte-order mark became part of the first key.
+     - ``pending.read`` refuses a list that is not UTF-8, a byte-order mark and a key that stands twice, naming the file and line. ``pending.configuration_refusal`` refuses a speed row outside ``pending.speed_keys()``, a liberty row whose cell matches no cell of ``specification_cells`` or whose corner matches no configured corner, and a tool row whose check is not one of signoff's checks of kind models. The pending command, the library, verify and the benchmark apply the same refusals.
+     - ``tests/test_pending.py``: ``test_byte_order_mark_is_named``, ``test_key_that_stands_twice_is_refused``, ``test_speed_row_of_no_figure_is_refused``, ``test_liberty_row_that_names_no_cell_or_corner_is_refused``, ``test_tool_row_of_no_signoff_check_is_refused``, ``test_pending_command_names_the_line_of_a_refused_row``. ``tests/test_benchmark.py``: ``test_benchmark_refuses_a_row_that_the_build_refuses``.
+   * - 18
+     - ``grid.dc_options`` without ``abstol`` was refused only when the first arc model was assembled, after 364 ngspice runs.
+     - ``config.load`` refuses DC options without an ``abstol`` above 0, read with its scale suffix by ``config.spice_number``, with a ``ConfigError`` naming the file and ``grid.dc_options``.
+     - ``tests/test_config.py``: ``test_dc_options_without_abstol_name_it``, ``test_dc_options_without_abstol_stop_the_command_before_any_run``, ``test_current_floor_of_options_that_bypass_the_check_fails``.
+   * - 19
+     - The mirror fault expected signoff's item ``arcs:sg13g2_nand2_2/typ_1p20V_25C/delay/A-Y/fall``, but the mirror moves the DC transfer of that arc by 2.89 % of the supply, so the build now stops at the check of item 5 and never writes the library that the item would judge.
+     - The fault's entry runs ``make library`` and expects the DC transfer check's message on the same arc.
+     - signoff's faults check.
+   * - 20
+     - The characterisation, library, verify and benchmark reports named the commit checked out when the run ended, so a commit made during a long run was named for code that did not run.
+     - Each reads the commit when it starts.
+     - ``tests/test_benchmark.py``: ``test_benchmark_names_the_commit_that_it_started_at``. ``tests/test_caches.py``: ``test_characterisation_names_the_commit_that_it_started_at``. The library and verify reports read it in the same way and have no test of their own.
+   * - 21
+     - The key of an arc's cross-check covered its deck text and group keys but not the probe netlist that its run folder holds.
+     - ``tables.check_key`` hashes the run folder's files with the deck.
+     - ``tests/test_tables.py``: ``test_check_key_covers_the_probe_netlist``.
+   * - 22
+     - Tests that call the command line with the checkout's configuration took the lock of the checkout's build folder, so they failed while a build ran there, and the tests that expect exit status 1 passed for the wrong reason.
+     - They run on the session's temporary root.
+     - The same tests in ``tests/test_verify_bounds.py`` and ``tests/test_benchmark.py``, run while a build holds the checkout's lock.

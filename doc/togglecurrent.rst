@@ -502,7 +502,38 @@ A plain sign change of the current would make every equilibrium unstable, so the
 Budgets
 -------
 
-The budgets are those of *togglecurrent architecture*, section Budgets. The measured figures come from one run, ``.ci/run`` on a clean clone at commit 0f07c9e, pinned to 2 cores with an empty HOME, whose run report is the one in ``samples/``.
+The budgets are those of *togglecurrent architecture*, section Budgets, whose table of CI steps is for 2 cores. The measured figures of the first two tables come from one run, ``.ci/run`` on a clean clone at commit c1551d5, pinned to 2 cores with an empty HOME, whose run report is the one in ``samples/``. That run took 42 min 43 s. Every step but the benchmark took longer than in the 2-core CI run at commit 250b4ff that the review of that commit reported, for reasons given below the first table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 40
+
+   * - Step of ``.ci/run``
+     - Budget on 2 cores
+     - Measured at commit c1551d5
+   * - installs and unit tests
+     - 5 minutes
+     - 158 s for the unit tests. The installs are not timed alone, and the run less its timed steps leaves 58 s for them, the pending list and signoff's own set-up
+   * - characterisation and Liberty
+     - 20 minutes (40 core-minutes) for the seven cells at four supplies
+     - 505 s for four cells, of which characterisation took 148 s
+   * - ``togglecurrent verify``
+     - 10 minutes
+     - 507 s
+   * - design, Yosys, OpenSTA, SDF, Icarus and timed paths
+     - 7 minutes
+     - not built (``todo:design``)
+   * - evaluator benchmark at 0.80 V
+     - 4 minutes
+     - 108 s for 13 arcs
+   * - ``signoff run`` without its faults
+     - 2 minutes
+     - 39 s
+   * - signoff's faults
+     - 6 minutes
+     - 1,187 s, over the budget, because each fault build still evaluates every arc that its patch changes and the fastest-state fault runs ``make verify`` whole
+
+The unit tests took 158 s against 63 s in that run, mostly for the tests added with the repairs of that review that run ngspice (the input capacitance at 1.20 V and of sg13g2_nand2_2 B, the DC transfer sweeps, the killed and locked commands). The library, verify and signoff's faults took 505, 507 and 1,187 s against 220, 259 and 602 s there. The Liberty evaluation of sg13g2_nand2_2 pin B at 0.80 V, timed outside CI on one core three times each at commits 250b4ff and 9c2e1d1 on the same day and models, took 15.9 to 16.9 CPU seconds at the first and 14.9 to 17.5 at the second, so the evaluation code does not explain it, and single ngspice runs of one deck took either about 0.28 s or about 0.6 s in blocks of consecutive runs on that day (*Design review*, section Findings of the review of the benchmark's cost). The faults do not fit their 6 minutes until each fault remakes only its own cell and supply, which the architecture plans and ``speed:ci-projection`` lists.
 
 .. list-table::
    :header-rows: 1
@@ -511,21 +542,17 @@ The budgets are those of *togglecurrent architecture*, section Budgets. The meas
    * - Item
      - Budget
      - Measured
-   * - CI wall time on 2 cores
-     - 60 minutes
-     - 2543 s (42 min 23 s) for the whole of ``.ci/run``, of which the signoff faults took 1149 s and ``make verify`` 557 s, and about 94 minutes projected for the seven cells by scaling with the arcs, which misses the budget (``speed:ci-projection``)
-   * - characterisation, seven cells at four supplies
-     - 60 core-minutes
-     - 14.7 core-minutes for sg13g2_inv_1, sg13g2_nand2_2, sg13g2_o21ai_1 and sg13g2_a21oi_1 at four supplies, and 62.3 projected for the seven cells (below), which misses the budget
    * - evaluator against ngspice, per table entry and per waveform alone
      - 0.02 and 0.2 (``budget.entry_ratio``, ``budget.waveform_ratio``)
-     - 0.0117 to 0.0541 per entry and 0.085 to 0.434 per waveform at 0.80 V over the thirteen arcs and four runs of the five-repeat benchmark (the 2-core CI run at commit 83b31ad and three runs on its build at commit c2b3a3c), listed arc by arc in ``signoff/pending`` where a run gave 0.9 of the target or more. The benchmark itself took 801 s of that CI run
+     - 0.0156 to 0.0523 per entry and 0.101 to 0.466 per waveform at 0.80 V over the thirteen arcs of the run at commit c1551d5. ``signoff/pending`` lists, arc by arc, every arc that gave 0.85 of a target or more in that run or three others outside CI
    * - memory of one worker
      - 2 GB
-     - 190 MB, the largest resident size of an ngspice run or evaluation worker of ``togglecurrent library``
+     - 195 MB, the largest resident size of an ngspice run or evaluation worker of ``togglecurrent library``
    * - disk under build/ for one full run
      - 2 GB
-     - 60 MB, as ``.ci/run`` prints at its end
+     - 50 MB, as ``.ci/run`` prints at its end
+
+The figures below, and the projection for the seven cells, come from the 2-core CI run at commit 0f07c9e, whose run report is no longer in ``samples/``, and from a trial outside CI on the same day.
 
 sg13g2_o21ai_1 and sg13g2_a21oi_1 cost 5.7 and 5.8 core-minutes at four supplies, ngspice and evaluation together, of which 2.0 is ngspice for each. An arc costs between 11.2 and 25.3 core-seconds a supply. The machine ran slower in this run than in the run at commit 9b024ef. sg13g2_inv_1 pin A, with the same index points and solver runs and unchanged evaluation code, took 11.5 evaluation core-seconds at 1.20 V against 6.4 there. The CPU seconds of one arc also vary by up to about half from run to run, so these figures are of one run.
 
@@ -554,7 +581,7 @@ The projection for the seven cells takes the unit costs that were measured and m
      - 934.4
      - 62.3
 
-The projection misses the budget of 60 core-minutes by 2.3, and ``signoff/pending`` lists it as ``speed:characterisation-projection``. The three-terminal groups at 13 points are half of it and the evaluation a third. Nine points for three terminals could not be shown to hold, because the capacitance cross-check of sg13g2_xor2_1 fails for a cause that the count does not change (``todo:xor2-capacitance-check``). The evaluation share falls with the evaluator targets, which ten of the thirteen arcs miss per entry and seven per waveform in at least one of the four benchmark runs above. The run at commit 9b024ef projected 54.6 core-minutes from the same groups on a faster day, so the miss lies within the spread between runs, but it is the figure that this run gives.
+The projection misses the budget of 60 core-minutes by 2.3, and ``signoff/pending`` lists it as ``speed:characterisation-projection``. The three-terminal groups at 13 points are half of it and the evaluation a third. Nine points for three terminals could not be shown to hold, because the capacitance cross-check of sg13g2_xor2_1 fails for a cause that the count does not change (``todo:xor2-capacitance-check``). The evaluation share falls with the evaluator targets, which ten of the thirteen arcs missed per entry and seven per waveform in at least one of four runs of the benchmark over every entry at that time (the 2-core CI run at commit 83b31ad and three runs on its build at commit c2b3a3c). The run at commit 9b024ef projected 54.6 core-minutes from the same groups on a faster day, so the miss lies within the spread between runs, but it is the figure that this run gives.
 
 Pending list
 ------------

@@ -1,4 +1,4 @@
-/* Written by togglecurrent report from build/lib/sg13g2_csm_typ_0p80V_25C.lib, made by make check at commit 0f07c9e80821. */
+/* Written by togglecurrent report from build/lib/sg13g2_csm_typ_0p80V_25C.lib, made by make check at commit c1551d577847. */
 library (sg13g2_csm_typ_0p80V_25C) {
   delay_model : table_lookup;
   time_unit : "1ns";
@@ -62,24 +62,24 @@ library (sg13g2_csm_typ_0p80V_25C) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.006268;
-      rise_capacitance : 0.006266;
-      fall_capacitance : 0.006268;
+      capacitance : 0.006245;
+      rise_capacitance : 0.006239;
+      fall_capacitance : 0.006245;
     }
     pin (B) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.006161;
-      rise_capacitance : 0.006161;
-      fall_capacitance : 0.00603;
+      capacitance : 0.006146;
+      rise_capacitance : 0.006146;
+      fall_capacitance : 0.00584;
     }
     pin (Y) {
       direction : output;
       related_power_pin : VDD;
       related_ground_pin : VSS;
       function : "!A | !B";
-      max_capacitance : 0.267195;
+      max_capacitance : 0.267563;
       timing () {
         related_pin : "A";
         timing_sense : negative_unate;

@@ -1,15 +1,17 @@
 # Run report
 
-Written by `togglecurrent report` from the build of `make check` at commit 0f07c9e80821 on 2 cores. The figures below are that run's.
+Written by `togglecurrent report` from the build of `make check` at commit c1551d577847 on 2 cores. The figures below are that run's.
 
 ## Supplies
 
-| Corner | VDD (V) | Temperature (C) | Inside -40 to 125 C |
-|---|---|---|---|
-| typ_1p20V_25C | 1.20 | 25 | yes |
-| typ_1p00V_25C | 1.00 | 25 | yes |
-| typ_0p90V_25C | 0.90 | 25 | yes |
-| typ_0p80V_25C | 0.80 | 25 | yes |
+The highest supply of the kit's shipped libraries is 1.65 V, the largest nom_voltage of its sg13g2_stdcell Liberty files. A corner above it, or outside the specification's temperature range, is characterised all the same and marked on the console and in this table.
+
+| Corner | VDD (V) | Temperature (C) | Inside -40 to 125 C | At most 1.65 V |
+|---|---|---|---|---|
+| typ_1p20V_25C | 1.20 | 25 | yes | yes |
+| typ_1p00V_25C | 1.00 | 25 | yes | yes |
+| typ_0p90V_25C | 0.90 | 25 | yes | yes |
+| typ_0p80V_25C | 0.80 | 25 | yes | yes |
 
 ## State nodes and device groups
 
@@ -70,62 +72,121 @@ The C check column is the worst error of the summed group capacitances against `
 | typ_0p80V_25C | sg13g2_a21oi_1 | B1_A10_A21 | negative_unate | Y | net1=0, net2=1 | none | (B1, Y): XN0 XN2 XN1 XP2 XP1 XP0 | 0.177 |
 | typ_0p80V_25C | sg13g2_a21oi_1 | B1_A11_A20 | negative_unate | Y, net1 | net2=1 | none | (B1, Y): XN0 XP2 XP1 XP0; (Y, net1): XN2 XN1 | 0.349 |
 
+## DC transfer
+
+The model's DC output along a `.dc` sweep of the input from 0 to VDD, against the same sweep of the kit's subcircuit with the side inputs at their rails. The threshold error is the largest difference of the input at which the output crosses 10 %, 50 % and 90 % of the supply. The level error is the largest difference of the output wherever the cell's transfer has a slope of at most one. Both are shares of the supply, and the bound is 0.2 %. The switching input is the cell's input at 50 % of the supply.
+
+| Corner | Cell | Arc | Switching input (V) | Threshold error (%) | Level error (%) |
+|---|---|---|---|---|---|
+| typ_1p20V_25C | sg13g2_inv_1 | A | 0.6059 | 0.0103 | 0.0353 |
+| typ_1p20V_25C | sg13g2_nand2_2 | A | 0.6152 | 0.0108 | 0.0514 |
+| typ_1p20V_25C | sg13g2_nand2_2 | B | 0.6112 | 0.0117 | 0.0346 |
+| typ_1p20V_25C | sg13g2_o21ai_1 | A1 | 0.5856 | 0.0262 | 0.0361 |
+| typ_1p20V_25C | sg13g2_o21ai_1 | A2 | 0.5749 | 0.0169 | 0.0366 |
+| typ_1p20V_25C | sg13g2_o21ai_1 | B1_A10_A21 | 0.5941 | 0.0131 | 0.0476 |
+| typ_1p20V_25C | sg13g2_o21ai_1 | B1_A11_A20 | 0.5941 | 0.0131 | 0.0476 |
+| typ_1p20V_25C | sg13g2_o21ai_1 | B1_A11_A21 | 0.5900 | 0.0101 | 0.0517 |
+| typ_1p20V_25C | sg13g2_a21oi_1 | A1 | 0.6097 | 0.0084 | 0.0410 |
+| typ_1p20V_25C | sg13g2_a21oi_1 | A2 | 0.6059 | 0.0194 | 0.0366 |
+| typ_1p20V_25C | sg13g2_a21oi_1 | B1_A10_A20 | 0.5996 | 0.0191 | 0.0372 |
+| typ_1p20V_25C | sg13g2_a21oi_1 | B1_A10_A21 | 0.5939 | 0.0132 | 0.0342 |
+| typ_1p20V_25C | sg13g2_a21oi_1 | B1_A11_A20 | 0.5939 | 0.0132 | 0.0342 |
+| typ_1p00V_25C | sg13g2_inv_1 | A | 0.5087 | 0.0079 | 0.0500 |
+| typ_1p00V_25C | sg13g2_nand2_2 | A | 0.5127 | 0.0053 | 0.0440 |
+| typ_1p00V_25C | sg13g2_nand2_2 | B | 0.5131 | 0.0136 | 0.0472 |
+| typ_1p00V_25C | sg13g2_o21ai_1 | A1 | 0.4937 | 0.0160 | 0.0402 |
+| typ_1p00V_25C | sg13g2_o21ai_1 | A2 | 0.4901 | 0.0169 | 0.0450 |
+| typ_1p00V_25C | sg13g2_o21ai_1 | B1_A10_A21 | 0.4962 | 0.0087 | 0.0428 |
+| typ_1p00V_25C | sg13g2_o21ai_1 | B1_A11_A20 | 0.4962 | 0.0087 | 0.0428 |
+| typ_1p00V_25C | sg13g2_o21ai_1 | B1_A11_A21 | 0.4945 | 0.0100 | 0.0461 |
+| typ_1p00V_25C | sg13g2_a21oi_1 | A1 | 0.5090 | 0.0107 | 0.0448 |
+| typ_1p00V_25C | sg13g2_a21oi_1 | A2 | 0.5097 | 0.0126 | 0.0492 |
+| typ_1p00V_25C | sg13g2_a21oi_1 | B1_A10_A20 | 0.5063 | 0.0141 | 0.0459 |
+| typ_1p00V_25C | sg13g2_a21oi_1 | B1_A10_A21 | 0.5041 | 0.0132 | 0.0482 |
+| typ_1p00V_25C | sg13g2_a21oi_1 | B1_A11_A20 | 0.5041 | 0.0132 | 0.0482 |
+| typ_0p90V_25C | sg13g2_inv_1 | A | 0.4591 | 0.0069 | 0.0463 |
+| typ_0p90V_25C | sg13g2_nand2_2 | A | 0.4615 | 0.0063 | 0.0432 |
+| typ_0p90V_25C | sg13g2_nand2_2 | B | 0.4632 | 0.0128 | 0.0487 |
+| typ_0p90V_25C | sg13g2_o21ai_1 | A1 | 0.4462 | 0.0179 | 0.0462 |
+| typ_0p90V_25C | sg13g2_o21ai_1 | A2 | 0.4450 | 0.0110 | 0.0577 |
+| typ_0p90V_25C | sg13g2_o21ai_1 | B1_A10_A21 | 0.4470 | 0.0064 | 0.0551 |
+| typ_0p90V_25C | sg13g2_o21ai_1 | B1_A11_A20 | 0.4470 | 0.0064 | 0.0551 |
+| typ_0p90V_25C | sg13g2_o21ai_1 | B1_A11_A21 | 0.4461 | 0.0073 | 0.0481 |
+| typ_0p90V_25C | sg13g2_a21oi_1 | A1 | 0.4587 | 0.0084 | 0.0463 |
+| typ_0p90V_25C | sg13g2_a21oi_1 | A2 | 0.4601 | 0.0083 | 0.0477 |
+| typ_0p90V_25C | sg13g2_a21oi_1 | B1_A10_A20 | 0.4580 | 0.0090 | 0.0510 |
+| typ_0p90V_25C | sg13g2_a21oi_1 | B1_A10_A21 | 0.4568 | 0.0146 | 0.0498 |
+| typ_0p90V_25C | sg13g2_a21oi_1 | B1_A11_A20 | 0.4568 | 0.0146 | 0.0498 |
+| typ_0p80V_25C | sg13g2_inv_1 | A | 0.4099 | 0.0107 | 0.0530 |
+| typ_0p80V_25C | sg13g2_nand2_2 | A | 0.4114 | 0.0106 | 0.0518 |
+| typ_0p80V_25C | sg13g2_nand2_2 | B | 0.4136 | 0.0086 | 0.0529 |
+| typ_0p80V_25C | sg13g2_o21ai_1 | A1 | 0.3987 | 0.0082 | 0.0510 |
+| typ_0p80V_25C | sg13g2_o21ai_1 | A2 | 0.3986 | 0.0094 | 0.0508 |
+| typ_0p80V_25C | sg13g2_o21ai_1 | B1_A10_A21 | 0.3982 | 0.0085 | 0.0519 |
+| typ_0p80V_25C | sg13g2_o21ai_1 | B1_A11_A20 | 0.3982 | 0.0085 | 0.0519 |
+| typ_0p80V_25C | sg13g2_o21ai_1 | B1_A11_A21 | 0.3978 | 0.0104 | 0.0517 |
+| typ_0p80V_25C | sg13g2_a21oi_1 | A1 | 0.4092 | 0.0105 | 0.0518 |
+| typ_0p80V_25C | sg13g2_a21oi_1 | A2 | 0.4116 | 0.0065 | 0.0532 |
+| typ_0p80V_25C | sg13g2_a21oi_1 | B1_A10_A20 | 0.4095 | 0.0078 | 0.0527 |
+| typ_0p80V_25C | sg13g2_a21oi_1 | B1_A10_A21 | 0.4090 | 0.0096 | 0.0524 |
+| typ_0p80V_25C | sg13g2_a21oi_1 | B1_A11_A20 | 0.4090 | 0.0096 | 0.0524 |
+
 ## Liberty tables
 
 | Corner | Cell | Arc | Index points | Worst midpoint error (%) | Solver runs | Rise cap (fF) | Fall cap (fF) |
 |---|---|---|---|---|---|---|---|
-| typ_1p20V_25C | sg13g2_inv_1 | A | 10 x 11 | 1.86 | 28 | 3.749 | 3.750 |
-| typ_1p20V_25C | sg13g2_nand2_2 | A | 12 x 11 | 1.97 | 30 | 6.644 | 6.646 |
-| typ_1p20V_25C | sg13g2_nand2_2 | B | 10 x 10 | 1.98 | 24 | 6.564 | 6.469 |
-| typ_1p20V_25C | sg13g2_o21ai_1 | A1 | 8 x 9 | 1.64 | 18 | 3.910 | 3.931 |
-| typ_1p20V_25C | sg13g2_o21ai_1 | A2 | 9 x 10 | 1.76 | 24 | 4.042 | 3.998 |
-| typ_1p20V_25C | sg13g2_o21ai_1 | B1_A10_A21 | 10 x 10 | 1.93 | 24 | 4.100 | 4.098 |
-| typ_1p20V_25C | sg13g2_o21ai_1 | B1_A11_A20 | 10 x 10 | 1.93 | 24 | 4.097 | 4.100 |
-| typ_1p20V_25C | sg13g2_o21ai_1 | B1_A11_A21 | 10 x 10 | 1.93 | 24 | 4.099 | 4.099 |
-| typ_1p20V_25C | sg13g2_a21oi_1 | A1 | 9 x 10 | 1.73 | 22 | 3.622 | 3.677 |
-| typ_1p20V_25C | sg13g2_a21oi_1 | A2 | 8 x 9 | 1.75 | 16 | 3.566 | 3.572 |
-| typ_1p20V_25C | sg13g2_a21oi_1 | B1_A10_A20 | 10 x 11 | 1.98 | 28 | 3.747 | 3.748 |
-| typ_1p20V_25C | sg13g2_a21oi_1 | B1_A10_A21 | 10 x 11 | 1.98 | 28 | 3.746 | 3.748 |
-| typ_1p20V_25C | sg13g2_a21oi_1 | B1_A11_A20 | 10 x 11 | 1.98 | 28 | 3.749 | 3.750 |
-| typ_1p00V_25C | sg13g2_inv_1 | A | 10 x 11 | 1.90 | 28 | 3.676 | 3.674 |
-| typ_1p00V_25C | sg13g2_nand2_2 | A | 11 x 11 | 1.92 | 30 | 6.496 | 6.495 |
-| typ_1p00V_25C | sg13g2_nand2_2 | B | 9 x 10 | 1.99 | 24 | 6.392 | 6.288 |
-| typ_1p00V_25C | sg13g2_o21ai_1 | A1 | 7 x 9 | 1.82 | 18 | 3.781 | 3.798 |
-| typ_1p00V_25C | sg13g2_o21ai_1 | A2 | 8 x 10 | 1.96 | 24 | 3.925 | 3.872 |
-| typ_1p00V_25C | sg13g2_o21ai_1 | B1_A10_A21 | 9 x 10 | 1.97 | 22 | 3.998 | 3.996 |
-| typ_1p00V_25C | sg13g2_o21ai_1 | B1_A11_A20 | 9 x 10 | 1.97 | 22 | 3.998 | 3.995 |
-| typ_1p00V_25C | sg13g2_o21ai_1 | B1_A11_A21 | 9 x 10 | 1.97 | 22 | 3.997 | 3.995 |
-| typ_1p00V_25C | sg13g2_a21oi_1 | A1 | 10 x 10 | 1.88 | 22 | 3.532 | 3.590 |
-| typ_1p00V_25C | sg13g2_a21oi_1 | A2 | 8 x 9 | 1.89 | 18 | 3.469 | 3.468 |
-| typ_1p00V_25C | sg13g2_a21oi_1 | B1_A10_A20 | 10 x 10 | 1.98 | 26 | 3.677 | 3.675 |
-| typ_1p00V_25C | sg13g2_a21oi_1 | B1_A10_A21 | 10 x 10 | 1.98 | 30 | 3.678 | 3.674 |
-| typ_1p00V_25C | sg13g2_a21oi_1 | B1_A11_A20 | 10 x 10 | 1.98 | 26 | 3.677 | 3.674 |
-| typ_0p90V_25C | sg13g2_inv_1 | A | 13 x 11 | 1.95 | 28 | 3.622 | 3.619 |
-| typ_0p90V_25C | sg13g2_nand2_2 | A | 10 x 11 | 1.92 | 28 | 6.393 | 6.389 |
-| typ_0p90V_25C | sg13g2_nand2_2 | B | 11 x 10 | 1.99 | 24 | 6.289 | 6.178 |
-| typ_0p90V_25C | sg13g2_o21ai_1 | A1 | 7 x 9 | 1.90 | 16 | 3.694 | 3.713 |
-| typ_0p90V_25C | sg13g2_o21ai_1 | A2 | 10 x 10 | 1.85 | 26 | 3.853 | 3.787 |
-| typ_0p90V_25C | sg13g2_o21ai_1 | B1_A10_A21 | 12 x 11 | 1.90 | 36 | 3.925 | 3.920 |
-| typ_0p90V_25C | sg13g2_o21ai_1 | B1_A11_A20 | 12 x 11 | 1.90 | 36 | 3.923 | 3.921 |
-| typ_0p90V_25C | sg13g2_o21ai_1 | B1_A11_A21 | 12 x 11 | 1.90 | 30 | 3.924 | 3.921 |
-| typ_0p90V_25C | sg13g2_a21oi_1 | A1 | 10 x 10 | 1.99 | 26 | 3.463 | 3.534 |
-| typ_0p90V_25C | sg13g2_a21oi_1 | A2 | 8 x 9 | 1.98 | 18 | 3.401 | 3.400 |
-| typ_0p90V_25C | sg13g2_a21oi_1 | B1_A10_A20 | 14 x 10 | 1.98 | 34 | 3.621 | 3.620 |
-| typ_0p90V_25C | sg13g2_a21oi_1 | B1_A10_A21 | 14 x 10 | 1.98 | 28 | 3.621 | 3.620 |
-| typ_0p90V_25C | sg13g2_a21oi_1 | B1_A11_A20 | 14 x 10 | 1.98 | 28 | 3.621 | 3.621 |
-| typ_0p80V_25C | sg13g2_inv_1 | A | 14 x 11 | 1.72 | 34 | 3.558 | 3.558 |
-| typ_0p80V_25C | sg13g2_nand2_2 | A | 13 x 11 | 1.81 | 30 | 6.266 | 6.268 |
-| typ_0p80V_25C | sg13g2_nand2_2 | B | 13 x 10 | 1.98 | 26 | 6.161 | 6.030 |
-| typ_0p80V_25C | sg13g2_o21ai_1 | A1 | 9 x 10 | 1.70 | 22 | 3.588 | 3.621 |
-| typ_0p80V_25C | sg13g2_o21ai_1 | A2 | 9 x 10 | 1.98 | 24 | 3.762 | 3.696 |
-| typ_0p80V_25C | sg13g2_o21ai_1 | B1_A10_A21 | 11 x 10 | 1.96 | 24 | 3.834 | 3.835 |
-| typ_0p80V_25C | sg13g2_o21ai_1 | B1_A11_A20 | 11 x 10 | 1.96 | 24 | 3.834 | 3.837 |
-| typ_0p80V_25C | sg13g2_o21ai_1 | B1_A11_A21 | 11 x 10 | 1.96 | 24 | 3.836 | 3.835 |
-| typ_0p80V_25C | sg13g2_a21oi_1 | A1 | 10 x 10 | 1.89 | 26 | 3.383 | 3.468 |
-| typ_0p80V_25C | sg13g2_a21oi_1 | A2 | 8 x 10 | 1.97 | 24 | 3.318 | 3.330 |
-| typ_0p80V_25C | sg13g2_a21oi_1 | B1_A10_A20 | 14 x 10 | 1.84 | 26 | 3.558 | 3.558 |
-| typ_0p80V_25C | sg13g2_a21oi_1 | B1_A10_A21 | 14 x 10 | 1.84 | 26 | 3.559 | 3.559 |
-| typ_0p80V_25C | sg13g2_a21oi_1 | B1_A11_A20 | 14 x 10 | 1.84 | 26 | 3.559 | 3.557 |
+| typ_1p20V_25C | sg13g2_inv_1 | A | 10 x 11 | 1.86 | 28 | 3.741 | 3.737 |
+| typ_1p20V_25C | sg13g2_nand2_2 | A | 12 x 11 | 1.97 | 30 | 6.617 | 6.623 |
+| typ_1p20V_25C | sg13g2_nand2_2 | B | 10 x 10 | 1.98 | 24 | 6.549 | 6.325 |
+| typ_1p20V_25C | sg13g2_o21ai_1 | A1 | 8 x 9 | 1.64 | 22 | 3.823 | 3.863 |
+| typ_1p20V_25C | sg13g2_o21ai_1 | A2 | 9 x 10 | 1.76 | 28 | 4.033 | 3.919 |
+| typ_1p20V_25C | sg13g2_o21ai_1 | B1_A10_A21 | 10 x 10 | 1.93 | 24 | 4.083 | 4.083 |
+| typ_1p20V_25C | sg13g2_o21ai_1 | B1_A11_A20 | 10 x 10 | 1.93 | 24 | 4.081 | 4.085 |
+| typ_1p20V_25C | sg13g2_o21ai_1 | B1_A11_A21 | 10 x 10 | 1.93 | 24 | 4.084 | 4.085 |
+| typ_1p20V_25C | sg13g2_a21oi_1 | A1 | 9 x 10 | 1.73 | 22 | 3.527 | 3.668 |
+| typ_1p20V_25C | sg13g2_a21oi_1 | A2 | 8 x 9 | 1.75 | 16 | 3.478 | 3.501 |
+| typ_1p20V_25C | sg13g2_a21oi_1 | B1_A10_A20 | 10 x 11 | 1.98 | 28 | 3.738 | 3.732 |
+| typ_1p20V_25C | sg13g2_a21oi_1 | B1_A10_A21 | 10 x 11 | 1.98 | 28 | 3.737 | 3.731 |
+| typ_1p20V_25C | sg13g2_a21oi_1 | B1_A11_A20 | 10 x 11 | 1.98 | 28 | 3.738 | 3.732 |
+| typ_1p00V_25C | sg13g2_inv_1 | A | 10 x 11 | 1.90 | 28 | 3.664 | 3.661 |
+| typ_1p00V_25C | sg13g2_nand2_2 | A | 11 x 11 | 1.92 | 32 | 6.470 | 6.472 |
+| typ_1p00V_25C | sg13g2_nand2_2 | B | 9 x 10 | 1.99 | 26 | 6.377 | 6.127 |
+| typ_1p00V_25C | sg13g2_o21ai_1 | A1 | 7 x 9 | 1.82 | 18 | 3.677 | 3.723 |
+| typ_1p00V_25C | sg13g2_o21ai_1 | A2 | 8 x 10 | 1.96 | 24 | 3.915 | 3.786 |
+| typ_1p00V_25C | sg13g2_o21ai_1 | B1_A10_A21 | 9 x 10 | 1.97 | 22 | 3.981 | 3.982 |
+| typ_1p00V_25C | sg13g2_o21ai_1 | B1_A11_A20 | 9 x 10 | 1.97 | 26 | 3.981 | 3.980 |
+| typ_1p00V_25C | sg13g2_o21ai_1 | B1_A11_A21 | 9 x 10 | 1.97 | 22 | 3.982 | 3.981 |
+| typ_1p00V_25C | sg13g2_a21oi_1 | A1 | 10 x 10 | 1.88 | 26 | 3.420 | 3.580 |
+| typ_1p00V_25C | sg13g2_a21oi_1 | A2 | 8 x 9 | 1.89 | 22 | 3.364 | 3.389 |
+| typ_1p00V_25C | sg13g2_a21oi_1 | B1_A10_A20 | 10 x 10 | 1.98 | 28 | 3.665 | 3.660 |
+| typ_1p00V_25C | sg13g2_a21oi_1 | B1_A10_A21 | 10 x 10 | 1.98 | 30 | 3.666 | 3.657 |
+| typ_1p00V_25C | sg13g2_a21oi_1 | B1_A11_A20 | 10 x 10 | 1.98 | 30 | 3.665 | 3.656 |
+| typ_0p90V_25C | sg13g2_inv_1 | A | 13 x 11 | 1.95 | 28 | 3.610 | 3.606 |
+| typ_0p90V_25C | sg13g2_nand2_2 | A | 10 x 11 | 1.92 | 32 | 6.366 | 6.365 |
+| typ_0p90V_25C | sg13g2_nand2_2 | B | 11 x 10 | 1.99 | 28 | 6.274 | 5.996 |
+| typ_0p90V_25C | sg13g2_o21ai_1 | A1 | 7 x 9 | 1.90 | 20 | 3.585 | 3.635 |
+| typ_0p90V_25C | sg13g2_o21ai_1 | A2 | 10 x 10 | 1.85 | 26 | 3.844 | 3.698 |
+| typ_0p90V_25C | sg13g2_o21ai_1 | B1_A10_A21 | 12 x 11 | 1.90 | 34 | 3.908 | 3.906 |
+| typ_0p90V_25C | sg13g2_o21ai_1 | B1_A11_A20 | 12 x 11 | 1.90 | 34 | 3.907 | 3.906 |
+| typ_0p90V_25C | sg13g2_o21ai_1 | B1_A11_A21 | 12 x 11 | 1.90 | 32 | 3.909 | 3.906 |
+| typ_0p90V_25C | sg13g2_a21oi_1 | A1 | 10 x 10 | 1.99 | 30 | 3.348 | 3.525 |
+| typ_0p90V_25C | sg13g2_a21oi_1 | A2 | 8 x 9 | 1.98 | 22 | 3.293 | 3.317 |
+| typ_0p90V_25C | sg13g2_a21oi_1 | B1_A10_A20 | 14 x 10 | 1.98 | 32 | 3.609 | 3.604 |
+| typ_0p90V_25C | sg13g2_a21oi_1 | B1_A10_A21 | 14 x 10 | 1.98 | 32 | 3.610 | 3.603 |
+| typ_0p90V_25C | sg13g2_a21oi_1 | B1_A11_A20 | 14 x 10 | 1.98 | 32 | 3.609 | 3.603 |
+| typ_0p80V_25C | sg13g2_inv_1 | A | 14 x 11 | 1.72 | 38 | 3.546 | 3.545 |
+| typ_0p80V_25C | sg13g2_nand2_2 | A | 13 x 11 | 1.81 | 34 | 6.239 | 6.245 |
+| typ_0p80V_25C | sg13g2_nand2_2 | B | 13 x 10 | 1.98 | 30 | 6.146 | 5.840 |
+| typ_0p80V_25C | sg13g2_o21ai_1 | A1 | 9 x 10 | 1.70 | 26 | 3.476 | 3.529 |
+| typ_0p80V_25C | sg13g2_o21ai_1 | A2 | 9 x 10 | 1.98 | 26 | 3.753 | 3.594 |
+| typ_0p80V_25C | sg13g2_o21ai_1 | B1_A10_A21 | 11 x 10 | 1.96 | 28 | 3.818 | 3.821 |
+| typ_0p80V_25C | sg13g2_o21ai_1 | B1_A11_A20 | 11 x 10 | 1.96 | 28 | 3.817 | 3.822 |
+| typ_0p80V_25C | sg13g2_o21ai_1 | B1_A11_A21 | 11 x 10 | 1.96 | 28 | 3.821 | 3.820 |
+| typ_0p80V_25C | sg13g2_a21oi_1 | A1 | 10 x 10 | 1.89 | 26 | 3.265 | 3.458 |
+| typ_0p80V_25C | sg13g2_a21oi_1 | A2 | 8 x 10 | 1.97 | 24 | 3.208 | 3.232 |
+| typ_0p80V_25C | sg13g2_a21oi_1 | B1_A10_A20 | 14 x 10 | 1.84 | 30 | 3.546 | 3.542 |
+| typ_0p80V_25C | sg13g2_a21oi_1 | B1_A10_A21 | 14 x 10 | 1.84 | 30 | 3.547 | 3.541 |
+| typ_0p80V_25C | sg13g2_a21oi_1 | B1_A11_A20 | 14 x 10 | 1.84 | 26 | 3.547 | 3.540 |
 
 ## Output load limits
 
@@ -133,26 +194,26 @@ The slew limit is the shipped header's default_max_transition of 2.5074 ns. Each
 
 | Corner | Cell | Last load index (pF) | max_capacitance (pF) |
 |---|---|---|---|
-| typ_0p80V_25C | sg13g2_a21oi_1 | 0.3 | 0.114682 |
-| typ_0p80V_25C | sg13g2_inv_1 | 0.3 | 0.243461 |
-| typ_0p80V_25C | sg13g2_nand2_2 | 0.6 | 0.267195 |
-| typ_0p80V_25C | sg13g2_o21ai_1 | 0.3 | 0.0983482 |
-| typ_0p90V_25C | sg13g2_a21oi_1 | 0.3 | 0.162135 |
+| typ_0p80V_25C | sg13g2_a21oi_1 | 0.3 | 0.114383 |
+| typ_0p80V_25C | sg13g2_inv_1 | 0.3 | 0.244058 |
+| typ_0p80V_25C | sg13g2_nand2_2 | 0.6 | 0.267563 |
+| typ_0p80V_25C | sg13g2_o21ai_1 | 0.3 | 0.0984939 |
+| typ_0p90V_25C | sg13g2_a21oi_1 | 0.3 | 0.162345 |
 | typ_0p90V_25C | sg13g2_inv_1 | 0.3 | 0.3 |
-| typ_0p90V_25C | sg13g2_nand2_2 | 0.6 | 0.411837 |
-| typ_0p90V_25C | sg13g2_o21ai_1 | 0.3 | 0.138063 |
-| typ_1p00V_25C | sg13g2_a21oi_1 | 0.3 | 0.209727 |
+| typ_0p90V_25C | sg13g2_nand2_2 | 0.6 | 0.412316 |
+| typ_0p90V_25C | sg13g2_o21ai_1 | 0.3 | 0.138125 |
+| typ_1p00V_25C | sg13g2_a21oi_1 | 0.3 | 0.210221 |
 | typ_1p00V_25C | sg13g2_inv_1 | 0.3 | 0.3 |
-| typ_1p00V_25C | sg13g2_nand2_2 | 0.6 | 0.568883 |
-| typ_1p00V_25C | sg13g2_o21ai_1 | 0.3 | 0.178406 |
+| typ_1p00V_25C | sg13g2_nand2_2 | 0.6 | 0.568941 |
+| typ_1p00V_25C | sg13g2_o21ai_1 | 0.3 | 0.177912 |
 | typ_1p20V_25C | sg13g2_a21oi_1 | 0.3 | 0.3 |
 | typ_1p20V_25C | sg13g2_inv_1 | 0.3 | 0.3 |
 | typ_1p20V_25C | sg13g2_nand2_2 | 0.6 | 0.6 |
-| typ_1p20V_25C | sg13g2_o21ai_1 | 0.3 | 0.252142 |
+| typ_1p20V_25C | sg13g2_o21ai_1 | 0.3 | 0.252762 |
 
 ## Slowest state of each pin
 
-For each pin with several sensitising states, the state whose delay is the largest at the most entries of the cell_rise and cell_fall tables, which the unconditional group takes entry by entry.
+The unconditional group of a pin with several sensitising states takes, entry by entry, the largest value of each table over the states, so its delay and transition at one entry can come from different states. For each such pin the table counts, for each state, the entries of the cell_rise and cell_fall tables at which its delay is the largest, and names the state with the most.
 
 | Corner | Cell | Pin | Slowest state | Entries where slowest | Entries of each state |
 |---|---|---|---|---|---|
@@ -226,23 +287,25 @@ Straight ramps at the 6 points of tests/cases/arc_points.toml, both edges. The b
 
 ## Evaluator against ngspice
 
-Every entry of the shipped index for the first edge of every arc at typ_0p80V_25C. The model integrates all entries as one system, and then each entry alone. ngspice runs each entry as a plain run of a thousand time steps to that entry's own settle time. Both sides are CPU seconds of one core with 1 BLAS thread, the model's including the loading of its file and the ngspice side including its start-up. The targets are 0.02 of an ngspice run for a table entry and 0.2 for one waveform alone.
+The first edge of every arc at typ_0p80V_25C. The model integrates every entry of the shipped index as one system, and then the entries at the first, middle and last index of each axis alone, each from a fresh load of its model. ngspice runs the three diagonal entries among them, each as a plain run of a thousand time steps to that entry's own settle time. Each repeat gives the mean cost of an entry, a waveform alone and an ngspice run, and each figure is the median of five interleaved repeats. Both sides are CPU seconds of one core with 1 BLAS thread, the model's including the loading of its file and the ngspice side including its start-up. The targets are 0.02 of an ngspice run for a table entry and 0.2 for one waveform alone.
 
-| Corner | Cell | Arc | Entries | Model per entry (ms) | Model per waveform alone (ms) | ngspice per run (ms) | Ratio per entry | Ratio per waveform alone |
-|---|---|---|---|---|---|---|---|---|
-| typ_0p80V_25C | sg13g2_inv_1 | A | 49 | 9.8 | 49.8 | 369 | 0.0265 | 0.135 |
-| typ_0p80V_25C | sg13g2_nand2_2 | A | 49 | 6.9 | 52.4 | 416 | 0.0165 | 0.126 |
-| typ_0p80V_25C | sg13g2_nand2_2 | B | 49 | 15.4 | 112.4 | 431 | 0.0358 | 0.261 |
-| typ_0p80V_25C | sg13g2_o21ai_1 | A1 | 49 | 23.3 | 170.0 | 486 | 0.0480 | 0.350 |
-| typ_0p80V_25C | sg13g2_o21ai_1 | A2 | 49 | 16.2 | 116.7 | 501 | 0.0323 | 0.233 |
-| typ_0p80V_25C | sg13g2_o21ai_1 | B1_A10_A21 | 49 | 7.9 | 53.0 | 540 | 0.0147 | 0.098 |
-| typ_0p80V_25C | sg13g2_o21ai_1 | B1_A11_A20 | 49 | 10.5 | 83.7 | 495 | 0.0213 | 0.169 |
-| typ_0p80V_25C | sg13g2_o21ai_1 | B1_A11_A21 | 49 | 8.2 | 52.0 | 503 | 0.0162 | 0.103 |
-| typ_0p80V_25C | sg13g2_a21oi_1 | A1 | 49 | 11.8 | 97.2 | 527 | 0.0224 | 0.184 |
-| typ_0p80V_25C | sg13g2_a21oi_1 | A2 | 49 | 25.7 | 209.0 | 543 | 0.0474 | 0.385 |
-| typ_0p80V_25C | sg13g2_a21oi_1 | B1_A10_A20 | 49 | 9.3 | 48.9 | 508 | 0.0183 | 0.096 |
-| typ_0p80V_25C | sg13g2_a21oi_1 | B1_A10_A21 | 49 | 9.3 | 50.3 | 490 | 0.0191 | 0.102 |
-| typ_0p80V_25C | sg13g2_a21oi_1 | B1_A11_A20 | 49 | 21.5 | 99.8 | 500 | 0.0430 | 0.200 |
+| Corner | Cell | Arc | Entries | Waveforms alone | ngspice runs | Model per entry (ms) | Model per waveform alone (ms) | ngspice per run (ms) | Ratio per entry | Ratio per waveform alone | Entry | Waveform |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| typ_0p80V_25C | sg13g2_inv_1 | A | 49 | 9 | 3 | 10.7 | 64.0 | 351 | 0.0305 | 0.182 | listed | pass |
+| typ_0p80V_25C | sg13g2_nand2_2 | A | 49 | 9 | 3 | 9.0 | 66.1 | 414 | 0.0217 | 0.159 | listed | pass |
+| typ_0p80V_25C | sg13g2_nand2_2 | B | 49 | 9 | 3 | 19.1 | 155.0 | 435 | 0.0438 | 0.356 | listed | listed |
+| typ_0p80V_25C | sg13g2_o21ai_1 | A1 | 49 | 9 | 3 | 25.2 | 224.6 | 482 | 0.0523 | 0.466 | listed | listed |
+| typ_0p80V_25C | sg13g2_o21ai_1 | A2 | 49 | 9 | 3 | 17.5 | 151.0 | 513 | 0.0341 | 0.294 | listed | listed |
+| typ_0p80V_25C | sg13g2_o21ai_1 | B1_A10_A21 | 49 | 9 | 3 | 8.9 | 63.7 | 475 | 0.0187 | 0.134 | pass | pass |
+| typ_0p80V_25C | sg13g2_o21ai_1 | B1_A11_A20 | 49 | 9 | 3 | 10.8 | 94.4 | 529 | 0.0204 | 0.179 | listed | pass |
+| typ_0p80V_25C | sg13g2_o21ai_1 | B1_A11_A21 | 49 | 9 | 3 | 9.1 | 64.5 | 522 | 0.0174 | 0.124 | pass | pass |
+| typ_0p80V_25C | sg13g2_a21oi_1 | A1 | 49 | 9 | 3 | 10.7 | 112.9 | 513 | 0.0210 | 0.220 | listed | listed |
+| typ_0p80V_25C | sg13g2_a21oi_1 | A2 | 49 | 9 | 3 | 25.6 | 216.9 | 493 | 0.0520 | 0.440 | listed | listed |
+| typ_0p80V_25C | sg13g2_a21oi_1 | B1_A10_A20 | 49 | 9 | 3 | 8.7 | 56.4 | 561 | 0.0156 | 0.101 | pass | pass |
+| typ_0p80V_25C | sg13g2_a21oi_1 | B1_A10_A21 | 49 | 9 | 3 | 9.0 | 57.4 | 508 | 0.0177 | 0.113 | pass | pass |
+| typ_0p80V_25C | sg13g2_a21oi_1 | B1_A11_A20 | 49 | 9 | 3 | 22.1 | 111.6 | 465 | 0.0475 | 0.240 | listed | listed |
+
+An arc passes a target, is listed under a `speed:` row of `signoff/pending`, or fails.
 
 ## Sign-off
 
@@ -250,14 +313,14 @@ Every entry of the shipped index for the first edge of every arc at typ_0p80V_25
 
 | Check | Status | Items passed |
 |---|---|---|
-| lock | n/a | 0 of 0 |
+| lock | n/a | no items |
 | logic | pass | 16 of 16 |
 | liberty | open | 64 of 76 |
 | arcs | pass | 516 of 516 |
 | reference | pass | 1 of 1 |
-| spec | n/a | 0 of 0 |
-| rebuilt | n/a | 0 of 0 |
-| goals | n/a | 0 of 0 |
+| spec | n/a | no items |
+| rebuilt | n/a | no items |
+| goals | n/a | no items |
 | faults | pass | 4 of 4 |
 
 The median error of the 1.20 V tables against the kit's typical tables is 4.26 %, against the limit of 25 %.
@@ -268,74 +331,75 @@ CPU seconds of the ngspice runs that made the group tables and the capacitance c
 
 | Corner | Cell | Arc | Groups | DC points | Ramps | ngspice runs | ngspice (core-s) | Evaluation (core-s) | Total (core-s) |
 |---|---|---|---|---|---|---|---|---|---|
-| typ_1p20V_25C | sg13g2_inv_1 | A | 1 | 14641 | 26 | 4 | 2.2 | 11.5 | 13.7 |
-| typ_1p20V_25C | sg13g2_nand2_2 | A | 1 | 14641 | 26 | 4 | 3.5 | 11.1 | 14.6 |
-| typ_1p20V_25C | sg13g2_nand2_2 | B | 3 | 43923 | 78 | 10 | 5.4 | 13.8 | 19.2 |
-| typ_1p20V_25C | sg13g2_o21ai_1 | A1 | 4 | 58564 | 104 | 13 | 7.7 | 13.5 | 21.2 |
-| typ_1p20V_25C | sg13g2_o21ai_1 | A2 | 3 | 43923 | 78 | 10 | 6.7 | 12.1 | 18.8 |
-| typ_1p20V_25C | sg13g2_o21ai_1 | B1_A10_A21 | 1 | 14641 | 26 | 4 | 5.0 | 8.5 | 13.5 |
-| typ_1p20V_25C | sg13g2_o21ai_1 | B1_A11_A20 | 2 | 29282 | 52 | 7 | 5.3 | 8.5 | 13.7 |
-| typ_1p20V_25C | sg13g2_o21ai_1 | B1_A11_A21 | 1 | 14641 | 26 | 4 | 4.7 | 8.5 | 13.2 |
-| typ_1p20V_25C | sg13g2_a21oi_1 | A1 | 3 | 43923 | 78 | 10 | 6.4 | 9.8 | 16.2 |
-| typ_1p20V_25C | sg13g2_a21oi_1 | A2 | 4 | 58564 | 104 | 13 | 7.2 | 11.5 | 18.6 |
-| typ_1p20V_25C | sg13g2_a21oi_1 | B1_A10_A20 | 1 | 14641 | 26 | 4 | 4.0 | 10.9 | 14.9 |
-| typ_1p20V_25C | sg13g2_a21oi_1 | B1_A10_A21 | 1 | 14641 | 26 | 4 | 4.9 | 10.9 | 15.7 |
-| typ_1p20V_25C | sg13g2_a21oi_1 | B1_A11_A20 | 2 | 29282 | 52 | 7 | 6.2 | 10.9 | 17.0 |
-| typ_1p00V_25C | sg13g2_inv_1 | A | 1 | 14641 | 26 | 4 | 2.6 | 8.6 | 11.2 |
-| typ_1p00V_25C | sg13g2_nand2_2 | A | 1 | 14641 | 26 | 4 | 4.1 | 9.3 | 13.5 |
-| typ_1p00V_25C | sg13g2_nand2_2 | B | 3 | 43923 | 78 | 10 | 5.5 | 13.6 | 19.0 |
-| typ_1p00V_25C | sg13g2_o21ai_1 | A1 | 4 | 58564 | 104 | 13 | 7.8 | 15.3 | 23.1 |
-| typ_1p00V_25C | sg13g2_o21ai_1 | A2 | 3 | 43923 | 78 | 10 | 6.3 | 12.8 | 19.0 |
-| typ_1p00V_25C | sg13g2_o21ai_1 | B1_A10_A21 | 1 | 14641 | 26 | 4 | 5.3 | 7.8 | 13.1 |
-| typ_1p00V_25C | sg13g2_o21ai_1 | B1_A11_A20 | 2 | 29282 | 52 | 7 | 5.8 | 7.8 | 13.6 |
-| typ_1p00V_25C | sg13g2_o21ai_1 | B1_A11_A21 | 1 | 14641 | 26 | 4 | 5.0 | 7.8 | 12.8 |
-| typ_1p00V_25C | sg13g2_a21oi_1 | A1 | 3 | 43923 | 78 | 10 | 6.5 | 11.5 | 18.1 |
-| typ_1p00V_25C | sg13g2_a21oi_1 | A2 | 4 | 58564 | 104 | 13 | 7.5 | 14.9 | 22.4 |
-| typ_1p00V_25C | sg13g2_a21oi_1 | B1_A10_A20 | 1 | 14641 | 26 | 4 | 4.4 | 9.6 | 14.1 |
-| typ_1p00V_25C | sg13g2_a21oi_1 | B1_A10_A21 | 1 | 14641 | 26 | 4 | 4.7 | 10.5 | 15.2 |
-| typ_1p00V_25C | sg13g2_a21oi_1 | B1_A11_A20 | 2 | 29282 | 52 | 7 | 5.5 | 10.1 | 15.6 |
-| typ_0p90V_25C | sg13g2_inv_1 | A | 1 | 14641 | 26 | 4 | 2.4 | 11.0 | 13.4 |
-| typ_0p90V_25C | sg13g2_nand2_2 | A | 1 | 14641 | 26 | 4 | 4.1 | 9.5 | 13.7 |
-| typ_0p90V_25C | sg13g2_nand2_2 | B | 3 | 43923 | 78 | 10 | 5.6 | 17.0 | 22.6 |
-| typ_0p90V_25C | sg13g2_o21ai_1 | A1 | 4 | 58564 | 104 | 13 | 8.1 | 13.3 | 21.4 |
-| typ_0p90V_25C | sg13g2_o21ai_1 | A2 | 3 | 43923 | 78 | 10 | 6.6 | 16.7 | 23.4 |
-| typ_0p90V_25C | sg13g2_o21ai_1 | B1_A10_A21 | 1 | 14641 | 26 | 4 | 5.1 | 12.9 | 18.0 |
-| typ_0p90V_25C | sg13g2_o21ai_1 | B1_A11_A20 | 2 | 29282 | 52 | 7 | 6.4 | 14.3 | 20.7 |
-| typ_0p90V_25C | sg13g2_o21ai_1 | B1_A11_A21 | 1 | 14641 | 26 | 4 | 5.4 | 11.6 | 17.0 |
-| typ_0p90V_25C | sg13g2_a21oi_1 | A1 | 3 | 43923 | 78 | 10 | 7.1 | 12.7 | 19.7 |
-| typ_0p90V_25C | sg13g2_a21oi_1 | A2 | 4 | 58564 | 104 | 13 | 7.7 | 15.0 | 22.7 |
-| typ_0p90V_25C | sg13g2_a21oi_1 | B1_A10_A20 | 1 | 14641 | 26 | 4 | 4.8 | 13.6 | 18.4 |
-| typ_0p90V_25C | sg13g2_a21oi_1 | B1_A10_A21 | 1 | 14641 | 26 | 4 | 5.4 | 12.3 | 17.7 |
-| typ_0p90V_25C | sg13g2_a21oi_1 | B1_A11_A20 | 2 | 29282 | 52 | 7 | 6.2 | 12.8 | 19.0 |
-| typ_0p80V_25C | sg13g2_inv_1 | A | 1 | 14641 | 26 | 4 | 2.5 | 13.7 | 16.2 |
-| typ_0p80V_25C | sg13g2_nand2_2 | A | 1 | 14641 | 26 | 4 | 4.1 | 10.9 | 15.0 |
-| typ_0p80V_25C | sg13g2_nand2_2 | B | 3 | 43923 | 78 | 10 | 5.8 | 17.0 | 22.8 |
-| typ_0p80V_25C | sg13g2_o21ai_1 | A1 | 4 | 58564 | 104 | 13 | 7.9 | 17.4 | 25.3 |
-| typ_0p80V_25C | sg13g2_o21ai_1 | A2 | 3 | 43923 | 78 | 10 | 6.8 | 12.3 | 19.1 |
-| typ_0p80V_25C | sg13g2_o21ai_1 | B1_A10_A21 | 1 | 14641 | 26 | 4 | 4.9 | 7.1 | 11.9 |
-| typ_0p80V_25C | sg13g2_o21ai_1 | B1_A11_A20 | 2 | 29282 | 52 | 7 | 6.2 | 7.1 | 13.2 |
-| typ_0p80V_25C | sg13g2_o21ai_1 | B1_A11_A21 | 1 | 14641 | 26 | 4 | 5.0 | 6.9 | 11.9 |
-| typ_0p80V_25C | sg13g2_a21oi_1 | A1 | 3 | 43923 | 78 | 10 | 6.6 | 9.7 | 16.3 |
-| typ_0p80V_25C | sg13g2_a21oi_1 | A2 | 4 | 58564 | 104 | 13 | 7.6 | 12.3 | 19.9 |
-| typ_0p80V_25C | sg13g2_a21oi_1 | B1_A10_A20 | 1 | 14641 | 26 | 4 | 4.9 | 9.1 | 13.9 |
-| typ_0p80V_25C | sg13g2_a21oi_1 | B1_A10_A21 | 1 | 14641 | 26 | 4 | 5.2 | 9.1 | 14.3 |
-| typ_0p80V_25C | sg13g2_a21oi_1 | B1_A11_A20 | 2 | 29282 | 52 | 7 | 6.1 | 9.4 | 15.5 |
+| typ_1p20V_25C | sg13g2_inv_1 | A | 1 | 14641 | 26 | 5 | 2.0 | 11.0 | 13.0 |
+| typ_1p20V_25C | sg13g2_nand2_2 | A | 1 | 14641 | 26 | 5 | 3.8 | 12.0 | 15.8 |
+| typ_1p20V_25C | sg13g2_nand2_2 | B | 3 | 43923 | 78 | 11 | 4.1 | 12.6 | 16.7 |
+| typ_1p20V_25C | sg13g2_o21ai_1 | A1 | 4 | 58564 | 104 | 14 | 7.3 | 18.8 | 26.1 |
+| typ_1p20V_25C | sg13g2_o21ai_1 | A2 | 3 | 43923 | 78 | 11 | 6.3 | 13.8 | 20.1 |
+| typ_1p20V_25C | sg13g2_o21ai_1 | B1_A10_A21 | 1 | 14641 | 26 | 5 | 5.4 | 10.0 | 15.3 |
+| typ_1p20V_25C | sg13g2_o21ai_1 | B1_A11_A20 | 2 | 29282 | 52 | 8 | 5.4 | 10.0 | 15.3 |
+| typ_1p20V_25C | sg13g2_o21ai_1 | B1_A11_A21 | 1 | 14641 | 26 | 5 | 4.2 | 10.0 | 14.2 |
+| typ_1p20V_25C | sg13g2_a21oi_1 | A1 | 3 | 43923 | 78 | 11 | 5.1 | 9.4 | 14.5 |
+| typ_1p20V_25C | sg13g2_a21oi_1 | A2 | 4 | 58564 | 104 | 14 | 6.8 | 13.0 | 19.8 |
+| typ_1p20V_25C | sg13g2_a21oi_1 | B1_A10_A20 | 1 | 14641 | 26 | 5 | 4.6 | 12.2 | 16.8 |
+| typ_1p20V_25C | sg13g2_a21oi_1 | B1_A10_A21 | 1 | 14641 | 26 | 5 | 4.8 | 12.2 | 17.0 |
+| typ_1p20V_25C | sg13g2_a21oi_1 | B1_A11_A20 | 2 | 29282 | 52 | 8 | 6.2 | 12.2 | 18.4 |
+| typ_1p00V_25C | sg13g2_inv_1 | A | 1 | 14641 | 26 | 5 | 2.3 | 9.7 | 12.0 |
+| typ_1p00V_25C | sg13g2_nand2_2 | A | 1 | 14641 | 26 | 5 | 3.1 | 11.7 | 14.8 |
+| typ_1p00V_25C | sg13g2_nand2_2 | B | 3 | 43923 | 78 | 11 | 4.7 | 15.8 | 20.5 |
+| typ_1p00V_25C | sg13g2_o21ai_1 | A1 | 4 | 58564 | 104 | 14 | 6.0 | 13.5 | 19.6 |
+| typ_1p00V_25C | sg13g2_o21ai_1 | A2 | 3 | 43923 | 78 | 11 | 4.8 | 13.4 | 18.3 |
+| typ_1p00V_25C | sg13g2_o21ai_1 | B1_A10_A21 | 1 | 14641 | 26 | 5 | 4.1 | 8.7 | 12.8 |
+| typ_1p00V_25C | sg13g2_o21ai_1 | B1_A11_A20 | 2 | 29282 | 52 | 8 | 6.1 | 9.9 | 16.0 |
+| typ_1p00V_25C | sg13g2_o21ai_1 | B1_A11_A21 | 1 | 14641 | 26 | 5 | 4.1 | 8.7 | 12.7 |
+| typ_1p00V_25C | sg13g2_a21oi_1 | A1 | 3 | 43923 | 78 | 11 | 5.7 | 14.3 | 20.0 |
+| typ_1p00V_25C | sg13g2_a21oi_1 | A2 | 4 | 58564 | 104 | 14 | 7.0 | 18.0 | 24.9 |
+| typ_1p00V_25C | sg13g2_a21oi_1 | B1_A10_A20 | 1 | 14641 | 26 | 5 | 5.5 | 9.0 | 14.5 |
+| typ_1p00V_25C | sg13g2_a21oi_1 | B1_A10_A21 | 1 | 14641 | 26 | 5 | 3.8 | 9.3 | 13.1 |
+| typ_1p00V_25C | sg13g2_a21oi_1 | B1_A11_A20 | 2 | 29282 | 52 | 8 | 6.7 | 10.8 | 17.4 |
+| typ_0p90V_25C | sg13g2_inv_1 | A | 1 | 14641 | 26 | 5 | 2.7 | 9.7 | 12.4 |
+| typ_0p90V_25C | sg13g2_nand2_2 | A | 1 | 14641 | 26 | 5 | 3.7 | 10.0 | 13.6 |
+| typ_0p90V_25C | sg13g2_nand2_2 | B | 3 | 43923 | 78 | 11 | 5.9 | 20.9 | 26.8 |
+| typ_0p90V_25C | sg13g2_o21ai_1 | A1 | 4 | 58564 | 104 | 14 | 7.5 | 15.1 | 22.6 |
+| typ_0p90V_25C | sg13g2_o21ai_1 | A2 | 3 | 43923 | 78 | 11 | 5.2 | 14.4 | 19.6 |
+| typ_0p90V_25C | sg13g2_o21ai_1 | B1_A10_A21 | 1 | 14641 | 26 | 5 | 4.3 | 11.6 | 16.0 |
+| typ_0p90V_25C | sg13g2_o21ai_1 | B1_A11_A20 | 2 | 29282 | 52 | 8 | 4.7 | 12.3 | 17.0 |
+| typ_0p90V_25C | sg13g2_o21ai_1 | B1_A11_A21 | 1 | 14641 | 26 | 5 | 4.0 | 11.3 | 15.3 |
+| typ_0p90V_25C | sg13g2_a21oi_1 | A1 | 3 | 43923 | 78 | 11 | 5.3 | 13.7 | 19.0 |
+| typ_0p90V_25C | sg13g2_a21oi_1 | A2 | 4 | 58564 | 104 | 14 | 5.4 | 18.9 | 24.3 |
+| typ_0p90V_25C | sg13g2_a21oi_1 | B1_A10_A20 | 1 | 14641 | 26 | 5 | 3.6 | 14.5 | 18.0 |
+| typ_0p90V_25C | sg13g2_a21oi_1 | B1_A10_A21 | 1 | 14641 | 26 | 5 | 4.3 | 15.0 | 19.3 |
+| typ_0p90V_25C | sg13g2_a21oi_1 | B1_A11_A20 | 2 | 29282 | 52 | 8 | 5.5 | 16.9 | 22.4 |
+| typ_0p80V_25C | sg13g2_inv_1 | A | 1 | 14641 | 26 | 5 | 1.8 | 13.4 | 15.2 |
+| typ_0p80V_25C | sg13g2_nand2_2 | A | 1 | 14641 | 26 | 5 | 2.7 | 11.8 | 14.5 |
+| typ_0p80V_25C | sg13g2_nand2_2 | B | 3 | 43923 | 78 | 11 | 4.2 | 19.9 | 24.1 |
+| typ_0p80V_25C | sg13g2_o21ai_1 | A1 | 4 | 58564 | 104 | 14 | 5.2 | 20.8 | 26.0 |
+| typ_0p80V_25C | sg13g2_o21ai_1 | A2 | 3 | 43923 | 78 | 11 | 5.4 | 14.2 | 19.6 |
+| typ_0p80V_25C | sg13g2_o21ai_1 | B1_A10_A21 | 1 | 14641 | 26 | 5 | 4.4 | 10.3 | 14.7 |
+| typ_0p80V_25C | sg13g2_o21ai_1 | B1_A11_A20 | 2 | 29282 | 52 | 8 | 5.5 | 11.2 | 16.7 |
+| typ_0p80V_25C | sg13g2_o21ai_1 | B1_A11_A21 | 1 | 14641 | 26 | 5 | 3.4 | 10.4 | 13.8 |
+| typ_0p80V_25C | sg13g2_a21oi_1 | A1 | 3 | 43923 | 78 | 11 | 7.5 | 12.1 | 19.6 |
+| typ_0p80V_25C | sg13g2_a21oi_1 | A2 | 4 | 58564 | 104 | 14 | 7.5 | 17.8 | 25.3 |
+| typ_0p80V_25C | sg13g2_a21oi_1 | B1_A10_A20 | 1 | 14641 | 26 | 5 | 4.5 | 12.0 | 16.5 |
+| typ_0p80V_25C | sg13g2_a21oi_1 | B1_A10_A21 | 1 | 14641 | 26 | 5 | 4.5 | 11.8 | 16.3 |
+| typ_0p80V_25C | sg13g2_a21oi_1 | B1_A11_A20 | 2 | 29282 | 52 | 8 | 5.5 | 11.7 | 17.2 |
 
-Characterisation of these cells at these supplies took 14.7 core-minutes in all, against the 60 core-minutes that the budget gives the seven cells at four supplies.
+Characterisation of these cells at these supplies took 15.4 core-minutes in all, against the 60 core-minutes that the budget gives the seven cells at four supplies.
 
 ## Memory
 
-The largest resident size of one process of `togglecurrent library` was 190 MB for an ngspice run or evaluation worker and 178 MB for the main process.
+The largest resident size of one process of `togglecurrent library` was 195 MB for an ngspice run or evaluation worker and 205 MB for the main process.
 
 ## Run times
 
 | Step | Wall time (s) | Workers | ngspice runs |
 |---|---|---|---|
-| characterise | 152.5 | 2 | 380 |
-| library, characterisation included | 467.1 | 2 | |
-| verify | 556.5 | 2 | 104 |
-| signoff liberty | 1.8 | | |
-| signoff logic | 16.1 | | |
-| signoff arcs | 20.0 | | |
-| signoff reference | 2.0 | | |
-| signoff faults | 1149.3 | | |
+| characterise | 148.4 | 2 | 432 |
+| library, characterisation included | 505.3 | 2 | |
+| verify | 507.1 | 2 | 104 |
+| benchmark | 108.3 | 2 | 195 |
+| signoff liberty | 1.5 | | |
+| signoff logic | 16.9 | | |
+| signoff arcs | 19.2 | | |
+| signoff reference | 1.5 | | |
+| signoff faults | 1187.4 | | |
