@@ -2,11 +2,14 @@ import dataclasses
 import signal
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 from togglecurrent import config as configuration
 from togglecurrent.characterise import characterise
 from togglecurrent.kit import Kit
+from togglecurrent.runner import run_all
+from togglecurrent.tables import current_jobs, place_currents
 
 ROOT = Path(__file__).resolve().parent.parent
 CORNER = "typ_0p80V_25C"
@@ -50,3 +53,23 @@ def interrupt_handler():
     previous = signal.signal(signal.SIGINT, signal.default_int_handler)
     yield
     signal.signal(signal.SIGINT, previous)
+
+
+@pytest.fixture(scope="session")
+def current_tables(config, kit):
+    # the current table of each group of a two-terminal plan from its own .dc decks, with other jobs run in the
+    # same batch and their results handed back
+    def make(plan, others=()):
+        pairs = [(group, current_jobs(config, group)) for group in plan.groups]
+        jobs = [job for _, group_jobs in pairs for job, _ in group_jobs]
+        results = run_all(jobs + list(others), kit)
+        steps = config.current_steps(2)
+        tables = []
+        for (group, group_jobs), arrays in zip(pairs, results):
+            current = np.full((steps, steps, len(group.members)), np.nan)
+            (job, meta), = group_jobs
+            place_currents(config, group, job, meta[1], arrays, current)
+            tables.append(current)
+        return tables, results[len(jobs):]
+
+    return make

@@ -9,9 +9,9 @@ import pytest
 from togglecurrent.characterise import (arc_plans, group_path, plain_model, read_groups, summed_capacitance,
                                         tables_path)
 from togglecurrent.logic import CellLogic
-from togglecurrent.runner import Job, run, run_all
+from togglecurrent.runner import Job, run
 from togglecurrent.tables import (TableError, check_capacitance, check_key, check_points, current_jobs, device_lines,
-                                  grid, place_currents, touched_pairs)
+                                  grid, touched_pairs)
 
 ENTRIES = list(itertools.product(range(2), range(2)))
 
@@ -221,7 +221,7 @@ def test_current_entry_against_operating_point(config, kit, corner, arc, groups,
     assert table[pull_up + (0,)] == pytest.approx(spice[1], rel=0.01)
 
 
-def test_stack_groups_against_operating_point(config, kit, corner, tmp_path):
+def test_stack_groups_against_operating_point(config, kit, corner, current_tables, tmp_path):
     # the three groups of sg13g2_nand2_2 pin B summed, against the whole cell at two stack-node voltages
     table = {(a, b): int(not (a and b)) for a, b in itertools.product((0, 1), repeat=2)}
     logic = CellLogic("sg13g2_nand2_2", ["A", "B"], "Y", table)
@@ -229,16 +229,11 @@ def test_stack_groups_against_operating_point(config, kit, corner, tmp_path):
     plan.folder = tmp_path / "runs"
     assert plan.nodes.nodes == ["B", "Y", "net1"]
     assert [g.terminals for g in plan.groups] == [["B", "Y"], ["B", "net1"], ["Y", "net1"]]
-    pairs = [(group, current_jobs(config, group)) for group in plan.groups]
-    results = run_all([job for _, jobs in pairs for job, _ in jobs], kit)
-    steps = config.current_steps(2)
     from togglecurrent.model import DeviceGroup
-    model_groups = []
-    for (group, jobs), arrays in zip(pairs, results):
-        current = np.full((steps, steps, len(group.members)), np.nan)
-        (job, meta), = jobs
-        place_currents(config, group, job, meta[1], arrays, current)
-        model_groups.append(DeviceGroup(group.terminals, group.members, current, np.zeros((2, 2, 2, 2))))
+    currents, _ = current_tables(plan)
+    model_groups = [DeviceGroup(group.terminals, group.members, current, np.zeros((2, 2, 2, 2)))
+                    for group, current in zip(plan.groups, currents)]
+    steps = config.current_steps(2)
     model = plain_model(config, plan, model_groups)
 
     values = grid(config, corner.vdd, steps)

@@ -13,8 +13,8 @@ from togglecurrent.characterise import TRANSFER_SHAPES, arc_plans, model_path, p
 from togglecurrent.evaluate import Evaluator, Thresholds, measure, ramp
 from togglecurrent.logic import CellLogic
 from togglecurrent.model import ArcModel, DeviceGroup
-from togglecurrent.runner import Job, RunError, read_raw, run, run_all
-from togglecurrent.tables import TableError, current_jobs, place_currents, read_cached
+from togglecurrent.runner import Job, RunError, read_raw, run
+from togglecurrent.tables import TableError, read_cached
 from togglecurrent.transfer import (STEPS, check_transfer, model_transfer, sweep_inputs, transfer_curve,
                                     transfer_job)
 
@@ -330,19 +330,14 @@ def test_characterisation_stops_at_a_transposed_table(config, kit, inverter, tmp
 # a transposed current table whose model still has a DC solution at every input
 
 @pytest.fixture(scope="module")
-def a21oi_arc(config, kit, corner, tmp_path_factory):
+def a21oi_arc(config, kit, corner, current_tables, tmp_path_factory):
     logic = cell_logic("sg13g2_a21oi_1", ["A1", "A2", "B1"], lambda a1, a2, b1: not ((a1 and a2) or b1))
     plan = plans_of(config, kit, corner, logic, tmp_path_factory.mktemp("a21oi"))["A1"]
     assert [g.terminals for g in plan.groups] == [["A1", "Y"], ["A1", "net2"], ["Y", "net2"]]
-    pairs = [(group, current_jobs(config, group)) for group in plan.groups]
     job = transfer_job(config, kit, plan)
-    results = run_all([j for _, jobs in pairs for j, _ in jobs] + [job], kit)
-    steps = config.current_steps(2)
+    currents, results = current_tables(plan, [job])
     groups = []
-    for (group, jobs), arrays in zip(pairs, results):
-        current = np.full((steps, steps, len(group.members)), np.nan)
-        (dc_job, meta), = jobs
-        place_currents(config, group, dc_job, meta[1], arrays, current)
+    for group, current in zip(plan.groups, currents):
         # a constant 1 fF on each terminal stands in for the capacitance tables, which the DC transfer never reads
         capacitance = np.zeros((2, 2, 2, 2))
         capacitance[..., 0, 0] = capacitance[..., 1, 1] = 1e-15
@@ -376,7 +371,6 @@ def test_transposed_table_with_dc_solutions_fails(config, a21oi_arc):
     with pytest.raises(TableError, match=r"sg13g2_a21oi_1 A1 at typ_0p80V_25C: the model's DC transfer misses "
                                          r"the \.dc sweep of the cell by \d+\.\d\d % of the supply"):
         check_transfer(config, plan, inputs, outputs, solved)
-
 
 
 def test_deck_refuses_a_port_that_is_no_rail_input_or_output(config, kit):
